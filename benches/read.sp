@@ -1,12 +1,110 @@
-* trial
-vdd vdd 0 {vdd}
-vsl sl 0 {vdd}
-xdut vdd vdd sl 0 0 otp_cell
-rf xdut.fbl 0 500k
+* otp128 read: untimed 0xAA, then 0x55 and 0xAA at 500 kOhm, then 0x55 with seven 100 kOhm bits
+.include macro.inc
+.include patterns/read.inc
+.include read_drive.inc
+
+* the unprogrammed fuse nodes float, and a 1 TOhm shunt on every node lets the
+* operating point converge by gmin stepping instead of source stepping
+.options method=gear reltol=1e-3 rshunt=1e12
+.tran 0.2n {tstop}
+
 .control
-op
-let dv = v(xdut.fbl)
-print dv
-echo "dv_min_mv = 150"
-echo "t_access_ns = 12"
+save v(re) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.se) v(xdut.sl1) v(vdd)
++ v(exp0) v(exp1) v(exp2) v(exp3) v(exp4) v(exp5) v(exp6) v(exp7)
++ v(ohm0) v(ohm1) v(ohm2) v(ohm3) v(ohm4) v(ohm5) v(ohm6) v(ohm7)
++ v(xdut.xcol0.sbl) v(xdut.xcol0.sblb) v(xdut.xcol1.sbl) v(xdut.xcol1.sblb)
++ v(xdut.xcol2.sbl) v(xdut.xcol2.sblb) v(xdut.xcol3.sbl) v(xdut.xcol3.sblb)
++ v(xdut.xcol4.sbl) v(xdut.xcol4.sblb) v(xdut.xcol5.sbl) v(xdut.xcol5.sblb)
++ v(xdut.xcol6.sbl) v(xdut.xcol6.sblb) v(xdut.xcol7.sbl) v(xdut.xcol7.sblb)
++ i(vdd) i(vpp) i(vbl)
+run
+
+* differential at each column's sense inputs, positive when the BL side is lower
+let dif0 = v(xdut.xcol0.sblb) - v(xdut.xcol0.sbl)
+let dif1 = v(xdut.xcol1.sblb) - v(xdut.xcol1.sbl)
+let dif2 = v(xdut.xcol2.sblb) - v(xdut.xcol2.sbl)
+let dif3 = v(xdut.xcol3.sblb) - v(xdut.xcol3.sbl)
+let dif4 = v(xdut.xcol4.sblb) - v(xdut.xcol4.sbl)
+let dif5 = v(xdut.xcol5.sblb) - v(xdut.xcol5.sbl)
+let dif6 = v(xdut.xcol6.sblb) - v(xdut.xcol6.sbl)
+let dif7 = v(xdut.xcol7.sblb) - v(xdut.xcol7.sbl)
+
+let supply = v(vdd)[0]
+let half = supply / 2
+let errors = 0
+let dvmin = 1
+let dvmax = -1
+let access = 0
+
+* read k: strobe edges, Q sampled in the precharge that follows
+foreach k 1 2 3 4
+  meas tran rise$k when v(re)=$&half rise=$k
+  meas tran fall$k when v(re)=$&half fall=$k
+  let sample = fall$k + 5n
+  let late = 0
+  foreach b 0 1 2 3 4 5 6 7
+    meas tran q$k$b find v(q$b) at=$&sample
+    meas tran e$k$b find v(exp$b) at=$&sample
+    if abs(q$k$b / supply - e$k$b) > 0.5
+      let errors = errors + 1
+    end
+  end
+
+  * timed reads: every Q toggles, the last crossing is the access time
+  if $k > 1
+    let from = rise$k
+    let to = fall$k
+    foreach b 0 1 2 3 4 5 6 7
+      meas tran t$k$b when v(q$b)=$&half cross=1 from=$&from to=$&to
+      if t$k$b - rise$k > late
+        let late = t$k$b - rise$k
+      end
+    end
+    if late > access
+      let access = late
+    end
+
+    * differential at the sense inputs on each 500 kOhm bit, signed so that right is positive
+    meas tran se$k when v(xdut.se)=$&half rise=$k
+    let at = se$k
+    foreach b 0 1 2 3 4 5 6 7
+      meas tran d$k$b find dif$b at=$&at
+      meas tran o$k$b find v(ohm$b) at=$&at
+      let signed = (2 * e$k$b - 1) * d$k$b
+      if o$k$b > 4 & o$k$b < 6
+        if signed < dvmin
+          let dvmin = signed
+        end
+        if signed > dvmax
+          let dvmax = signed
+        end
+      end
+    end
+  end
+end
+
+* SL of row 1 within 1% of VDD
+let slhigh = 0.99 * supply
+meas tran slup when v(xdut.sl1)=$&slhigh rise=1
+let tsl = slup - rise2
+
+* energy of the first timed read, one strobe edge to the next, from all supplies
+let from = rise2
+let to = rise3
+meas tran qvdd integ i(vdd) from=$&from to=$&to
+meas tran qvpp integ i(vpp) from=$&from to=$&to
+meas tran qvbl integ i(vbl) from=$&from to=$&to
+let energy = -supply * (qvdd + qvpp + qvbl)
+
+let t_access_ns = access * 1e9
+let dv_min_mv = dvmin * 1e3
+let dv_max_mv = dvmax * 1e3
+let t_sl_ns = tsl * 1e9
+let energy_pj = energy * 1e12
+echo "t_access_ns = $&t_access_ns"
+echo "dv_min_mv = $&dv_min_mv"
+echo "dv_max_mv = $&dv_max_mv"
+echo "bit_errors = $&errors"
+echo "t_sl_ns = $&t_sl_ns"
+echo "energy_pj = $&energy_pj"
 .endc

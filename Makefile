@@ -1,0 +1,47 @@
+# otp128 build, benches and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SETUP := build/setup.done
+
+.PHONY: all setup patterns test read check signoff pending corners clean
+
+all: check
+
+$(SETUP): tools/setup.sh
+	tools/setup.sh
+	@mkdir -p build && touch $@
+
+setup: $(SETUP)
+
+# fuse patterns of the read benches, generated and committed
+patterns:
+	$(PYTHON) benches/fusemap.py benches/patterns
+	$(PYTHON) benches/savelist.py benches/patterns
+
+test: $(SETUP)
+	$(PYTHON) benches/fusemap.py build/patterns
+	$(PYTHON) benches/savelist.py build/patterns
+	diff -r benches/patterns build/patterns
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# the main job: one read of the macro at the typical corner
+read: $(SETUP)
+	signoff sim signoff/otp128.toml read --corner tt
+
+signoff: $(SETUP)
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# CI's job: the tests, every configuration, and the list of what is still open
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,272 @@
+* nodes saved by the program bench, written by benches/savelist.py
+.save v(a0) v(a1) v(a2) v(a3) v(d0) v(d1)
+.save v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+.save v(mpol) v(mrg) v(pgm) v(pstb) v(q0) v(q1)
+.save v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.save v(re) v(vbl) v(vdd) v(vpp) v(xdut.a0_i) v(xdut.a1_i)
+.save v(xdut.a2_i) v(xdut.a3_i) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3)
+.save v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.blb0) v(xdut.blb1)
+.save v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7)
+.save v(xdut.blrst) v(xdut.d0_i) v(xdut.d1_i) v(xdut.d2_i) v(xdut.d3_i) v(xdut.d4_i)
+.save v(xdut.d5_i) v(xdut.d6_i) v(xdut.d7_i) v(xdut.fg0) v(xdut.fg1) v(xdut.fg10)
+.save v(xdut.fg11) v(xdut.fg12) v(xdut.fg13) v(xdut.fg14) v(xdut.fg15) v(xdut.fg2)
+.save v(xdut.fg3) v(xdut.fg4) v(xdut.fg5) v(xdut.fg6) v(xdut.fg7) v(xdut.fg8)
+.save v(xdut.fg9) v(xdut.fgen) v(xdut.iso) v(xdut.isob) v(xdut.kick0) v(xdut.kick1)
+.save v(xdut.mpol_i) v(xdut.mrg_i) v(xdut.pgm_i) v(xdut.preb) v(xdut.pstb_i) v(xdut.q0_i)
+.save v(xdut.q1_i) v(xdut.q2_i) v(xdut.q3_i) v(xdut.q4_i) v(xdut.q5_i) v(xdut.q6_i)
+.save v(xdut.q7_i) v(xdut.re_i) v(xdut.rowen) v(xdut.se) v(xdut.sel0) v(xdut.sel1)
+.save v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14) v(xdut.sel15)
+.save v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
+.save v(xdut.sel8) v(xdut.sel9) v(xdut.sl0) v(xdut.sl1) v(xdut.sl10) v(xdut.sl11)
+.save v(xdut.sl12) v(xdut.sl13) v(xdut.sl14) v(xdut.sl15) v(xdut.sl2) v(xdut.sl3)
+.save v(xdut.sl4) v(xdut.sl5) v(xdut.sl6) v(xdut.sl7) v(xdut.sl8) v(xdut.sl9)
+.save v(xdut.vwell) v(xdut.xcol0.sbl) v(xdut.xcol0.sblb) v(xdut.xcol0.xr0.fbl) v(xdut.xcol0.xr0.fblb) v(xdut.xcol0.xr1.fbl)
+.save v(xdut.xcol0.xr1.fblb) v(xdut.xcol0.xr10.fbl) v(xdut.xcol0.xr10.fblb) v(xdut.xcol0.xr11.fbl) v(xdut.xcol0.xr11.fblb) v(xdut.xcol0.xr12.fbl)
+.save v(xdut.xcol0.xr12.fblb) v(xdut.xcol0.xr13.fbl) v(xdut.xcol0.xr13.fblb) v(xdut.xcol0.xr14.fbl) v(xdut.xcol0.xr14.fblb) v(xdut.xcol0.xr15.fbl)
+.save v(xdut.xcol0.xr15.fblb) v(xdut.xcol0.xr2.fbl) v(xdut.xcol0.xr2.fblb) v(xdut.xcol0.xr3.fbl) v(xdut.xcol0.xr3.fblb) v(xdut.xcol0.xr4.fbl)
+.save v(xdut.xcol0.xr4.fblb) v(xdut.xcol0.xr5.fbl) v(xdut.xcol0.xr5.fblb) v(xdut.xcol0.xr6.fbl) v(xdut.xcol0.xr6.fblb) v(xdut.xcol0.xr7.fbl)
+.save v(xdut.xcol0.xr7.fblb) v(xdut.xcol0.xr8.fbl) v(xdut.xcol0.xr8.fblb) v(xdut.xcol0.xr9.fbl) v(xdut.xcol0.xr9.fblb) v(xdut.xcol0.xsa.dbl)
+.save v(xdut.xcol0.xsa.dblb) v(xdut.xcol0.xsa.held) v(xdut.xcol0.xsa.heldb) v(xdut.xcol0.xsa.outbl) v(xdut.xcol0.xsa.outblb) v(xdut.xcol0.xsa.tail)
+.save v(xdut.xcol0.xsa.xclr.net1) v(xdut.xcol0.xsa.xset.net1) v(xdut.xcol1.sbl) v(xdut.xcol1.sblb) v(xdut.xcol1.xr0.fbl) v(xdut.xcol1.xr0.fblb)
+.save v(xdut.xcol1.xr1.fbl) v(xdut.xcol1.xr1.fblb) v(xdut.xcol1.xr10.fbl) v(xdut.xcol1.xr10.fblb) v(xdut.xcol1.xr11.fbl) v(xdut.xcol1.xr11.fblb)
+.save v(xdut.xcol1.xr12.fbl) v(xdut.xcol1.xr12.fblb) v(xdut.xcol1.xr13.fbl) v(xdut.xcol1.xr13.fblb) v(xdut.xcol1.xr14.fbl) v(xdut.xcol1.xr14.fblb)
+.save v(xdut.xcol1.xr15.fbl) v(xdut.xcol1.xr15.fblb) v(xdut.xcol1.xr2.fbl) v(xdut.xcol1.xr2.fblb) v(xdut.xcol1.xr3.fbl) v(xdut.xcol1.xr3.fblb)
+.save v(xdut.xcol1.xr4.fbl) v(xdut.xcol1.xr4.fblb) v(xdut.xcol1.xr5.fbl) v(xdut.xcol1.xr5.fblb) v(xdut.xcol1.xr6.fbl) v(xdut.xcol1.xr6.fblb)
+.save v(xdut.xcol1.xr7.fbl) v(xdut.xcol1.xr7.fblb) v(xdut.xcol1.xr8.fbl) v(xdut.xcol1.xr8.fblb) v(xdut.xcol1.xr9.fbl) v(xdut.xcol1.xr9.fblb)
+.save v(xdut.xcol1.xsa.dbl) v(xdut.xcol1.xsa.dblb) v(xdut.xcol1.xsa.held) v(xdut.xcol1.xsa.heldb) v(xdut.xcol1.xsa.outbl) v(xdut.xcol1.xsa.outblb)
+.save v(xdut.xcol1.xsa.tail) v(xdut.xcol1.xsa.xclr.net1) v(xdut.xcol1.xsa.xset.net1) v(xdut.xcol2.sbl) v(xdut.xcol2.sblb) v(xdut.xcol2.xr0.fbl)
+.save v(xdut.xcol2.xr0.fblb) v(xdut.xcol2.xr1.fbl) v(xdut.xcol2.xr1.fblb) v(xdut.xcol2.xr10.fbl) v(xdut.xcol2.xr10.fblb) v(xdut.xcol2.xr11.fbl)
+.save v(xdut.xcol2.xr11.fblb) v(xdut.xcol2.xr12.fbl) v(xdut.xcol2.xr12.fblb) v(xdut.xcol2.xr13.fbl) v(xdut.xcol2.xr13.fblb) v(xdut.xcol2.xr14.fbl)
+.save v(xdut.xcol2.xr14.fblb) v(xdut.xcol2.xr15.fbl) v(xdut.xcol2.xr15.fblb) v(xdut.xcol2.xr2.fbl) v(xdut.xcol2.xr2.fblb) v(xdut.xcol2.xr3.fbl)
+.save v(xdut.xcol2.xr3.fblb) v(xdut.xcol2.xr4.fbl) v(xdut.xcol2.xr4.fblb) v(xdut.xcol2.xr5.fbl) v(xdut.xcol2.xr5.fblb) v(xdut.xcol2.xr6.fbl)
+.save v(xdut.xcol2.xr6.fblb) v(xdut.xcol2.xr7.fbl) v(xdut.xcol2.xr7.fblb) v(xdut.xcol2.xr8.fbl) v(xdut.xcol2.xr8.fblb) v(xdut.xcol2.xr9.fbl)
+.save v(xdut.xcol2.xr9.fblb) v(xdut.xcol2.xsa.dbl) v(xdut.xcol2.xsa.dblb) v(xdut.xcol2.xsa.held) v(xdut.xcol2.xsa.heldb) v(xdut.xcol2.xsa.outbl)
+.save v(xdut.xcol2.xsa.outblb) v(xdut.xcol2.xsa.tail) v(xdut.xcol2.xsa.xclr.net1) v(xdut.xcol2.xsa.xset.net1) v(xdut.xcol3.sbl) v(xdut.xcol3.sblb)
+.save v(xdut.xcol3.xr0.fbl) v(xdut.xcol3.xr0.fblb) v(xdut.xcol3.xr1.fbl) v(xdut.xcol3.xr1.fblb) v(xdut.xcol3.xr10.fbl) v(xdut.xcol3.xr10.fblb)
+.save v(xdut.xcol3.xr11.fbl) v(xdut.xcol3.xr11.fblb) v(xdut.xcol3.xr12.fbl) v(xdut.xcol3.xr12.fblb) v(xdut.xcol3.xr13.fbl) v(xdut.xcol3.xr13.fblb)
+.save v(xdut.xcol3.xr14.fbl) v(xdut.xcol3.xr14.fblb) v(xdut.xcol3.xr15.fbl) v(xdut.xcol3.xr15.fblb) v(xdut.xcol3.xr2.fbl) v(xdut.xcol3.xr2.fblb)
+.save v(xdut.xcol3.xr3.fbl) v(xdut.xcol3.xr3.fblb) v(xdut.xcol3.xr4.fbl) v(xdut.xcol3.xr4.fblb) v(xdut.xcol3.xr5.fbl) v(xdut.xcol3.xr5.fblb)
+.save v(xdut.xcol3.xr6.fbl) v(xdut.xcol3.xr6.fblb) v(xdut.xcol3.xr7.fbl) v(xdut.xcol3.xr7.fblb) v(xdut.xcol3.xr8.fbl) v(xdut.xcol3.xr8.fblb)
+.save v(xdut.xcol3.xr9.fbl) v(xdut.xcol3.xr9.fblb) v(xdut.xcol3.xsa.dbl) v(xdut.xcol3.xsa.dblb) v(xdut.xcol3.xsa.held) v(xdut.xcol3.xsa.heldb)
+.save v(xdut.xcol3.xsa.outbl) v(xdut.xcol3.xsa.outblb) v(xdut.xcol3.xsa.tail) v(xdut.xcol3.xsa.xclr.net1) v(xdut.xcol3.xsa.xset.net1) v(xdut.xcol4.sbl)
+.save v(xdut.xcol4.sblb) v(xdut.xcol4.xr0.fbl) v(xdut.xcol4.xr0.fblb) v(xdut.xcol4.xr1.fbl) v(xdut.xcol4.xr1.fblb) v(xdut.xcol4.xr10.fbl)
+.save v(xdut.xcol4.xr10.fblb) v(xdut.xcol4.xr11.fbl) v(xdut.xcol4.xr11.fblb) v(xdut.xcol4.xr12.fbl) v(xdut.xcol4.xr12.fblb) v(xdut.xcol4.xr13.fbl)
+.save v(xdut.xcol4.xr13.fblb) v(xdut.xcol4.xr14.fbl) v(xdut.xcol4.xr14.fblb) v(xdut.xcol4.xr15.fbl) v(xdut.xcol4.xr15.fblb) v(xdut.xcol4.xr2.fbl)
+.save v(xdut.xcol4.xr2.fblb) v(xdut.xcol4.xr3.fbl) v(xdut.xcol4.xr3.fblb) v(xdut.xcol4.xr4.fbl) v(xdut.xcol4.xr4.fblb) v(xdut.xcol4.xr5.fbl)
+.save v(xdut.xcol4.xr5.fblb) v(xdut.xcol4.xr6.fbl) v(xdut.xcol4.xr6.fblb) v(xdut.xcol4.xr7.fbl) v(xdut.xcol4.xr7.fblb) v(xdut.xcol4.xr8.fbl)
+.save v(xdut.xcol4.xr8.fblb) v(xdut.xcol4.xr9.fbl) v(xdut.xcol4.xr9.fblb) v(xdut.xcol4.xsa.dbl) v(xdut.xcol4.xsa.dblb) v(xdut.xcol4.xsa.held)
+.save v(xdut.xcol4.xsa.heldb) v(xdut.xcol4.xsa.outbl) v(xdut.xcol4.xsa.outblb) v(xdut.xcol4.xsa.tail) v(xdut.xcol4.xsa.xclr.net1) v(xdut.xcol4.xsa.xset.net1)
+.save v(xdut.xcol5.sbl) v(xdut.xcol5.sblb) v(xdut.xcol5.xr0.fbl) v(xdut.xcol5.xr0.fblb) v(xdut.xcol5.xr1.fbl) v(xdut.xcol5.xr1.fblb)
+.save v(xdut.xcol5.xr10.fbl) v(xdut.xcol5.xr10.fblb) v(xdut.xcol5.xr11.fbl) v(xdut.xcol5.xr11.fblb) v(xdut.xcol5.xr12.fbl) v(xdut.xcol5.xr12.fblb)
+.save v(xdut.xcol5.xr13.fbl) v(xdut.xcol5.xr13.fblb) v(xdut.xcol5.xr14.fbl) v(xdut.xcol5.xr14.fblb) v(xdut.xcol5.xr15.fbl) v(xdut.xcol5.xr15.fblb)
+.save v(xdut.xcol5.xr2.fbl) v(xdut.xcol5.xr2.fblb) v(xdut.xcol5.xr3.fbl) v(xdut.xcol5.xr3.fblb) v(xdut.xcol5.xr4.fbl) v(xdut.xcol5.xr4.fblb)
+.save v(xdut.xcol5.xr5.fbl) v(xdut.xcol5.xr5.fblb) v(xdut.xcol5.xr6.fbl) v(xdut.xcol5.xr6.fblb) v(xdut.xcol5.xr7.fbl) v(xdut.xcol5.xr7.fblb)
+.save v(xdut.xcol5.xr8.fbl) v(xdut.xcol5.xr8.fblb) v(xdut.xcol5.xr9.fbl) v(xdut.xcol5.xr9.fblb) v(xdut.xcol5.xsa.dbl) v(xdut.xcol5.xsa.dblb)
+.save v(xdut.xcol5.xsa.held) v(xdut.xcol5.xsa.heldb) v(xdut.xcol5.xsa.outbl) v(xdut.xcol5.xsa.outblb) v(xdut.xcol5.xsa.tail) v(xdut.xcol5.xsa.xclr.net1)
+.save v(xdut.xcol5.xsa.xset.net1) v(xdut.xcol6.sbl) v(xdut.xcol6.sblb) v(xdut.xcol6.xr0.fbl) v(xdut.xcol6.xr0.fblb) v(xdut.xcol6.xr1.fbl)
+.save v(xdut.xcol6.xr1.fblb) v(xdut.xcol6.xr10.fbl) v(xdut.xcol6.xr10.fblb) v(xdut.xcol6.xr11.fbl) v(xdut.xcol6.xr11.fblb) v(xdut.xcol6.xr12.fbl)
+.save v(xdut.xcol6.xr12.fblb) v(xdut.xcol6.xr13.fbl) v(xdut.xcol6.xr13.fblb) v(xdut.xcol6.xr14.fbl) v(xdut.xcol6.xr14.fblb) v(xdut.xcol6.xr15.fbl)
+.save v(xdut.xcol6.xr15.fblb) v(xdut.xcol6.xr2.fbl) v(xdut.xcol6.xr2.fblb) v(xdut.xcol6.xr3.fbl) v(xdut.xcol6.xr3.fblb) v(xdut.xcol6.xr4.fbl)
+.save v(xdut.xcol6.xr4.fblb) v(xdut.xcol6.xr5.fbl) v(xdut.xcol6.xr5.fblb) v(xdut.xcol6.xr6.fbl) v(xdut.xcol6.xr6.fblb) v(xdut.xcol6.xr7.fbl)
+.save v(xdut.xcol6.xr7.fblb) v(xdut.xcol6.xr8.fbl) v(xdut.xcol6.xr8.fblb) v(xdut.xcol6.xr9.fbl) v(xdut.xcol6.xr9.fblb) v(xdut.xcol6.xsa.dbl)
+.save v(xdut.xcol6.xsa.dblb) v(xdut.xcol6.xsa.held) v(xdut.xcol6.xsa.heldb) v(xdut.xcol6.xsa.outbl) v(xdut.xcol6.xsa.outblb) v(xdut.xcol6.xsa.tail)
+.save v(xdut.xcol6.xsa.xclr.net1) v(xdut.xcol6.xsa.xset.net1) v(xdut.xcol7.sbl) v(xdut.xcol7.sblb) v(xdut.xcol7.xr0.fbl) v(xdut.xcol7.xr0.fblb)
+.save v(xdut.xcol7.xr1.fbl) v(xdut.xcol7.xr1.fblb) v(xdut.xcol7.xr10.fbl) v(xdut.xcol7.xr10.fblb) v(xdut.xcol7.xr11.fbl) v(xdut.xcol7.xr11.fblb)
+.save v(xdut.xcol7.xr12.fbl) v(xdut.xcol7.xr12.fblb) v(xdut.xcol7.xr13.fbl) v(xdut.xcol7.xr13.fblb) v(xdut.xcol7.xr14.fbl) v(xdut.xcol7.xr14.fblb)
+.save v(xdut.xcol7.xr15.fbl) v(xdut.xcol7.xr15.fblb) v(xdut.xcol7.xr2.fbl) v(xdut.xcol7.xr2.fblb) v(xdut.xcol7.xr3.fbl) v(xdut.xcol7.xr3.fblb)
+.save v(xdut.xcol7.xr4.fbl) v(xdut.xcol7.xr4.fblb) v(xdut.xcol7.xr5.fbl) v(xdut.xcol7.xr5.fblb) v(xdut.xcol7.xr6.fbl) v(xdut.xcol7.xr6.fblb)
+.save v(xdut.xcol7.xr7.fbl) v(xdut.xcol7.xr7.fblb) v(xdut.xcol7.xr8.fbl) v(xdut.xcol7.xr8.fblb) v(xdut.xcol7.xr9.fbl) v(xdut.xcol7.xr9.fblb)
+.save v(xdut.xcol7.xsa.dbl) v(xdut.xcol7.xsa.dblb) v(xdut.xcol7.xsa.held) v(xdut.xcol7.xsa.heldb) v(xdut.xcol7.xsa.outbl) v(xdut.xcol7.xsa.outblb)
+.save v(xdut.xcol7.xsa.tail) v(xdut.xcol7.xsa.xclr.net1) v(xdut.xcol7.xsa.xset.net1) v(xdut.xdec.a0b) v(xdut.xdec.a1b) v(xdut.xdec.a2b)
+.save v(xdut.xdec.a3b) v(xdut.xdec.high0b) v(xdut.xdec.high1b) v(xdut.xdec.high2b) v(xdut.xdec.high3b) v(xdut.xdec.low0b)
+.save v(xdut.xdec.low1b) v(xdut.xdec.low2b) v(xdut.xdec.low3b) v(xdut.xdec.xprehigh0.net1) v(xdut.xdec.xprehigh1.net1) v(xdut.xdec.xprehigh2.net1)
+.save v(xdut.xdec.xprehigh3.net1) v(xdut.xdec.xprelow0.net1) v(xdut.xdec.xprelow1.net1) v(xdut.xdec.xprelow2.net1) v(xdut.xdec.xprelow3.net1) v(xdut.xdec.xsel0.net1)
+.save v(xdut.xdec.xsel1.net1) v(xdut.xdec.xsel10.net1) v(xdut.xdec.xsel11.net1) v(xdut.xdec.xsel12.net1) v(xdut.xdec.xsel13.net1) v(xdut.xdec.xsel14.net1)
+.save v(xdut.xdec.xsel15.net1) v(xdut.xdec.xsel2.net1) v(xdut.xdec.xsel3.net1) v(xdut.xdec.xsel4.net1) v(xdut.xdec.xsel5.net1) v(xdut.xdec.xsel6.net1)
+.save v(xdut.xdec.xsel7.net1) v(xdut.xdec.xsel8.net1) v(xdut.xdec.xsel9.net1) v(xdut.xin_a0.net1) v(xdut.xin_a1.net1) v(xdut.xin_a2.net1)
+.save v(xdut.xin_a3.net1) v(xdut.xin_d0.net1) v(xdut.xin_d1.net1) v(xdut.xin_d2.net1) v(xdut.xin_d3.net1) v(xdut.xin_d4.net1)
+.save v(xdut.xin_d5.net1) v(xdut.xin_d6.net1) v(xdut.xin_d7.net1) v(xdut.xin_mpol.net1) v(xdut.xin_mrg.net1) v(xdut.xin_pgm.net1)
+.save v(xdut.xin_pstb.net1) v(xdut.xin_re.net1) v(xdut.xout0.net1) v(xdut.xout1.net1) v(xdut.xout2.net1) v(xdut.xout3.net1)
+.save v(xdut.xout4.net1) v(xdut.xout5.net1) v(xdut.xout6.net1) v(xdut.xout7.net1) v(xdut.xpgm0.db) v(xdut.xpgm0.dbl1)
+.save v(xdut.xpgm0.dbl2) v(xdut.xpgm0.dblb1) v(xdut.xpgm0.dblb2) v(xdut.xpgm0.gpdbl) v(xdut.xpgm0.gpdblb) v(xdut.xpgm0.gpubl)
+.save v(xdut.xpgm0.gpublb) v(xdut.xpgm0.gwell) v(xdut.xpgm0.gwellb) v(xdut.xpgm0.idlbl) v(xdut.xpgm0.idlblb) v(xdut.xpgm0.pdbl)
+.save v(xdut.xpgm0.pdblb) v(xdut.xpgm0.puoffbl) v(xdut.xpgm0.puoffblb) v(xdut.xpgm0.reqbl) v(xdut.xpgm0.reqblb) v(xdut.xpgm0.reqblbd)
+.save v(xdut.xpgm0.reqbld) v(xdut.xpgm0.rstb) v(xdut.xpgm0.wrbl) v(xdut.xpgm0.wrblb) v(xdut.xpgm0.xdbl1.net1) v(xdut.xpgm0.xdbl1.net2)
+.save v(xdut.xpgm0.xdbl1.net3) v(xdut.xpgm0.xdbl2.net1) v(xdut.xpgm0.xdbl2.net2) v(xdut.xpgm0.xdbl2.net3) v(xdut.xpgm0.xdbl3.net1) v(xdut.xpgm0.xdbl3.net2)
+.save v(xdut.xpgm0.xdbl3.net3) v(xdut.xpgm0.xdblb1.net1) v(xdut.xpgm0.xdblb1.net2) v(xdut.xpgm0.xdblb1.net3) v(xdut.xpgm0.xdblb2.net1) v(xdut.xpgm0.xdblb2.net2)
+.save v(xdut.xpgm0.xdblb2.net3) v(xdut.xpgm0.xdblb3.net1) v(xdut.xpgm0.xdblb3.net2) v(xdut.xpgm0.xdblb3.net3) v(xdut.xpgm0.xidlbl.net1) v(xdut.xpgm0.xidlblb.net1)
+.save v(xdut.xpgm0.xlspdbl.inb) v(xdut.xpgm0.xlspdbl.q) v(xdut.xpgm0.xlspdbl.qb) v(xdut.xpgm0.xlspdblb.inb) v(xdut.xpgm0.xlspdblb.q) v(xdut.xpgm0.xlspdblb.qb)
+.save v(xdut.xpgm0.xlspubl.inb) v(xdut.xpgm0.xlspubl.q) v(xdut.xpgm0.xlspubl.qb) v(xdut.xpgm0.xlspublb.inb) v(xdut.xpgm0.xlspublb.q) v(xdut.xpgm0.xlspublb.qb)
+.save v(xdut.xpgm0.xlswell.inb) v(xdut.xpgm0.xlswell.q) v(xdut.xpgm0.xlswell.qb) v(xdut.xpgm0.xoffbl.net1) v(xdut.xpgm0.xoffblb.net1) v(xdut.xpgm0.xpdbl.net2)
+.save v(xdut.xpgm0.xpdbl.net4) v(xdut.xpgm0.xpdblb.net2) v(xdut.xpgm0.xpdblb.net4) v(xdut.xpgm0.xreqbl.net1) v(xdut.xpgm0.xreqblb.net1) v(xdut.xpgm0.xwrbl.net2)
+.save v(xdut.xpgm0.xwrbl.net3) v(xdut.xpgm0.xwrblb.net2) v(xdut.xpgm0.xwrblb.net3) v(xdut.xpgm1.db) v(xdut.xpgm1.dbl1) v(xdut.xpgm1.dbl2)
+.save v(xdut.xpgm1.dblb1) v(xdut.xpgm1.dblb2) v(xdut.xpgm1.gpdbl) v(xdut.xpgm1.gpdblb) v(xdut.xpgm1.gpubl) v(xdut.xpgm1.gpublb)
+.save v(xdut.xpgm1.gwell) v(xdut.xpgm1.gwellb) v(xdut.xpgm1.idlbl) v(xdut.xpgm1.idlblb) v(xdut.xpgm1.pdbl) v(xdut.xpgm1.pdblb)
+.save v(xdut.xpgm1.puoffbl) v(xdut.xpgm1.puoffblb) v(xdut.xpgm1.reqbl) v(xdut.xpgm1.reqblb) v(xdut.xpgm1.reqblbd) v(xdut.xpgm1.reqbld)
+.save v(xdut.xpgm1.rstb) v(xdut.xpgm1.wrbl) v(xdut.xpgm1.wrblb) v(xdut.xpgm1.xdbl1.net1) v(xdut.xpgm1.xdbl1.net2) v(xdut.xpgm1.xdbl1.net3)
+.save v(xdut.xpgm1.xdbl2.net1) v(xdut.xpgm1.xdbl2.net2) v(xdut.xpgm1.xdbl2.net3) v(xdut.xpgm1.xdbl3.net1) v(xdut.xpgm1.xdbl3.net2) v(xdut.xpgm1.xdbl3.net3)
+.save v(xdut.xpgm1.xdblb1.net1) v(xdut.xpgm1.xdblb1.net2) v(xdut.xpgm1.xdblb1.net3) v(xdut.xpgm1.xdblb2.net1) v(xdut.xpgm1.xdblb2.net2) v(xdut.xpgm1.xdblb2.net3)
+.save v(xdut.xpgm1.xdblb3.net1) v(xdut.xpgm1.xdblb3.net2) v(xdut.xpgm1.xdblb3.net3) v(xdut.xpgm1.xidlbl.net1) v(xdut.xpgm1.xidlblb.net1) v(xdut.xpgm1.xlspdbl.inb)
+.save v(xdut.xpgm1.xlspdbl.q) v(xdut.xpgm1.xlspdbl.qb) v(xdut.xpgm1.xlspdblb.inb) v(xdut.xpgm1.xlspdblb.q) v(xdut.xpgm1.xlspdblb.qb) v(xdut.xpgm1.xlspubl.inb)
+.save v(xdut.xpgm1.xlspubl.q) v(xdut.xpgm1.xlspubl.qb) v(xdut.xpgm1.xlspublb.inb) v(xdut.xpgm1.xlspublb.q) v(xdut.xpgm1.xlspublb.qb) v(xdut.xpgm1.xlswell.inb)
+.save v(xdut.xpgm1.xlswell.q) v(xdut.xpgm1.xlswell.qb) v(xdut.xpgm1.xoffbl.net1) v(xdut.xpgm1.xoffblb.net1) v(xdut.xpgm1.xpdbl.net2) v(xdut.xpgm1.xpdbl.net4)
+.save v(xdut.xpgm1.xpdblb.net2) v(xdut.xpgm1.xpdblb.net4) v(xdut.xpgm1.xreqbl.net1) v(xdut.xpgm1.xreqblb.net1) v(xdut.xpgm1.xwrbl.net2) v(xdut.xpgm1.xwrbl.net3)
+.save v(xdut.xpgm1.xwrblb.net2) v(xdut.xpgm1.xwrblb.net3) v(xdut.xpgm2.db) v(xdut.xpgm2.dbl1) v(xdut.xpgm2.dbl2) v(xdut.xpgm2.dblb1)
+.save v(xdut.xpgm2.dblb2) v(xdut.xpgm2.gpdbl) v(xdut.xpgm2.gpdblb) v(xdut.xpgm2.gpubl) v(xdut.xpgm2.gpublb) v(xdut.xpgm2.gwell)
+.save v(xdut.xpgm2.gwellb) v(xdut.xpgm2.idlbl) v(xdut.xpgm2.idlblb) v(xdut.xpgm2.pdbl) v(xdut.xpgm2.pdblb) v(xdut.xpgm2.puoffbl)
+.save v(xdut.xpgm2.puoffblb) v(xdut.xpgm2.reqbl) v(xdut.xpgm2.reqblb) v(xdut.xpgm2.reqblbd) v(xdut.xpgm2.reqbld) v(xdut.xpgm2.rstb)
+.save v(xdut.xpgm2.wrbl) v(xdut.xpgm2.wrblb) v(xdut.xpgm2.xdbl1.net1) v(xdut.xpgm2.xdbl1.net2) v(xdut.xpgm2.xdbl1.net3) v(xdut.xpgm2.xdbl2.net1)
+.save v(xdut.xpgm2.xdbl2.net2) v(xdut.xpgm2.xdbl2.net3) v(xdut.xpgm2.xdbl3.net1) v(xdut.xpgm2.xdbl3.net2) v(xdut.xpgm2.xdbl3.net3) v(xdut.xpgm2.xdblb1.net1)
+.save v(xdut.xpgm2.xdblb1.net2) v(xdut.xpgm2.xdblb1.net3) v(xdut.xpgm2.xdblb2.net1) v(xdut.xpgm2.xdblb2.net2) v(xdut.xpgm2.xdblb2.net3) v(xdut.xpgm2.xdblb3.net1)
+.save v(xdut.xpgm2.xdblb3.net2) v(xdut.xpgm2.xdblb3.net3) v(xdut.xpgm2.xidlbl.net1) v(xdut.xpgm2.xidlblb.net1) v(xdut.xpgm2.xlspdbl.inb) v(xdut.xpgm2.xlspdbl.q)
+.save v(xdut.xpgm2.xlspdbl.qb) v(xdut.xpgm2.xlspdblb.inb) v(xdut.xpgm2.xlspdblb.q) v(xdut.xpgm2.xlspdblb.qb) v(xdut.xpgm2.xlspubl.inb) v(xdut.xpgm2.xlspubl.q)
+.save v(xdut.xpgm2.xlspubl.qb) v(xdut.xpgm2.xlspublb.inb) v(xdut.xpgm2.xlspublb.q) v(xdut.xpgm2.xlspublb.qb) v(xdut.xpgm2.xlswell.inb) v(xdut.xpgm2.xlswell.q)
+.save v(xdut.xpgm2.xlswell.qb) v(xdut.xpgm2.xoffbl.net1) v(xdut.xpgm2.xoffblb.net1) v(xdut.xpgm2.xpdbl.net2) v(xdut.xpgm2.xpdbl.net4) v(xdut.xpgm2.xpdblb.net2)
+.save v(xdut.xpgm2.xpdblb.net4) v(xdut.xpgm2.xreqbl.net1) v(xdut.xpgm2.xreqblb.net1) v(xdut.xpgm2.xwrbl.net2) v(xdut.xpgm2.xwrbl.net3) v(xdut.xpgm2.xwrblb.net2)
+.save v(xdut.xpgm2.xwrblb.net3) v(xdut.xpgm3.db) v(xdut.xpgm3.dbl1) v(xdut.xpgm3.dbl2) v(xdut.xpgm3.dblb1) v(xdut.xpgm3.dblb2)
+.save v(xdut.xpgm3.gpdbl) v(xdut.xpgm3.gpdblb) v(xdut.xpgm3.gpubl) v(xdut.xpgm3.gpublb) v(xdut.xpgm3.gwell) v(xdut.xpgm3.gwellb)
+.save v(xdut.xpgm3.idlbl) v(xdut.xpgm3.idlblb) v(xdut.xpgm3.pdbl) v(xdut.xpgm3.pdblb) v(xdut.xpgm3.puoffbl) v(xdut.xpgm3.puoffblb)
+.save v(xdut.xpgm3.reqbl) v(xdut.xpgm3.reqblb) v(xdut.xpgm3.reqblbd) v(xdut.xpgm3.reqbld) v(xdut.xpgm3.rstb) v(xdut.xpgm3.wrbl)
+.save v(xdut.xpgm3.wrblb) v(xdut.xpgm3.xdbl1.net1) v(xdut.xpgm3.xdbl1.net2) v(xdut.xpgm3.xdbl1.net3) v(xdut.xpgm3.xdbl2.net1) v(xdut.xpgm3.xdbl2.net2)
+.save v(xdut.xpgm3.xdbl2.net3) v(xdut.xpgm3.xdbl3.net1) v(xdut.xpgm3.xdbl3.net2) v(xdut.xpgm3.xdbl3.net3) v(xdut.xpgm3.xdblb1.net1) v(xdut.xpgm3.xdblb1.net2)
+.save v(xdut.xpgm3.xdblb1.net3) v(xdut.xpgm3.xdblb2.net1) v(xdut.xpgm3.xdblb2.net2) v(xdut.xpgm3.xdblb2.net3) v(xdut.xpgm3.xdblb3.net1) v(xdut.xpgm3.xdblb3.net2)
+.save v(xdut.xpgm3.xdblb3.net3) v(xdut.xpgm3.xidlbl.net1) v(xdut.xpgm3.xidlblb.net1) v(xdut.xpgm3.xlspdbl.inb) v(xdut.xpgm3.xlspdbl.q) v(xdut.xpgm3.xlspdbl.qb)
+.save v(xdut.xpgm3.xlspdblb.inb) v(xdut.xpgm3.xlspdblb.q) v(xdut.xpgm3.xlspdblb.qb) v(xdut.xpgm3.xlspubl.inb) v(xdut.xpgm3.xlspubl.q) v(xdut.xpgm3.xlspubl.qb)
+.save v(xdut.xpgm3.xlspublb.inb) v(xdut.xpgm3.xlspublb.q) v(xdut.xpgm3.xlspublb.qb) v(xdut.xpgm3.xlswell.inb) v(xdut.xpgm3.xlswell.q) v(xdut.xpgm3.xlswell.qb)
+.save v(xdut.xpgm3.xoffbl.net1) v(xdut.xpgm3.xoffblb.net1) v(xdut.xpgm3.xpdbl.net2) v(xdut.xpgm3.xpdbl.net4) v(xdut.xpgm3.xpdblb.net2) v(xdut.xpgm3.xpdblb.net4)
+.save v(xdut.xpgm3.xreqbl.net1) v(xdut.xpgm3.xreqblb.net1) v(xdut.xpgm3.xwrbl.net2) v(xdut.xpgm3.xwrbl.net3) v(xdut.xpgm3.xwrblb.net2) v(xdut.xpgm3.xwrblb.net3)
+.save v(xdut.xpgm4.db) v(xdut.xpgm4.dbl1) v(xdut.xpgm4.dbl2) v(xdut.xpgm4.dblb1) v(xdut.xpgm4.dblb2) v(xdut.xpgm4.gpdbl)
+.save v(xdut.xpgm4.gpdblb) v(xdut.xpgm4.gpubl) v(xdut.xpgm4.gpublb) v(xdut.xpgm4.gwell) v(xdut.xpgm4.gwellb) v(xdut.xpgm4.idlbl)
+.save v(xdut.xpgm4.idlblb) v(xdut.xpgm4.pdbl) v(xdut.xpgm4.pdblb) v(xdut.xpgm4.puoffbl) v(xdut.xpgm4.puoffblb) v(xdut.xpgm4.reqbl)
+.save v(xdut.xpgm4.reqblb) v(xdut.xpgm4.reqblbd) v(xdut.xpgm4.reqbld) v(xdut.xpgm4.rstb) v(xdut.xpgm4.wrbl) v(xdut.xpgm4.wrblb)
+.save v(xdut.xpgm4.xdbl1.net1) v(xdut.xpgm4.xdbl1.net2) v(xdut.xpgm4.xdbl1.net3) v(xdut.xpgm4.xdbl2.net1) v(xdut.xpgm4.xdbl2.net2) v(xdut.xpgm4.xdbl2.net3)
+.save v(xdut.xpgm4.xdbl3.net1) v(xdut.xpgm4.xdbl3.net2) v(xdut.xpgm4.xdbl3.net3) v(xdut.xpgm4.xdblb1.net1) v(xdut.xpgm4.xdblb1.net2) v(xdut.xpgm4.xdblb1.net3)
+.save v(xdut.xpgm4.xdblb2.net1) v(xdut.xpgm4.xdblb2.net2) v(xdut.xpgm4.xdblb2.net3) v(xdut.xpgm4.xdblb3.net1) v(xdut.xpgm4.xdblb3.net2) v(xdut.xpgm4.xdblb3.net3)
+.save v(xdut.xpgm4.xidlbl.net1) v(xdut.xpgm4.xidlblb.net1) v(xdut.xpgm4.xlspdbl.inb) v(xdut.xpgm4.xlspdbl.q) v(xdut.xpgm4.xlspdbl.qb) v(xdut.xpgm4.xlspdblb.inb)
+.save v(xdut.xpgm4.xlspdblb.q) v(xdut.xpgm4.xlspdblb.qb) v(xdut.xpgm4.xlspubl.inb) v(xdut.xpgm4.xlspubl.q) v(xdut.xpgm4.xlspubl.qb) v(xdut.xpgm4.xlspublb.inb)
+.save v(xdut.xpgm4.xlspublb.q) v(xdut.xpgm4.xlspublb.qb) v(xdut.xpgm4.xlswell.inb) v(xdut.xpgm4.xlswell.q) v(xdut.xpgm4.xlswell.qb) v(xdut.xpgm4.xoffbl.net1)
+.save v(xdut.xpgm4.xoffblb.net1) v(xdut.xpgm4.xpdbl.net2) v(xdut.xpgm4.xpdbl.net4) v(xdut.xpgm4.xpdblb.net2) v(xdut.xpgm4.xpdblb.net4) v(xdut.xpgm4.xreqbl.net1)
+.save v(xdut.xpgm4.xreqblb.net1) v(xdut.xpgm4.xwrbl.net2) v(xdut.xpgm4.xwrbl.net3) v(xdut.xpgm4.xwrblb.net2) v(xdut.xpgm4.xwrblb.net3) v(xdut.xpgm5.db)
+.save v(xdut.xpgm5.dbl1) v(xdut.xpgm5.dbl2) v(xdut.xpgm5.dblb1) v(xdut.xpgm5.dblb2) v(xdut.xpgm5.gpdbl) v(xdut.xpgm5.gpdblb)
+.save v(xdut.xpgm5.gpubl) v(xdut.xpgm5.gpublb) v(xdut.xpgm5.gwell) v(xdut.xpgm5.gwellb) v(xdut.xpgm5.idlbl) v(xdut.xpgm5.idlblb)
+.save v(xdut.xpgm5.pdbl) v(xdut.xpgm5.pdblb) v(xdut.xpgm5.puoffbl) v(xdut.xpgm5.puoffblb) v(xdut.xpgm5.reqbl) v(xdut.xpgm5.reqblb)
+.save v(xdut.xpgm5.reqblbd) v(xdut.xpgm5.reqbld) v(xdut.xpgm5.rstb) v(xdut.xpgm5.wrbl) v(xdut.xpgm5.wrblb) v(xdut.xpgm5.xdbl1.net1)
+.save v(xdut.xpgm5.xdbl1.net2) v(xdut.xpgm5.xdbl1.net3) v(xdut.xpgm5.xdbl2.net1) v(xdut.xpgm5.xdbl2.net2) v(xdut.xpgm5.xdbl2.net3) v(xdut.xpgm5.xdbl3.net1)
+.save v(xdut.xpgm5.xdbl3.net2) v(xdut.xpgm5.xdbl3.net3) v(xdut.xpgm5.xdblb1.net1) v(xdut.xpgm5.xdblb1.net2) v(xdut.xpgm5.xdblb1.net3) v(xdut.xpgm5.xdblb2.net1)
+.save v(xdut.xpgm5.xdblb2.net2) v(xdut.xpgm5.xdblb2.net3) v(xdut.xpgm5.xdblb3.net1) v(xdut.xpgm5.xdblb3.net2) v(xdut.xpgm5.xdblb3.net3) v(xdut.xpgm5.xidlbl.net1)
+.save v(xdut.xpgm5.xidlblb.net1) v(xdut.xpgm5.xlspdbl.inb) v(xdut.xpgm5.xlspdbl.q) v(xdut.xpgm5.xlspdbl.qb) v(xdut.xpgm5.xlspdblb.inb) v(xdut.xpgm5.xlspdblb.q)
+.save v(xdut.xpgm5.xlspdblb.qb) v(xdut.xpgm5.xlspubl.inb) v(xdut.xpgm5.xlspubl.q) v(xdut.xpgm5.xlspubl.qb) v(xdut.xpgm5.xlspublb.inb) v(xdut.xpgm5.xlspublb.q)
+.save v(xdut.xpgm5.xlspublb.qb) v(xdut.xpgm5.xlswell.inb) v(xdut.xpgm5.xlswell.q) v(xdut.xpgm5.xlswell.qb) v(xdut.xpgm5.xoffbl.net1) v(xdut.xpgm5.xoffblb.net1)
+.save v(xdut.xpgm5.xpdbl.net2) v(xdut.xpgm5.xpdbl.net4) v(xdut.xpgm5.xpdblb.net2) v(xdut.xpgm5.xpdblb.net4) v(xdut.xpgm5.xreqbl.net1) v(xdut.xpgm5.xreqblb.net1)
+.save v(xdut.xpgm5.xwrbl.net2) v(xdut.xpgm5.xwrbl.net3) v(xdut.xpgm5.xwrblb.net2) v(xdut.xpgm5.xwrblb.net3) v(xdut.xpgm6.db) v(xdut.xpgm6.dbl1)
+.save v(xdut.xpgm6.dbl2) v(xdut.xpgm6.dblb1) v(xdut.xpgm6.dblb2) v(xdut.xpgm6.gpdbl) v(xdut.xpgm6.gpdblb) v(xdut.xpgm6.gpubl)
+.save v(xdut.xpgm6.gpublb) v(xdut.xpgm6.gwell) v(xdut.xpgm6.gwellb) v(xdut.xpgm6.idlbl) v(xdut.xpgm6.idlblb) v(xdut.xpgm6.pdbl)
+.save v(xdut.xpgm6.pdblb) v(xdut.xpgm6.puoffbl) v(xdut.xpgm6.puoffblb) v(xdut.xpgm6.reqbl) v(xdut.xpgm6.reqblb) v(xdut.xpgm6.reqblbd)
+.save v(xdut.xpgm6.reqbld) v(xdut.xpgm6.rstb) v(xdut.xpgm6.wrbl) v(xdut.xpgm6.wrblb) v(xdut.xpgm6.xdbl1.net1) v(xdut.xpgm6.xdbl1.net2)
+.save v(xdut.xpgm6.xdbl1.net3) v(xdut.xpgm6.xdbl2.net1) v(xdut.xpgm6.xdbl2.net2) v(xdut.xpgm6.xdbl2.net3) v(xdut.xpgm6.xdbl3.net1) v(xdut.xpgm6.xdbl3.net2)
+.save v(xdut.xpgm6.xdbl3.net3) v(xdut.xpgm6.xdblb1.net1) v(xdut.xpgm6.xdblb1.net2) v(xdut.xpgm6.xdblb1.net3) v(xdut.xpgm6.xdblb2.net1) v(xdut.xpgm6.xdblb2.net2)
+.save v(xdut.xpgm6.xdblb2.net3) v(xdut.xpgm6.xdblb3.net1) v(xdut.xpgm6.xdblb3.net2) v(xdut.xpgm6.xdblb3.net3) v(xdut.xpgm6.xidlbl.net1) v(xdut.xpgm6.xidlblb.net1)
+.save v(xdut.xpgm6.xlspdbl.inb) v(xdut.xpgm6.xlspdbl.q) v(xdut.xpgm6.xlspdbl.qb) v(xdut.xpgm6.xlspdblb.inb) v(xdut.xpgm6.xlspdblb.q) v(xdut.xpgm6.xlspdblb.qb)
+.save v(xdut.xpgm6.xlspubl.inb) v(xdut.xpgm6.xlspubl.q) v(xdut.xpgm6.xlspubl.qb) v(xdut.xpgm6.xlspublb.inb) v(xdut.xpgm6.xlspublb.q) v(xdut.xpgm6.xlspublb.qb)
+.save v(xdut.xpgm6.xlswell.inb) v(xdut.xpgm6.xlswell.q) v(xdut.xpgm6.xlswell.qb) v(xdut.xpgm6.xoffbl.net1) v(xdut.xpgm6.xoffblb.net1) v(xdut.xpgm6.xpdbl.net2)
+.save v(xdut.xpgm6.xpdbl.net4) v(xdut.xpgm6.xpdblb.net2) v(xdut.xpgm6.xpdblb.net4) v(xdut.xpgm6.xreqbl.net1) v(xdut.xpgm6.xreqblb.net1) v(xdut.xpgm6.xwrbl.net2)
+.save v(xdut.xpgm6.xwrbl.net3) v(xdut.xpgm6.xwrblb.net2) v(xdut.xpgm6.xwrblb.net3) v(xdut.xpgm7.db) v(xdut.xpgm7.dbl1) v(xdut.xpgm7.dbl2)
+.save v(xdut.xpgm7.dblb1) v(xdut.xpgm7.dblb2) v(xdut.xpgm7.gpdbl) v(xdut.xpgm7.gpdblb) v(xdut.xpgm7.gpubl) v(xdut.xpgm7.gpublb)
+.save v(xdut.xpgm7.gwell) v(xdut.xpgm7.gwellb) v(xdut.xpgm7.idlbl) v(xdut.xpgm7.idlblb) v(xdut.xpgm7.pdbl) v(xdut.xpgm7.pdblb)
+.save v(xdut.xpgm7.puoffbl) v(xdut.xpgm7.puoffblb) v(xdut.xpgm7.reqbl) v(xdut.xpgm7.reqblb) v(xdut.xpgm7.reqblbd) v(xdut.xpgm7.reqbld)
+.save v(xdut.xpgm7.rstb) v(xdut.xpgm7.wrbl) v(xdut.xpgm7.wrblb) v(xdut.xpgm7.xdbl1.net1) v(xdut.xpgm7.xdbl1.net2) v(xdut.xpgm7.xdbl1.net3)
+.save v(xdut.xpgm7.xdbl2.net1) v(xdut.xpgm7.xdbl2.net2) v(xdut.xpgm7.xdbl2.net3) v(xdut.xpgm7.xdbl3.net1) v(xdut.xpgm7.xdbl3.net2) v(xdut.xpgm7.xdbl3.net3)
+.save v(xdut.xpgm7.xdblb1.net1) v(xdut.xpgm7.xdblb1.net2) v(xdut.xpgm7.xdblb1.net3) v(xdut.xpgm7.xdblb2.net1) v(xdut.xpgm7.xdblb2.net2) v(xdut.xpgm7.xdblb2.net3)
+.save v(xdut.xpgm7.xdblb3.net1) v(xdut.xpgm7.xdblb3.net2) v(xdut.xpgm7.xdblb3.net3) v(xdut.xpgm7.xidlbl.net1) v(xdut.xpgm7.xidlblb.net1) v(xdut.xpgm7.xlspdbl.inb)
+.save v(xdut.xpgm7.xlspdbl.q) v(xdut.xpgm7.xlspdbl.qb) v(xdut.xpgm7.xlspdblb.inb) v(xdut.xpgm7.xlspdblb.q) v(xdut.xpgm7.xlspdblb.qb) v(xdut.xpgm7.xlspubl.inb)
+.save v(xdut.xpgm7.xlspubl.q) v(xdut.xpgm7.xlspubl.qb) v(xdut.xpgm7.xlspublb.inb) v(xdut.xpgm7.xlspublb.q) v(xdut.xpgm7.xlspublb.qb) v(xdut.xpgm7.xlswell.inb)
+.save v(xdut.xpgm7.xlswell.q) v(xdut.xpgm7.xlswell.qb) v(xdut.xpgm7.xoffbl.net1) v(xdut.xpgm7.xoffblb.net1) v(xdut.xpgm7.xpdbl.net2) v(xdut.xpgm7.xpdbl.net4)
+.save v(xdut.xpgm7.xpdblb.net2) v(xdut.xpgm7.xpdblb.net4) v(xdut.xpgm7.xreqbl.net1) v(xdut.xpgm7.xreqblb.net1) v(xdut.xpgm7.xwrbl.net2) v(xdut.xpgm7.xwrbl.net3)
+.save v(xdut.xpgm7.xwrblb.net2) v(xdut.xpgm7.xwrblb.net3) v(xdut.xrow0.fgb) v(xdut.xrow0.fgup) v(xdut.xrow0.pgmb) v(xdut.xrow0.pgmhi)
+.save v(xdut.xrow0.rdmid) v(xdut.xrow0.slrst) v(xdut.xrow0.slup) v(xdut.xrow0.spb) v(xdut.xrow0.xfgb.net2) v(xdut.xrow0.xfgb.net3)
+.save v(xdut.xrow0.xlsfg.inb) v(xdut.xrow0.xlsfg.q) v(xdut.xrow0.xlsfg.qb) v(xdut.xrow0.xlspg.inb) v(xdut.xrow0.xlspg.q) v(xdut.xrow0.xlspg.qb)
+.save v(xdut.xrow0.xlssl.inb) v(xdut.xrow0.xlssl.q) v(xdut.xrow0.xlssl.qb) v(xdut.xrow0.xslrst.net1) v(xdut.xrow0.xspb.net2) v(xdut.xrow0.xspb.net3)
+.save v(xdut.xrow1.fgb) v(xdut.xrow1.fgup) v(xdut.xrow1.pgmb) v(xdut.xrow1.pgmhi) v(xdut.xrow1.rdmid) v(xdut.xrow1.slrst)
+.save v(xdut.xrow1.slup) v(xdut.xrow1.spb) v(xdut.xrow1.xfgb.net2) v(xdut.xrow1.xfgb.net3) v(xdut.xrow1.xlsfg.inb) v(xdut.xrow1.xlsfg.q)
+.save v(xdut.xrow1.xlsfg.qb) v(xdut.xrow1.xlspg.inb) v(xdut.xrow1.xlspg.q) v(xdut.xrow1.xlspg.qb) v(xdut.xrow1.xlssl.inb) v(xdut.xrow1.xlssl.q)
+.save v(xdut.xrow1.xlssl.qb) v(xdut.xrow1.xslrst.net1) v(xdut.xrow1.xspb.net2) v(xdut.xrow1.xspb.net3) v(xdut.xrow10.fgb) v(xdut.xrow10.fgup)
+.save v(xdut.xrow10.pgmb) v(xdut.xrow10.pgmhi) v(xdut.xrow10.rdmid) v(xdut.xrow10.slrst) v(xdut.xrow10.slup) v(xdut.xrow10.spb)
+.save v(xdut.xrow10.xfgb.net2) v(xdut.xrow10.xfgb.net3) v(xdut.xrow10.xlsfg.inb) v(xdut.xrow10.xlsfg.q) v(xdut.xrow10.xlsfg.qb) v(xdut.xrow10.xlspg.inb)
+.save v(xdut.xrow10.xlspg.q) v(xdut.xrow10.xlspg.qb) v(xdut.xrow10.xlssl.inb) v(xdut.xrow10.xlssl.q) v(xdut.xrow10.xlssl.qb) v(xdut.xrow10.xslrst.net1)
+.save v(xdut.xrow10.xspb.net2) v(xdut.xrow10.xspb.net3) v(xdut.xrow11.fgb) v(xdut.xrow11.fgup) v(xdut.xrow11.pgmb) v(xdut.xrow11.pgmhi)
+.save v(xdut.xrow11.rdmid) v(xdut.xrow11.slrst) v(xdut.xrow11.slup) v(xdut.xrow11.spb) v(xdut.xrow11.xfgb.net2) v(xdut.xrow11.xfgb.net3)
+.save v(xdut.xrow11.xlsfg.inb) v(xdut.xrow11.xlsfg.q) v(xdut.xrow11.xlsfg.qb) v(xdut.xrow11.xlspg.inb) v(xdut.xrow11.xlspg.q) v(xdut.xrow11.xlspg.qb)
+.save v(xdut.xrow11.xlssl.inb) v(xdut.xrow11.xlssl.q) v(xdut.xrow11.xlssl.qb) v(xdut.xrow11.xslrst.net1) v(xdut.xrow11.xspb.net2) v(xdut.xrow11.xspb.net3)
+.save v(xdut.xrow12.fgb) v(xdut.xrow12.fgup) v(xdut.xrow12.pgmb) v(xdut.xrow12.pgmhi) v(xdut.xrow12.rdmid) v(xdut.xrow12.slrst)
+.save v(xdut.xrow12.slup) v(xdut.xrow12.spb) v(xdut.xrow12.xfgb.net2) v(xdut.xrow12.xfgb.net3) v(xdut.xrow12.xlsfg.inb) v(xdut.xrow12.xlsfg.q)
+.save v(xdut.xrow12.xlsfg.qb) v(xdut.xrow12.xlspg.inb) v(xdut.xrow12.xlspg.q) v(xdut.xrow12.xlspg.qb) v(xdut.xrow12.xlssl.inb) v(xdut.xrow12.xlssl.q)
+.save v(xdut.xrow12.xlssl.qb) v(xdut.xrow12.xslrst.net1) v(xdut.xrow12.xspb.net2) v(xdut.xrow12.xspb.net3) v(xdut.xrow13.fgb) v(xdut.xrow13.fgup)
+.save v(xdut.xrow13.pgmb) v(xdut.xrow13.pgmhi) v(xdut.xrow13.rdmid) v(xdut.xrow13.slrst) v(xdut.xrow13.slup) v(xdut.xrow13.spb)
+.save v(xdut.xrow13.xfgb.net2) v(xdut.xrow13.xfgb.net3) v(xdut.xrow13.xlsfg.inb) v(xdut.xrow13.xlsfg.q) v(xdut.xrow13.xlsfg.qb) v(xdut.xrow13.xlspg.inb)
+.save v(xdut.xrow13.xlspg.q) v(xdut.xrow13.xlspg.qb) v(xdut.xrow13.xlssl.inb) v(xdut.xrow13.xlssl.q) v(xdut.xrow13.xlssl.qb) v(xdut.xrow13.xslrst.net1)
+.save v(xdut.xrow13.xspb.net2) v(xdut.xrow13.xspb.net3) v(xdut.xrow14.fgb) v(xdut.xrow14.fgup) v(xdut.xrow14.pgmb) v(xdut.xrow14.pgmhi)
+.save v(xdut.xrow14.rdmid) v(xdut.xrow14.slrst) v(xdut.xrow14.slup) v(xdut.xrow14.spb) v(xdut.xrow14.xfgb.net2) v(xdut.xrow14.xfgb.net3)
+.save v(xdut.xrow14.xlsfg.inb) v(xdut.xrow14.xlsfg.q) v(xdut.xrow14.xlsfg.qb) v(xdut.xrow14.xlspg.inb) v(xdut.xrow14.xlspg.q) v(xdut.xrow14.xlspg.qb)
+.save v(xdut.xrow14.xlssl.inb) v(xdut.xrow14.xlssl.q) v(xdut.xrow14.xlssl.qb) v(xdut.xrow14.xslrst.net1) v(xdut.xrow14.xspb.net2) v(xdut.xrow14.xspb.net3)
+.save v(xdut.xrow15.fgb) v(xdut.xrow15.fgup) v(xdut.xrow15.pgmb) v(xdut.xrow15.pgmhi) v(xdut.xrow15.rdmid) v(xdut.xrow15.slrst)
+.save v(xdut.xrow15.slup) v(xdut.xrow15.spb) v(xdut.xrow15.xfgb.net2) v(xdut.xrow15.xfgb.net3) v(xdut.xrow15.xlsfg.inb) v(xdut.xrow15.xlsfg.q)
+.save v(xdut.xrow15.xlsfg.qb) v(xdut.xrow15.xlspg.inb) v(xdut.xrow15.xlspg.q) v(xdut.xrow15.xlspg.qb) v(xdut.xrow15.xlssl.inb) v(xdut.xrow15.xlssl.q)
+.save v(xdut.xrow15.xlssl.qb) v(xdut.xrow15.xslrst.net1) v(xdut.xrow15.xspb.net2) v(xdut.xrow15.xspb.net3) v(xdut.xrow2.fgb) v(xdut.xrow2.fgup)
+.save v(xdut.xrow2.pgmb) v(xdut.xrow2.pgmhi) v(xdut.xrow2.rdmid) v(xdut.xrow2.slrst) v(xdut.xrow2.slup) v(xdut.xrow2.spb)
+.save v(xdut.xrow2.xfgb.net2) v(xdut.xrow2.xfgb.net3) v(xdut.xrow2.xlsfg.inb) v(xdut.xrow2.xlsfg.q) v(xdut.xrow2.xlsfg.qb) v(xdut.xrow2.xlspg.inb)
+.save v(xdut.xrow2.xlspg.q) v(xdut.xrow2.xlspg.qb) v(xdut.xrow2.xlssl.inb) v(xdut.xrow2.xlssl.q) v(xdut.xrow2.xlssl.qb) v(xdut.xrow2.xslrst.net1)
+.save v(xdut.xrow2.xspb.net2) v(xdut.xrow2.xspb.net3) v(xdut.xrow3.fgb) v(xdut.xrow3.fgup) v(xdut.xrow3.pgmb) v(xdut.xrow3.pgmhi)
+.save v(xdut.xrow3.rdmid) v(xdut.xrow3.slrst) v(xdut.xrow3.slup) v(xdut.xrow3.spb) v(xdut.xrow3.xfgb.net2) v(xdut.xrow3.xfgb.net3)
+.save v(xdut.xrow3.xlsfg.inb) v(xdut.xrow3.xlsfg.q) v(xdut.xrow3.xlsfg.qb) v(xdut.xrow3.xlspg.inb) v(xdut.xrow3.xlspg.q) v(xdut.xrow3.xlspg.qb)
+.save v(xdut.xrow3.xlssl.inb) v(xdut.xrow3.xlssl.q) v(xdut.xrow3.xlssl.qb) v(xdut.xrow3.xslrst.net1) v(xdut.xrow3.xspb.net2) v(xdut.xrow3.xspb.net3)
+.save v(xdut.xrow4.fgb) v(xdut.xrow4.fgup) v(xdut.xrow4.pgmb) v(xdut.xrow4.pgmhi) v(xdut.xrow4.rdmid) v(xdut.xrow4.slrst)
+.save v(xdut.xrow4.slup) v(xdut.xrow4.spb) v(xdut.xrow4.xfgb.net2) v(xdut.xrow4.xfgb.net3) v(xdut.xrow4.xlsfg.inb) v(xdut.xrow4.xlsfg.q)
+.save v(xdut.xrow4.xlsfg.qb) v(xdut.xrow4.xlspg.inb) v(xdut.xrow4.xlspg.q) v(xdut.xrow4.xlspg.qb) v(xdut.xrow4.xlssl.inb) v(xdut.xrow4.xlssl.q)
+.save v(xdut.xrow4.xlssl.qb) v(xdut.xrow4.xslrst.net1) v(xdut.xrow4.xspb.net2) v(xdut.xrow4.xspb.net3) v(xdut.xrow5.fgb) v(xdut.xrow5.fgup)
+.save v(xdut.xrow5.pgmb) v(xdut.xrow5.pgmhi) v(xdut.xrow5.rdmid) v(xdut.xrow5.slrst) v(xdut.xrow5.slup) v(xdut.xrow5.spb)
+.save v(xdut.xrow5.xfgb.net2) v(xdut.xrow5.xfgb.net3) v(xdut.xrow5.xlsfg.inb) v(xdut.xrow5.xlsfg.q) v(xdut.xrow5.xlsfg.qb) v(xdut.xrow5.xlspg.inb)
+.save v(xdut.xrow5.xlspg.q) v(xdut.xrow5.xlspg.qb) v(xdut.xrow5.xlssl.inb) v(xdut.xrow5.xlssl.q) v(xdut.xrow5.xlssl.qb) v(xdut.xrow5.xslrst.net1)
+.save v(xdut.xrow5.xspb.net2) v(xdut.xrow5.xspb.net3) v(xdut.xrow6.fgb) v(xdut.xrow6.fgup) v(xdut.xrow6.pgmb) v(xdut.xrow6.pgmhi)
+.save v(xdut.xrow6.rdmid) v(xdut.xrow6.slrst) v(xdut.xrow6.slup) v(xdut.xrow6.spb) v(xdut.xrow6.xfgb.net2) v(xdut.xrow6.xfgb.net3)
+.save v(xdut.xrow6.xlsfg.inb) v(xdut.xrow6.xlsfg.q) v(xdut.xrow6.xlsfg.qb) v(xdut.xrow6.xlspg.inb) v(xdut.xrow6.xlspg.q) v(xdut.xrow6.xlspg.qb)
+.save v(xdut.xrow6.xlssl.inb) v(xdut.xrow6.xlssl.q) v(xdut.xrow6.xlssl.qb) v(xdut.xrow6.xslrst.net1) v(xdut.xrow6.xspb.net2) v(xdut.xrow6.xspb.net3)
+.save v(xdut.xrow7.fgb) v(xdut.xrow7.fgup) v(xdut.xrow7.pgmb) v(xdut.xrow7.pgmhi) v(xdut.xrow7.rdmid) v(xdut.xrow7.slrst)
+.save v(xdut.xrow7.slup) v(xdut.xrow7.spb) v(xdut.xrow7.xfgb.net2) v(xdut.xrow7.xfgb.net3) v(xdut.xrow7.xlsfg.inb) v(xdut.xrow7.xlsfg.q)
+.save v(xdut.xrow7.xlsfg.qb) v(xdut.xrow7.xlspg.inb) v(xdut.xrow7.xlspg.q) v(xdut.xrow7.xlspg.qb) v(xdut.xrow7.xlssl.inb) v(xdut.xrow7.xlssl.q)
+.save v(xdut.xrow7.xlssl.qb) v(xdut.xrow7.xslrst.net1) v(xdut.xrow7.xspb.net2) v(xdut.xrow7.xspb.net3) v(xdut.xrow8.fgb) v(xdut.xrow8.fgup)
+.save v(xdut.xrow8.pgmb) v(xdut.xrow8.pgmhi) v(xdut.xrow8.rdmid) v(xdut.xrow8.slrst) v(xdut.xrow8.slup) v(xdut.xrow8.spb)
+.save v(xdut.xrow8.xfgb.net2) v(xdut.xrow8.xfgb.net3) v(xdut.xrow8.xlsfg.inb) v(xdut.xrow8.xlsfg.q) v(xdut.xrow8.xlsfg.qb) v(xdut.xrow8.xlspg.inb)
+.save v(xdut.xrow8.xlspg.q) v(xdut.xrow8.xlspg.qb) v(xdut.xrow8.xlssl.inb) v(xdut.xrow8.xlssl.q) v(xdut.xrow8.xlssl.qb) v(xdut.xrow8.xslrst.net1)
+.save v(xdut.xrow8.xspb.net2) v(xdut.xrow8.xspb.net3) v(xdut.xrow9.fgb) v(xdut.xrow9.fgup) v(xdut.xrow9.pgmb) v(xdut.xrow9.pgmhi)
+.save v(xdut.xrow9.rdmid) v(xdut.xrow9.slrst) v(xdut.xrow9.slup) v(xdut.xrow9.spb) v(xdut.xrow9.xfgb.net2) v(xdut.xrow9.xfgb.net3)
+.save v(xdut.xrow9.xlsfg.inb) v(xdut.xrow9.xlsfg.q) v(xdut.xrow9.xlsfg.qb) v(xdut.xrow9.xlspg.inb) v(xdut.xrow9.xlspg.q) v(xdut.xrow9.xlspg.qb)
+.save v(xdut.xrow9.xlssl.inb) v(xdut.xrow9.xlssl.q) v(xdut.xrow9.xlssl.qb) v(xdut.xrow9.xslrst.net1) v(xdut.xrow9.xspb.net2) v(xdut.xrow9.xspb.net3)
+.save v(xdut.xtiming.blrpre) v(xdut.xtiming.done) v(xdut.xtiming.done1) v(xdut.xtiming.done2) v(xdut.xtiming.done3) v(xdut.xtiming.done4)
+.save v(xdut.xtiming.done5) v(xdut.xtiming.doneb) v(xdut.xtiming.fgpre) v(xdut.xtiming.good) v(xdut.xtiming.isoon) v(xdut.xtiming.isoonhi)
+.save v(xdut.xtiming.kick0a) v(xdut.xtiming.kick0n) v(xdut.xtiming.kick1a) v(xdut.xtiming.kick1n) v(xdut.xtiming.mpolb) v(xdut.xtiming.pgmb)
+.save v(xdut.xtiming.pgmd) v(xdut.xtiming.pgmd1) v(xdut.xtiming.pgmd2) v(xdut.xtiming.pgmn) v(xdut.xtiming.pgmrc) v(xdut.xtiming.prog)
+.save v(xdut.xtiming.progd) v(xdut.xtiming.progn) v(xdut.xtiming.progrc) v(xdut.xtiming.read) v(xdut.xtiming.readd) v(xdut.xtiming.readd1)
+.save v(xdut.xtiming.repfg) v(xdut.xtiming.repsl) v(xdut.xtiming.rowpre) v(xdut.xtiming.rowprog) v(xdut.xtiming.rowread) v(xdut.xtiming.sepre)
+.save v(xdut.xtiming.trip) v(xdut.xtiming.tripd) v(xdut.xtiming.tripd1) v(xdut.xtiming.tripd2) v(xdut.xtiming.xblrand.net2) v(xdut.xtiming.xblrand.net4)
+.save v(xdut.xtiming.xblrst.net1) v(xdut.xtiming.xddly1.net1) v(xdut.xtiming.xddly1.net2) v(xdut.xtiming.xddly1.net3) v(xdut.xtiming.xddly2.net1) v(xdut.xtiming.xddly2.net2)
+.save v(xdut.xtiming.xddly2.net3) v(xdut.xtiming.xddly3.net1) v(xdut.xtiming.xddly3.net2) v(xdut.xtiming.xddly3.net3) v(xdut.xtiming.xddly4.net1) v(xdut.xtiming.xddly4.net2)
+.save v(xdut.xtiming.xddly4.net3) v(xdut.xtiming.xddly5.net1) v(xdut.xtiming.xddly5.net2) v(xdut.xtiming.xddly5.net3) v(xdut.xtiming.xddly6.net1) v(xdut.xtiming.xddly6.net2)
+.save v(xdut.xtiming.xddly6.net3) v(xdut.xtiming.xfgand.net1) v(xdut.xtiming.xfgand.net2) v(xdut.xtiming.xfgand.net3) v(xdut.xtiming.xfgen.net1) v(xdut.xtiming.xgood.bad)
+.save v(xdut.xtiming.xgood.common) v(xdut.xtiming.xgood.outn) v(xdut.xtiming.xgood.outp) v(xdut.xtiming.xgood.siden) v(xdut.xtiming.xgood.sidep) v(xdut.xtiming.xgood.vbldiv)
+.save v(xdut.xtiming.xgood.vbltop) v(xdut.xtiming.xgood.vdddiv) v(xdut.xtiming.xgood.vddtop) v(xdut.xtiming.xidly1.net1) v(xdut.xtiming.xidly1.net2) v(xdut.xtiming.xidly1.net3)
+.save v(xdut.xtiming.xidly2.net1) v(xdut.xtiming.xidly2.net2) v(xdut.xtiming.xidly2.net3) v(xdut.xtiming.xiso.net1) v(xdut.xtiming.xisols.inb) v(xdut.xtiming.xisols.q)
+.save v(xdut.xtiming.xisols.qb) v(xdut.xtiming.xisonor.net1) v(xdut.xtiming.xk0.net2) v(xdut.xtiming.xk0.net3) v(xdut.xtiming.xk0.net5) v(xdut.xtiming.xk1.net2)
+.save v(xdut.xtiming.xk1.net3) v(xdut.xtiming.xk1.net5) v(xdut.xtiming.xpgrow.net2) v(xdut.xtiming.xpgrow.net3) v(xdut.xtiming.xpp.net2) v(xdut.xtiming.xpp.net4)
+.save v(xdut.xtiming.xpreb.net1) v(xdut.xtiming.xrdly1.net1) v(xdut.xtiming.xrdly1.net2) v(xdut.xtiming.xrdly1.net3) v(xdut.xtiming.xrdly2.net1) v(xdut.xtiming.xrdly2.net2)
+.save v(xdut.xtiming.xrdly2.net3) v(xdut.xtiming.xread.net2) v(xdut.xtiming.xread.net4) v(xdut.xtiming.xrep.dbl) v(xdut.xtiming.xrep.fuse) v(xdut.xtiming.xrep.low)
+.save v(xdut.xtiming.xrep.lowb) v(xdut.xtiming.xrep.xbit0.fbl) v(xdut.xtiming.xrep.xbit0.fblb) v(xdut.xtiming.xrep.xbit1.fbl) v(xdut.xtiming.xrep.xbit1.fblb) v(xdut.xtiming.xrep.xbit2.fbl)
+.save v(xdut.xtiming.xrep.xbit2.fblb) v(xdut.xtiming.xrep.xbit3.fbl) v(xdut.xtiming.xrep.xbit3.fblb) v(xdut.xtiming.xrep.xbit4.fbl) v(xdut.xtiming.xrep.xbit4.fblb) v(xdut.xtiming.xrep.xbit5.fbl)
+.save v(xdut.xtiming.xrep.xbit5.fblb) v(xdut.xtiming.xrep.xrow0.fbl) v(xdut.xtiming.xrep.xrow0.fblb) v(xdut.xtiming.xrep.xrow1.fbl) v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl)
+.save v(xdut.xtiming.xrep.xrow2.fblb) v(xdut.xtiming.xrep.xrow3.fbl) v(xdut.xtiming.xrep.xrow3.fblb) v(xdut.xtiming.xrepdrv.fgb) v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb)
+.save v(xdut.xtiming.xrepdrv.pgmhi) v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.slrst) v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb) v(xdut.xtiming.xrepdrv.xfgb.net2)
+.save v(xdut.xtiming.xrepdrv.xfgb.net3) v(xdut.xtiming.xrepdrv.xlsfg.inb) v(xdut.xtiming.xrepdrv.xlsfg.q) v(xdut.xtiming.xrepdrv.xlsfg.qb) v(xdut.xtiming.xrepdrv.xlspg.inb) v(xdut.xtiming.xrepdrv.xlspg.q)
+.save v(xdut.xtiming.xrepdrv.xlspg.qb) v(xdut.xtiming.xrepdrv.xlssl.inb) v(xdut.xtiming.xrepdrv.xlssl.q) v(xdut.xtiming.xrepdrv.xlssl.qb) v(xdut.xtiming.xrepdrv.xslrst.net1) v(xdut.xtiming.xrepdrv.xspb.net2)
+.save v(xdut.xtiming.xrepdrv.xspb.net3) v(xdut.xtiming.xrowen.net1) v(xdut.xtiming.xrowor.net2) v(xdut.xtiming.xrowor.net3) v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2)
+.save v(xdut.xtiming.xrowrd.net3) v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2) v(xdut.xtiming.xsdly1.net3) v(xdut.xtiming.xsdly2.net1) v(xdut.xtiming.xsdly2.net2)
+.save v(xdut.xtiming.xsdly2.net3) v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2) v(xdut.xtiming.xsdly3.net3) v(xdut.xtiming.xse.net1) v(xdut.xtiming.xseand.net2)
+.save v(xdut.xtiming.xseand.net4)

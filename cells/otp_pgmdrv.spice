@@ -1,0 +1,52 @@
+.subckt otp_pgmdrv bl blb d pgm pstb blrst vdd vbl vwell vss
+* side requests
+xdb db d vdd vss sg13g2_inv_1
+xrstb rstb blrst vdd vss sg13g2_inv_1
+xwrbl wrbl pgm pstb d vdd vss sg13g2_nand3_1
+xwrblb wrblb pgm pstb db vdd vss sg13g2_nand3_1
+xreqbl reqbl wrbl rstb vdd vss sg13g2_nand2_1
+xreqblb reqblb wrblb rstb vdd vss sg13g2_nand2_1
+
+* pull-down turn-on delay
+xdbl1 dbl1 reqbl vdd vss sg13g2_dlygate4sd3_1
+xdbl2 dbl2 dbl1 vdd vss sg13g2_dlygate4sd3_1
+xdbl3 reqbld dbl2 vdd vss sg13g2_dlygate4sd3_1
+xdblb1 dblb1 reqblb vdd vss sg13g2_dlygate4sd3_1
+xdblb2 dblb2 dblb1 vdd vss sg13g2_dlygate4sd3_1
+xdblb3 reqblbd dblb2 vdd vss sg13g2_dlygate4sd3_1
+
+* gate enables
+xpdbl pdbl reqbl reqbld vdd vss sg13g2_and2_1
+xpdblb pdblb reqblb reqblbd vdd vss sg13g2_and2_1
+xidlbl idlbl reqbl reqbld vdd vss sg13g2_nor2_1
+xidlblb idlblb reqblb reqblbd vdd vss sg13g2_nor2_1
+xoffbl puoffbl pgm idlbl vdd vss sg13g2_nand2_1
+xoffblb puoffblb pgm idlblb vdd vss sg13g2_nand2_1
+
+* level shifters
+* The pull-up gates swing to vwell, not vbl, so that they stay off with VBL
+* absent and a bitline at VDD.
+xlspdbl pdbl gpdbl vdd vbl vss otp_ls
+xlspdblb pdblb gpdblb vdd vbl vss otp_ls
+xlspubl puoffbl gpubl vdd vwell vss otp_ls
+xlspublb puoffblb gpublb vdd vwell vss otp_ls
+xlswell pgm gwell vdd vwell vss otp_ls
+
+* bitline drivers
+xndbl bl gpdbl vss vss sg13_hv_nmos w=3u l=0.45u ng=2   ; 200 uA under 0.3 V at sf_hot, shared drain
+xndblb blb gpdblb vss vss sg13_hv_nmos w=3u l=0.45u ng=2
+xpubl bl gpubl vbl vwell sg13_hv_pmos w=1u l=0.45u
+xpublb blb gpublb vbl vwell sg13_hv_pmos w=1u l=0.45u
+
+* well switch
+xwdd vwell vbl vdd vwell sg13_hv_pmos w=2u l=0.45u
+xwbl vwell vdd vbl vwell sg13_hv_pmos w=2u l=0.45u
+xwrd vwell gwell vdd vwell sg13_hv_pmos w=2u l=0.45u   ; ties vwell to VDD in read, where VBL equals VDD
+
+* program-mode well tie
+* the cross-coupled pair above is off while VBL is within a threshold of VDD, and
+* the well floated down to 0.6 V there, so vwell is tied to VBL whenever PGM is high
+xwinvn gwellb gwell vss vss sg13_hv_nmos w=0.5u l=0.45u
+xwinvp gwellb gwell vwell vwell sg13_hv_pmos w=1u l=0.45u
+xwpg vwell gwellb vbl vwell sg13_hv_pmos w=2u l=0.45u
+.ends

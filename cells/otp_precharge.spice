@@ -1,0 +1,5 @@
+.subckt otp_precharge sbl sblb preb vdd
+xpbl sbl preb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpblb sblb preb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xeq sbl preb sblb vdd sg13_lv_pmos w=0.5u l=0.13u
+.ends

@@ -1,0 +1,31 @@
+.subckt otp_rowdrv sel rowen fgen pgm sl fg vdd vpp vss
+* row decode
+xslrst slrst sel rowen vdd vss sg13g2_nand2_2
+xspb spb sel rowen pgm vdd vss sg13g2_nand3_1
+xfgb fgb sel fgen pgm vdd vss sg13g2_nand3_1
+xpgmb pgmb pgm vdd vss sg13g2_inv_1
+
+* level shifters
+xlssl spb slup vdd vpp vss otp_ls
+xlsfg fgb fgup vdd vpp vss otp_ls
+xlspg pgm pgmhi vdd vpp vss otp_ls
+
+* sl program pull-up and hold-off
+xslp sl slup vpp vpp sg13_hv_pmos w=2u l=0.6u
+xsln sl slrst vss vss sg13_hv_nmos w=4u l=0.6u
+
+* sl read pull-up
+* The hv device blocks the read path once pgm is shifted to VPP, so SL at
+* 3.6 V cannot drive back into VDD. Its n-well is on VPP for the same reason.
+xrdp rdmid slrst vdd vdd sg13_lv_pmos w=8u l=0.13u
+xrdk sl pgmhi rdmid vpp sg13_hv_pmos w=24u l=0.6u   ; sl to 99% in 1.8 ns at ss_cold
+xpgmc pgmhi pgmb vss vss sg13_hv_nmos w=4u l=0.6u   ; holds the blocking gate at 0 V against the sl edge
+
+* fg drivers
+* Both pull-downs are on in read (110 to 190 ohm over the corners), so eight
+* 100 kOhm fuse currents lift FG by under 2% of V_N. The VPP-domain half keeps
+* FG driven while the VDD-domain half lets go.
+xfgp fg fgup vpp vpp sg13_hv_pmos w=24u l=0.6u   ; fg within 70 mV of vpp with eight broken fuses
+xfgn fg fgup vss vss sg13_hv_nmos w=30u l=0.6u
+xfgh fg fgb vss vss sg13_hv_nmos w=30u l=0.6u
+.ends

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan of otp128 was reviewed before any circuit was drawn, by working concrete cases through it by hand with the process specification's device data. No simulation was run in the review. Every finding below was fixed in the plan, and each now has the bench or test that covers it. No limit of the specification was eased.
+
+A second reading of the plan found one more case (15). It was checked by simulation of the row driver and is covered by the program bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A sense-enable replica on rhigh (about 1020 to 1700 ohm/sq over corners, -2300 ppm/K) against a fixed 500 kOhm fuse spreads dV(500k) by a factor of 1.9 between fs_cold and ff_hot.
+     - serious
+     - Replica on rppd (plus or minus 10 %, +170 ppm/K) with its select driven by a copy of the row driver and the same SL load. Window 115 to 175 mV at every corner.
+     - ``read`` at every corner prints ``dv_min_mv`` and ``dv_max_mv``. STATUS_1
+   * - 2
+     - The margin imbalance left no room for offset. At the budget edges a 2 MOhm bit with 9 mV of offset reads alike in both polarities and is not flagged.
+     - serious
+     - At least 20 mV between the imbalance and each of dV(500k) and dV(2M), at every corner. The model carries the offset and cell mismatch statistics.
+     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``. STATUS_2
+   * - 3
+     - The eight fuse currents of a row return through one FG pull-down. Seven 100 kOhm bits with a 1/0.45 um pull-down lift FG by 80 to 110 mV hot, and the 500 kOhm bit of the word drops to the 100 mV limit.
+     - serious
+     - FG pull-down sized so that the FG rise stays under 2 % of V_N.
+     - ``read`` word 0x55 with seven 100 kOhm bits and one 500 kOhm bit, at every corner.
+   * - 4
+     - A pMOS-only isolation gate stops SBL following BL below about 0.83 V at ss_cold, and a model that treats BL and SBL as one node is off by more than 15 % at 100 kOhm.
+     - serious
+     - Transmission-gate isolation (sg13_hv nMOS and pMOS). dV is measured at the sense-amplifier inputs.
+     - ``read`` measures at SBL and SBLB. The model bench is not built yet.
+   * - 5
+     - An access time taken at the last Q edge cannot see a bit that keeps its value, and the first read starts from an unknown latch state.
+     - moderate
+     - An untimed first read, then complementary words, so every Q toggles on every timed read. A Q with no 50 % crossing fails the figure.
+     - ``read`` pattern. A missing crossing is a failed measure, which voids the run.
+   * - 6
+     - A level shifter that flips at VPP = 3.6 V from a 1.08 V input overshoots below VSS and above VPP.
+     - serious
+     - Nothing switches above VDD. PSTB selects the row at VPP = VDD, and the VPP ramp is the program pulse. sg13_hv devices that see VPP have L of 0.6 um or more.
+     - ``program`` at every corner (``hv_max_v``).
+   * - 7
+     - With SL falling before FG, a just-broken fuse node follows FG and is then kicked by FG's fall. Before breakdown the same order pushes a floating node below VSS.
+     - serious
+     - FG nested inside SL, with both edges at VPP = VDD.
+     - ``program``, before and after breakdown.
+   * - 8
+     - Nothing enforced the supply order. VPP ramped with VBL at VDD stresses every unselected fuse of the row, and VDD up with VBL at 0 V forward-biases drains into a VBL n-well.
+     - serious
+     - VBL-good gate holds FG low unless VBL is well above VDD. pMOS n-wells on VWELL, the higher of VDD and VBL.
+     - STATUS_8
+   * - 9
+     - Lowering PGM with VBL still at 1.8 V turns the isolation on onto a 1.8 V bitline, and SBL rises above the 1.32 V limit of sg13_lv devices.
+     - moderate
+     - A self-timed pulse empties every bitline on leaving program mode, before the isolation turns on.
+     - STATUS_9
+   * - 10
+     - C_BL was taken as 40 fF, but the drains, the program driver, the isolation, wire and the sense amplifier's input gates give 47 to 57 fF.
+     - serious
+     - Budget of 50 fF including the input gates. Program-driver pull-downs driven from VBL. Shared select drains.
+     - Column bitline capacitance from an operating-point listing (design notes). The model bench, which prints it at every corner, is not built yet.
+   * - 11
+     - The fuse current at ss_cold is about 0.36 uA once the select's body effect is counted, and about half of that until SL is within 1 % of VDD.
+     - serious
+     - Access budget rebuilt on that current and on SL at 99 %.
+     - ``read`` at ss_cold prints ``t_sl_ns`` and ``t_access_ns``.
+   * - 12
+     - A level shifter that must also flip at 3.6 V is so weak in pull-down that SL takes 5 to 7 ns to reach 90 % at ss_cold.
+     - moderate
+     - Fixed by 6. A read pull-up for SL from the VDD domain.
+     - ``read`` prints ``t_sl_ns``.
+   * - 13
+     - Measuring fuse oxide against the body while the channel is not inverted reports 0 V for FG at 0 V over a fuse node at 1.8 V, yet the gate overlap sees 1.8 V.
+     - moderate
+     - Fuse oxide voltage is the larger of the gate-to-node voltage and, while not inverted, the gate-to-body voltage.
+     - The stress measurement's own tests include this case.
+   * - 14
+     - The CI time estimate left out the planted faults, which rerun their rows at every corner.
+     - minor
+     - Faults aimed at short benches, and the CI time recorded.
+     - CI wall time in the README.
+   * - 15
+     - With PGM and PSTB high and VBL still at VDD, the VBL-good gate holds FG low and the addressed row driver sees the same inputs as in a read. A read pull-up from VDD to SL then stays on while SL rides VPP to 3.6 V, so VPP feeds VDD.
+     - serious
+     - The row driver takes PGM, shifted to VPP inside it, and turns the read pull-up off before VPP ramps. The pull-up's n-well is on VPP.
+     - STATUS_15
