@@ -33,7 +33,7 @@ def margin_pattern():
     words = {0: (0xAA, [WEAK] * 8), 1: (0x55, [WEAK, WEAK, SOFT, SOFT, WEAK, WEAK, SOFT, SOFT])}
     for row in range(2, ROWS):
         words[row] = (0xAA, [GOOD] * 8)
-    reads = [(0, 0, 0), (1, 1, 0), (1, 1, 1)]
+    reads = [(1, 1, 0), (1, 1, 1)]
     return words, reads
 
 

@@ -31,8 +31,8 @@ let dif7 = v(xdut.xcol7.sblb) - v(xdut.xcol7.sbl)
 let supply = v(vdd)[0]
 let half = supply / 2
 
-* read 1 is a plain read; reads 2 and 3 are the margin reads with MPOL=0 and MPOL=1
-foreach k 2 3
+* margin reads of one word, MPOL=0 then MPOL=1
+foreach k 1 2
   meas tran fall$k when v(re)=$&half fall=$k
   meas tran se$k when v(xdut.se)=$&half rise=$k
   let sample = fall$k + 5n
@@ -52,19 +52,19 @@ let gapsoft = 1
 foreach b 0 1 2 3 4 5 6 7
   meas tran e$b find v(exp$b) at=$&sample
   meas tran o$b find v(ohm$b) at=$&sample
-  let differ = abs(q2$b - q3$b)
+  let differ = abs(q1$b - q2$b)
   let flag = 0
   if differ > half
     let flag = 1
   end
 
   * the read whose kick works against the bit: MPOL=0 for a 1, MPOL=1 for a 0
-  let against = e$b * d2$b - (1 - e$b) * d3$b
+  let against = e$b * d1$b - (1 - e$b) * d2$b
   if o$b > 4 & o$b < 6
     if flag > 0.5
       let flagged = flagged + 1
     end
-    if abs(q2$b / supply - e$b) > 0.5
+    if abs(q1$b / supply - e$b) > 0.5
       let errors = errors + 1
     end
     if against < gapgood

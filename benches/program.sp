@@ -1,28 +1,24 @@
-* otp128 program mode: row 5 broken to 0xA5 with the VPP ramp, before and after breakdown, then exit
+* otp128 program mode: row 5 broken to 0xA5 by two VPP pulses, before and after breakdown, then exit
 .include macro.inc
 
 .param prog_row=5 prog_word=165
-.param rbreak=1e15
-.param raise_vbl=1 return_vbl=1 vbl_absent=0 vdd_rising=0
-.param vdd_start={vdd_rising ? 0 : vdd}
-.param vbl_start={vbl_absent ? 0 : vdd}
-.param vbl_high={vbl_absent ? 0 : (raise_vbl ? vbl_prog : vdd)}
-.param vbl_end={vbl_absent ? 0 : (return_vbl ? vdd : vbl_high)}
-.param t_pgm_up=5n t_pgm_down=185n t_pstb_up=40n t_pstb_down=150n
-.param t_vbl_up=20n t_vbl_down=165n t_vpp_up=60n t_vpp_down=120n
-.param t_ramp=20n t_vbl_ramp=10n t_vdd_ramp=10n tedge=100p
+.param t_pgm_up=5n t_vbl_up=20n t_pstb1=40n t_vpp1=60n t_break=135n t_pstb2=150n t_vpp2=170n
+.param t_vbl_down=250n t_pgm_down=270n
+.param t_ramp=20n t_hold=20n t_vbl_ramp=10n tedge=100p
 
-* tester supplies
-vdd vdd 0 pwl(0 {vdd_start} 5n {vdd_start} {5n+t_vdd_ramp} {vdd})
-vpp vpp 0 pwl(0 {vdd_start} 5n {vdd_start} {5n+t_vdd_ramp} {vdd} {t_vpp_up} {vdd} {t_vpp_up+t_ramp} {vpp_prog}
-+ {t_vpp_down} {vpp_prog} {t_vpp_down+t_ramp} {vdd})
-vbl vbl 0 pwl(0 {vbl_start} {t_vbl_up} {vbl_start} {t_vbl_up+t_vbl_ramp} {vbl_high}
-+ {t_vbl_down} {vbl_high} {t_vbl_down+t_vbl_ramp} {vbl_end})
+* tester supplies, a VPP pulse inside each PSTB pulse
+vdd vdd 0 {vdd}
+vpp vpp 0 pwl(0 {vdd} {t_vpp1} {vdd} {t_vpp1+t_ramp} {vpp_prog} {t_vpp1+t_ramp+t_hold} {vpp_prog}
++ {t_vpp1+2*t_ramp+t_hold} {vdd} {t_vpp2} {vdd} {t_vpp2+t_ramp} {vpp_prog}
++ {t_vpp2+t_ramp+t_hold} {vpp_prog} {t_vpp2+2*t_ramp+t_hold} {vdd})
+vbl vbl 0 pwl(0 {vdd} {t_vbl_up} {vdd} {t_vbl_up+t_vbl_ramp} {vbl_prog}
++ {t_vbl_down} {vbl_prog} {t_vbl_down+t_vbl_ramp} {vdd})
 vdrv vdrv 0 {vdd}
 
 * tester logic through kit buffers
 vpgm pgm_src 0 pwl(0 0 {t_pgm_up} 0 {t_pgm_up+tedge} {vdd} {t_pgm_down} {vdd} {t_pgm_down+tedge} 0)
-vpstb pstb_src 0 pwl(0 0 {t_pstb_up} 0 {t_pstb_up+tedge} {vdd} {t_pstb_down} {vdd} {t_pstb_down+tedge} 0)
+vpstb pstb_src 0 pwl(0 0 {t_pstb1} 0 {t_pstb1+tedge} {vdd} {t_pstb1+90n} {vdd} {t_pstb1+90n+tedge} 0
++ {t_pstb2} 0 {t_pstb2+tedge} {vdd} {t_pstb2+90n} {vdd} {t_pstb2+90n+tedge} 0)
 vhigh high_src 0 {vdd}
 vlow low_src 0 0
 xdrv_pgm pgm pgm_src vdrv 0 sg13g2_buf_2
@@ -65,15 +61,15 @@ xwire5 q5 0 cparasitic c=10f
 xwire6 q6 0 cparasitic c=10f
 xwire7 q7 0 cparasitic c=10f
 
-* fuses of row 5 once broken, a 1 POhm resistor standing for no path before breakdown
-rbreak0 xdut.xcol0.xr5.fbl xdut.fg5 {rbreak}
-rbreak1 xdut.xcol1.xr5.fblb xdut.fg5 {rbreak}
-rbreak2 xdut.xcol2.xr5.fbl xdut.fg5 {rbreak}
-rbreak3 xdut.xcol3.xr5.fblb xdut.fg5 {rbreak}
-rbreak4 xdut.xcol4.xr5.fblb xdut.fg5 {rbreak}
-rbreak5 xdut.xcol5.xr5.fbl xdut.fg5 {rbreak}
-rbreak6 xdut.xcol6.xr5.fblb xdut.fg5 {rbreak}
-rbreak7 xdut.xcol7.xr5.fbl xdut.fg5 {rbreak}
+* fuses of row 5, broken between the two pulses while PSTB is low and VPP is at VDD
+rbreak0 xdut.xcol0.xr5.fbl xdut.fg5 r={time < t_break ? 1e15 : 100k}
+rbreak1 xdut.xcol1.xr5.fblb xdut.fg5 r={time < t_break ? 1e15 : 100k}
+rbreak2 xdut.xcol2.xr5.fbl xdut.fg5 r={time < t_break ? 1e15 : 100k}
+rbreak3 xdut.xcol3.xr5.fblb xdut.fg5 r={time < t_break ? 1e15 : 100k}
+rbreak4 xdut.xcol4.xr5.fblb xdut.fg5 r={time < t_break ? 1e15 : 100k}
+rbreak5 xdut.xcol5.xr5.fbl xdut.fg5 r={time < t_break ? 1e15 : 100k}
+rbreak6 xdut.xcol6.xr5.fblb xdut.fg5 r={time < t_break ? 1e15 : 100k}
+rbreak7 xdut.xcol7.xr5.fbl xdut.fg5 r={time < t_break ? 1e15 : 100k}
 
 * row 4 programmed earlier to 0x3C
 rold0 xdut.xcol0.xr4.fblb xdut.fg4 100k
@@ -85,57 +81,14 @@ rold5 xdut.xcol5.xr4.fbl xdut.fg4 100k
 rold6 xdut.xcol6.xr4.fblb xdut.fg4 100k
 rold7 xdut.xcol7.xr4.fblb xdut.fg4 100k
 
-* every device node for the stress measurement, and the supply currents
+* every device node for the stress measurement
 .include patterns/program_save.inc
-.save i(vdd) i(vpp) i(vbl)
 
 * the unprogrammed fuse nodes float, and a 1 TOhm shunt on every node lets the
 * operating point converge by gmin stepping instead of source stepping
 .options method=gear reltol=1e-3 rshunt=1e12
 
 .control
-* before breakdown
-tran 0.5n 240n 0 2n
-write program_before.raw
-
-* after breakdown, 100 kOhm fuses
-alterparam rbreak=100k
-reset
-tran 0.5n 240n 0 2n
-write program_after.raw
-
-* VPP ramped with VBL still at VDD
-alterparam rbreak=1e15
-alterparam raise_vbl=0
-reset
-tran 0.5n 160n 0 2n
-write program_order.raw
-let vdd_draw = -i(vdd)
-meas tran vdd_draw_low min vdd_draw from=85n to=115n
-let vdd_draw_min_ua = vdd_draw_low * 1e6
-echo "vdd_draw_min_ua = $&vdd_draw_min_ua"
-
-* PGM lowered with VBL still at 1.8 V, no word selected
-alterparam raise_vbl=1
-alterparam return_vbl=0
-alterparam t_pstb_up=1u
-alterparam t_pstb_down=2u
-alterparam t_vpp_up=1u
-alterparam t_vpp_down=2u
-alterparam t_vbl_down=1u
-alterparam t_pgm_down=60n
-reset
-tran 0.5n 120n 0 2n
-write program_exit.raw
-
-* VDD rising with VBL held at 0 V
-alterparam vbl_absent=1
-alterparam vdd_rising=1
-alterparam t_pgm_up=1u
-alterparam t_pgm_down=2u
-reset
-tran 0.5n 60n 0 2n
-meas tran vbl_sink max i(vbl) from=20n to=60n
-let vbl0_current_ua = vbl_sink * 1e6
-echo "vbl0_current_ua = $&vbl0_current_ua"
+tran 0.5n 330n 0 0.2n
+write program.raw
 .endc

@@ -8,6 +8,8 @@ any two of its terminals. A fuse (the sg13_lv nMOS of an otp_cell) is judged on
 its oxide and junction:
 
     V_ox = max(|V_G - V_N|, |V_G - V_B| while V_G - V_N < V_T(V_N - V_B))
+
+where V_T is the fuse device's threshold at the run's corner and its source-to-body voltage.
     V_j  = |V_N - V_B|
 
 so FG at 0 V over a fuse node at 1.8 V reads 1.8 V. Fuses being broken are exempt.
@@ -21,10 +23,16 @@ import sys
 
 import numpy as np
 
-# threshold of the fuse device (sg13_lv_nmos 0.15/0.13 um, tt, 27 C, 100 nA x W/L) against its
-# source-to-body voltage; the typical table is applied at every corner
+# threshold of the fuse device at 100 nA x W/L against its source-to-body voltage, from
+# benches/fuse_vt.sp (sg13_lv_nmos 0.15/0.13 um, 50 mV drain) at each corner
 VT_BODY = (0.0, 0.9, 1.8)
-VT_INVERSION = (0.42, 0.53, 0.60)
+VT_INVERSION = {
+    "tt": (0.42, 0.53, 0.60),
+    "ss_cold": (0.55, 0.64, 0.72),
+    "ff_hot": (0.27, 0.40, 0.48),
+    "sf_hot": (0.40, 0.52, 0.60),
+    "fs_cold": (0.42, 0.53, 0.60),
+}
 
 DEVICES = {
     "sg13_lv_nmos": "lv",
@@ -265,12 +273,12 @@ def is_fuse(device):
     return kind == "lv" and parent == "otp_cell" and path.rsplit(".", 1)[1] in ("xfbl", "xfblb")
 
 
-def fuse_stress(gate, drain, source, body):
+def fuse_stress(gate, drain, source, body, thresholds):
     """Largest oxide or junction voltage of a fuse over time."""
     worst = np.zeros_like(gate)
     for node in (drain, source):
         oxide = np.abs(gate - node)
-        threshold = np.interp(node - body, VT_BODY, VT_INVERSION)
+        threshold = np.interp(node - body, VT_BODY, thresholds)
         flat = np.where(gate - node < threshold, np.abs(gate - body), 0.0)
         junction = np.abs(node - body)
         worst = np.maximum(worst, np.maximum(oxide, np.maximum(flat, junction)))
@@ -286,8 +294,10 @@ def device_stress(terminals):
     return worst
 
 
-def device_table(devices, waves, exempt=()):
+def device_table(devices, waves, corner, exempt=()):
     """Each device's class, worst voltage and its time: {path: (group, volts, time)}."""
+    if corner not in VT_INVERSION:
+        raise StressError(f"no fuse threshold for corner {corner!r}")
     time = waves["time"]
     table = {}
     for device in devices:
@@ -297,7 +307,8 @@ def device_table(devices, waves, exempt=()):
             if path in exempt:
                 continue
             group = "fuse"
-            stress = fuse_stress(terminals[1], terminals[0], terminals[2], terminals[3])
+            stress = fuse_stress(terminals[1], terminals[0], terminals[2], terminals[3],
+                                 VT_INVERSION[corner])
         else:
             group = kind
             stress = device_stress(terminals)
@@ -306,10 +317,10 @@ def device_table(devices, waves, exempt=()):
     return table
 
 
-def measure(devices, waves, exempt=()):
+def measure(devices, waves, corner, exempt=()):
     """Worst voltage of each class: {'fuse': (volts, path, time), 'lv': ..., 'hv': ...}."""
     worst = {"fuse": (0.0, "", 0.0), "lv": (0.0, "", 0.0), "hv": (0.0, "", 0.0)}
-    for path, (group, volts, time) in device_table(devices, waves, exempt).items():
+    for path, (group, volts, time) in device_table(devices, waves, corner, exempt).items():
         if volts > worst[group][0]:
             worst[group] = (volts, path, time)
     return worst
@@ -336,38 +347,48 @@ def report(name, result, group):
     print(f"  worst {group} device {path} at {time * 1e9:.2f} ns")
 
 
+def program(folder, devices, params, corner):
+    """Row prog_row broken to prog_word: fuse, lv and hv figures over the whole run."""
+    broken = broken_fuses(params)
+    result = measure(devices, read_raw(os.path.join(folder, "program.raw")), corner, broken)
+    print(f"stress: {len(devices)} devices, {len(broken)} fuses broken")
+    report("fuse_max_v", result, "fuse")
+    report("lv_max_v", result, "lv")
+    report("hv_max_v", result, "hv")
+
+
+def supply(folder, devices, params, corner):
+    """Supply-order cases: every fuse with VPP ramped early, lv devices on a late exit."""
+    order = measure(devices, read_raw(os.path.join(folder, "supply_order.raw")), corner)
+    leaving = measure(devices, read_raw(os.path.join(folder, "supply_exit.raw")), corner)
+    print(f"stress: {len(devices)} devices, no fuse broken")
+    report("order_fuse_max_v", order, "fuse")
+    report("exit_lv_max_v", leaving, "lv")
+
+
+BENCHES = {"program": program, "supply": supply}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES), help="the bench whose raw files are read")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding run.sp and the raw files (default: $SIGNOFF_DIR)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="corner of the run, for the fuse threshold (default: $SIGNOFF_CORNER)")
     args = parser.parse_args(argv)
-    if not args.dir:
-        print("stress: no run folder; set SIGNOFF_DIR or give --dir", file=sys.stderr)
+    if not args.dir or not args.corner:
+        print("stress: no run folder or corner; set SIGNOFF_DIR and SIGNOFF_CORNER or give --dir and --corner",
+              file=sys.stderr)
         return 2
 
     try:
         subckts, top, params = parse_netlist(os.path.join(args.dir, "run.sp"))
         devices = flatten(subckts, top)
-        broken = broken_fuses(params)
-
-        program = {"fuse": (0.0, "", 0.0), "lv": (0.0, "", 0.0), "hv": (0.0, "", 0.0)}
-        for run in ("before", "after"):
-            result = measure(devices, read_raw(os.path.join(args.dir, f"program_{run}.raw")), broken)
-            for group in program:
-                if result[group][0] > program[group][0]:
-                    program[group] = result[group]
-        order = measure(devices, read_raw(os.path.join(args.dir, "program_order.raw")))
-        leaving = measure(devices, read_raw(os.path.join(args.dir, "program_exit.raw")))
+        BENCHES[args.bench](args.dir, devices, params, args.corner)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-
-    print(f"stress: {len(devices)} devices, {len(broken)} fuses broken")
-    report("fuse_max_v", program, "fuse")
-    report("lv_max_v", program, "lv")
-    report("hv_max_v", program, "hv")
-    report("order_fuse_max_v", order, "fuse")
-    report("exit_lv_max_v", leaving, "lv")
     return 0
 
 

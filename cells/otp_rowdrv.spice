@@ -17,7 +17,12 @@ xsln sl slrst vss vss sg13_hv_nmos w=4u l=0.6u
 * sl read pull-up
 * The hv device blocks the read path once pgm is shifted to VPP, so SL at
 * 3.6 V cannot drive back into VDD. Its n-well is on VPP for the same reason.
-xrdp rdmid slrst vdd vdd sg13_lv_pmos w=8u l=0.13u
+* The lv device is off in program mode too, and the node between the two is
+* held at 0 V whenever the row is not being read, because it floated and was
+* kicked to -0.47 V when pgm fell.
+xrdb rdb pgm sel rowen vdd vss sg13g2_nand3b_1
+xrdp rdmid rdb vdd vdd sg13_lv_pmos w=8u l=0.13u
+xrdh rdmid rdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrdk sl pgmhi rdmid vpp sg13_hv_pmos w=24u l=0.6u   ; sl to 99% in 1.8 ns at ss_cold
 xpgmc pgmhi pgmb vss vss sg13_hv_nmos w=4u l=0.6u   ; holds the blocking gate at 0 V against the sl edge
 

@@ -8,12 +8,17 @@ Sense enable too late for margin read
 
 The first replica (four selects sharing a quarter of 500 kOhm, a 4 x 4 um MIM capacitor on the dummy bitline) fired sense enable 14.0 ns after RE at tt. The 500 kOhm bits had developed 285 to 294 mV (``read``, tt), and the 2 MOhm bits 84 mV, which is above the 80 mV margin kick. ``margin`` at tt missed two of the four 2 MOhm bits, since the kick could not overturn them in either polarity.
 
-The replica now has eight selects sharing an eighth of 500 kOhm, so its current doubles, and a 3 x 3 um capacitor. Sense enable comes 8.2 ns after RE, and ``read`` at tt gives 150 mV at the 500 kOhm bits, with an access time of 8.6 ns.
+The replica now has eight selects sharing an eighth of 500 kOhm, so its current doubles, and a 3 x 3 um capacitor. Sense enable then came 8.2 ns after RE, and ``read`` at tt gave 150 mV at the 500 kOhm bits, with an access time of 8.6 ns, before the sense amplifier below was changed.
 
 Sense-amplifier offset
 ----------------------
 
-The first sense amplifier had its input pair at 2/0.6 um but its cross-coupled latch at 1/0.13 um. ``offset`` at tt gave a sigma of 28.4 mV over 40 samples, against 8 mV. The latch devices, whose mismatch reaches the input with little gain before regeneration, set the offset.
+The first sense amplifier had its input pair at 2/0.6 um but its cross-coupled latch at 1/0.13 um, with a 2/0.13 um tail. ``offset`` at tt gave a sigma of 28.4 mV over 40 samples, against 8 mV. Two causes were found on a scratch bench of the amplifier alone:
+
+- The strong tail pulled the input pair's drains to ground before the latch regenerated, so the pair was in triode and gave no gain over the latch. Each latch nMOS (about 11 mV of threshold sigma) reached the input almost one to one.
+- The NAND set-reset output latch loaded the two latch nodes through different pins and started from its midpoint, so near the trip point it steered the decision. With no mismatch at all, Q was wrong at -30 mV.
+
+The amplifier now has a 0.5/0.5 um tail, a 4/0.6 um input pair, 2 x 2 um MIM capacitors on the pair's drains so that it keeps its gain while the latch takes over, longer latch devices (nMOS 3/0.6 um, pMOS 1/0.3 um), and equal inverters into a NOR set-reset latch. ``offset`` gives 4.36 mV at tt. The wider pair added about 3 fF to each SBL, which lowered the margin kick from 81.8 to 74.9 mV, so the kick capacitors were lengthened from 1.2 to 1.32 um for 81.7 mV. Read energy at tt rose from 2.53 to 3.08 pJ (``read``, tt).
 
 VBL-good divider kicked by its own clock
 ----------------------------------------
@@ -30,16 +35,37 @@ FG drooping below SL after breakdown
 
 After breakdown, eight 100 kOhm fuses draw about 290 uA from FG at 3.6 V. The 8 um FG pull-up dropped 0.21 V, so on the VPP ramp down the unselected fuse node, which follows SL less a threshold, stood within a threshold of FG. That fuse's channel was then taken as not inverted and its gate-to-body voltage of 2.17 V counted (``program``, tt). The FG pull-up is now 24 um.
 
+Floating node in the SL read pull-up
+------------------------------------
+
+The read pull-up of SL is an sg13_lv pMOS from VDD in series with an sg13_hv pMOS that PGM, shifted to VPP, turns off in program mode. Between program pulses both were off for unselected rows, and the node between them floated up to 1.37 V during the VPP hold and was kicked to -0.47 V through the wide hv device's gate when PGM fell. The lv device then saw 1.67 V (``program``, tt). The same node also floated in read for every unselected row, where both devices are off, and a second kick when PGM fell left it at -0.47 V. The lv device is now off throughout program mode, and a small sg13_lv nMOS holds the node at 0 V whenever the row is not being read.
+
+Overshoot at the top of the VPP ramp
+------------------------------------
+
+With ngspice's time step allowed up to 2 ns, the FG level-shifter output of every unselected row rose 3 mV above VPP just after the ramp ended, and ``program`` reported 3.603 V on an sg13_hv device. A block bench of the row driver gave 3.1 mV at reltol 1e-3, 0.7 mV at 1e-4 and 65 uV at 1e-5, and none with the step held to 0.2 ns, so the overshoot is numerical. The program and supply benches now hold the step to 0.2 ns.
+
+Fuse inversion threshold at the corners
+---------------------------------------
+
+The stress measurement first took the fuse channel as inverted above the typical threshold at every corner. During the VPP ramp the unselected fuse node follows SL less the select's threshold, so the fuse has only 0.6 to 0.9 V of gate drive, and at ff_hot the measurement then counted a gate-to-body voltage of 2.53 V (``program``, ff_hot). The fuse device's threshold at ff_hot is 0.48 V at 1.8 V source-to-body, against 0.60 V at tt (``fuse_vt``), so the measurement now takes the threshold of the run's corner.
+
+VBL pin at power-up
+-------------------
+
+With VBL held at 0 V while VDD rises, the pin carries a 100 uA spike for about a nanosecond when the power-up bitline reset ends, as the level shifters on VBL switch with their n-well at 0 V, and then 54 nA (``supply``, tt). The row is on the steady current after power-up, and the peak is printed beside it.
+
 Program bench operating point
 -----------------------------
 
-The operating point of the whole macro in program mode does not converge by gmin stepping, and ngspice falls back to source stepping, which converges. The program bench therefore takes about a minute longer than its transient alone.
+The operating point of the whole macro did not converge by gmin stepping, and ngspice fell back to source stepping, which took 133 s at tt before any transient. The fuse nodes of unprogrammed cells are held only by oxide leakage and junctions. A 1 TOhm shunt from every node (``rshunt``) lets dynamic gmin stepping converge in 48 s, and every macro bench sets it.
 
 Bench measurements in the ngspice control language
 --------------------------------------------------
 
-Three faults in the benches themselves were met and fixed:
+Four faults in the benches themselves were met and fixed:
 
 - A variable followed by a dot (``$b.``) is not substituted, so the differentials are formed in vectors ``dif0`` to ``dif7`` before the measurement loops.
 - ``let flag = abs(a - b) > vdd / 2`` does not give 0 or 1, and ``margin`` counted two 500 kOhm bits as flagged at tt while the sense-input differentials showed all four reading alike. The comparison is now an ``if`` on two plain vectors.
-- A vector made after one ``tran`` is gone once the next ``tran`` runs, so the program bench prints each figure right after its measurement.
+- A vector made after one ``tran`` is gone once the next ``tran`` runs, so the supply bench prints each figure right after its measurement.
+- With VDD ramped from 0 V and the bench's own input buffers on a fixed 1.2 V supply, the VBL-absent case stopped with a time step too small at one of those buffers. The buffers' supply now ramps with VDD.

@@ -3,7 +3,7 @@ Design review
 
 The plan of otp128 was reviewed before any circuit was drawn, by working concrete cases through it by hand with the process specification's device data. No simulation was run in the review. Every finding below was fixed in the plan, and each now has the bench or test that covers it. No limit of the specification was eased.
 
-A second reading of the plan found one more case (15). It was checked by simulation of the row driver and is covered by the program bench.
+A second reading of the plan found one more case (15). It is covered by a supply-order case of its own in the ``supply`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ A second reading of the plan found one more case (15). It was checked by simulat
      - A sense-enable replica on rhigh (about 1020 to 1700 ohm/sq over corners, -2300 ppm/K) against a fixed 500 kOhm fuse spreads dV(500k) by a factor of 1.9 between fs_cold and ff_hot.
      - serious
      - Replica on rppd (plus or minus 10 %, +170 ppm/K) with its select driven by a copy of the row driver and the same SL load. Window 115 to 175 mV at every corner.
-     - ``read`` at every corner prints ``dv_min_mv`` and ``dv_max_mv``. STATUS_1
+     - ``read`` at every corner prints ``dv_min_mv`` and ``dv_max_mv``. The replica was sized at tt only, and its tracking over the corners is left for the corner step.
    * - 2
      - The margin imbalance left no room for offset. At the budget edges a 2 MOhm bit with 9 mV of offset reads alike in both polarities and is not flagged.
      - serious
      - At least 20 mV between the imbalance and each of dV(500k) and dV(2M), at every corner. The model carries the offset and cell mismatch statistics.
-     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``. STATUS_2
+     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``. The 20 mV gaps are checked by reading the figures, with no row of their own, and the corners are left for the corner step. The model is not built yet.
    * - 3
      - The eight fuse currents of a row return through one FG pull-down. Seven 100 kOhm bits with a 1/0.45 um pull-down lift FG by 80 to 110 mV hot, and the 500 kOhm bit of the word drops to the 100 mV limit.
      - serious
@@ -53,12 +53,12 @@ A second reading of the plan found one more case (15). It was checked by simulat
      - Nothing enforced the supply order. VPP ramped with VBL at VDD stresses every unselected fuse of the row, and VDD up with VBL at 0 V forward-biases drains into a VBL n-well.
      - serious
      - VBL-good gate holds FG low unless VBL is well above VDD. pMOS n-wells on VWELL, the higher of VDD and VBL.
-     - STATUS_8
+     - ``supply`` prints ``order_fuse_max_v`` (VPP ramped with VBL at VDD) and ``vbl0_current_ua`` (VDD up with VBL at 0 V), each a row of the project's configuration, at tt only. The other corners are left for the corner step.
    * - 9
      - Lowering PGM with VBL still at 1.8 V turns the isolation on onto a 1.8 V bitline, and SBL rises above the 1.32 V limit of sg13_lv devices.
      - moderate
      - A self-timed pulse empties every bitline on leaving program mode, before the isolation turns on.
-     - STATUS_9
+     - ``supply`` prints ``exit_lv_max_v`` for PGM lowered with VBL at 1.8 V, a row of the project's configuration at tt.
    * - 10
      - C_BL was taken as 40 fF, but the drains, the program driver, the isolation, wire and the sense amplifier's input gates give 47 to 57 fF.
      - serious
@@ -88,4 +88,4 @@ A second reading of the plan found one more case (15). It was checked by simulat
      - With PGM and PSTB high and VBL still at VDD, the VBL-good gate holds FG low and the addressed row driver sees the same inputs as in a read. A read pull-up from VDD to SL then stays on while SL rides VPP to 3.6 V, so VPP feeds VDD.
      - serious
      - The row driver takes PGM, shifted to VPP inside it, and turns the read pull-up off before VPP ramps. The pull-up's n-well is on VPP.
-     - STATUS_15
+     - ``supply`` prints ``vdd_draw_min_ua``, the least current drawn from VDD during the VPP hold with VBL left at VDD, a row of the project's configuration at tt. A negative figure would be VPP feeding VDD.

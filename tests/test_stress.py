@@ -33,7 +33,7 @@ class KnownAnswers(unittest.TestCase):
         subckts, top, _ = stress.parse_netlist(deck)
         cls.devices = stress.flatten(subckts, top)
         cls.waves = stress.read_raw(raw)
-        cls.table = stress.device_table(cls.devices, cls.waves)
+        cls.table = stress.device_table(cls.devices, cls.waves, "tt")
 
     @classmethod
     def tearDownClass(cls):
@@ -83,14 +83,25 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(volts, 3.2, delta=0.005)
 
     def test_worst_of_each_group(self):
-        worst = stress.measure(self.devices, self.waves)
+        worst = stress.measure(self.devices, self.waves, "tt")
         self.assertAlmostEqual(worst["fuse"][0], 3.6, delta=0.005)
         self.assertAlmostEqual(worst["lv"][0], 1.25, delta=0.005)
         self.assertAlmostEqual(worst["hv"][0], 3.6, delta=0.005)
 
+    def test_threshold_follows_the_corner(self):
+        # 0.5 V of gate drive at 1.8 V source-to-body inverts the channel at ff_hot only,
+        # so there the 1.8 V junction is the worst and at tt the 2.3 V gate-to-body
+        table = stress.device_table(self.devices, self.waves, "ff_hot")
+        self.assertAlmostEqual(table["xdut.xr5.xfbl"][1], 1.8, delta=0.005)
+        self.assertAlmostEqual(self.volts("xdut.xr5.xfbl"), 2.3, delta=0.005)
+
+    def test_unknown_corner_fails(self):
+        with self.assertRaises(stress.StressError):
+            stress.device_table(self.devices, self.waves, "nokit_corner")
+
     def test_exempt_fuses_are_left_out(self):
         exempt = {"xdut.xr1.xfblb", "xdut.xr2.xfbl", "xdut.xr3.xfblb", "xdut.xr5.xfbl"}
-        worst = stress.measure(self.devices, self.waves, exempt)
+        worst = stress.measure(self.devices, self.waves, "tt", exempt)
         self.assertAlmostEqual(worst["fuse"][0], 2.0, delta=0.005)
 
 
@@ -107,14 +118,14 @@ class WorstPicking(unittest.TestCase):
 
     def test_both_orders(self):
         low, high = [0.0, 3.0, 0.0], [0.0, 0.0, 3.4]
-        one = stress.measure(self.devices, self.waves(low, high))["hv"]
-        two = stress.measure(self.devices, self.waves(high, low))["hv"]
+        one = stress.measure(self.devices, self.waves(low, high), "tt")["hv"]
+        two = stress.measure(self.devices, self.waves(high, low), "tt")["hv"]
         self.assertEqual((one[1], one[0]), ("xdut.xsecond", 3.4))
         self.assertEqual((two[1], two[0]), ("xdut.xfirst", 3.4))
         self.assertEqual(one[2], 2e-9)
 
     def test_negative_swing_counts(self):
-        worst = stress.measure(self.devices, self.waves([0.0, -3.5, 0.0], [0.0, 3.0, 0.0]))["hv"]
+        worst = stress.measure(self.devices, self.waves([0.0, -3.5, 0.0], [0.0, 3.0, 0.0]), "tt")["hv"]
         self.assertEqual(worst[:2], (3.5, "xdut.xfirst"))
 
 
@@ -169,7 +180,7 @@ class BadInputs(unittest.TestCase):
         devices = [("xdut.xm", "lv", "block", ["absent", "0", "0", "0"])]
         waves = {"time": np.array([0.0, 1e-9])}
         with self.assertRaises(stress.StressError):
-            stress.measure(devices, waves)
+            stress.measure(devices, waves, "tt")
 
     def test_unknown_subcircuit(self):
         deck = self.write("unknown.sp", "title\nxdut a b mystery\n.end\n")
@@ -186,11 +197,16 @@ class BadInputs(unittest.TestCase):
 
     def test_run_folder_without_waveforms_fails(self):
         shutil.copy(CASE, os.path.join(self.folder, "run.sp"))
-        self.assertNotEqual(stress.main(["--dir", self.folder]), 0)
+        self.assertNotEqual(stress.main(["program", "--dir", self.folder, "--corner", "tt"]), 0)
+        self.assertNotEqual(stress.main(["supply", "--dir", self.folder, "--corner", "tt"]), 0)
 
     def test_no_run_folder_fails(self):
         os.environ.pop("SIGNOFF_DIR", None)
-        self.assertNotEqual(stress.main([]), 0)
+        self.assertNotEqual(stress.main(["program", "--corner", "tt"]), 0)
+
+    def test_no_corner_fails(self):
+        os.environ.pop("SIGNOFF_CORNER", None)
+        self.assertNotEqual(stress.main(["program", "--dir", self.folder]), 0)
 
 
 if __name__ == "__main__":
