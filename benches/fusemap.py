@@ -10,7 +10,7 @@ import pathlib
 import sys
 
 ROWS, COLUMNS = 16, 8
-START, CYCLE, STROBE, EDGE = 15e-9, 50e-9, 35e-9, 100e-12
+START, CYCLE, STROBE, EDGE = 40e-9, 50e-9, 35e-9, 100e-12
 GOOD, WEAK, SOFT = 100e3, 500e3, 2e6
 
 

@@ -3,8 +3,7 @@
 .include patterns/margin.inc
 .include read_drive.inc
 
-* the unprogrammed fuse nodes float, and a 1 TOhm shunt on every node lets the
-* operating point converge by gmin stepping instead of source stepping
+* a 1 TOhm shunt holds the floating fuse nodes through the power-up
 .options method=gear reltol=1e-3 rshunt=1e12
 .tran 0.2n {tstop}
 
@@ -28,7 +27,7 @@ let dif5 = v(xdut.xcol5.sblb) - v(xdut.xcol5.sbl)
 let dif6 = v(xdut.xcol6.sblb) - v(xdut.xcol6.sbl)
 let dif7 = v(xdut.xcol7.sblb) - v(xdut.xcol7.sbl)
 
-let supply = v(vdd)[0]
+let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply / 2
 
 * margin reads of one word, MPOL=0 then MPOL=1

@@ -3,8 +3,7 @@
 .include patterns/read_all.inc
 .include read_drive.inc
 
-* the unprogrammed fuse nodes float, and a 1 TOhm shunt on every node lets the
-* operating point converge by gmin stepping instead of source stepping
+* a 1 TOhm shunt holds the floating fuse nodes through the power-up
 .options method=gear reltol=1e-3 rshunt=1e12
 .tran 0.2n {tstop}
 
@@ -13,7 +12,7 @@ save v(re) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
 + v(exp0) v(exp1) v(exp2) v(exp3) v(exp4) v(exp5) v(exp6) v(exp7)
 run
 
-let supply = v(vdd)[0]
+let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply / 2
 let errors = 0
 

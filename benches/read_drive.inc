@@ -1,8 +1,10 @@
 * supplies of a read: VPP and VBL tied to VDD, bench logic on its own supply
-vdd vdd 0 {vdd}
-vpp vpp 0 {vdd}
-vbl vbl 0 {vdd}
-vdrv vdrv 0 {vdd}
+* the run powers up from 0 V, because the macro's operating point with its supplies
+* up converges only by source stepping, and not at every corner
+vdd vdd 0 pwl(0 0 2n {vdd})
+vpp vpp 0 pwl(0 0 2n {vdd})
+vbl vbl 0 pwl(0 0 2n {vdd})
+vdrv vdrv 0 pwl(0 0 2n {vdd})
 
 * inputs through kit buffers from 100 ps edges
 vre re_src 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tstrobe} {tcycle})

@@ -13,7 +13,8 @@ where V_T is the fuse device's threshold at the run's corner and its source-to-b
     V_j  = |V_N - V_B|
 
 so FG at 0 V over a fuse node at 1.8 V reads 1.8 V. Fuses being broken are exempt.
-Kit resistors and capacitors are not judged.
+Kit resistors and capacitors are not judged. Program mode is judged from the rise of PGM
+(the deck's t_pgm_up) to the end of the run, so the bench's power-up is left out.
 """
 
 import argparse
@@ -294,10 +295,14 @@ def device_stress(terminals):
     return worst
 
 
-def device_table(devices, waves, corner, exempt=()):
-    """Each device's class, worst voltage and its time: {path: (group, volts, time)}."""
+def device_table(devices, waves, corner, exempt=(), start=0.0):
+    """Each device's class, worst voltage and its time from `start` on: {path: (group, volts, time)}."""
     if corner not in VT_INVERSION:
         raise StressError(f"no fuse threshold for corner {corner!r}")
+    if start >= waves["time"][-1]:
+        raise StressError(f"the run ends before {start:g} s")
+    window = waves["time"] >= start
+    waves = {name: values[window] for name, values in waves.items()}
     time = waves["time"]
     table = {}
     for device in devices:
@@ -317,13 +322,35 @@ def device_table(devices, waves, corner, exempt=()):
     return table
 
 
-def measure(devices, waves, corner, exempt=()):
+def measure(devices, waves, corner, exempt=(), start=0.0):
     """Worst voltage of each class: {'fuse': (volts, path, time), 'lv': ..., 'hv': ...}."""
     worst = {"fuse": (0.0, "", 0.0), "lv": (0.0, "", 0.0), "hv": (0.0, "", 0.0)}
-    for path, (group, volts, time) in device_table(devices, waves, corner, exempt).items():
+    for path, (group, volts, time) in device_table(devices, waves, corner, exempt, start).items():
         if volts > worst[group][0]:
             worst[group] = (volts, path, time)
     return worst
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (35n, 1.5u, 2meg)."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise StressError(f"not a number: {text!r}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise StressError(f"not a number: {text!r}")
+    return value * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def program_start(params):
+    """Program mode begins when PGM rises; the power-up before it is not judged."""
+    if "t_pgm_up" not in params:
+        raise StressError("the deck sets no t_pgm_up")
+    return spice_number(params["t_pgm_up"])
 
 
 def broken_fuses(params, under="xdut"):
@@ -350,7 +377,8 @@ def report(name, result, group):
 def program(folder, devices, params, corner):
     """Row prog_row broken to prog_word: fuse, lv and hv figures over the whole run."""
     broken = broken_fuses(params)
-    result = measure(devices, read_raw(os.path.join(folder, "program.raw")), corner, broken)
+    start = program_start(params)
+    result = measure(devices, read_raw(os.path.join(folder, "program.raw")), corner, broken, start)
     print(f"stress: {len(devices)} devices, {len(broken)} fuses broken")
     report("fuse_max_v", result, "fuse")
     report("lv_max_v", result, "lv")
@@ -359,8 +387,9 @@ def program(folder, devices, params, corner):
 
 def supply(folder, devices, params, corner):
     """Supply-order cases: every fuse with VPP ramped early, lv devices on a late exit."""
-    order = measure(devices, read_raw(os.path.join(folder, "supply_order.raw")), corner)
-    leaving = measure(devices, read_raw(os.path.join(folder, "supply_exit.raw")), corner)
+    start = program_start(params)
+    order = measure(devices, read_raw(os.path.join(folder, "supply_order.raw")), corner, (), start)
+    leaving = measure(devices, read_raw(os.path.join(folder, "supply_exit.raw")), corner, (), start)
     print(f"stress: {len(devices)} devices, no fuse broken")
     report("order_fuse_max_v", order, "fuse")
     report("exit_lv_max_v", leaving, "lv")

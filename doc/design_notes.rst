@@ -20,6 +20,11 @@ The first sense amplifier had its input pair at 2/0.6 um but its cross-coupled l
 
 The amplifier now has a 0.5/0.5 um tail, a 4/0.6 um input pair, 2 x 2 um MIM capacitors on the pair's drains so that it keeps its gain while the latch takes over, longer latch devices (nMOS 3/0.6 um, pMOS 1/0.3 um), and equal inverters into a NOR set-reset latch. ``offset`` gives 4.36 mV at tt. The wider pair added about 3 fF to each SBL, which lowered the margin kick from 81.8 to 74.9 mV, so the kick capacitors were lengthened from 1.2 to 1.32 um for 81.7 mV. Read energy at tt rose from 2.53 to 3.08 pJ (``read``, tt).
 
+Bitline capacitance
+-------------------
+
+A small-signal run of the offset bench's circuit at tt, with SE low and the isolation on, gives 31.3 fF at BL with the first sense amplifier and 34.6 fF with the resized one, against a budget of 50 fF. The run was made on a scratch copy of the bench and is not part of CI.
+
 VBL-good divider kicked by its own clock
 ----------------------------------------
 
@@ -53,12 +58,12 @@ The stress measurement first took the fuse channel as inverted above the typical
 VBL pin at power-up
 -------------------
 
-With VBL held at 0 V while VDD rises, the pin carries a 100 uA spike for about a nanosecond when the power-up bitline reset ends, as the level shifters on VBL switch with their n-well at 0 V, and then 54 nA (``supply``, tt). The row is on the steady current after power-up, and the peak is printed beside it.
+With VBL held at 0 V while VDD rises, the pin carries a 100 uA spike for about a nanosecond when the power-up bitline reset ends, and then 54 nA (``supply``, tt). The path of the spike has not been traced. The program driver alone, simulated with VBL at 0 V, draws 0.24 nA from the pin. The row is on the steady current after power-up, and the peak is printed beside it.
 
-Program bench operating point
------------------------------
+Operating point of the macro
+----------------------------
 
-The operating point of the whole macro did not converge by gmin stepping, and ngspice fell back to source stepping, which took 133 s at tt before any transient. The fuse nodes of unprogrammed cells are held only by oxide leakage and junctions. A 1 TOhm shunt from every node (``rshunt``) lets dynamic gmin stepping converge in 48 s, and every macro bench sets it.
+The operating point of the whole macro with its supplies up did not converge by gmin stepping, and ngspice fell back to source stepping, which took 133 s at tt before any transient. The fuse nodes of unprogrammed cells are held only by oxide leakage and junctions, and a 1 TOhm shunt from every node (``rshunt``) let dynamic gmin stepping converge in 48 s. Once the well tie and the pull-up keeper were added, gmin stepping failed again at every corner, and at fs_cold source stepping failed too (``program``, fs_cold). Every macro bench now starts with its supplies at 0 V, where the operating point is trivial, and powers up in 2 ns. The power-up bitline reset and the precharge have settled before the first read at 40 ns or before PGM rises at 35 ns.
 
 Bench measurements in the ngspice control language
 --------------------------------------------------

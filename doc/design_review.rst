@@ -63,7 +63,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - C_BL was taken as 40 fF, but the drains, the program driver, the isolation, wire and the sense amplifier's input gates give 47 to 57 fF.
      - serious
      - Budget of 50 fF including the input gates. Program-driver pull-downs driven from VBL. Shared select drains.
-     - Column bitline capacitance from an operating-point listing (design notes). The model bench, which prints it at every corner, is not built yet.
+     - The capacitance at BL of a column with every row off, from a small-signal run of the offset bench's circuit at tt, is 34.6 fF (design notes). The model bench, which would print it at every corner, is not built yet.
    * - 11
      - The fuse current at ss_cold is about 0.36 uA once the select's body effect is counted, and about half of that until SL is within 1 % of VDD.
      - serious

@@ -129,6 +129,30 @@ class WorstPicking(unittest.TestCase):
         self.assertEqual(worst[:2], (3.5, "xdut.xfirst"))
 
 
+class Window(unittest.TestCase):
+    devices = [("xdut.xm", "lv", "block", ["a", "0", "0", "0"])]
+    waves = {"time": np.array([0.0, 1e-9, 2e-9, 3e-9]), "a": np.array([0.0, 1.5, 1.0, 0.5])}
+
+    def test_start_leaves_out_what_comes_before(self):
+        self.assertEqual(stress.measure(self.devices, self.waves, "tt")["lv"][:2], (1.5, "xdut.xm"))
+        self.assertEqual(stress.measure(self.devices, self.waves, "tt", (), 2e-9)["lv"][0], 1.0)
+
+    def test_start_after_the_run_fails(self):
+        with self.assertRaises(stress.StressError):
+            stress.measure(self.devices, self.waves, "tt", (), 5e-9)
+
+    def test_spice_numbers(self):
+        self.assertAlmostEqual(stress.spice_number("35n"), 35e-9)
+        self.assertAlmostEqual(stress.spice_number("1.5u"), 1.5e-6)
+        self.assertAlmostEqual(stress.spice_number("2meg"), 2e6)
+        self.assertAlmostEqual(stress.spice_number("100k"), 1e5)
+        self.assertAlmostEqual(stress.spice_number("1e-9"), 1e-9)
+        with self.assertRaises(stress.StressError):
+            stress.spice_number("{t_power}")
+        with self.assertRaises(stress.StressError):
+            stress.program_start({})
+
+
 class BrokenFuses(unittest.TestCase):
     def test_word_picks_sides(self):
         broken = stress.broken_fuses({"prog_row": "5", "prog_word": "165"})
