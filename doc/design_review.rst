@@ -18,12 +18,12 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - A sense-enable replica on rhigh (about 1020 to 1700 ohm/sq over corners, -2300 ppm/K) against a fixed 500 kOhm fuse spreads dV(500k) by a factor of 1.9 between fs_cold and ff_hot.
      - serious
      - Replica on rppd (plus or minus 10 %, +170 ppm/K) with its select driven by a copy of the row driver and the same SL load. Window 115 to 175 mV at every corner.
-     - ``read`` at every corner prints ``dv_min_mv`` and ``dv_max_mv``. The replica was sized at tt only, and its tracking over the corners is left for the corner step.
+     - ``read`` at every corner prints ``dv_min_mv`` and ``dv_max_mv``. In the CI run the 500 kOhm differential lies between 124 and 151 mV over the five corners, inside the window. The replica was sized at tt only.
    * - 2
      - The margin imbalance left no room for offset. At the budget edges a 2 MOhm bit with 9 mV of offset reads alike in both polarities and is not flagged.
      - serious
      - At least 20 mV between the imbalance and each of dV(500k) and dV(2M), at every corner. The model carries the offset and cell mismatch statistics.
-     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``. The 20 mV gaps are checked by reading the figures, with no row of their own, and the corners are left for the corner step. The model is not built yet.
+     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``. In the CI run they are 23.7 to 67.2 mV and 29.9 to 42.6 mV, read off the run, since they have no row of their own. The model, which would give the flag rates with offset, is not built yet.
    * - 3
      - The eight fuse currents of a row return through one FG pull-down. Seven 100 kOhm bits with a 1/0.45 um pull-down lift FG by 80 to 110 mV hot, and the 500 kOhm bit of the word drops to the 100 mV limit.
      - serious
@@ -43,12 +43,12 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - A level shifter that flips at VPP = 3.6 V from a 1.08 V input overshoots below VSS and above VPP.
      - serious
      - Nothing switches above VDD. PSTB selects the row at VPP = VDD, and the VPP ramp is the program pulse. sg13_hv devices that see VPP have L of 0.6 um or more.
-     - ``program`` at every corner (``hv_max_v``).
+     - ``program`` at every corner (``hv_max_v``). Not met at ss_cold and sf_hot (3.601 V), and pending.
    * - 7
      - With SL falling before FG, a just-broken fuse node follows FG and is then kicked by FG's fall. Before breakdown the same order pushes a floating node below VSS.
      - serious
      - FG nested inside SL, with both edges at VPP = VDD.
-     - ``program``, before and after breakdown.
+     - ``program``, one run with a pulse before and a pulse after breakdown. ``fuse_max_v`` is not met at ss_cold, ff_hot and fs_cold (up to 2.212 V), and pending.
    * - 8
      - Nothing enforced the supply order. VPP ramped with VBL at VDD stresses every unselected fuse of the row, and VDD up with VBL at 0 V forward-biases drains into a VBL n-well.
      - serious
@@ -58,7 +58,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - Lowering PGM with VBL still at 1.8 V turns the isolation on onto a 1.8 V bitline, and SBL rises above the 1.32 V limit of sg13_lv devices.
      - moderate
      - A self-timed pulse empties every bitline on leaving program mode, before the isolation turns on.
-     - ``supply`` prints ``exit_lv_max_v`` for PGM lowered with VBL at 1.8 V, a row of the project's configuration at tt.
+     - ``supply`` prints ``exit_lv_max_v`` for PGM lowered with VBL at 1.8 V, a row of the project's configuration at tt. The bitlines are emptied, but an internal node of a program driver's gate is kicked below VSS, and the row is not met (1.432 V) and pending.
    * - 10
      - C_BL was taken as 40 fF, but the drains, the program driver, the isolation, wire and the sense amplifier's input gates give 47 to 57 fF.
      - serious

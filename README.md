@@ -26,7 +26,46 @@ Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit devices and standard cells, with estimated wire loads), in the `signoff run` that CI makes, and names the bench that printed it. Corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_hot (1.08 V, 105 C) and fs_cold (1.32 V, -40 C). No layout exists yet, so nothing is extracted.
+
+| Row | Limit | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
+|---|---|---|---|---|---|---|---|---|
+| Read access, 500 kOhm (ns) | at most 30 | read | 9.24 | 14.33 | 7.13 | 11.14 | 7.68 | met on the schematic |
+| Read access, stretch (ns) | at most 20 | read | 9.24 | 14.33 | 7.13 | 11.14 | 7.68 | met on the schematic |
+| Bitline differential, 500 kOhm (mV) | at least 100 | read | 139.7 | 124.1 | 150.8 | 127.6 | 150.2 | met |
+| Bits read wrong | 0 | read | 0 | 0 | 0 | 0 | 0 | met |
+| Bits read wrong, all 16 words | 0 | read_all | 0 | | | | | met |
+| Sense offset sigma, 40 samples (mV) | at most 8 | offset | 4.36 | | | | | met |
+| 2 MOhm bits not flagged | 0 | margin | 0 | 0 | 0 | 0 | 0 | met |
+| 500 kOhm bits flagged | 0 | margin | 0 | 0 | 0 | 0 | 0 | met |
+| Unselected fuse in program mode (V) | at most 2.0 | program | 1.904 | 2.011 | 2.212 | 1.957 | 2.083 | not met, pending |
+| Other sg13_lv device in program mode (V) | at most 1.32 | program | 1.548 | 1.509 | 1.581 | 1.385 | 1.696 | not met, pending |
+| sg13_hv device in program mode (V) | at most 3.6 | program | 3.600 | 3.601 | 3.600 | 3.601 | 3.600 | not met, pending |
+| Read energy per word (pJ) | at most 4 | read | 3.21 | | | | | met |
+| Model error of dV (%) | at most 15 | model | | | | | | not built |
+| Sequencer bench failures, outputs unknown after reset | 0 | sequencer | | | | | | not built |
+| Flow violations and slack | 0 | flow | | | | | | not built |
+
+The project's own rows cover supply-order faults in program mode, at tt only in this step.
+
+| Row | Limit | Bench | tt | Status |
+|---|---|---|---|---|
+| Least VDD current with VPP at 3.6 V and VBL left at VDD (uA) | at least 0 | supply | 10.99 | met |
+| Any fuse with VPP ramped and VBL left at VDD (V) | at most 2.0 | supply | 1.212 | met |
+| sg13_lv device with PGM lowered and VBL at 1.8 V (V) | at most 1.32 | supply | 1.432 | not met, pending |
+| Steady VBL-pin current with VBL at 0 V and VDD up (uA) | at most 10 | supply | 0.080 | met |
+
+Other figures that the same run printed:
+
+| Figure | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| Largest bitline differential, 500 kOhm (mV) | read | 140.2 | 132.5 | 151.4 | 128.7 | 151.3 |
+| SL to 99% of VDD after RE (ns) | read | 1.69 | 2.78 | 1.28 | 2.13 | 1.33 |
+| Read energy per word (pJ) | read | 3.21 | 2.45 | 4.81 | 2.72 | 3.88 |
+| Margin gap, 500 kOhm side (mV) | margin | 55.6 | 23.7 | 67.2 | 54.2 | 57.9 |
+| Margin gap, 2 MOhm side (mV) | margin | 36.6 | 36.6 | 33.7 | 29.9 | 42.6 |
+
+Read energy is a row at tt only, and the other corners are shown for information. The margin gaps are the differentials, signed so that positive is right, in the margin read whose imbalance works against the bit. The planted fault (MPOL wired so that both polarities kick the same side) was caught by the margin row in the same run.
 
 ## Pins
 
@@ -59,7 +98,9 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | read_all | tt | all 16 words, 100 kOhm and 500 kOhm fuses mixed on both sides |
 | offset | tt, 40 mismatch samples | the sense amplifier inside a column, by bisection of the input |
 | margin | every corner | one word of four 500 kOhm and four 2 MOhm bits, read with both polarities |
-| program | every corner | row 5 broken to 0xA5 before and after breakdown, with program-mode exit, and three supply-order cases |
+| program | every corner | row 5 broken to 0xA5 by two VPP pulses, before and after breakdown, then program-mode exit |
+| supply | tt | VPP ramped with VBL at VDD, PGM lowered with VBL at 1.8 V, VDD up with VBL at 0 V |
+| fuse_vt | any corner | the fuse device's threshold against body bias, which the stress measurement uses |
 
 One planted fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the margin bench must then miss the 2 MOhm bits.
 
@@ -77,4 +118,4 @@ Set up a fresh machine and pass the tests:
 
     make test
 
-`.ci/run` installs what it uses, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. CI_TIME
+`.ci/run` installs what it uses, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run took 27 min 52 s of wall time and 163 CPU-minutes on an 8-core machine, which is about 80 minutes on 2 cores, against an aim of 30.
