@@ -112,10 +112,10 @@ The project needs `signoff`, the sign-off command of this machine, together with
 
 Set up a fresh machine and run the main job, a read of the macro at the typical corner:
 
-    make read
+    tools/setup.sh && make read
 
 Set up a fresh machine and pass the tests:
 
-    make test
+    tools/setup.sh && make test
 
 `.ci/run` installs what it uses, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run took 27 min 52 s of wall time and 163 CPU-minutes on an 8-core machine, which is about 80 minutes on 2 cores, against an aim of 30.
