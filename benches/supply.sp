@@ -19,57 +19,7 @@ vdrv vdrv 0 pwl(0 0 5n 0 {5n+t_power} {vdd})
 * tester logic through kit buffers
 vpgm pgm_src 0 pwl(0 0 {t_pgm_up} 0 {t_pgm_up+tedge} {vdd} {t_pgm_down} {vdd} {t_pgm_down+tedge} 0)
 vpstb pstb_src 0 pwl(0 0 {t_pstb_up} 0 {t_pstb_up+tedge} {vdd} {t_pstb_down} {vdd} {t_pstb_down+tedge} 0)
-vhigh high_src 0 {vdd}
-vlow low_src 0 0
-xdrv_pgm pgm pgm_src vdrv 0 sg13g2_buf_2
-xdrv_pstb pstb pstb_src vdrv 0 sg13g2_buf_2
-xdrv_re re low_src vdrv 0 sg13g2_buf_2
-xdrv_mrg mrg low_src vdrv 0 sg13g2_buf_2
-xdrv_mpol mpol low_src vdrv 0 sg13g2_buf_2
-
-* address 5 and data 0xA5
-xdrv_a0 a0 high_src vdrv 0 sg13g2_buf_2
-xdrv_a1 a1 low_src vdrv 0 sg13g2_buf_2
-xdrv_a2 a2 high_src vdrv 0 sg13g2_buf_2
-xdrv_a3 a3 low_src vdrv 0 sg13g2_buf_2
-xdrv_d0 d0 high_src vdrv 0 sg13g2_buf_2
-xdrv_d1 d1 low_src vdrv 0 sg13g2_buf_2
-xdrv_d2 d2 high_src vdrv 0 sg13g2_buf_2
-xdrv_d3 d3 low_src vdrv 0 sg13g2_buf_2
-xdrv_d4 d4 low_src vdrv 0 sg13g2_buf_2
-xdrv_d5 d5 high_src vdrv 0 sg13g2_buf_2
-xdrv_d6 d6 low_src vdrv 0 sg13g2_buf_2
-xdrv_d7 d7 high_src vdrv 0 sg13g2_buf_2
-
-xdut a0 a1 a2 a3 re mrg mpol pgm pstb d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 vdd vpp vbl 0 otp128
-
-* outputs loaded as in a read
-xload0 lq0 lqn0 0 q0 vdrv vdrv 0 sg13g2_dfrbp_1
-xload1 lq1 lqn1 0 q1 vdrv vdrv 0 sg13g2_dfrbp_1
-xload2 lq2 lqn2 0 q2 vdrv vdrv 0 sg13g2_dfrbp_1
-xload3 lq3 lqn3 0 q3 vdrv vdrv 0 sg13g2_dfrbp_1
-xload4 lq4 lqn4 0 q4 vdrv vdrv 0 sg13g2_dfrbp_1
-xload5 lq5 lqn5 0 q5 vdrv vdrv 0 sg13g2_dfrbp_1
-xload6 lq6 lqn6 0 q6 vdrv vdrv 0 sg13g2_dfrbp_1
-xload7 lq7 lqn7 0 q7 vdrv vdrv 0 sg13g2_dfrbp_1
-xwire0 q0 0 cparasitic c=10f
-xwire1 q1 0 cparasitic c=10f
-xwire2 q2 0 cparasitic c=10f
-xwire3 q3 0 cparasitic c=10f
-xwire4 q4 0 cparasitic c=10f
-xwire5 q5 0 cparasitic c=10f
-xwire6 q6 0 cparasitic c=10f
-xwire7 q7 0 cparasitic c=10f
-
-* row 4 programmed earlier to 0x3C
-rold0 xdut.xcol0.xr4.fblb xdut.fg4 100k
-rold1 xdut.xcol1.xr4.fblb xdut.fg4 100k
-rold2 xdut.xcol2.xr4.fbl xdut.fg4 100k
-rold3 xdut.xcol3.xr4.fbl xdut.fg4 100k
-rold4 xdut.xcol4.xr4.fbl xdut.fg4 100k
-rold5 xdut.xcol5.xr4.fbl xdut.fg4 100k
-rold6 xdut.xcol6.xr4.fblb xdut.fg4 100k
-rold7 xdut.xcol7.xr4.fblb xdut.fg4 100k
+.include program_drive.inc
 
 * every device node for the stress measurement, and the supply currents
 .include patterns/program_save.inc
