@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SETUP := build/setup.done
 
-.PHONY: all setup patterns test read check signoff pending corners clean
+.PHONY: all setup patterns test read check signoff pending clean
 
 all: check
 

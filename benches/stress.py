@@ -8,11 +8,10 @@ any two of its terminals. A fuse (the sg13_lv nMOS of an otp_cell) is judged on
 its oxide and junction:
 
     V_ox = max(|V_G - V_N|, |V_G - V_B| while V_G - V_N < V_T(V_N - V_B))
-
-where V_T is the fuse device's threshold at the run's corner and its source-to-body voltage.
     V_j  = |V_N - V_B|
 
-so FG at 0 V over a fuse node at 1.8 V reads 1.8 V. Fuses being broken are exempt.
+where V_T is the fuse device's threshold at the run's corner and its source-to-body
+voltage, so FG at 0 V over a fuse node at 1.8 V reads 1.8 V. Fuses being broken are exempt.
 Kit resistors and capacitors are not judged. Program mode is judged from the rise of PGM
 (the deck's t_pgm_up) to the end of the run, so the bench's power-up is left out.
 """
@@ -223,10 +222,9 @@ def read_raw(path):
         raise StressError(f"{path}: {len(names)} variables listed, {count} declared, {points} points")
 
     if key == "binary":
-        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=position) \
-            if len(data) - position >= 8 * count * points else None
-        if values is None:
+        if len(data) - position < 8 * count * points:
             raise StressError(f"{path}: binary data is short")
+        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=position)
     else:
         text = data[position:].decode("ascii", "replace").split()
         try:
@@ -307,10 +305,10 @@ def device_table(devices, waves, corner, exempt=(), start=0.0):
     table = {}
     for device in devices:
         path, kind, _, nets = device
+        if path in exempt:
+            continue
         terminals = [voltage(waves, net) for net in nets]
         if is_fuse(device):
-            if path in exempt:
-                continue
             group = "fuse"
             stress = fuse_stress(terminals[1], terminals[0], terminals[2], terminals[3],
                                  VT_INVERSION[corner])
@@ -375,7 +373,7 @@ def report(name, result, group):
 
 
 def program(folder, devices, params, corner):
-    """Row prog_row broken to prog_word: fuse, lv and hv figures over the whole run."""
+    """Row prog_row broken to prog_word: fuse, lv and hv figures from PGM rising on."""
     broken = broken_fuses(params)
     start = program_start(params)
     result = measure(devices, read_raw(os.path.join(folder, "program.raw")), corner, broken, start)
