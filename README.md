@@ -100,7 +100,7 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | margin | every corner | one word of four 500 kOhm and four 2 MOhm bits, read with both polarities |
 | program | every corner | row 5 broken to 0xA5 by two VPP pulses, before and after breakdown, then program-mode exit |
 | supply | tt | VPP ramped with VBL at VDD, PGM lowered with VBL at 1.8 V, VDD up with VBL at 0 V |
-| fuse_vt | any corner | the fuse device's threshold against body bias, which the stress measurement uses |
+| fuse_vt | any corner, by `signoff sim` | the fuse device's threshold against body bias, which the stress measurement uses; `signoff run` skips it, since no row uses it |
 
 One planted fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the margin bench must then miss the 2 MOhm bits.
 
@@ -118,4 +118,4 @@ Set up a fresh machine and pass the tests:
 
     tools/setup.sh && make test
 
-`.ci/run` installs what it uses, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run took 27 min 52 s of wall time and 163 CPU-minutes on an 8-core machine, which is about 80 minutes on 2 cores, against an aim of 30.
+`.ci/run` installs what it uses, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run took 30 min 45 s of wall time and 172 CPU-minutes on an 8-core machine, which is about 86 minutes on 2 cores, against an aim of 30.
