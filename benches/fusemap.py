@@ -2,16 +2,26 @@
 """Write the fuse patterns of the read benches as ngspice include files.
 
 Each file holds the read schedule (address, MRG and MPOL sources), one programmed
-fuse per bit as a resistor from the fuse node to its row's FG line, and the expected
+fuse per bit as a resistor from the fuse node to its row's FG line, the expected
 word and fuse resistance of each read as step sources (exp0..exp7 in volts 0 or 1,
-ohm0..ohm7 in units of 100 kOhm) that the decks compare against.
+ohm0..ohm7 in units of 100 kOhm) that the decks compare against, and a count of the
+programmed fuses that carry current (fuses_live): those whose node rises above the
+highest level of their FG line by 20 nA times the fuse resistance.
 """
 import pathlib
 import sys
 
 ROWS, COLUMNS = 16, 8
-START, CYCLE, STROBE, EDGE = 40e-9, 50e-9, 35e-9, 100e-12
+START, CYCLE, STROBE, EDGE = 35e-9, 30e-9, 22e-9, 100e-12
 GOOD, WEAK, SOFT = 100e3, 500e3, 2e6
+LIVE = 20e-9
+PART = 4
+
+
+def fuse_node(row, column, bit):
+    """Hierarchical name of a fuse node, as the simulated column names it."""
+    side = "fbl" if bit else "fblb"
+    return f"xdut.xcol{column}.xr{row}.{side}"
 
 
 def bits(word):
@@ -77,8 +87,26 @@ def write(name, words, reads):
     for row in range(ROWS):
         word, ohms = words[row]
         for column, bit in enumerate(bits(word)):
-            side = "fbl" if bit else "fblb"
-            lines.append(f"rfuse_{row}_{column} xdut.xcol{column}.xr{row}.{side} xdut.fg{row} {ohms[column]:g}")
+            lines.append(f"rfuse_{row}_{column} {fuse_node(row, column, bit)} xdut.fg{row} {ohms[column]:g}")
+
+    # a fuse resistor hung on a misnamed node floats with its FG line and carries nothing
+    lines += ["", "* programmed fuses that carry current once the supplies are up"]
+    after = f"from={START * 1e9:g}n"
+    terms = []
+    nodes = [f"xdut.fg{row}" for row in range(ROWS)]
+    nodes += [fuse_node(row, column, bit) for row in range(ROWS) for column, bit in enumerate(bits(words[row][0]))]
+    for start in range(0, len(nodes), 6):
+        lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 6]))
+    for row in range(ROWS):
+        lines.append(f".meas tran vfg_{row} max v(xdut.fg{row}) {after}")
+    for row in range(ROWS):
+        word, ohms = words[row]
+        for column, bit in enumerate(bits(word)):
+            name = f"vfuse_{row}_{column}"
+            lines.append(f".meas tran {name} max v({fuse_node(row, column, bit)}) {after}")
+            terms.append(f"({name} - vfg_{row} > {LIVE * ohms[column]:g})")
+    sums = [" + ".join(terms[start:start + 8]) for start in range(0, len(terms), 8)]
+    lines.append(".meas tran fuses_live param='" + "\n+ + ".join(sums) + "'")
     lines += ["", "* expected word and fuse resistance of each read"]
     for column in range(COLUMNS):
         lines.append(steps([bits(words[row][0])[column] for row, _, _ in reads], f"vexp{column}", f"exp{column}"))
@@ -90,8 +118,14 @@ def write(name, words, reads):
 def main(folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, pattern in (("read", read_pattern), ("margin", margin_pattern), ("read_all", read_all_pattern)):
+    for name, pattern in (("read", read_pattern), ("margin", margin_pattern)):
         (folder / f"{name}.inc").write_text(write(name, *pattern()))
+
+    # the 16-word read runs as decks of four words each, side by side
+    words, reads = read_all_pattern()
+    for part in range(0, len(reads) // PART):
+        name = f"read_all_{part}"
+        (folder / f"{name}.inc").write_text(write(name, words, reads[part * PART:(part + 1) * PART]))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 .include read_drive.inc
 
 * a 1 TOhm shunt holds the floating fuse nodes through the power-up
-.options method=gear reltol=1e-3 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12 klu
 .tran 0.2n {tstop}
 
 .control
@@ -106,4 +106,7 @@ echo "dv_max_mv = $&dv_max_mv"
 echo "bit_errors = $&errors"
 echo "t_sl_ns = $&t_sl_ns"
 echo "energy_pj = $&energy_pj"
+
+* with measures in the netlist, batch mode runs the whole transient again after this block
+quit
 .endc

@@ -1,10 +1,10 @@
-* otp128 read of all sixteen words, 100 kOhm and 500 kOhm fuses mixed on both sides
+* otp128 read of four of the sixteen words, 100 kOhm and 500 kOhm fuses mixed on both sides
 .include macro.inc
-.include patterns/read_all.inc
+.include patterns/read_all_0.inc
 .include read_drive.inc
 
 * a 1 TOhm shunt holds the floating fuse nodes through the power-up
-.options method=gear reltol=1e-3 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12 klu
 .tran 0.2n {tstop}
 
 .control
@@ -17,7 +17,7 @@ let half = supply / 2
 let errors = 0
 
 * each word sampled in the precharge that follows its read
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+foreach k 1 2 3 4
   meas tran fall$k when v(re)=$&half fall=$k
   let sample = fall$k + 5n
   foreach b 0 1 2 3 4 5 6 7
@@ -30,4 +30,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
 end
 
 echo "bit_errors = $&errors"
+
+* with measures in the netlist, batch mode runs the whole transient again after this block
+quit
 .endc

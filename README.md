@@ -102,6 +102,8 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | supply | tt | VPP ramped with VBL at VDD, PGM lowered with VBL at 1.8 V, VDD up with VBL at 0 V |
 | fuse_vt | any corner, by `signoff sim` | the fuse device's threshold against body bias, which the stress measurement uses; `signoff run` skips it, since no row uses it |
 
+The macro has no feedback amplifier and no self-biased block, so no stability or start-up figure applies to it. The nearest are the replica's trip detector, an inverter on the slowly falling dummy bitline, and the clocked VBL-good comparator. Both are open loop and are reset at every cycle.
+
 One planted fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the margin bench must then miss the 2 MOhm bits.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints. The design review's findings and the tests that cover them are in `doc/design_review.rst`, and the failures met in design in `doc/design_notes.rst`.
