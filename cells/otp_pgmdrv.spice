@@ -43,6 +43,12 @@ xwdd vwell vbl vdd vwell sg13_hv_pmos w=2u l=0.45u
 xwbl vwell vdd vbl vwell sg13_hv_pmos w=2u l=0.45u
 xwrd vwell gwell vdd vwell sg13_hv_pmos w=2u l=0.45u   ; ties vwell to VDD in read, where VBL equals VDD
 
+* read-mode well tie hold
+* the shifter that drives gwell is supplied from vwell itself, so after power-up at
+* ss_cold it left gwell near vwell and the tie off, with vwell stuck at 0.58 V
+xpgmb pgmb pgm vdd vss sg13g2_inv_1
+xwhold gwell pgmb vss vss sg13_hv_nmos w=0.5u l=0.45u
+
 * program-mode well tie
 * the cross-coupled pair above is off while VBL is within a threshold of VDD, and
 * the well floated down to 0.6 V there, so vwell is tied to VBL whenever PGM is high

@@ -74,3 +74,8 @@ Four faults in the benches themselves were met and fixed:
 - ``let flag = abs(a - b) > vdd / 2`` does not give 0 or 1, and ``margin`` counted two 500 kOhm bits as flagged at tt while the sense-input differentials showed all four reading alike. The comparison is now an ``if`` on two plain vectors.
 - A vector made after one ``tran`` is gone once the next ``tran`` runs, so the supply bench prints each figure right after its measurement.
 - With VDD ramped from 0 V and the bench's own input buffers on a fixed 1.2 V supply, the VBL-absent case stopped with a time step too small at one of those buffers. The buffers' supply now ramps with VDD.
+
+VWELL stuck low after power-up at ss_cold
+-----------------------------------------
+
+In read, VWELL is tied to VDD by an sg13_hv pMOS in each program driver, whose gate comes from a level shifter supplied from VWELL itself. After power-up at ss_cold that shifter had no supply to resolve with, so its output followed VWELL, the tie stayed off, and VWELL settled at 0.58 V. The isolation pMOS then had its n-well 0.5 V below its source, ISOB sat at 0.15 V instead of 0 V, and a one-column read (``column``, ss_cold, schematic) gave a 500 kOhm differential of 67.4 mV. Each program driver now holds the tie's gate at VSS through an sg13_hv nMOS whenever PGM is low, driven from the VDD domain, so VWELL follows VDD from power-up. The same read gave 133.7 mV, and VWELL sat at 1.080 V at sense enable.
