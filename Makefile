@@ -1,10 +1,11 @@
 # otp128 build, benches and sign-off
 
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SETUP := build/setup.done
 
-.PHONY: all setup patterns test read check signoff pending clean
+.PHONY: all setup patterns test read layout picture check signoff pending clean
 
 all: check
 
@@ -25,11 +26,19 @@ test: $(SETUP)
 	diff -r benches/patterns build/patterns
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# the drawn column, rebuilt every time since the script takes seconds
+layout:
+	$(KLAYOUT) layout/otp_column.py
+
+# picture of the drawn column in doc/, generated and committed
+picture: layout
+	$(KLAYOUT) layout/picture.py
+
 # the main job: one read of the macro at the typical corner
 read: $(SETUP)
 	signoff sim signoff/otp128.toml read --corner tt
 
-signoff: $(SETUP)
+signoff: $(SETUP) layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

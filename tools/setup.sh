@@ -15,7 +15,7 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/mode
   echo "setup: the IHP SG13G2 kit was not found under \$PDK_ROOT/ihp-sg13g2" >&2
   exit 1
 fi
-for tool in ngspice signoff; do
+for tool in ngspice signoff klayout; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH, and the benches cannot run without it" >&2
     exit 1
