@@ -23,10 +23,4 @@ xr15 bl blb sl15 fg15 vss otp_cell
 xiso bl blb sbl sblb iso isob vwell vss otp_iso
 xpre sbl sblb preb vdd otp_precharge
 xsa sbl sblb se kick0 kick1 q vdd vss otp_sense
-
-* wire loads
-xwbl bl vss cparasitic c=8f   ; 50 um of bitline
-xwblb blb vss cparasitic c=8f
-xwsbl sbl vss cparasitic c=2f
-xwsblb sblb vss cparasitic c=2f
 .ends
