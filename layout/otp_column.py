@@ -607,7 +607,9 @@ def wells():
     # vdd n-well over the precharge, the latch pmos and the resets, tied at both edges
     bottom = RESET_Y - 0.33 - RESET_W
     top_y = PRECHARGE_Y + PRE_W
-    rect("nwell", 0.3, bottom - 0.31, WIDTH - 0.3, top_y + 0.31)
+    # wells run to both edges so that they merge with the next column's
+    rect("nwell", 0, bottom - 0.31, WIDTH, top_y + 0.31)
+    rect("nwell", 0, LATCH_Y - 4.17, WIDTH, LATCH_Y - 1.75)
     for x in (0.825, WIDTH - 0.825):
         rect("activ", x - 0.225, bottom, x + 0.225, top_y)
         rect("m1", x - 0.225, bottom, x + 0.225, top_y)
