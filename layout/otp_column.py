@@ -162,7 +162,7 @@ def tap(stripe, y):
 
 
 def tie_dummy(device, side):
-    # dummy with gate, source and drain on one metal1 comb, returned as its via point
+    # gate, source and drain of a dummy on one metal1 comb
     x, y = gate_pad(device, side)
     for stripe in (device.source, device.drain):
         if side > 0:
@@ -170,7 +170,6 @@ def tie_dummy(device, side):
         else:
             rect("m1", stripe.left, y, stripe.right, stripe.top)
     rect("m1", device.stripes[0].left, y - 0.15, device.stripes[-1].right, y + 0.15)
-    return device
 
 
 # cell array
@@ -288,7 +287,6 @@ def isolation():
     return lines
 
 
-
 m3_extent = {}
 
 
@@ -303,7 +301,7 @@ def m3x(net):
     raise KeyError(net)
 
 
-def to_m3(net, x, y):
+def to_m3(net, y):
     # via2 from a metal2 track onto a vertical metal3 line, which is drawn at the end
     centred("via2", m3x(net), y, 0.19, 0.19)
     reach(net, y)
@@ -328,7 +326,7 @@ def wire_row(terminals, tracks, span, up=()):
         else:
             xs[net].append(tap(item, y))
     for net in up:
-        xs[net].append(to_m3(net, 0, tracks[net]))
+        xs[net].append(to_m3(net, tracks[net]))
     for net, y in tracks.items():
         track(y, xs[net])
 
@@ -388,18 +386,10 @@ def shield(net, y):
 
 # precharge and sense amplifier, below the isolation
 
-PRECHARGE_Y = -7.48
-LATCH_P_Y = -8.75
-RESET_Y = -10.83
-LATCH_N_Y = -12.92
-INPUT_Y = -15.98
-TAIL_Y = -19.65
-LATCH_Y = -20.95
-KICK_Y = -10.4
 
 
-def precharge():
-    y = PRECHARGE_Y
+def precharge(top_y):
+    y = top_y - PRE_W
     pre_left = mos("pmos", PRE_W, PRE_L, m3x("sbl") - 0.66, y)
     pre_right = mos("pmos", PRE_W, PRE_L, m3x("sblb") - 0.15, y, mirror=True)
     equaliser = mos("pmos", EQ_W, EQ_L, CENTER - 0.405, y)
@@ -420,7 +410,7 @@ def precharge():
     low, high = y + 0.25, y + 0.75
     for device, net in ((pre_left, "sbl"), (pre_right, "sblb")):
         tap(device.drain, low)
-        to_m3(net, 0, low)
+        to_m3(net, low)
     track(low, [pre_left.drain.center().x, tap(equaliser.source, low)])
     track(low, [pre_right.drain.center().x, tap(equaliser.drain, low)])
     for device in (pre_left, pre_right):
@@ -432,60 +422,65 @@ def precharge():
     return bar_y
 
 
-def latch_p():
-    terminals, span, bottom_y = abba_row("pmos", LATCH_P_W / 2, LATCH_P_L, LATCH_P_Y,
+def latch_p(top_y):
+    terminals, span, bottom_y = abba_row("pmos", LATCH_P_W / 2, LATCH_P_L, top_y,
                                          ("outblb", "outbl", "vdd"), ("outbl", "outblb", "vdd"), "vdd")
-    tracks = {"outblb": LATCH_P_Y, "outbl": bottom_y}
+    tracks = {"outblb": top_y, "outbl": bottom_y}
     wire_row([item for item in terminals if item[0] != "vdd"], tracks, span, up=("outbl", "outblb"))
-    inner = (LATCH_P_Y + bottom_y) / 2
+    inner = (top_y + bottom_y) / 2
     wire_row([item for item in terminals if item[0] == "vdd"], {"vdd": inner}, (m3x("vdd"), WIDTH - m3x("vdd")))
     shield("vdd", inner)
+    return bottom_y - 0.45
 
 
-def resets():
-    y = RESET_Y - 0.33 - RESET_W
+def resets(top_y):
+    y = top_y - 0.33 - RESET_W
+    width = 0.68 + RESET_L
     devices = [
         (mos("pmos", RESET_W, RESET_L, 1.6, y), "outbl"),
         (mos("pmos", RESET_W, RESET_L, 3.5, y, mirror=True), "dbl"),
-        (mos("pmos", RESET_W, RESET_L, WIDTH - 3.5 - 0.81, y), "dblb"),
-        (mos("pmos", RESET_W, RESET_L, WIDTH - 1.6 - 0.81, y, mirror=True), "outblb"),
+        (mos("pmos", RESET_W, RESET_L, WIDTH - 3.5 - width, y), "dblb"),
+        (mos("pmos", RESET_W, RESET_L, WIDTH - 1.6 - width, y, mirror=True), "outblb"),
     ]
     pads = [gate_pad(device, 1) for device, _ in devices]
     jog_y = y - 0.33
     for device, net in devices:
         x = tap(device.drain, jog_y)
-        track(jog_y, [x, to_m3(net, 0, jog_y)])
+        track(jog_y, [x, to_m3(net, jog_y)])
     for x, _ in pads:
-        centred("via1", x, RESET_Y, 0.19, 0.19)
+        centred("via1", x, top_y, 0.19, 0.19)
     for x in (m3x("se"), WIDTH - m3x("se")):
-        centred("via2", x, RESET_Y, 0.19, 0.19)
-    reach("se", RESET_Y)
-    track(RESET_Y, [m3x("se"), WIDTH - m3x("se")])
+        centred("via2", x, top_y, 0.19, 0.19)
+    reach("se", top_y)
+    track(top_y, [m3x("se"), WIDTH - m3x("se")])
     vdd_y = y + RESET_W / 2
     track(vdd_y, [m3x("vdd"), WIDTH - m3x("vdd")] + [tap(device.source, vdd_y) for device, _ in devices])
     shield("vdd", vdd_y)
+    return y, jog_y
 
 
-def latch_n():
-    terminals, span, bottom_y = abba_row("nmos", LATCH_N_W / 2, LATCH_N_L, LATCH_N_Y,
+def latch_n(top_y):
+    terminals, span, bottom_y = abba_row("nmos", LATCH_N_W / 2, LATCH_N_L, top_y,
                                          ("outblb", "outbl", "dbl"), ("outbl", "outblb", "dblb"), "vss")
-    tracks = {"outblb": LATCH_N_Y, "dbl": LATCH_N_Y - 0.78, "dblb": bottom_y + 0.78, "outbl": bottom_y}
+    tracks = {"outblb": top_y, "dbl": top_y - 0.78, "dblb": bottom_y + 0.78, "outbl": bottom_y}
     wire_row(terminals, tracks, span, up=("outbl", "outblb", "dbl", "dblb"))
+    return bottom_y - 0.45
 
 
-def input_pair():
-    terminals, span, bottom_y = abba_row("nmos", INPUT_W / 2, INPUT_L, INPUT_Y,
+def input_pair(top_y):
+    terminals, span, bottom_y = abba_row("nmos", INPUT_W / 2, INPUT_L, top_y,
                                          ("sbl", "dbl", "tail"), ("sblb", "dblb", "tail"), "vss")
-    middle = (INPUT_Y + bottom_y) / 2
-    tracks = {"sbl": INPUT_Y, "dbl": INPUT_Y - 0.78, "tail": middle, "dblb": bottom_y + 0.78, "sblb": bottom_y}
+    middle = (top_y + bottom_y) / 2
+    tracks = {"sbl": top_y, "dbl": top_y - 0.78, "tail": middle, "dblb": bottom_y + 0.78, "sblb": bottom_y}
     wire_row(terminals, tracks, span, up=("sbl", "sblb", "dbl", "dblb", "tail"))
+    return bottom_y - 0.45
 
 
-def tail():
+def tail(shield_y):
     # two fingers, drain in the middle under the tail line and both sources down to the vss rail
     cell = pcell("nmos", w=TAIL_W, l=TAIL_L, ng=2)
     box = cell.dbbox_per_layer(layer("activ"))
-    device = Device(cell, pya.DTrans(CENTER - box.center().x, TAIL_Y - box.center().y))
+    device = Device(cell, pya.DTrans(CENTER - box.center().x, shield_y - 0.435 - box.top))
     left, drain, right = device.stripes
     pad_y = device.activ.bottom - 0.55
     for gate in device.gates:
@@ -499,12 +494,13 @@ def tail():
     reach("se", pad_y)
     via(drain.center().x, drain.center().y, "m1", "m3", {"m1": (0.3, 0.3), "m2": (0.38, 0.38), "m3": (0, 0)})
     reach("tail", drain.center().y)
+    rail_y = pad_y - 0.625
     for stripe in (left, right):
-        rect("m1", stripe.left, LATCH_Y, stripe.right, stripe.top)
-    return pad_y
+        rect("m1", stripe.left, rail_y, stripe.right, stripe.top)
+    return pad_y, rail_y
 
 
-def output_latch():
+def output_latch(rail):
     # kit cells flipped so that their vss rail faces the transistors above
     library = pya.Layout()
     library.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
@@ -512,7 +508,6 @@ def output_latch():
     for name in ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_nor2_1"):
         cells[name] = layout.create_cell(name)
         cells[name].copy_tree(library.cell(name))
-    rail = LATCH_Y
     pin = rail - 1.685
     row = [("sg13g2_inv_1", 0.48, False), ("sg13g2_nor2_1", 1.92, False), ("sg13g2_inv_2", 3.84, False),
            ("sg13g2_nor2_1", 5.76, True), ("sg13g2_inv_1", 7.68, True)]
@@ -544,7 +539,7 @@ def output_latch():
     # latch outputs in, q out on metal3
     out_y = rail - 0.5
     for net, point in (("outbl", inv_clr(0.4675, 1.685)), ("outblb", inv_set(0.4675, 1.685))):
-        track(out_y, [pin_via(point, out_y), to_m3(net, 0, out_y)])
+        track(out_y, [pin_via(point, out_y), to_m3(net, out_y)])
     q = inv_out(1.3, 1.685)
     pin_via(q)
     centred("m2", q.x, q.y, 0.38, 0.38)
@@ -564,8 +559,8 @@ def output_latch():
         port("m4", net, pya.DBox(0, y - 0.15, 0.3, y + 0.15))
 
 
-def capacitors():
-    kick_y, integ_y = KICK_Y, KICK_Y - 3.6
+def capacitors(kick_y):
+    integ_y = kick_y - max(0.82, KICK_L / 2 + 0.06) - 1.8 - INTEG_L / 2
     for side, top_net, bottom_line in ((-1, "sbl", kick_y + 0.6), (1, "sblb", kick_y - 0.6)):
         x = CENTER + side * 2.8
 
@@ -573,7 +568,8 @@ def capacitors():
         cell = pcell("cmim", w=KICK_W, l=KICK_L)
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - KICK_W / 2, kick_y - KICK_L / 2)))
         island = kick_y + KICK_L / 2 + 1.19
-        rect("tm1", x - 0.82, kick_y - 0.82, x + 0.82, island + 0.63)
+        half = max(0.82, KICK_W / 2 + 0.06)
+        rect("tm1", x - half, kick_y - max(0.82, KICK_L / 2 + 0.06), x + half, island + 0.63)
         via(x, island, "m4", "tm1", {"m4": (0, 0), "m5": (0.62, 0.62), "tm1": (0, 0)})
         centred("via3", m3x(top_net), island, 0.19, 0.19)
         reach(top_net, island)
@@ -603,13 +599,11 @@ def capacitors():
         port("m4", net, pya.DBox(0, y - 0.15, 0.3, y + 0.15))
 
 
-def wells():
+def wells(top_y, bottom, rail):
     # vdd n-well over the precharge, the latch pmos and the resets, tied at both edges
-    bottom = RESET_Y - 0.33 - RESET_W
-    top_y = PRECHARGE_Y + PRE_W
     # wells run to both edges so that they merge with the next column's
     rect("nwell", 0, bottom - 0.31, WIDTH, top_y + 0.31)
-    rect("nwell", 0, LATCH_Y - 4.17, WIDTH, LATCH_Y - 1.75)
+    rect("nwell", 0, rail - 4.17, WIDTH, rail - 1.75)
     for x in (0.825, WIDTH - 0.825):
         rect("activ", x - 0.225, bottom, x + 0.225, top_y)
         rect("m1", x - 0.225, bottom, x + 0.225, top_y)
@@ -641,17 +635,19 @@ def metal3_lines():
             vline("m3", xx, low, high, 0.26)
 
 
+# rows from the cells down; each gap is the least that the rules allow between the two rows
 sl_lines, fg_lines, array_top = cell_array()
 iso_lines = isolation()
-preb_y = precharge()
-latch_p()
-resets()
-latch_n()
-input_pair()
-se_y = tail()
-output_latch()
-capacitors()
-wells()
+precharge_top = -6.48
+preb_y = precharge(precharge_top)
+shield_y = latch_p(preb_y - 0.94)
+reset_y, jog_y = resets(shield_y - 0.47)
+shield_y = latch_n(jog_y - 0.93)
+shield_y = input_pair(shield_y - 0.45)
+se_y, rail_y = tail(shield_y)
+output_latch(rail_y)
+capacitors(preb_y - 0.74 - KICK_L / 2 - 1.19)
+wells(precharge_top, reset_y, rail_y)
 metal3_lines()
 
 # ports
@@ -665,5 +661,7 @@ for row, y in enumerate(fg_lines):
 for net, y in list(iso_lines.items()) + [("preb", preb_y), ("se", se_y)]:
     port("m4", net, pya.DBox(0, y - 0.15, 0.3, y + 0.15))
 
+# lower left corner at the origin
+top.transform(pya.DTrans(0, -top.dbbox().bottom))
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/otp_column.gds")
