@@ -39,7 +39,7 @@ CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
-top = layout.create_cell("otp_column")
+top = None
 
 
 def layer(name):
@@ -175,11 +175,11 @@ def tie_dummy(device, side):
 # cell array
 
 
-def select_pair(pair, base):
+def select_pair(pair, base, rows=2):
     # two rows share the drain contact; the gates run across the centre line as one poly strip
-    left = Device(pcell("nmosHV", w=SELECT_W * 2, l=SELECT_L, ng=2),
+    left = Device(pcell("nmosHV", w=SELECT_W * rows, l=SELECT_L, ng=rows),
                   pya.DTrans(pya.DTrans.R90, CENTER - 0.25, base))
-    Device(pcell("nmosHV", w=SELECT_W * 2, l=SELECT_L, ng=2),
+    Device(pcell("nmosHV", w=SELECT_W * rows, l=SELECT_L, ng=rows),
            pya.DTrans(pya.DTrans.M45, CENTER + 0.25, base))
     lines = []
     for gate in sorted(left.gates, key=lambda box: box.bottom):
@@ -635,7 +635,23 @@ def metal3_lines():
             vline("m3", xx, low, high, 0.26)
 
 
-# rows from the cells down; each gap is the least that the rules allow between the two rows
+# one cell on its own, for the blocks outside the column that use it (the replica and the
+# cells of other columns on a row); it has its own drain contacts
+single = top = layout.create_cell("otp_cell")
+sl_y = select_pair(0, 0.0, rows=1)[0]
+for side in (-1, 1):
+    fg_y = fuse(0, 0.0, side)
+    tie = Device(pcell("ptap1", w=0.3, l=1.28), pya.DTrans(CENTER + side * 2.87 - 0.15, 0))
+    vline("m2", CENTER + side * 0.55, 0, 1.28, 0.28)
+hline("m3", fg_y, 0, WIDTH, 0.24)
+port("m2", "bl", pya.DBox(CENTER - 0.69, 0.98, CENTER - 0.41, 1.28))
+port("m2", "blb", pya.DBox(CENTER + 0.41, 0.98, CENTER + 0.69, 1.28))
+port("m4", "sl", pya.DBox(0, sl_y - 0.15, 0.3, sl_y + 0.15))
+port("m3", "fg", pya.DBox(0, fg_y - 0.12, 0.3, fg_y + 0.12))
+port("m1", "vss", tie.stripes[0])
+
+# the column; rows from the cells down, each gap the least that the rules allow between two rows
+column = top = layout.create_cell("otp_column")
 sl_lines, fg_lines, array_top = cell_array()
 iso_lines = isolation()
 precharge_top = -6.48
@@ -662,6 +678,9 @@ for net, y in list(iso_lines.items()) + [("preb", preb_y), ("se", se_y)]:
     port("m4", net, pya.DBox(0, y - 0.15, 0.3, y + 0.15))
 
 # lower left corner at the origin
-top.transform(pya.DTrans(0, -top.dbbox().bottom))
+column.transform(pya.DTrans(0, -column.dbbox().bottom))
 os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/otp_column.gds")
+for cell in (column, single):
+    options = pya.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write("build/gds/%s.gds" % cell.name, options)
