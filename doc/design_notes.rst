@@ -74,3 +74,45 @@ Four faults in the benches themselves were met and fixed:
 - ``let flag = abs(a - b) > vdd / 2`` does not give 0 or 1, and ``margin`` counted two 500 kOhm bits as flagged at tt while the sense-input differentials showed all four reading alike. The comparison is now an ``if`` on two plain vectors.
 - A vector made after one ``tran`` is gone once the next ``tran`` runs, so the supply bench prints each figure right after its measurement.
 - With VDD ramped from 0 V and the bench's own input buffers on a fixed 1.2 V supply, the VBL-absent case stopped with a time step too small at one of those buffers. The buffers' supply now ramps with VDD.
+
+Fuse gates touching between pairs of rows
+-----------------------------------------
+
+The first array had each fuse level with its select source, and LVS of the array alone (a scratch configuration of the 16 cells) reported FG1 shorted to FG2, FG3 to FG4 and so on. The kit's fuse PCell at 0.15/0.13 um extends its gate 0.105 um beyond its active area, and with the pairs of rows 0.21 um apart the gates of facing fuses met. Each fuse now sits 0.09 um inside its pair, which leaves the 0.18 um that the rules ask between gates, and the array passed LVS.
+
+Wire loads in the column schematic
+----------------------------------
+
+The first LVS of the column refused its schematic, because the four ``cparasitic`` wire loads are elements that cannot be drawn. They were removed from ``cells/otp_column.spice``, since the extraction now gives the wiring.
+
+Top plate of the kick capacitors
+--------------------------------
+
+The kit's cmim PCell at 1.14 x 1.32 um draws its TopMetal1 1.26 um wide, and the kit's DRC deck failed it on TM1.a (1.64 um) in a scratch run of one capacitor. Each kick capacitor's top plate is drawn 1.64 um wide over the PCell's own.
+
+First DRC run of the sense amplifier
+------------------------------------
+
+The first drawn periphery failed the kit's DRC deck in ``signoff run signoff/column.toml --only drc`` on these rules, each fixed in the script:
+
+- NW.d1 (0.56 um from the VWELL well to the isolation nMOS), by a smaller well.
+- Metal2 spacing (0.17 um) between BL and the pads of the isolation's via stacks, by narrower pads.
+- pSD.b between the precharge devices, by one pSD region over the row.
+- Metal2 spacing between the tail's drain jog and its source track, by taking the source to VSS on Metal1.
+- Metal1 notches where the substrate tie of the cells meets the strap to VSS, by drawing the strap to the tie's own edge.
+- Off-grid vias on the kit cells' pins, whose centres such as 0.4675 um are not on the 5 nm grid, by snapping every drawn coordinate to 5 nm.
+
+Unequal sense nodes
+-------------------
+
+In the first extraction (``signoff extract signoff/column.toml otp_column``) the latch outputs carried 8.83 fF (OUTBL) and 7.42 fF (OUTBLB) of wiring, and SBL coupled 1.21 fF to OUTBL against 0.40 fF from SBLB to OUTBLB. Every row placed the A gates on a track above it and the B gates on a track below, so the two tracks of a pair had different neighbours: the input pair's SBL track ran 0.54 um from the latch's OUTBL track, and OUTBL ran beside the resets' SE track. The drains of the outer A fingers also faced the sources of the B fingers. Each row now has a supply shield beyond both gate tracks, its inner tracks in mirror order, and the A and B fingers facing drain to drain. The extraction then gave 10.15 and 10.21 fF on OUTBL and OUTBLB, and 8.23 and 8.15 fF on SBL and SBLB. The remaining differences are given under Matching in Column layout.
+
+Wells between abutted columns
+-----------------------------
+
+Eight columns abutted in a scratch layout failed NW.b, with 0.6 um between the VDD wells and 0.48 um between the output latch wells of neighbouring columns. Both wells now run to the column edges, where they merge with the next column's, and the eight columns passed the kit's DRC deck.
+
+Column row counted as schematic
+-------------------------------
+
+With the column bench, ``signoff run signoff/column.toml`` counted the column row as a schematic result, because the replica in the timing block and the bench's cells of other columns use ``otp_cell``, which had no layout, and the level shifter and the VBL-good comparator were listed as cells with no layout. The single cell is now drawn on its own as well, with its own drain contacts, and the two driver blocks come into the decks through ``spice.include``, since they are not part of the column.

@@ -2,7 +2,7 @@
 
 otp128 is a 128-bit anti-fuse one-time-programmable read macro on IHP SG13G2. It holds lane trim and a chip ID for an optical-link transceiver as 16 words of 8 bits. Every bit is a pair of thin-oxide sg13_lv fuses, one on BL and one on BLB, each behind an sg13_hv select, and a bit is programmed by breaking one of the two. A read precharges both bitlines, lets the broken fuse discharge its side and resolves the difference in a latch-type sense amplifier, timed by a replica of the fuse path. Margin read adds a designed imbalance of about 80 mV at the sense amplifier, first against one side and then against the other, so a production tester can flag a weak bit as one whose two margin reads disagree.
 
-Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devices and standard cells. Nothing is drawn yet.
+Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devices and standard cells. The core column (16 cells, isolation, precharge and sense amplifier) is also drawn, by a KLayout script described in `doc/layout.rst`.
 
 ```
           A[3:0]          RE MRG MPOL PGM PSTB              VPP
@@ -26,7 +26,7 @@ Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devi
 
 ## Results
 
-Every figure below comes from the schematic (kit devices and standard cells, with estimated wire loads), in the `signoff run` that CI makes, and names the bench that printed it. Corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_hot (1.08 V, 105 C) and fs_cold (1.32 V, -40 C). No layout exists yet, so nothing is extracted.
+Every figure below comes from the schematic (kit devices and standard cells, with estimated wire loads), in the `signoff run` that CI makes, and names the bench that printed it. Corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_hot (1.08 V, 105 C) and fs_cold (1.32 V, -40 C). These figures were made before the column was drawn. The macro benches still simulate the column's schematic, which no longer carries estimated wire loads now that the extraction gives them.
 
 | Row | Limit | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -103,6 +103,8 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | fuse_vt | any corner, by `signoff sim` | the fuse device's threshold against body bias, which the stress measurement uses; `signoff run` skips it, since no row uses it |
 
 One planted fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the margin bench must then miss the 2 MOhm bits.
+
+The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. `make layout` builds the GDS, and `make check` builds it before sign-off.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints. The design review's findings and the tests that cover them are in `doc/design_review.rst`, and the failures met in design in `doc/design_notes.rst`.
 
