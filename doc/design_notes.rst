@@ -116,3 +116,8 @@ Column row counted as schematic
 -------------------------------
 
 With the column bench, ``signoff run signoff/column.toml`` counted the column row as a schematic result, because the replica in the timing block and the bench's cells of other columns use ``otp_cell``, which had no layout, and the level shifter and the VBL-good comparator were listed as cells with no layout. The single cell is now drawn on its own as well, with its own drain contacts, and the two driver blocks come into the decks through ``spice.include``, since they are not part of the column.
+
+Column differential at ss_cold
+------------------------------
+
+On the extracted column the column bench gave 148.4 mV at tt and 154.8 mV at ff_hot, but 71.4 mV at ss_cold (``signoff run signoff/column.toml``). VWELL, the well of the isolation pMOS, stood at 0.58 V at sense enable in that run instead of at VDD. With VWELL tied to VDD on a scratch copy of the ss_cold deck, the same read gave 145.1 mV, so the layout is not the cause. The well tie is outside the column, and the row stays open until it holds VWELL at VDD after power-up.
