@@ -141,6 +141,23 @@ Sign-off
 
 ``signoff/column.toml`` signs off the drawn column on its own: DRC and LVS of the column and of the single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench (``benches/column.sp``), at tt, ss_cold and ff_hot. The bench's level shifter and VBL-good comparator, which are not part of the column, come into its decks from their schematics through ``spice.include``. The planted fault ``tests/faults/blb_contact_missing.patch`` leaves out the via from the shared BLB-side select drain of rows 4 and 5, and LVS must catch it.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 14 14 14
+
+   * - Row (column bench, extracted column)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Differential at the sense inputs, 500 kOhm (mV)
+     - at least 100
+     - 148.4
+     - 71.4
+     - 154.8
+
+The row is not met at ss_cold, where VWELL stands at 0.58 V at sense enable (see the design notes). DRC, LVS, extraction and the planted fault pass.
+
 ``make picture`` renders ``doc/otp_column.png`` from the built GDS with ``layout/picture.py``. The picture is generated and committed.
 
 .. image:: otp_column.png
