@@ -600,8 +600,7 @@ def capacitors(kick_y):
 
 
 def wells(top_y, bottom, rail):
-    # vdd n-well over the precharge, the latch pmos and the resets, tied at both edges
-    # wells run to both edges so that they merge with the next column's
+    # n-wells of vdd, run to both edges so that they merge with the next column's
     rect("nwell", 0, bottom - 0.31, WIDTH, top_y + 0.31)
     rect("nwell", 0, rail - 4.17, WIDTH, rail - 1.75)
     for x in (0.825, WIDTH - 0.825):
@@ -631,8 +630,8 @@ def metal3_lines():
         low = min(extent[0] for extent in extents) - 0.145
         high = max(extent[1] for extent in extents) + 0.145
         x = CENTER if left == "tail" else m3x(left)
-        for xx in {x, WIDTH - x}:
-            vline("m3", xx, low, high, 0.26)
+        for position in {x, WIDTH - x}:
+            vline("m3", position, low, high, 0.26)
 
 
 # one cell on its own, for the blocks outside the column that use it (the replica and the
