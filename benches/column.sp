@@ -6,22 +6,22 @@ vmrg mrg_src 0 0
 vmpol mpol_src 0 0
 
 * row 0 broken on BL, the idle rows on BLB, where they leak most against a 1
-rfuse0 xcol.xr0.fbl fg0 500k
-rfuse1 xcol.xr1.fblb fg1 100k
-rfuse2 xcol.xr2.fblb fg2 100k
-rfuse3 xcol.xr3.fblb fg3 100k
-rfuse4 xcol.xr4.fblb fg4 100k
-rfuse5 xcol.xr5.fblb fg5 100k
-rfuse6 xcol.xr6.fblb fg6 100k
-rfuse7 xcol.xr7.fblb fg7 100k
-rfuse8 xcol.xr8.fblb fg8 100k
-rfuse9 xcol.xr9.fblb fg9 100k
-rfuse10 xcol.xr10.fblb fg10 100k
-rfuse11 xcol.xr11.fblb fg11 100k
-rfuse12 xcol.xr12.fblb fg12 100k
-rfuse13 xcol.xr13.fblb fg13 100k
-rfuse14 xcol.xr14.fblb fg14 100k
-rfuse15 xcol.xr15.fblb fg15 100k
+rfuse0 xcol.xr0_fbl fg0 500k
+rfuse1 xcol.xr1_fblb fg1 100k
+rfuse2 xcol.xr2_fblb fg2 100k
+rfuse3 xcol.xr3_fblb fg3 100k
+rfuse4 xcol.xr4_fblb fg4 100k
+rfuse5 xcol.xr5_fblb fg5 100k
+rfuse6 xcol.xr6_fblb fg6 100k
+rfuse7 xcol.xr7_fblb fg7 100k
+rfuse8 xcol.xr8_fblb fg8 100k
+rfuse9 xcol.xr9_fblb fg9 100k
+rfuse10 xcol.xr10_fblb fg10 100k
+rfuse11 xcol.xr11_fblb fg11 100k
+rfuse12 xcol.xr12_fblb fg12 100k
+rfuse13 xcol.xr13_fblb fg13 100k
+rfuse14 xcol.xr14_fblb fg14 100k
+rfuse15 xcol.xr15_fblb fg15 100k
 
 * a 1 TOhm shunt holds the floating fuse nodes through the power-up
 .options method=gear reltol=1e-3 rshunt=1e12

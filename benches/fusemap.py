@@ -5,8 +5,9 @@ Each file holds the read schedule (address, MRG and MPOL sources), one programme
 fuse per bit as a resistor from the fuse node to its row's FG line, the expected
 word and fuse resistance of each read as step sources (exp0..exp7 in volts 0 or 1,
 ohm0..ohm7 in units of 100 kOhm) that the decks compare against, and a count of the
-programmed fuses that carry current (fuses_live): those whose node rises above the
-highest level of their FG line by 20 nA times the fuse resistance.
+programmed fuses that carry current (fuses_live): those whose node rises 50 mV above the
+highest level of their FG line. A read puts V_N, 0.18 V or more, across a programmed
+fuse of the row read, while the bitline edges kick an idle fuse node by a few mV.
 """
 import pathlib
 import sys
@@ -14,14 +15,14 @@ import sys
 ROWS, COLUMNS = 16, 8
 START, CYCLE, STROBE, EDGE = 35e-9, 30e-9, 22e-9, 100e-12
 GOOD, WEAK, SOFT = 100e3, 500e3, 2e6
-LIVE = 20e-9
+LIVE = 0.05
 PART = 4
 
 
 def fuse_node(row, column, bit):
-    """Hierarchical name of a fuse node, as the simulated column names it."""
+    """Name of a fuse node in the extracted column, which is flat (xr5/fbl is xr5_fbl)."""
     side = "fbl" if bit else "fblb"
-    return f"xdut.xcol{column}.xr{row}.{side}"
+    return f"xdut.xcol{column}.xr{row}_{side}"
 
 
 def bits(word):
@@ -104,7 +105,7 @@ def write(name, words, reads):
         for column, bit in enumerate(bits(word)):
             name = f"vfuse_{row}_{column}"
             lines.append(f".meas tran {name} max v({fuse_node(row, column, bit)}) {after}")
-            terms.append(f"({name} - vfg_{row} > {LIVE * ohms[column]:g})")
+            terms.append(f"({name} - vfg_{row} > {LIVE:g})")
     sums = [" + ".join(terms[start:start + 8]) for start in range(0, len(terms), 8)]
     lines.append(".meas tran fuses_live param='" + "\n+ + ".join(sums) + "'")
     lines += ["", "* expected word and fuse resistance of each read"]

@@ -124,4 +124,4 @@ With the column bench, ``signoff run signoff/column.toml`` counted the column ro
 Column differential at ss_cold
 ------------------------------
 
-On the extracted column the column bench gave 148.4 mV at tt and 154.8 mV at ff_hot, but 71.4 mV at ss_cold (``signoff run signoff/column.toml``). VWELL, the well of the isolation pMOS, stood at 0.58 V at sense enable in that run instead of at VDD. With VWELL tied to VDD on a scratch copy of the ss_cold deck, the same read gave 145.1 mV, so the layout is not the cause. The well tie is outside the column, and the row stays open until it holds VWELL at VDD after power-up.
+On the extracted column the column bench first gave 148.4 mV at tt and 154.8 mV at ff_hot, but 71.4 mV at ss_cold (``signoff run signoff/column.toml``). VWELL, the well of the isolation pMOS, stood at 0.58 V at sense enable in that run instead of at VDD, and with VWELL tied to VDD on a scratch copy of the ss_cold deck the same read gave 145.1 mV, so the layout was not the cause. The cause and its fix are given under VWELL stuck low after power-up at ss_cold. With the fix, ``signoff run signoff/column.toml`` gives 148.4 mV at tt, 145.1 mV at ss_cold and 154.7 mV at ff_hot.

@@ -153,10 +153,10 @@ Sign-off
    * - Differential at the sense inputs, 500 kOhm (mV)
      - at least 100
      - 148.4
-     - 71.4
-     - 154.8
+     - 145.1
+     - 154.7
 
-The row is not met at ss_cold, where VWELL stands at 0.58 V at sense enable (see the design notes). DRC, LVS, extraction and the planted fault pass.
+DRC, LVS, extraction, the row and the planted fault pass.
 
 ``make picture`` renders ``doc/otp_column.png`` from the built GDS with ``layout/picture.py``. The picture is generated and committed.
 
