@@ -74,3 +74,24 @@ Four faults in the benches themselves were met and fixed:
 - ``let flag = abs(a - b) > vdd / 2`` does not give 0 or 1, and ``margin`` counted two 500 kOhm bits as flagged at tt while the sense-input differentials showed all four reading alike. The comparison is now an ``if`` on two plain vectors.
 - A vector made after one ``tran`` is gone once the next ``tran`` runs, so the supply bench prints each figure right after its measurement.
 - With VDD ramped from 0 V and the bench's own input buffers on a fixed 1.2 V supply, the VBL-absent case stopped with a time step too small at one of those buffers. The buffers' supply now ramps with VDD.
+
+VWELL left below VDD after power-up
+-----------------------------------
+
+In read, VWELL is tied to VDD by a pMOS in each program driver (``xwrd``) whose gate comes from a level shifter supplied from VWELL itself. With slow pMOS at -40 C, VWELL rises during the power-up only through forward-biased drain junctions, to about a diode drop below VDD. That is too little for the level shifter to pull the tie's gate low, so VWELL stays there. On the column bench at ss_cold it sat at 0.58 V, the program driver's pull-ups and the isolation pMOS leaked into the bitlines, and ``column`` gave 67.4 mV against 133.7 mV on a scratch copy with VWELL tied to VDD. The macro is caught the same way: a scratch copy of ``read`` at ss_cold held VWELL between 0.60 and 0.68 V through the first 40 ns, and its 124.1 mV there is lower than the column's 133.7 mV for this reason. The column bench carries one program driver against the whole timing block's load on VWELL, so it sinks lower than the macro does. The same happens with the fast passives (``column``, ss_cold_fastrc: 58.3 mV, and 116.5 mV with VWELL tied).
+
+On a scratch copy of otp_pgmdrv, an sg13_hv nMOS (0.5/0.45 um) from the tie's gate to VSS, driven by the VDD-domain complement of PGM, brought VWELL to VDD within 40 ns at ss_cold and gave the same 133.7 mV. That fix has not been made in the cell yet, and the rows that fail for this reason are pending.
+
+Row addressed through the power-up
+----------------------------------
+
+During the power-up, rowen is high from about 1.5 ns until some time between 6 and 10 ns, and the bitline reset pulls the bitlines to 0 V from about 3.5 ns. A row whose address is already present raises SL, its selects take the fuse nodes down with the bitlines, and the fall of SL leaves the unbroken fuse nodes at -0.26 V (column bench with row 0 selected from 0 ns, tt). The first read of that row gave 134.8 mV, against 140.7 mV for a row addressed with its strobe. The column benches therefore address row 0 with the first strobe. The macro margin bench addresses its row through the power-up, so its MPOL=0 read loses the same few millivolts.
+
+Repeated reads of a row
+-----------------------
+
+When SL falls at the end of a read, the unbroken fuse node is left at about 0.2 V (tt) to 0.39 V (ff_hot) instead of 0 V. It keeps that charge far longer than a read cycle, because the fuse oxide, its main leak, passes only 15 to 58 fA at 0.6 V from -40 to 105 C (a DC run of the fuse device). The next read of the same row then draws less charge from the high bitline, and its differential is larger. The shift was 3.4 mV at tt, 7.0 mV at ff_hot, 2.8 mV at sf_hot, 5.5 mV at fs_cold and 1.6 mV at ss_cold with VWELL tied (``imbalance``, ``repeat_shift_mv``).
+
+A tester reads MPOL=1 right after MPOL=0 of the same row, so a 0 is judged after a repeated read and a 1 after a first read. Together with the row addressed through the power-up, this made the 9.6 mV between the opposed 500 kOhm reads of a 1 and of a 0 in ``margin`` at tt (55.6 and 65.2 mV) and the 9.3 mV between the aided ones (222.0 and 212.7 mV). The kick itself adds the same imbalance against a 1 and against a 0, within 1.4 mV at every corner and 2.0 mV at every crossing where VWELL comes up (``imbalance``). Both sides sit within 0.2 V of VDD when the kick arrives, where the isolation gates conduct alike, which fits the equal shares.
+
+Holding the precharge until the replica's SL had risen, on a scratch copy of otp_timing, left the shift at 4.4 mV at tt and 3.6 mV at ff_hot, because the node still settles through the select's subthreshold tail during development. The shift is not removed in the circuit. A plain read of each address before its two margin reads would give both margin reads the same start.

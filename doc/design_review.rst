@@ -3,7 +3,7 @@ Design review
 
 The plan of otp128 was reviewed before any circuit was drawn, by working concrete cases through it by hand with the process specification's device data. No simulation was run in the review. Every finding below was fixed in the plan, and each now has the bench or test that covers it. No limit of the specification was eased.
 
-A second reading of the plan found one more case (15). It is covered by a supply-order case of its own in the ``supply`` bench.
+A second reading of the plan found one more case (15). It is covered by a supply-order case of its own in the ``supply`` bench. A review of the first circuit found further cases, and those of the margin read and the crossings (21 and 22) are in the table too.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - The margin imbalance left no room for offset. At the budget edges a 2 MOhm bit with 9 mV of offset reads alike in both polarities and is not flagged.
      - serious
      - At least 20 mV between the imbalance and each of dV(500k) and dV(2M), at every corner. The model carries the offset and cell mismatch statistics.
-     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``. In the CI run they are 23.7 to 67.2 mV and 29.9 to 42.6 mV, read off the run, since they have no row of their own. The model, which would give the flag rates with offset, is not built yet.
+     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``. In the CI run they are 23.7 to 67.2 mV and 29.9 to 42.6 mV, read off the run, since they have no row of their own. ``margin_column`` reads one column over eight mismatch samples at sf_hot, where the 2 MOhm gap is smallest, and flagged every 2 MOhm bit and no 500 kOhm bit in every sample (``signoff sim``, schematic). The model, which would give the flag rates with offset, is not built yet.
    * - 3
      - The eight fuse currents of a row return through one FG pull-down. Seven 100 kOhm bits with a 1/0.45 um pull-down lift FG by 80 to 110 mV hot, and the 500 kOhm bit of the word drops to the 100 mV limit.
      - serious
@@ -89,3 +89,13 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - serious
      - The row driver takes PGM, shifted to VPP inside it, and turns the read pull-up off before VPP ramps. The pull-up's n-well is on VPP.
      - ``supply`` prints ``vdd_draw_min_ua``, the least current drawn from VDD during the VPP hold with VBL left at VDD, a row of the project's configuration at tt. A negative figure would be VPP feeding VDD.
+   * - 21
+     - The replica times sense enable with rppd and a MIM capacitor against a fuse that follows no kit corner. With slow transistors at -40 C and 1.08 V and the fast passives, a read gave 108.6 mV and a margin read a 500 kOhm gap of 11.5 mV. At ff, 105 C and 1.08 V with the slow passives, dV(2M) rises toward the imbalance.
+     - serious
+     - Crossing runs outside CI, and a failing case kept as a row. The column runs showed that VWELL, left below VDD after power-up with slow transistors at -40 C, costs far more than the passives, so the replica and the kick were not re-centred.
+     - ``make crossings``, with every result in the README. ``bitline_differential_fastrc`` in ``signoff/otp128_crossing.toml`` holds the column read at ss_cold_fastrc (58.3 mV, pending until VWELL is fixed, and 116.5 mV with VWELL tied on a scratch copy). Elsewhere the gaps are at least 29.9 mV.
+   * - 22
+     - In a margin read at tt the differential left after the opposing kick differed by about 11 mV between a bit broken on BL and one broken on BLB, and by about 10 mV with the kick aiding, so one margin threshold could not be given.
+     - moderate
+     - The kick adds the same imbalance against a 1 and a 0 within 1.4 mV. The difference came from the order of reads: a read that follows a read of the same row gives 1.6 to 7.0 mV more, and a row addressed through the power-up gives a few millivolts less on its first read (design notes). The order effect is not removed in the circuit. A plain read before each pair of margin reads gives both the same start.
+     - ``imbalance`` at every corner prints the four imbalances, the shift of a repeated read and the spread, held to 5 mV by ``margin_imbalance_match`` (met at four corners, pending at ss_cold for VWELL).

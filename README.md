@@ -67,6 +67,69 @@ Other figures that the same run printed:
 
 Read energy is a row at tt only, and the other corners are shown for information. The margin gaps are the differentials, signed so that positive is right, in the margin read whose imbalance works against the bit. The planted fault (MPOL wired so that both polarities kick the same side) was caught by the margin row in the same run.
 
+### One column
+
+The column benches hold one column with its row driver, its program driver, the timing block with its replica, and the loads that the macro puts on them. The figures below come from `signoff sim` runs of these benches on the schematic, not from a CI run.
+
+| Figure | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| Bitline differential, 500 kOhm, first read of its row (mV) | column | 140.7 | 67.4 | 150.3 | 129.0 | 150.2 |
+| Margin gap, 500 kOhm side (mV) | margin_column | 62.3 | 3.5 | 70.3 | 58.4 | 65.0 |
+| Margin gap, 2 MOhm side (mV) | margin_column | 36.5 | 47.1 | 33.9 | 30.0 | 42.7 |
+| Imbalance, least and greatest of the four (mV) | imbalance | 78.3, 78.8 | 52.2, 85.2 | 80.4, 81.4 | 69.8, 70.3 | 86.0, 87.2 |
+| Shift of a repeated read (mV) | imbalance | 3.4 | 32.5 | 7.0 | 2.8 | 5.5 |
+
+At ss_cold VWELL stays near 0.58 V after power-up, and the bitlines leak through the program driver's pull-ups and the isolation pMOS (see the design notes). Every column figure at ss_cold is spoiled by it. On a scratch copy with VWELL tied to VDD the same benches gave 133.7 mV, gaps of 59.1 and 36.1 mV, an imbalance of 74.9 to 76.3 mV and a shift of 1.6 mV.
+
+The imbalance is the differential of a margin read less that of a plain read of the same bit, taken for each polarity against a 1 and against a 0, in reads that each follow a read of the same row. A read that follows a read of the same row gives a larger differential than the first read, because the unbroken fuse node keeps part of its charge. That shift is printed beside the imbalance. A tester reads MPOL=1 right after MPOL=0 of the same row, so a 0 is judged after a repeated read and a 1 after a first read.
+
+| Row | Limit | Bench | Where | Figure | Status |
+|---|---|---|---|---|---|
+| 2 MOhm bits not flagged, under mismatch | 0 | margin_column | sf_hot, 8 samples | 0 in every sample | met |
+| 500 kOhm bits flagged, under mismatch | 0 | margin_column | sf_hot, 8 samples | 0 in every sample | met |
+| Spread of the imbalance by polarity and data (mV) | at most 5 | imbalance | every corner | 0.52 at tt, 33.0 at ss_cold, 1.04 at ff_hot, 0.57 at sf_hot, 1.15 at fs_cold | not met at ss_cold, pending |
+| Bitline differential, 500 kOhm (mV) | at least 100 | column | ss_cold_fastrc | 58.3 | not met, pending |
+
+The first three rows are in `signoff/otp128.toml`. The last is in `signoff/otp128_crossing.toml`, which CI runs at that crossing alone. The mismatch rows run at sf_hot, whose 2 MOhm gap is the smallest that the margin circuit leaves once VWELL comes up. Each sample's gaps were:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| 500 kOhm gap (mV) | 53.0 | 59.2 | 61.9 | 52.6 | 52.8 | 57.4 | 59.8 | 64.4 |
+| 2 MOhm gap (mV) | 28.9 | 29.0 | 30.7 | 30.1 | 30.8 | 30.5 | 28.9 | 28.3 |
+
+The gaps are differentials at the sense inputs and leave out the sense amplifier's own offset, which the flag counts include. The planted fault is now aimed at the first of these rows. On a scratch copy of the column margin bench at sf_hot with nominal devices, the fault left both 2 MOhm bits unflagged (missed_2m = 2).
+
+### Crossings
+
+`make crossings` runs the column read, the column margin read, the imbalance bench, the macro program bench and fuse_vt at six crossings of the specification's ranges, two runs at a time. They are defined in `crossings/otp128.toml`, which CI does not run. Together they cover both pairings of transistors with passives, slow transistors hot, fast transistors cold, and every extreme and skewed process corner at its other supply end.
+
+| Crossing | Process | VDD (V) | Temp (C) | Passives |
+|---|---|---|---|---|
+| ss_cold_fastrc | ss | 1.08 | -40 | bcs |
+| ff_hot_lowv_slowrc | ff | 1.08 | 105 | wcs |
+| ss_hot_highv | ss | 1.32 | 105 | typical |
+| ff_cold_highv | ff | 1.32 | -40 | typical |
+| sf_hot_highv | sf | 1.32 | 105 | typical |
+| fs_cold_lowv | fs | 1.08 | -40 | typical |
+
+| Figure | Limit | Bench | ss_cold_fastrc | ff_hot_lowv_slowrc | ss_hot_highv | ff_cold_highv | sf_hot_highv | fs_cold_lowv |
+|---|---|---|---|---|---|---|---|---|
+| Bitline differential, 500 kOhm (mV) | at least 100 | column | 58.3 | 143.0 | 159.2 | 148.1 | 152.1 | 130.3 |
+| 2 MOhm bits not flagged | 0 | margin_column | 0 | 0 | 0 | 0 | 0 | 0 |
+| 500 kOhm bits flagged | 0 | margin_column | 0 | 0 | 0 | 0 | 0 | 0 |
+| Margin gap, 500 kOhm side (mV) | | margin_column | 2.2 | 70.1 | 72.9 | 61.3 | 67.0 | 59.3 |
+| Margin gap, 2 MOhm side (mV) | | margin_column | 39.8 | 29.9 | 36.5 | 43.6 | 38.5 | 33.4 |
+| Imbalance, least and greatest (mV) | | imbalance | 44.4, 75.4 | 73.6, 74.5 | 85.8, 86.6 | 86.7, 86.8 | 85.2, 87.2 | 70.2, 70.9 |
+| Spread of the imbalance (mV) | at most 5 | imbalance | 31.0 | 0.82 | 0.75 | 0.10 | 2.03 | 0.66 |
+| Shift of a repeated read (mV) | | imbalance | 30.2 | 4.6 | 5.7 | 3.7 | 5.9 | 0.9 |
+| Unselected fuse in program mode (V) | at most 2.0 | program | 2.011 | 1.878 | not measured | not measured | 2.162 | 1.833 |
+| Other sg13_lv device in program mode (V) | at most 1.32 | program | 1.512 | 1.301 | not measured | not measured | 1.640 | 1.439 |
+| sg13_hv device in program mode (V) | at most 3.6 | program | 3.601 | 3.601 | not measured | not measured | 3.601 | 3.600 |
+
+Every run is on the schematic. At ss_cold_fastrc VWELL stays below VDD as at ss_cold, and that case is kept as the row above. With VWELL tied to VDD on a scratch copy it gave 116.5 mV, gaps of 50.3 and 32.7 mV, an imbalance of 65.9 to 66.4 mV and a shift of 1.1 mV. Elsewhere the margin gaps keep at least 20 mV (4 sigma of the sense offset) on both sides, the least being 29.9 mV on the 2 MOhm side at ff_hot_lowv_slowrc, so the replica and the kick were not re-centred.
+
+The stress measurement takes the fuse threshold of the corner with the same transistors and temperature (fuse_vt gave the same thresholds at ss_cold_fastrc as at ss_cold). It has none for ss at 105 C or ff at -40 C, so the program runs at ss_hot_highv and ff_cold_highv give no stress figures. The program figures that were measured miss their limits in the same way as at the corners, and are listed in `signoff/pending`.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -101,8 +164,13 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | program | every corner | row 5 broken to 0xA5 by two VPP pulses, before and after breakdown, then program-mode exit |
 | supply | tt | VPP ramped with VBL at VDD, PGM lowered with VBL at 1.8 V, VDD up with VBL at 0 V |
 | fuse_vt | any corner, by `signoff sim` | the fuse device's threshold against body bias, which the stress measurement uses; `signoff run` skips it, since no row uses it |
+| column | ss_cold_fastrc, and the row of `signoff/column.toml` | one column with its row driver, program driver and timing block, one 500 kOhm bit read as the first read of its row |
+| margin_column | sf_hot, 8 mismatch samples | the same column, a 500 kOhm and a 2 MOhm bit each broken on BL and then on BLB, read with MPOL=0 and then MPOL=1 |
+| imbalance | every corner | the same column, a 500 kOhm bit on either side, read plain, with MPOL=0, with MPOL=1 and plain again |
 
-One planted fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the margin bench must then miss the 2 MOhm bits.
+The column benches share `benches/column.inc`. Row 0 is addressed with the first strobe, and the fifteen idle rows are held low by pull-downs of the size that their drivers use. The fuses of a case are set by `alterparam`, and an unbroken side then carries 1 POhm.
+
+One planted fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the column margin bench must then miss the 2 MOhm bits.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints. The design review's findings and the tests that cover them are in `doc/design_review.rst`, and the failures met in design in `doc/design_notes.rst`.
 
@@ -117,5 +185,9 @@ Set up a fresh machine and run the main job, a read of the macro at the typical 
 Set up a fresh machine and pass the tests:
 
     tools/setup.sh && make test
+
+Run every block's shortest bench at the crossings, outside CI (about 50 CPU-minutes):
+
+    make crossings
 
 `.ci/run` installs what it uses, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run took 30 min 45 s of wall time and 172 CPU-minutes on an 8-core machine, which is about 86 minutes on 2 cores, against an aim of 30.
