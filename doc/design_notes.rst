@@ -78,7 +78,10 @@ Four faults in the benches themselves were met and fixed:
 VWELL stuck low after power-up at ss_cold
 -----------------------------------------
 
-In read, VWELL is tied to VDD by an sg13_hv pMOS in each program driver, whose gate comes from a level shifter supplied from VWELL itself. After power-up at ss_cold that shifter had no supply to resolve with, so its output followed VWELL, the tie stayed off, and VWELL settled at 0.58 V. The isolation pMOS then had its n-well 0.5 V below its source, ISOB sat at 0.15 V instead of 0 V, and a one-column read (``column``, ss_cold, schematic) gave a 500 kOhm differential of 67.4 mV. Each program driver now holds the tie's gate at VSS through an sg13_hv nMOS whenever PGM is low, driven from the VDD domain, so VWELL follows VDD from power-up. The same read gave 133.7 mV, and VWELL sat at 1.080 V at sense enable.
+In read, VWELL is tied to VDD by an sg13_hv pMOS in each program driver (``xwrd``), whose gate comes from a level shifter supplied from VWELL itself. With slow pMOS at -40 C, VWELL rose during the power-up only through forward-biased drain junctions, to about a diode drop below VDD. That was too little for the level shifter to pull the tie's gate low, so VWELL stayed there. On the column bench at ss_cold it sat at 0.58 V, ISOB at 0.15 V instead of 0 V, the program driver's pull-ups and the isolation pMOS leaked into the bitlines, and ``column`` gave 67.4 mV (schematic). The macro was caught the same way: a scratch copy of ``read`` at ss_cold held VWELL between 0.60 and 0.68 V through the first 40 ns, and its 124.1 mV there was lower for this reason. The column bench carries one program driver against the whole timing block's load on VWELL, so it sank lower than the macro. The same happened with the fast passives (``column``, ss_cold_fastrc: 58.3 mV).
+
+Each program driver now holds the tie's gate at VSS through an sg13_hv nMOS (0.5/0.45 um) whenever PGM is low, driven from the VDD domain, so VWELL follows VDD from power-up. The same column read gave 133.7 mV, with VWELL at 1.080 V at sense enable.
+
 Fuse gates touching between pairs of rows
 -----------------------------------------
 
@@ -125,3 +128,17 @@ Column differential at ss_cold
 ------------------------------
 
 On the extracted column the column bench first gave 148.4 mV at tt and 154.8 mV at ff_hot, but 71.4 mV at ss_cold (``signoff run signoff/column.toml``). VWELL, the well of the isolation pMOS, stood at 0.58 V at sense enable in that run instead of at VDD, and with VWELL tied to VDD on a scratch copy of the ss_cold deck the same read gave 145.1 mV, so the layout was not the cause. The cause and its fix are given under VWELL stuck low after power-up at ss_cold. With the fix, ``signoff run signoff/column.toml`` gives 148.4 mV at tt, 145.1 mV at ss_cold and 154.7 mV at ff_hot.
+
+Row addressed through the power-up
+----------------------------------
+
+During the power-up, rowen is high from about 1.5 ns until some time between 6 and 10 ns, and the bitline reset pulls the bitlines to 0 V from about 3.5 ns. A row whose address is already present raises SL, its selects take the fuse nodes down with the bitlines, and the fall of SL leaves the unbroken fuse nodes at -0.26 V (column bench with row 0 selected from 0 ns, tt). The first read of that row gave 134.8 mV, against 140.7 mV for a row addressed with its strobe. The column benches therefore address row 0 with the first strobe. The macro margin bench addresses its row through the power-up, so its MPOL=0 read loses the same few millivolts.
+
+Repeated reads of a row
+-----------------------
+
+When SL falls at the end of a read, the unbroken fuse node is left at about 0.2 V (tt) to 0.39 V (ff_hot) instead of 0 V. It keeps that charge far longer than a read cycle, because the fuse oxide, its main leak, passes only 15 to 58 fA at 0.6 V from -40 to 105 C (a DC run of the fuse device). The next read of the same row then draws less charge from the high bitline, and its differential is larger. The shift was 3.4 mV at tt, 7.0 mV at ff_hot, 2.8 mV at sf_hot, 5.5 mV at fs_cold and 1.6 mV at ss_cold with VWELL tied (``imbalance``, ``repeat_shift_mv``).
+
+A tester reads MPOL=1 right after MPOL=0 of the same row, so a 0 is judged after a repeated read and a 1 after a first read. Together with the row addressed through the power-up, this made the 9.6 mV between the opposed 500 kOhm reads of a 1 and of a 0 in ``margin`` at tt (55.6 and 65.2 mV) and the 9.3 mV between the aided ones (222.0 and 212.7 mV). The kick itself adds the same imbalance against a 1 and against a 0, within 1.4 mV at every corner and 2.0 mV at every crossing where VWELL comes up (``imbalance``). Both sides sit within 0.2 V of VDD when the kick arrives, where the isolation gates conduct alike, which fits the equal shares.
+
+Holding the precharge until the replica's SL had risen, on a scratch copy of otp_timing, left the shift at 4.4 mV at tt and 3.6 mV at ff_hot, because the node still settles through the select's subthreshold tail during development. The shift is not removed in the circuit. A plain read of each address before its two margin reads would give both margin reads the same start.
