@@ -1,38 +1,35 @@
 #!/usr/bin/env python3
 """Device voltages of otp128 in program mode, from the program bench's waveforms.
 
-Every sg13_lv and sg13_hv device of the simulated netlist is found by flattening
-the deck that ngspice ran, and its terminal voltages are taken from the raw files
-that the deck wrote. An ordinary device is judged on the largest voltage between
-any two of its terminals. A fuse (the sg13_lv nMOS of an otp_cell) is judged on
-its oxide and junction:
+Every sg13_lv and sg13_hv device below the macro instance is found by flattening the deck
+that ngspice ran, and its terminal voltages are taken from the raw file that the deck wrote.
+ngspice's own expanded listing would name the devices too, but it copies every model card
+into each instance and runs to hundreds of megabytes for the macro, so the deck is read here.
 
-    V_ox = max(|V_G - V_N|, |V_G - V_B| while V_G - V_N < V_T(V_N - V_B))
+An ordinary device is judged on the largest voltage between any two of its terminals.
+
+An array fuse is an sg13_lv nMOS whose drain and source are one net, the fuse node N, and
+whose gate is on a row's FG net. It is judged on its oxide and its junction:
+
+    V_ox = max(|V_G - V_N|, V_B - V_G)
     V_j  = |V_N - V_B|
 
-where V_T is the fuse device's threshold at the run's corner and its source-to-body
-voltage, so FG at 0 V over a fuse node at 1.8 V reads 1.8 V. Fuses being broken are exempt.
-Kit resistors and capacitors are not judged. Program mode is judged from the rise of PGM
-(the deck's t_pgm_up) to the end of the run, so the bench's power-up is left out.
+The gate overlaps always see V_G - V_N, and so does the channel once it is inverted. With
+drain and source on a biased node the surface inverts only near 2 phi_F + V_NB, and until
+then a gate above the body leaves the oxide just the depletion charge's share, well under a
+volt here, so V_G - V_B above the body does not count. A gate below the body accumulates the
+surface and the whole V_B - V_G lies across the oxide. The fuses that the bench breaks are
+those whose node a breakdown resistor (rbreak...) reaches, and they are not judged.
+Kit resistors and capacitors are not judged.
 """
 
 import argparse
+import collections
 import os
 import re
 import sys
 
 import numpy as np
-
-# threshold of the fuse device at 100 nA x W/L against its source-to-body voltage, from
-# benches/fuse_vt.sp (sg13_lv_nmos 0.15/0.13 um, 50 mV drain) at each corner
-VT_BODY = (0.0, 0.9, 1.8)
-VT_INVERSION = {
-    "tt": (0.42, 0.53, 0.60),
-    "ss_cold": (0.55, 0.64, 0.72),
-    "ff_hot": (0.27, 0.40, 0.48),
-    "sf_hot": (0.40, 0.52, 0.60),
-    "fs_cold": (0.42, 0.53, 0.60),
-}
 
 DEVICES = {
     "sg13_lv_nmos": "lv",
@@ -43,9 +40,25 @@ DEVICES = {
 PASSIVES = {"rppd", "rhigh", "rsil", "cap_cmim", "cparasitic"}
 GROUND = {"0", "gnd"}
 
+MACRO = "xdut"
+ROWS = 16
+ARRAY_FUSES = 256
+BREAKDOWN = "rbreak"
+
+# a resistor on a fuse node carries current once its drop passes this
+CARRYING_V = 0.05
+
 
 class StressError(Exception):
     pass
+
+
+Device = collections.namedtuple("Device", "path model nets")
+Resistor = collections.namedtuple("Resistor", "name nodes")
+
+
+def kind(device):
+    return DEVICES[device.model]
 
 
 # netlist
@@ -100,62 +113,81 @@ def read_lines(path, seen=None, title=None, skip=()):
     return result
 
 
+def tokens(line):
+    """Words of an element line, with parameters joined up (w = 1u, r={a ? b : c})."""
+    text = line.lower()
+    text = re.sub(r"\{[^}]*\}", lambda match: re.sub(r"\s+", "", match.group(0)), text)
+    text = re.sub(r"'[^']*'", lambda match: re.sub(r"\s+", "", match.group(0)), text)
+    text = re.sub(r"\s*=\s*", "=", text)
+    return text.split()
+
+
 def parse_netlist(path):
-    """Subcircuits and top-level instances: {name: (ports, instances)}, [instances]."""
+    """Subcircuits, top-level instances and resistors, and parameters of a deck."""
     return parse_netlist_lines(read_lines(path))
 
 
 def parse_netlist_lines(lines):
     subckts = {}
     top = []
+    resistors = []
     params = {}
     current = None
     for line in lines:
-        tokens = line.lower().split()
-        word = tokens[0]
+        words = tokens(line)
+        word = words[0]
         if word == ".subckt":
             if current is not None:
-                raise StressError(f".subckt {tokens[1]} inside {current[0]}")
-            ports = [t for t in tokens[2:] if "=" not in t]
-            current = (tokens[1], ports, [])
-        elif word == ".ends":
+                raise StressError(f".subckt {words[1]} inside {current[0]}")
+            ports = [w for w in words[2:] if "=" not in w and w != "params:"]
+            current = (words[1], ports, [])
+        elif word.startswith(".ends"):
             if current is None:
                 raise StressError(".ends without .subckt")
             subckts[current[0]] = (current[1], current[2])
             current = None
         elif word == ".param":
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()):
+            for name, value in re.findall(r"(\w+)=(\S+)", " ".join(words[1:])):
                 params[name] = value
-        elif word.startswith("x"):
-            nodes = [t for t in tokens[1:] if "=" not in t]
+        elif word[0] in "xm":
+            nodes = [w for w in words[1:] if "=" not in w]
             if len(nodes) < 2:
                 raise StressError(f"instance without nodes: {line}")
             instance = (word, nodes[:-1], nodes[-1])
             (current[2] if current else top).append(instance)
+        elif word[0] == "r" and current is None:
+            nodes = [w for w in words[1:3]]
+            if len(nodes) != 2 or "=" in nodes[1]:
+                raise StressError(f"resistor without two nodes: {line}")
+            resistors.append(Resistor(word, tuple(ground(node) for node in nodes)))
     if current is not None:
         raise StressError(f".subckt {current[0]} has no .ends")
-    return subckts, top, params
+    return subckts, top, resistors, params
 
 
-def flatten(subckts, top, under="xdut"):
-    """Every device below the top instance `under`, as (path, kind, parent, nets)."""
+def ground(node):
+    return "0" if node in GROUND else node
+
+
+def flatten(subckts, top, under=MACRO):
+    """Every device below the top instance `under`, as a Device with its nets."""
     devices = []
 
-    def walk(instances, prefix, mapping, parent):
+    def walk(instances, prefix, mapping):
         for name, nodes, model in instances:
             path = f"{prefix}.{name}" if prefix else name
             nets = [resolve(node, prefix, mapping) for node in nodes]
             if model in DEVICES:
                 if len(nets) != 4:
                     raise StressError(f"{path}: {model} needs d g s b")
-                devices.append((path, DEVICES[model], parent, nets))
+                devices.append(Device(path, model, nets))
             elif model in PASSIVES:
                 continue
             elif model in subckts:
                 ports, body = subckts[model]
                 if len(ports) != len(nets):
                     raise StressError(f"{path}: {model} has {len(ports)} ports, given {len(nets)}")
-                walk(body, path, dict(zip(ports, nets)), model)
+                walk(body, path, dict(zip(ports, nets)))
             else:
                 raise StressError(f"{path}: unknown subcircuit {model}")
 
@@ -169,10 +201,52 @@ def flatten(subckts, top, under="xdut"):
     chosen = [instance for instance in top if instance[0] == under]
     if not chosen:
         raise StressError(f"no top-level instance {under}")
-    walk(chosen, "", {}, None)
+    walk(chosen, "", {})
     if not devices:
         raise StressError("no sg13_lv or sg13_hv device found")
     return devices
+
+
+# fuses
+
+def array_fuses(devices, under=MACRO, expected=ARRAY_FUSES):
+    """Paths of the array fuses: lv nMOS with drain on source and gate on a row's FG net."""
+    gates = {f"{under}.fg{row}" for row in range(ROWS)}
+    fuses = {device.path for device in devices
+             if device.model == "sg13_lv_nmos" and device.nets[0] == device.nets[2]
+             and device.nets[1] in gates}
+    if len(fuses) != expected:
+        raise StressError(f"found {len(fuses)} array fuses, expected {expected}")
+    return fuses
+
+
+def broken_fuses(devices, fuses, resistors):
+    """Array fuses whose node a breakdown resistor reaches, one to each resistor."""
+    nodes = {device.nets[0]: device.path for device in devices if device.path in fuses}
+    broken = set()
+    for resistor in resistors:
+        if not resistor.name.startswith(BREAKDOWN):
+            continue
+        reached = [nodes[node] for node in resistor.nodes if node in nodes]
+        if len(reached) != 1:
+            raise StressError(f"{resistor.name} reaches {len(reached)} array fuse nodes, not one")
+        broken.add(reached[0])
+    if not broken:
+        raise StressError("the deck has no breakdown resistor")
+    return broken
+
+
+def carrying(resistors, waves, start):
+    """Resistors with a voltage across them after `start`; one on a stray node has none."""
+    window = waves["time"] >= start
+    if not window.any():
+        raise StressError(f"the run ends before {start:g} s")
+    count = 0
+    for resistor in resistors:
+        first, second = (voltage(waves, node)[window] for node in resistor.nodes)
+        if np.max(np.abs(first - second)) > CARRYING_V:
+            count += 1
+    return count
 
 
 # waveforms
@@ -196,7 +270,7 @@ def read_raw(path):
         position = end + 1
         key = line.split(":", 1)[0].strip().lower()
         if key == "variables":
-            count = int(header.get("no. variables", "0"))
+            count = _count(header, "no. variables", path)
             for _ in range(count):
                 end = data.find(b"\n", position)
                 fields = data[position:end].decode("ascii", "replace").split()
@@ -211,11 +285,8 @@ def read_raw(path):
         else:
             raise StressError(f"{path}: unexpected header line {line!r}")
 
-    try:
-        count = int(header["no. variables"])
-        points = int(header["no. points"])
-    except (KeyError, ValueError):
-        raise StressError(f"{path}: no variable or point count")
+    count = _count(header, "no. variables", path)
+    points = _count(header, "no. points", path)
     if "real" not in header.get("flags", "").lower():
         raise StressError(f"{path}: only real (transient) plots are read")
     if count != len(names) or count < 2 or points < 2:
@@ -247,6 +318,13 @@ def read_raw(path):
     return result
 
 
+def _count(header, key, path):
+    try:
+        return int(header[key])
+    except (KeyError, ValueError):
+        raise StressError(f"{path}: no readable {key!r} in the header")
+
+
 def _ascii_values(fields, count):
     """Ascii raw data: each point is its index followed by `count` values."""
     position = 0
@@ -267,20 +345,12 @@ def voltage(waves, net):
     return waves[net]
 
 
-def is_fuse(device):
-    path, kind, parent, _ = device
-    return kind == "lv" and parent == "otp_cell" and path.rsplit(".", 1)[1] in ("xfbl", "xfblb")
-
-
-def fuse_stress(gate, drain, source, body, thresholds):
+def fuse_stress(gate, drain, source, body):
     """Largest oxide or junction voltage of a fuse over time."""
-    worst = np.zeros_like(gate)
+    worst = np.maximum(body - gate, 0.0)
     for node in (drain, source):
-        oxide = np.abs(gate - node)
-        threshold = np.interp(node - body, VT_BODY, thresholds)
-        flat = np.where(gate - node < threshold, np.abs(gate - body), 0.0)
-        junction = np.abs(node - body)
-        worst = np.maximum(worst, np.maximum(oxide, np.maximum(flat, junction)))
+        worst = np.maximum(worst, np.abs(gate - node))
+        worst = np.maximum(worst, np.abs(node - body))
     return worst
 
 
@@ -293,37 +363,32 @@ def device_stress(terminals):
     return worst
 
 
-def device_table(devices, waves, corner, exempt=(), start=0.0):
-    """Each device's class, worst voltage and its time from `start` on: {path: (group, volts, time)}."""
-    if corner not in VT_INVERSION:
-        raise StressError(f"no fuse threshold for corner {corner!r}")
-    if start >= waves["time"][-1]:
-        raise StressError(f"the run ends before {start:g} s")
-    window = waves["time"] >= start
-    waves = {name: values[window] for name, values in waves.items()}
+def device_table(devices, waves, fuses=(), exempt=(), start=0.0, end=None):
+    """Each device's group, worst voltage and its time in [start, end): {path: (group, volts, time)}."""
     time = waves["time"]
+    window = (time >= start) & (time < (np.inf if end is None else end))
+    if not window.any():
+        raise StressError(f"no point of the run lies in the window from {start:g} s")
     table = {}
     for device in devices:
-        path, kind, _, nets = device
-        if path in exempt:
+        if device.path in exempt:
             continue
-        terminals = [voltage(waves, net) for net in nets]
-        if is_fuse(device):
+        terminals = [voltage(waves, net)[window] for net in device.nets]
+        if device.path in fuses:
             group = "fuse"
-            stress = fuse_stress(terminals[1], terminals[0], terminals[2], terminals[3],
-                                 VT_INVERSION[corner])
+            stress = fuse_stress(terminals[1], terminals[0], terminals[2], terminals[3])
         else:
-            group = kind
+            group = kind(device)
             stress = device_stress(terminals)
         index = int(np.argmax(stress))
-        table[path] = (group, float(stress[index]), float(time[index]))
+        table[device.path] = (group, float(stress[index]), float(time[window][index]))
     return table
 
 
-def measure(devices, waves, corner, exempt=(), start=0.0):
-    """Worst voltage of each class: {'fuse': (volts, path, time), 'lv': ..., 'hv': ...}."""
+def measure(devices, waves, fuses=(), exempt=(), start=0.0, end=None):
+    """Worst voltage of each group: {'fuse': (volts, path, time), 'lv': ..., 'hv': ...}."""
     worst = {"fuse": (0.0, "", 0.0), "lv": (0.0, "", 0.0), "hv": (0.0, "", 0.0)}
-    for path, (group, volts, time) in device_table(devices, waves, corner, exempt, start).items():
+    for path, (group, volts, time) in device_table(devices, waves, fuses, exempt, start, end).items():
         if volts > worst[group][0]:
             worst[group] = (volts, path, time)
     return worst
@@ -344,24 +409,10 @@ def spice_number(text):
     return value * SUFFIXES.get(match.group(2) or "", 1.0)
 
 
-def program_start(params):
-    """Program mode begins when PGM rises; the power-up before it is not judged."""
-    if "t_pgm_up" not in params:
-        raise StressError("the deck sets no t_pgm_up")
-    return spice_number(params["t_pgm_up"])
-
-
-def broken_fuses(params, under="xdut"):
-    """Fuses the bench breaks: row prog_row, the BL side where prog_word has a 1."""
-    try:
-        row = int(float(params["prog_row"]))
-        word = int(float(params["prog_word"]))
-    except (KeyError, ValueError):
-        raise StressError("the deck sets no numeric prog_row and prog_word")
-    if not 0 <= row < 16 or not 0 <= word < 256:
-        raise StressError(f"prog_row {row} or prog_word {word} out of range")
-    return {f"{under}.xcol{column}.xr{row}." + ("xfbl" if word >> column & 1 else "xfblb")
-            for column in range(8)}
+def moment(params, name):
+    if name not in params:
+        raise StressError(f"the deck sets no {name}")
+    return spice_number(params[name])
 
 
 # program bench
@@ -372,47 +423,48 @@ def report(name, result, group):
     print(f"  worst {group} device {path} at {time * 1e9:.2f} ns")
 
 
-def program(folder, devices, params, corner):
-    """Row prog_row broken to prog_word: fuse, lv and hv figures from PGM rising on."""
-    broken = broken_fuses(params)
-    start = program_start(params)
-    result = measure(devices, read_raw(os.path.join(folder, "program.raw")), corner, broken, start)
-    print(f"stress: {len(devices)} devices, {len(broken)} fuses broken")
-    report("fuse_max_v", result, "fuse")
-    report("lv_max_v", result, "lv")
-    report("hv_max_v", result, "hv")
+def program(folder):
+    """Program mode from PGM rising to the read back, and the supply-order windows in it."""
+    subckts, top, resistors, params = parse_netlist(os.path.join(folder, "run.sp"))
+    devices = flatten(subckts, top)
+    fuses = array_fuses(devices)
+    broken = broken_fuses(devices, fuses, resistors)
+    waves = read_raw(os.path.join(folder, "program.raw"))
+
+    pgm_up, pgm_down = moment(params, "t_pgm_up"), moment(params, "t_pgm_down")
+    order, order_end = moment(params, "t_order"), moment(params, "t_vbl_up")
+    exit_read, final = moment(params, "t_exit_read"), moment(params, "t_final")
+    if not pgm_up <= order < order_end < pgm_down < exit_read < final:
+        raise StressError("the deck's windows are out of order")
+
+    mode = measure(devices, waves, fuses, broken, pgm_up, final)
+    print(f"stress: {len(devices)} devices, {len(fuses)} array fuses, {len(broken)} broken")
+    report("fuse_max_v", mode, "fuse")
+    report("lv_max_v", measure(devices, waves, fuses, broken, pgm_up, pgm_down), "lv")
+    report("hv_max_v", mode, "hv")
+
+    report("order_fuse_max_v", measure(devices, waves, fuses, (), order, order_end), "fuse")
+    report("exit_lv_max_v", measure(devices, waves, fuses, broken, pgm_down, exit_read), "lv")
+    report("exit_read_lv_max_v", measure(devices, waves, fuses, broken, exit_read, final), "lv")
+
+    print(f"fuses_carrying = {carrying(resistors, waves, moment(params, 't_break'))}")
 
 
-def supply(folder, devices, params, corner):
-    """Supply-order cases: every fuse with VPP ramped early, lv devices on a late exit."""
-    start = program_start(params)
-    order = measure(devices, read_raw(os.path.join(folder, "supply_order.raw")), corner, (), start)
-    leaving = measure(devices, read_raw(os.path.join(folder, "supply_exit.raw")), corner, (), start)
-    print(f"stress: {len(devices)} devices, no fuse broken")
-    report("order_fuse_max_v", order, "fuse")
-    report("exit_lv_max_v", leaving, "lv")
-
-
-BENCHES = {"program": program, "supply": supply}
+BENCHES = {"program": program}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=sorted(BENCHES), help="the bench whose raw files are read")
+    parser.add_argument("bench", choices=sorted(BENCHES), help="the bench whose raw file is read")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder holding run.sp and the raw files (default: $SIGNOFF_DIR)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
-                        help="corner of the run, for the fuse threshold (default: $SIGNOFF_CORNER)")
+                        help="run folder holding run.sp and the raw file (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    if not args.dir or not args.corner:
-        print("stress: no run folder or corner; set SIGNOFF_DIR and SIGNOFF_CORNER or give --dir and --corner",
-              file=sys.stderr)
+    if not args.dir:
+        print("stress: no run folder; set SIGNOFF_DIR or give --dir", file=sys.stderr)
         return 2
 
     try:
-        subckts, top, params = parse_netlist(os.path.join(args.dir, "run.sp"))
-        devices = flatten(subckts, top)
-        BENCHES[args.bench](args.dir, devices, params, args.corner)
+        BENCHES[args.bench](args.dir)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
