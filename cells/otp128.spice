@@ -22,7 +22,7 @@ xin_d7 d7_i d7 vdd vss sg13g2_buf_1
 xdec a0_i a1_i a2_i a3_i sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd vss otp_decoder
 
 * read and program sequencing
-xtiming re_i mrg_i mpol_i pgm_i pstb_i preb rowen fgen se kick0 kick1 iso isob blrst vdd vbl vwell vss otp_timing
+xtiming re_i mrg_i mpol_i pgm_i pstb_i preb rowen fgen se kick0 kick1 iso isob blrst hold vdd vbl vwell vss otp_timing
 
 * row drivers
 xrow0 sel0 rowen fgen pgm_i sl0 fg0 vdd vpp vss otp_rowdrv
@@ -43,22 +43,23 @@ xrow14 sel14 rowen fgen pgm_i sl14 fg14 vdd vpp vss otp_rowdrv
 xrow15 sel15 rowen fgen pgm_i sl15 fg15 vdd vpp vss otp_rowdrv
 
 * columns and their program drivers
+* the program drivers take hold, which stays high after PGM falls until VBL is back at VDD
 xcol0 bl0 blb0 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 iso isob preb se kick0 kick1 q0_i vdd vwell vss otp_column
-xpgm0 bl0 blb0 d0_i pgm_i pstb_i blrst vdd vbl vwell vss otp_pgmdrv
+xpgm0 bl0 blb0 d0_i hold pstb_i blrst vdd vbl vwell vss otp_pgmdrv
 xcol1 bl1 blb1 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 iso isob preb se kick0 kick1 q1_i vdd vwell vss otp_column
-xpgm1 bl1 blb1 d1_i pgm_i pstb_i blrst vdd vbl vwell vss otp_pgmdrv
+xpgm1 bl1 blb1 d1_i hold pstb_i blrst vdd vbl vwell vss otp_pgmdrv
 xcol2 bl2 blb2 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 iso isob preb se kick0 kick1 q2_i vdd vwell vss otp_column
-xpgm2 bl2 blb2 d2_i pgm_i pstb_i blrst vdd vbl vwell vss otp_pgmdrv
+xpgm2 bl2 blb2 d2_i hold pstb_i blrst vdd vbl vwell vss otp_pgmdrv
 xcol3 bl3 blb3 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 iso isob preb se kick0 kick1 q3_i vdd vwell vss otp_column
-xpgm3 bl3 blb3 d3_i pgm_i pstb_i blrst vdd vbl vwell vss otp_pgmdrv
+xpgm3 bl3 blb3 d3_i hold pstb_i blrst vdd vbl vwell vss otp_pgmdrv
 xcol4 bl4 blb4 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 iso isob preb se kick0 kick1 q4_i vdd vwell vss otp_column
-xpgm4 bl4 blb4 d4_i pgm_i pstb_i blrst vdd vbl vwell vss otp_pgmdrv
+xpgm4 bl4 blb4 d4_i hold pstb_i blrst vdd vbl vwell vss otp_pgmdrv
 xcol5 bl5 blb5 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 iso isob preb se kick0 kick1 q5_i vdd vwell vss otp_column
-xpgm5 bl5 blb5 d5_i pgm_i pstb_i blrst vdd vbl vwell vss otp_pgmdrv
+xpgm5 bl5 blb5 d5_i hold pstb_i blrst vdd vbl vwell vss otp_pgmdrv
 xcol6 bl6 blb6 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 iso isob preb se kick0 kick1 q6_i vdd vwell vss otp_column
-xpgm6 bl6 blb6 d6_i pgm_i pstb_i blrst vdd vbl vwell vss otp_pgmdrv
+xpgm6 bl6 blb6 d6_i hold pstb_i blrst vdd vbl vwell vss otp_pgmdrv
 xcol7 bl7 blb7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 iso isob preb se kick0 kick1 q7_i vdd vwell vss otp_column
-xpgm7 bl7 blb7 d7_i pgm_i pstb_i blrst vdd vbl vwell vss otp_pgmdrv
+xpgm7 bl7 blb7 d7_i hold pstb_i blrst vdd vbl vwell vss otp_pgmdrv
 
 * output buffers
 xout0 q0 q0_i vdd vss sg13g2_buf_2
@@ -79,6 +80,7 @@ xw_iso iso vss cparasitic c=10f
 xw_isob isob vss cparasitic c=10f
 xw_blrst blrst vss cparasitic c=10f
 xw_vwell vwell vss cparasitic c=10f
+xw_hold hold vss cparasitic c=10f
 * global row wires across sixteen rows (about 90 um each)
 xw_rowen rowen vss cparasitic c=15f
 xw_fgen fgen vss cparasitic c=15f

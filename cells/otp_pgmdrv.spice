@@ -2,26 +2,30 @@
 * side requests
 xdb db d vdd vss sg13g2_inv_1
 xrstb rstb blrst vdd vss sg13g2_inv_1
-xwrbl wrbl pgm pstb d vdd vss sg13g2_nand3_1
-xwrblb wrblb pgm pstb db vdd vss sg13g2_nand3_1
-xreqbl reqbl wrbl rstb vdd vss sg13g2_nand2_1
-xreqblb reqblb wrblb rstb vdd vss sg13g2_nand2_1
+* the input that falls first is next to VSS in every gate below, so that no
+* stack node is left floating at VSS when a later input falls
+xwrbl wrbl pgm d pstb vdd vss sg13g2_nand3_1
+xwrblb wrblb pgm db pstb vdd vss sg13g2_nand3_1
+xreqbl reqbl rstb wrbl vdd vss sg13g2_nand2_1
+xreqblb reqblb rstb wrblb vdd vss sg13g2_nand2_1
 
 * pull-down turn-on delay
-xdbl1 dbl1 reqbl vdd vss sg13g2_dlygate4sd3_1
-xdbl2 dbl2 dbl1 vdd vss sg13g2_dlygate4sd3_1
-xdbl3 reqbld dbl2 vdd vss sg13g2_dlygate4sd3_1
-xdblb1 dblb1 reqblb vdd vss sg13g2_dlygate4sd3_1
-xdblb2 dblb2 dblb1 vdd vss sg13g2_dlygate4sd3_1
-xdblb3 reqblbd dblb2 vdd vss sg13g2_dlygate4sd3_1
+* an rc into a buffer, about 1.4 ns. The kit's delay cells were dropped here,
+* because they kick their slow inner nodes 0.15 V past the rails.
+xdblr reqbl dblrc vss rppd w=0.5u l=160u
+xdblc dblrc vss cap_cmim w=4u l=4u
+xdbl reqbld dblrc vdd vss sg13g2_buf_1
+xdblbr reqblb dblbrc vss rppd w=0.5u l=160u
+xdblbc dblbrc vss cap_cmim w=4u l=4u
+xdblb reqblbd dblbrc vdd vss sg13g2_buf_1
 
 * gate enables
-xpdbl pdbl reqbl reqbld vdd vss sg13g2_and2_1
-xpdblb pdblb reqblb reqblbd vdd vss sg13g2_and2_1
+xpdbl pdbl reqbld reqbl vdd vss sg13g2_and2_1
+xpdblb pdblb reqblbd reqblb vdd vss sg13g2_and2_1
 xidlbl idlbl reqbl reqbld vdd vss sg13g2_nor2_1
 xidlblb idlblb reqblb reqblbd vdd vss sg13g2_nor2_1
-xoffbl puoffbl pgm idlbl vdd vss sg13g2_nand2_1
-xoffblb puoffblb pgm idlblb vdd vss sg13g2_nand2_1
+xoffbl puoffbl idlbl pgm vdd vss sg13g2_nand2_1
+xoffblb puoffblb idlblb pgm vdd vss sg13g2_nand2_1
 
 * level shifters
 * The pull-up gates swing to vwell, not vbl, so that they stay off with VBL

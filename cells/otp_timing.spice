@@ -1,8 +1,12 @@
-.subckt otp_timing re mrg mpol pgm pstb preb rowen fgen se kick0 kick1 iso isob blrst vdd vbl vwell vss
+.subckt otp_timing re mrg mpol pgm pstb preb rowen fgen se kick0 kick1 iso isob blrst hold vdd vbl vwell vss
 * mode
-xpgmb pgmb pgm vdd vss sg13g2_inv_1
+* hold keeps the bitline side in program mode after PGM falls until VBL is back at
+* VDD, and no read starts before then
+xhold hold pgm vblhigh vdd vss sg13g2_or2_2
+xholdb holdb hold vdd vss sg13g2_inv_1
 xmpolb mpolb mpol vdd vss sg13g2_inv_1
-xread read re pgmb vdd vss sg13g2_and2_1
+xreadn readn re holdb vdd vss otp_nand2
+xread read readn vdd vss sg13g2_inv_1
 
 * precharge release
 xpreb preb read vdd vss sg13g2_buf_8
@@ -14,14 +18,29 @@ xrdly2 readd readd1 vdd vss sg13g2_dlygate4sd1_1
 xrowrd rowread read readd doneb vdd vss sg13g2_and3_1
 
 * program row and fuse-gate enable
-xpp prog pstb pgm vdd vss sg13g2_and2_1
+xpp prog pgm pstb vdd vss sg13g2_and2_1
 xppdrv progn prog vdd vss sg13g2_inv_1
 xpprc progn progrc vss rppd w=0.5u l=196u
 xppcap progrc vss cap_cmim w=6.2u l=6.2u
 xppd progd progrc vdd vss sg13g2_inv_1
 xpgrow rowprog prog progd vdd vss sg13g2_or2_1
-xfgand fgpre prog progd good vdd vss sg13g2_and3_1
+xfgand fgpre progd good prog vdd vss sg13g2_and3_1
 xfgen fgen fgpre vdd vss sg13g2_buf_4
+
+* bitline reset before each ramp
+* Once SL and FG are up, a 3 ns pulse of blrst takes every bitline to 0 V and back. FG
+* rising had kicked each unselected fuse node above SL less a threshold, where its select
+* was off, and the VPP ramp then carried the floating node 0.3 V past VBL. After the pulse
+* the node is charged only through its select and follows SL up the ramp.
+xprelrc progn prelc vss rppd w=0.5u l=300u
+xprelcap prelc vss cap_cmim w=11u l=11u   ; about 24 ns, after FG is up at ss_cold
+xprereset prelc prog progn vdd sg13_lv_pmos w=1u l=0.13u   ; recharges the long delay between pulses
+xpreld preld prelc vdd vss sg13g2_inv_1
+xpreldb preldb preld vdd vss sg13g2_inv_1
+xpreerc preld preerc vss rppd w=0.5u l=100u
+xpreecap preerc vss cap_cmim w=7u l=7u
+xpreend preend preerc vdd vss sg13g2_buf_1
+xprerst prerst preend preldb vdd vss sg13g2_nor2_1
 
 * row enable drive
 xrowor rowpre rowread rowprog vdd vss sg13g2_or2_1
@@ -57,24 +76,26 @@ xddly6 done done5 vdd vss sg13g2_dlygate4sd3_1
 xdoneb doneb done vdd vss sg13g2_inv_1
 
 * bitline reset on leaving program mode
-xpgdrv pgmn pgm vdd vss sg13g2_inv_1
+xpgdrv pgmn hold vdd vss sg13g2_inv_1
 xpgrc pgmn pgmrc vss rppd w=0.5u l=196u
 xpgcap pgmrc vss cap_cmim w=9.7u l=9.7u
 xpgd pgmd pgmrc vdd vss sg13g2_inv_1
-xblrand blrpre pgmd pgmb vdd vss sg13g2_and2_1
-xblrst blrst blrpre vdd vss sg13g2_buf_4
+xblrand blrpre holdb pgmd vdd vss sg13g2_and2_1
+xblror blrall blrpre prerst vdd vss sg13g2_or2_1
+xblrst blrst blrall vdd vss sg13g2_buf_4
 
 * isolation, on only after blrst has ended
-xidly1 pgmd1 pgmd vdd vss sg13g2_dlygate4sd3_1
-xidly2 pgmd2 pgmd1 vdd vss sg13g2_dlygate4sd3_1
-xisonor isoon pgm pgmd2 vdd vss sg13g2_nor2_1
+xidlyr pgmd pgmdrc vss rppd w=0.5u l=160u
+xidlyc pgmdrc vss cap_cmim w=4u l=4u
+xidly pgmd2 pgmdrc vdd vss sg13g2_buf_1
+xisonor isoon hold pgmd2 vdd vss sg13g2_nor2_1
 xiso iso isoon vdd vss sg13g2_buf_8
 xisols isoon isoonhi vdd vwell vss otp_ls
 xisobn isob isoonhi vss vss sg13_hv_nmos w=2u l=0.45u
 xisobp isob isoonhi vwell vwell sg13_hv_pmos w=4u l=0.45u
 
-* vbl-good gate, clocked by pstb in program mode
-xgood prog isoonhi good vdd vbl vwell vss otp_vblgood
+* vbl-good gate, clocked by pstb in program mode, and vbl-high while the isolation is off
+xgood prog isoonhi iso good vblhigh vdd vbl vwell vss otp_vblgood
 
 * wires
 xwpreb preb vss cparasitic c=20f

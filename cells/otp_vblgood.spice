@@ -1,4 +1,4 @@
-.subckt otp_vblgood clk swb good vdd vbl vwell vss
+.subckt otp_vblgood clk swb iso good high vdd vbl vwell vss
 * dividers, on only while swb is low
 xswbl vbltop swb vbl vwell sg13_hv_pmos w=4u l=0.45u
 xrbl1 vbltop vbldiv vss rhigh w=0.5u l=36u
@@ -29,4 +29,21 @@ xrsn2 siden clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * outputs, equal loads
 xgood good outn vdd vss sg13g2_inv_1
 xbad bad outp vdd vss sg13g2_inv_1
+
+* vbl-high detector
+* A continuous comparator on the same taps, on while the isolation is off, since
+* after PGM falls no pstb edge clocks the latch above. high is low with iso high.
+xhen hen iso vdd vss sg13g2_inv_1
+xhtail htail hen vss vss sg13_lv_nmos w=0.15u l=4u   ; about 1 uA, so the pair stays in saturation
+* Both inner nodes are held low while the detector is off. The tail's channel charge
+* kicked htail to -0.23 V when it turned off, and hout must read low when the dividers
+* come on late at power-up, or VBL at 0 V was taken for VBL high.
+xhclear htail iso vss vss sg13_lv_nmos w=0.3u l=0.13u
+xhreset hout iso vss vss sg13_lv_nmos w=0.3u l=0.13u
+xhinp hmirror vbldiv htail vss sg13_lv_nmos w=2u l=0.5u
+xhinn hout vdddiv htail vss sg13_lv_nmos w=2u l=0.5u
+xhmirror hmirror hmirror vdd vdd sg13_lv_pmos w=2u l=0.5u
+xhload hout hmirror vdd vdd sg13_lv_pmos w=2u l=0.5u
+xhsquare hsquare hout vdd vss sg13g2_inv_1
+xhigh high hsquare iso vdd vss sg13g2_nor2_1
 .ends
