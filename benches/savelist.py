@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Write the node list that the program bench saves for the stress measurement.
+"""Write the programmed fuses and the saved node list of the program bench.
 
-The list holds every node of every sg13_lv and sg13_hv device below xdut, found by
-flattening the bench with the project's cells and the kit's standard cells. Saving
-these alone keeps the internal nodes of the compact models out of the raw files.
+program_fuses.inc holds the resistors that stand for programmed fuses: row 4 programmed
+earlier and row 5 broken during the run. program_save.inc holds every node of every
+sg13_lv and sg13_hv device below xdut, found by flattening the bench with the project's
+cells and the kit's standard cells, so the compact models' inner nodes stay out of the
+raw file.
 """
 import os
 import pathlib
@@ -12,19 +14,47 @@ import sys
 import stress
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+GENERATED = ("program_fuses.inc", "program_save.inc")
+
+# the extracted column flattens its cells, and this becomes "xdut.xcol{column}.xr{row}_{side}"
+FUSE_NODE = "xdut.xcol{column}.xr{row}.{side}"
+
+EARLIER = (4, 0x3C)
+BROKEN = (5, 0xA5)
 
 
-def nodes(bench, cells, kit_cells):
-    # the list being written is itself included by the bench
-    lines = stress.read_lines(bench, skip={"program_save.inc"})
-    subckts, top, _ = stress.parse_netlist_lines(lines)
+def fuse_node(column, row, bit):
+    """The node of the fuse that a data bit breaks: D=1 the BL side, D=0 the BLB side."""
+    return FUSE_NODE.format(column=column, row=row, side="fbl" if bit else "fblb")
+
+
+def programmed():
+    """Resistor lines for the earlier-programmed row and for the row the bench breaks."""
+    row, word = EARLIER
+    lines = [f"* row {row} programmed earlier to 0x{word:02X}"]
+    for column in range(8):
+        lines.append(f"rold{column} {fuse_node(column, row, word >> column & 1)} xdut.fg{row} 100k")
+    row, word = BROKEN
+    lines.append(f"* row {row} broken to 0x{word:02X} between the two pulses, while PSTB is low and VPP is at VDD")
+    for column in range(8):
+        lines.append(f"rbreak{column} {fuse_node(column, row, word >> column & 1)} xdut.fg{row}"
+                     " r={time < t_break ? 1e15 : 100k}")
+    return lines
+
+
+def nodes(bench, cells, kit_cells, resistors):
+    lines = stress.read_lines(bench, skip=set(GENERATED))
+    subckts, top, _, _ = stress.parse_netlist_lines(lines)
     for path in list(cells) + [kit_cells]:
-        extra, _, _ = stress.parse_netlist_lines(stress.read_lines(path, title=False))
+        extra, _, _, _ = stress.parse_netlist_lines(stress.read_lines(path, title=False))
         for name, body in extra.items():
             subckts.setdefault(name, body)
     found = set()
-    for _, _, _, nets in stress.flatten(subckts, top):
-        found.update(net for net in nets if net != "0")
+    for device in stress.flatten(subckts, top):
+        found.update(net for net in device.nets if net != "0")
+    _, _, programmed_resistors, _ = stress.parse_netlist_lines(resistors)
+    for resistor in programmed_resistors:
+        found.update(node for node in resistor.nodes if node != "0")
     return sorted(found)
 
 
@@ -38,18 +68,22 @@ def main(argv):
         print("savelist: the SG13G2 standard-cell netlist was not found under $PDK_ROOT", file=sys.stderr)
         return 1
     cells = sorted((root / "cells").glob("otp_*.spice"))
+    resistors = programmed()
     try:
         found = nodes(str(root / "benches" / "program.sp"), [str(path) for path in cells],
-                      os.path.join(kit, STDCELLS))
+                      os.path.join(kit, STDCELLS), [line for line in resistors if not line.startswith("*")])
     except stress.StressError as error:
         print(f"savelist: {error}", file=sys.stderr)
         return 1
 
     output = pathlib.Path(argv[1])
     output.mkdir(parents=True, exist_ok=True)
-    lines = ["* nodes saved by the program bench, written by benches/savelist.py"]
+    header = "* {} of the program bench, written by benches/savelist.py"
+    (output / "program_fuses.inc").write_text("\n".join([header.format("programmed fuses")] + resistors) + "\n")
+    lines = [header.format("nodes saved")]
     for start in range(0, len(found), 6):
         lines.append(".save " + " ".join(f"v({node})" for node in found[start:start + 6]))
+    lines.append(".save i(vdd) i(vpp) i(vbl)")
     (output / "program_save.inc").write_text("\n".join(lines) + "\n")
     return 0
 
