@@ -48,22 +48,110 @@ The read pull-up of SL is an sg13_lv pMOS from VDD in series with an sg13_hv pMO
 Overshoot at the top of the VPP ramp
 ------------------------------------
 
-With ngspice's time step allowed up to 2 ns, the FG level-shifter output of every unselected row rose 3 mV above VPP just after the ramp ended, and ``program`` reported 3.603 V on an sg13_hv device. A block bench of the row driver gave 3.1 mV at reltol 1e-3, 0.7 mV at 1e-4 and 65 uV at 1e-5, and none with the step held to 0.2 ns, so the overshoot is numerical. The program and supply benches now hold the step to 0.2 ns.
+With ngspice's time step allowed up to 2 ns, the FG level-shifter output of every unselected row rose 3 mV above VPP just after the ramp ended, and ``program`` reported 3.603 V on an sg13_hv device. A block bench of the row driver gave 3.1 mV at reltol 1e-3, 0.7 mV at 1e-4 and 65 uV at 1e-5, and none with the step held to 0.2 ns, so the overshoot is numerical. The program bench holds the step to 0.2 ns.
 
-Fuse inversion threshold at the corners
----------------------------------------
+At ss_cold and sf_hot the 0.2 ns step still left 0.5 mV, and ``program`` reported 3.601 V (a level-shifter latch node 0.5 mV below VSS and SL 0.5 mV above VPP, ss_cold). Three settings were tried on the whole run at ss_cold:
 
-The stress measurement first took the fuse channel as inverted above the typical threshold at every corner. During the VPP ramp the unselected fuse node follows SL less the select's threshold, so the fuse has only 0.6 to 0.9 V of gate drive, and at ff_hot the measurement then counted a gate-to-body voltage of 2.53 V (``program``, ff_hot). The fuse device's threshold at ff_hot is 0.48 V at 1.8 V source-to-body, against 0.60 V at tt (``fuse_vt``), so the measurement now takes the threshold of the run's corner.
+- reltol 1e-4 with a 0.5 ns step gave 3.6006 V and took 450 s.
+- Backward Euler (``maxord=1``) gave 3.600 V, but took 603 s at ss_cold and 672 s at tt, twice the gear run.
+- A 0.5 ns step at reltol 1e-3 stopped with a time step too small at 13.5 ns (tt), and 0.3 ns stopped at 308 ns (tt).
+
+A block bench of one otp_ls with VPP ramped at ss_cold showed where the error comes from: 0.27 mV with gear at reltol 1e-3 or 1e-4 and a 0.2 ns step, 56 uV at 1e-5 and 0.05 ns, and none at 1e-6 and 0.01 ns, so only short steps right after the corner matter. The VPP source of the program bench now has collinear points 10 ps to 2.4 ns after each ramp top, which force short steps there without changing the waveform. The block bench then gave 1.2 uV, and ``program`` gives 3.600 V at every corner. Unrounded, the largest value is 3.6001 V (sf_hot), across SL's pull-up at the start of the down-ramp, where SL still lags 1.5 mV above the falling VPP and the pull-up's gate is pulled 1 mV below VSS by the same ramp. That 0.1 mV lies below the 1 mV to which the figure is printed.
+
+Fuse oxide measure
+------------------
+
+The stress measurement first took the fuse channel as inverted above the typical threshold at every corner, and counted the gate-to-body voltage below it. During the VPP ramp the unselected fuse node follows SL less the select's threshold, so the fuse has only 0.6 to 0.9 V of gate drive, and at ff_hot the measurement counted 2.53 V (``program``, ff_hot). It then took the threshold of the run's corner, and still reported 2.21 V at ff_hot and 2.01 V at ss_cold.
+
+Both figures came from the measure. With drain and source on a biased node the surface inverts only near 2 phi_F + V_NB, and below that a gate above the body leaves the oxide only the depletion charge's share, well under a volt here. ``fuse_gate`` at ff_hot gives 0.036 pA of gate current at 2.2 V over a node at 1.8 V and 0.038 pA at 0.4 V over 0 V, against 400 pA at 2.2 V over 0 V. The fuse's oxide voltage is now the larger of ``|V_G - V_N|`` and V_B - V_G, and its junction is ``|V_N - V_B|``.
+
+Applied to the waveforms of the first circuit (``program``, schematic), the rule gave 1.854 V at tt and 1.956 V at ff_hot. Both are the junction of an unselected fuse of row 5 while VPP ramps up, with the node above VBL. The next note shows that this node was low only by the history of the run.
+
+Unselected fuse node carried past VBL
+-------------------------------------
+
+During a VPP ramp the unselected fuse node of the addressed row floats whenever it stands above SL less its select's threshold. SL and FG then carry it up by capacitive division, about 0.6 of the ramp, until SL is a threshold above VBL and the select clamps the node to VBL. The peak therefore depends on where the node starts. In the first circuit it started near 0 V by the history of the run. In the merged program run, with PSTB high for 30 ns before the ramp, the node crept up to SL less a subthreshold drop, FG's rise kicked it to SL (1.21 V), and the ramp took it to 2.137 V (``program``, tt). Earlier, with a 10 ns lead, FG had risen during the ramp itself and given the same 2.137 V. Three changes were tried:
+
+- A lead of 30 ns, so that FG is up before the ramp at ss_cold as well: 2.137 V at tt and 2.063 V at ss_cold.
+- FG raised with prog and SL about 12 ns later, so that FG's kick comes before the select holds the node. SL's own rise then carried the node to 1.03 V (ss_cold), and the peak stayed at 2.137 V (tt) and 2.063 V (ss_cold).
+- A 3 ns pulse of the bitline reset once SL and FG are up, 24 ns after PSTB at tt and 35 ns at ss_cold. Every bitline goes to 0 V and the unselected ones return to VBL, so each unselected node restarts at 0 V, is charged only through its select and follows SL up the ramp. This gave 1.821 to 1.835 V over the five corners (1.827 V at tt), and it is the design.
+
+The second change was taken back, so FG is nested inside SL again. The pulse is timed by a second rc on progn, 0.5 x 300 um of rppd into an 11 x 11 um MIM capacitor, with a pMOS that recharges it while PSTB is low. In the second change the long delay first had no such pMOS, did not recover in the 20 ns between pulses and fired 4 ns after PSTB. PSTB must lead the VPP ramp by 40 ns, and the program bench does so. At ss_cold the pulse ends about 2 ns before the ramp starts, so the lead has little to spare there.
 
 VBL pin at power-up
 -------------------
 
-With VBL held at 0 V while VDD rises, the pin carries a 100 uA spike for about a nanosecond when the power-up bitline reset ends, and then 54 nA (``supply``, tt). The path of the spike has not been traced. The program driver alone, simulated with VBL at 0 V, draws 0.24 nA from the pin. The row is on the steady current after power-up, and the peak is printed beside it.
+With VBL held at 0 V while VDD rises, the pin carries a 100 uA spike for about a nanosecond when the power-up bitline reset ends, and then 54 nA (``supply``, tt, first circuit). The path of the spike has not been traced. The program driver alone, simulated with VBL at 0 V, draws 0.24 nA from the pin. The row is on the steady current after power-up, from 24 to 32 ns, and the peak is printed beside it.
 
 Operating point of the macro
 ----------------------------
 
 The operating point of the whole macro with its supplies up did not converge by gmin stepping, and ngspice fell back to source stepping, which took 133 s at tt before any transient. The fuse nodes of unprogrammed cells are held only by oxide leakage and junctions, and a 1 TOhm shunt from every node (``rshunt``) let dynamic gmin stepping converge in 48 s. Once the well tie and the pull-up keeper were added, gmin stepping failed again at every corner, and at fs_cold source stepping failed too (``program``, fs_cold). Every macro bench now starts with its supplies at 0 V, where the operating point is trivial, and powers up in 2 ns. The power-up bitline reset and the precharge have settled before the first read at 40 ns or before PGM rises at 35 ns.
+
+Stack nodes kicked below VSS
+----------------------------
+
+``program`` reported 1.39 to 1.70 V on sg13_lv devices over the five corners, and the supply bench 1.432 V after PGM fell with VBL at 1.8 V (first circuit). In each kit gate traced, the node between two series nMOS floated at 0 V with the device above it already off, and the falling gate of the device below kicked it below VSS, under a device with VDD on its drain. The worst nodes were (``program``, tt, first circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Kicked node
+     - Event
+   * - fuse-enable and3, otp_timing
+     - -0.35 V
+     - PSTB falling
+   * - pull-down enable and2, otp_pgmdrv
+     - -0.27 V
+     - PSTB falling, and PGM falling
+   * - FG and SL enable nand3, otp_rowdrv
+     - -0.17 to -0.19 V
+     - PSTB falling, every unselected row
+   * - SL hold-off nand2, otp_rowdrv
+     - -0.16 V
+     - PSTB falling, every unselected row
+   * - read gate and program gate and2, otp_timing
+     - -0.12 V
+     - PGM rising and falling
+
+At ff_hot the replica row driver's nand3 gave the worst figure, 1.581 V. In the program driver and the timing block the kit gates now take the input that falls first next to VSS, in the sequences of program mode and its exit that the program run covers. The row driver's gates see sel, rowen, fgen and pgm fall in every order between pulses, reads, mode changes and address changes, and no order served. They are now otp_nand2 cells, a kit-sized nand2 with a 0.3 um pMOS that holds the stack node at VDD whenever the device below it is off. A three-input cell with such a keeper on each node let a rising middle input kick the upper node, held at VDD, to 1.461 V (``program``, tt). With the upper keeper clamped a threshold below VDD it was too weak at ss_cold, where the node stayed at -0.21 V. The three-input enables are therefore built from two otp_nand2 and an inverter. The read gate in otp_timing is an otp_nand2 as well, since it must also block reads while hold is high.
+
+The same kicks happened in read in the first circuit: the SL hold-off of every unselected row at the end of each read, and the selected row's gates at an address change. With the keeper gates they are gone from the row drivers, and no row-driver device is among the worst in the read back below. The decoder and the read path of otp_timing are kit gates still. In the read back at the end of ``program``, which no row judges, the worst sg13_lv figures at tt are 1.463 V on the replica's trip detector (its output bumped by its own slow input) and 1.389 V on a decoder nor2 when the address changes.
+
+Kit delay cells
+---------------
+
+The kit's dlygate4sd3 has two long-channel inner stages, and each is bumped past the rails by its own input. In the pull-down delay of the program driver an inner node reached 1.351 V (``program``, tt, first circuit). A scratch bench of each delay cell driven through a buf_1 gave inner-node overshoots at tt of 170 mV (sd3), 128 mV (sd2) and 103 mV (sd1), and 99 mV for a plain buf_1. The pull-down delay of each side (three sd3) and the isolation delay in otp_timing (two sd3) are now 0.5 x 160 um of rppd into a 4 x 4 um MIM capacitor and a buf_1, about 1.4 ns, which also took 332 transistors out of the run. The delay cells of the read path are unchanged.
+
+Read after PGM falls with VBL at 1.8 V
+--------------------------------------
+
+With PGM lowered while VBL was still at 1.8 V, the read tie pulled VWELL to 1.27 V, so the pull-up gates, which swing to VWELL, sat 0.53 V below their sources on VBL. The bitline reset emptied the bitlines, the pull-ups charged them again, and with the isolation on a read took BL to 1.582 V and SBL to 1.575 V when RE fell (a scratch copy of ``supply`` with a read added, tt, first circuit).
+
+The bitline side now stays in program mode until VBL is back. A continuous comparator on the VBL-good taps, on while the isolation is off, drives vblhigh, and otp_timing forms hold from PGM or vblhigh. hold takes the place of PGM in the program drivers (pull-ups, pull-downs and the well tie), in the bitline reset and isolation timing, and in the read gate. A read in that window is ignored, and the bitlines wait at VBL behind the open isolation gates. When VBL falls below about 1.17 times VDD, hold falls, the bitline reset empties every bitline and the isolation turns on, 15 ns (ff_hot) to 37 ns (ss_cold) after VBL reaches VDD. The clocked comparator could not serve, since no PSTB edge clocks it after PGM falls.
+
+The first continuous comparator, with a 0.5/2 um tail and 1/1 um pMOS loads, ran its pair in triode (mirror node at 0.35 V, tt) and switched at a VBL of 1.7 V instead of 1.4 V. With a 0.15/4 um tail of about 1 uA and 2/0.5 um loads, a DC sweep of the cell puts the threshold at 1.395 V (tt), 1.265 V (ss_cold), 1.505 V (ff_hot), 1.245 V (sf_hot) and 1.535 V (fs_cold). Its output was at first reset high while it was off. At power-up with VBL at 0 V the dividers came on after the comparator, which then took its floating output for VBL high and held the bitline side in program mode until 29 ns, and the VBL-pin current from 24 to 32 ns read 44 uA (``program``, ss_cold). The output and the tail node are now held low while the comparator is off, and the figure is 0.076 uA.
+
+VBL-good comparator clocked early
+---------------------------------
+
+With PSTB raised 5 ns after PGM, the dividers had only begun to charge, the clocked comparator's pair was off, and its latch nodes floated 0.125 V above VDD once the clock released them (1.325 V, ``program``, tt). The taps settle about 30 ns after the isolation turns off. PSTB must follow PGM by 30 ns, and the program bench does so.
+
+VWELL when PGM rises
+--------------------
+
+When PGM rises, the read tie of VWELL turns off before the program tie turns on, and VWELL dipped to 0.75 V for about 4 ns (``program``, tt). VBL is at VDD then, so the pMOS sources on VBL were forward-biased by up to 0.45 V for that time. No figure of ``program`` shows it, and it is not fixed yet.
+
+sg13_lv devices at a VDD of 1.32 V
+----------------------------------
+
+At ff_hot and fs_cold VDD is itself 1.32 V, so any overshoot of a switching node past a rail counts against the sg13_lv limit. Three changes lowered the program-mode figure: the reordered kit gates, the keeper gates of the row driver and the read gate, and the rc delays in place of the kit delay cells. ``program`` at ff_hot went from 1.581 V (first circuit) to 1.393 V, and at fs_cold it is 1.409 V. What is left are driven nodes bumped 30 to 75 mV past a rail by the gates they drive or by their own regeneration: the clocked comparator's latch output as it resolves (1.393 V), hold and the program driver's gate enables (1.37 V). A plain buf_1 driven through another overshoots by 72 mV at ff_hot in the delay-cell scratch bench, so the limit cannot be met there while any lv gate switches in program mode. The row stands in ``signoff/pending`` at ff_hot and fs_cold with its best figure, and so do the two exit rows.
+
+Cost of the program run
+-----------------------
+
+The first circuit's program bench took 233 s at tt and the supply bench 289 s, one corner each (``/usr/bin/time`` on ``signoff sim``). The merged run covers both, adds the read after PGM falls, the bitline reset before each ramp and the read back, and takes 291 s of CPU at tt for 476 ns and 3271 time points (``/usr/bin/time`` on ``signoff sim``). The other corners took 306 to 349 s, and a scratch copy of the tt deck took 348 s while the machine was busier. The 0.2 ns step sets most of the points, and longer steps failed, as the overshoot note records. The run uses KLU, and the rc delays took 332 transistors out. The sequence keeps only what verification needs: a 40 ns PSTB lead, 20 ns ramps, 5 ns holds and 40 ns from VBL reaching VDD to the read back.
 
 Bench measurements in the ngspice control language
 --------------------------------------------------
@@ -72,5 +160,5 @@ Four faults in the benches themselves were met and fixed:
 
 - A variable followed by a dot (``$b.``) is not substituted, so the differentials are formed in vectors ``dif0`` to ``dif7`` before the measurement loops.
 - ``let flag = abs(a - b) > vdd / 2`` does not give 0 or 1, and ``margin`` counted two 500 kOhm bits as flagged at tt while the sense-input differentials showed all four reading alike. The comparison is now an ``if`` on two plain vectors.
-- A vector made after one ``tran`` is gone once the next ``tran`` runs, so the supply bench prints each figure right after its measurement.
+- A vector made after one ``tran`` is gone once the next ``tran`` runs, so the supply bench printed each figure right after its measurement. The supply-order cases are now windows of one program run.
 - With VDD ramped from 0 V and the bench's own input buffers on a fixed 1.2 V supply, the VBL-absent case stopped with a time step too small at one of those buffers. The buffers' supply now ramps with VDD.

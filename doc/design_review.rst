@@ -3,7 +3,7 @@ Design review
 
 The plan of otp128 was reviewed before any circuit was drawn, by working concrete cases through it by hand with the process specification's device data. No simulation was run in the review. Every finding below was fixed in the plan, and each now has the bench or test that covers it. No limit of the specification was eased.
 
-A second reading of the plan found one more case (15). It is covered by a supply-order case of its own in the ``supply`` bench.
+A second reading of the plan found one more case (15). It is covered by a supply-order case of its own in the program run. A review of the first circuit, which read its netlists and benches and ran one DC sweep of the fuse device, found further cases, and those on program mode (16 and 23) are in the table too.
 
 .. list-table::
    :header-rows: 1
@@ -43,22 +43,22 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - A level shifter that flips at VPP = 3.6 V from a 1.08 V input overshoots below VSS and above VPP.
      - serious
      - Nothing switches above VDD. PSTB selects the row at VPP = VDD, and the VPP ramp is the program pulse. sg13_hv devices that see VPP have L of 0.6 um or more.
-     - ``program`` at every corner (``hv_max_v``). Not met at ss_cold and sf_hot (3.601 V), and pending.
+     - ``program`` at every corner (``hv_max_v``). 3.600 V at every corner, once the run holds its step short after each ramp top (design notes).
    * - 7
      - With SL falling before FG, a just-broken fuse node follows FG and is then kicked by FG's fall. Before breakdown the same order pushes a floating node below VSS.
      - serious
      - FG nested inside SL, with both edges at VPP = VDD.
-     - ``program``, one run with a pulse before and a pulse after breakdown. ``fuse_max_v`` is not met at ss_cold, ff_hot and fs_cold (up to 2.212 V), and pending.
+     - ``program``, one run with a pulse before and a pulse after breakdown, at every corner (``fuse_max_v``).
    * - 8
      - Nothing enforced the supply order. VPP ramped with VBL at VDD stresses every unselected fuse of the row, and VDD up with VBL at 0 V forward-biases drains into a VBL n-well.
      - serious
      - VBL-good gate holds FG low unless VBL is well above VDD. pMOS n-wells on VWELL, the higher of VDD and VBL.
-     - ``supply`` prints ``order_fuse_max_v`` (VPP ramped with VBL at VDD) and ``vbl0_current_ua`` (VDD up with VBL at 0 V), each a row of the project's configuration, at tt only. The other corners are left for the corner step.
+     - ``program`` prints ``order_fuse_max_v`` (VPP ramped with VBL at VDD) and ``vbl0_current_ua`` (VDD up with VBL at 0 V) in their own windows, each a row of the project's configuration at every corner. They are 1.076 to 1.335 V and 0.076 to 0.179 uA at ss_cold, ff_hot and sf_hot.
    * - 9
      - Lowering PGM with VBL still at 1.8 V turns the isolation on onto a 1.8 V bitline, and SBL rises above the 1.32 V limit of sg13_lv devices.
      - moderate
      - A self-timed pulse empties every bitline on leaving program mode, before the isolation turns on.
-     - ``supply`` prints ``exit_lv_max_v`` for PGM lowered with VBL at 1.8 V, a row of the project's configuration at tt. The bitlines are emptied, but an internal node of a program driver's gate is kicked below VSS, and the row is not met (1.432 V) and pending.
+     - ``program`` prints ``exit_lv_max_v`` for PGM lowered with VBL at 1.8 V, a row of the project's configuration at every corner. The bitline side now stays in program mode until VBL is back (23). The row is met at tt, ss_cold and sf_hot, and not at ff_hot (1.350 V), where VDD is itself 1.32 V.
    * - 10
      - C_BL was taken as 40 fF, but the drains, the program driver, the isolation, wire and the sense amplifier's input gates give 47 to 57 fF.
      - serious
@@ -78,7 +78,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - Measuring fuse oxide against the body while the channel is not inverted reports 0 V for FG at 0 V over a fuse node at 1.8 V, yet the gate overlap sees 1.8 V.
      - moderate
      - Fuse oxide voltage is the larger of the gate-to-node voltage and, while not inverted, the gate-to-body voltage.
-     - The stress measurement's own tests include this case.
+     - The stress measurement's own tests include this case, which still reads 1.8 V under the rule of 16.
    * - 14
      - The CI time estimate left out the planted faults, which rerun their rows at every corner.
      - minor
@@ -88,4 +88,14 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - With PGM and PSTB high and VBL still at VDD, the VBL-good gate holds FG low and the addressed row driver sees the same inputs as in a read. A read pull-up from VDD to SL then stays on while SL rides VPP to 3.6 V, so VPP feeds VDD.
      - serious
      - The row driver takes PGM, shifted to VPP inside it, and turns the read pull-up off before VPP ramps. The pull-up's n-well is on VPP.
-     - ``supply`` prints ``vdd_draw_min_ua``, the least current drawn from VDD during the VPP hold with VBL left at VDD, a row of the project's configuration at tt. A negative figure would be VPP feeding VDD.
+     - ``program`` prints ``vdd_draw_min_ua``, the least current drawn from VDD during the VPP hold with VBL left at VDD, a row of the project's configuration at every corner. A negative figure would be VPP feeding VDD.
+   * - 16
+     - The stress measure counted a fuse's gate-to-body voltage whenever its gate was less than a threshold above its node, and reported 2.21 V with FG ramping down over an unselected node near 1.8 V (ff_hot). With drain and source on a biased node the surface cannot invert below about 2 phi_F + V_NB, and until then the oxide carries only the depletion charge's share. The kit's model gives about the same gate current at 2.2 V over 1.8 V as at 0.4 V over 0 V.
+     - serious
+     - Fuse oxide voltage is the larger of ``|V_G - V_N|`` and V_B - V_G, and the junction ``|V_N - V_B|``. The threshold table and its bench are gone.
+     - The stress measurement's tests (FG at 2.2 V over 1.8 V reads 1.8 V). ``fuse_gate`` prints the three gate currents by ``signoff sim``.
+   * - 23
+     - A read started after PGM falls with VBL still at 1.8 V took every SBL to about 1.58 V when RE fell, because the read tie pulled VWELL to VDD and left the pull-ups partly on.
+     - serious
+     - A continuous comparator on the VBL-good taps keeps the program drivers, VWELL and the isolation in program mode until VBL is back at VDD, and a read in that window is ignored.
+     - ``program`` prints ``exit_read_lv_max_v`` from a read started in that window until VBL is back, a row of the project's configuration at every corner, and ``read_errors`` for the read back once VBL has returned.
