@@ -28,12 +28,11 @@ xfgand fgpre progd good prog vdd vss sg13g2_and3_1
 xfgen fgen fgpre vdd vss sg13g2_buf_4
 
 * bitline reset before each ramp
-* Once SL and FG are up, a 3 ns pulse of blrst takes every bitline to 0 V and back. FG
-* rising had kicked each unselected fuse node above SL less a threshold, where its select
-* was off, and the VPP ramp then carried the floating node 0.3 V past VBL. After the pulse
-* the node is charged only through its select and follows SL up the ramp.
+* Once SL and FG are up, a 3 ns pulse of blrst takes every bitline to 0 V and back, so
+* each unselected fuse node is charged only through its select and no longer floats up
+* the VPP ramp to 0.3 V past VBL.
 xprelrc progn prelc vss rppd w=0.5u l=300u
-xprelcap prelc vss cap_cmim w=11u l=11u   ; about 24 ns, after FG is up at ss_cold
+xprelcap prelc vss cap_cmim w=11u l=11u   ; 24 ns at tt and 35 ns at ss_cold, after FG is up
 xprereset prelc prog progn vdd sg13_lv_pmos w=1u l=0.13u   ; recharges the long delay between pulses
 xpreld preld prelc vdd vss sg13g2_inv_1
 xpreldb preldb preld vdd vss sg13g2_inv_1
