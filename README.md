@@ -107,7 +107,7 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | offset | tt, 40 mismatch samples | the sense amplifier inside a column, by bisection of the input |
 | margin | every corner | one word of four 500 kOhm and four 2 MOhm bits, read with both polarities |
 | program | every corner | one sequence: power-up with VBL at 0 V, a VPP pulse with VBL left at VDD, row 5 broken to 0xA5 by two pulses before and after breakdown, PGM lowered with VBL at 1.8 V and a read started, VBL returned, row 4 (0x3C) read back |
-| fuse_gate | any corner, by `signoff sim` | the fuse device's gate current at 2.2 V over 1.8 V, 0.4 V over 0 V and 2.2 V over 0 V; `signoff run` skips it, since no row uses it |
+| fuse_gate | any corner, by `signoff sim` | the fuse device's gate current at 2.2 V over 1.8 V, 0.4 V over 0 V and 2.2 V over 0 V. `signoff run` skips it, since no row uses it. |
 
 One planted fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the margin bench must then miss the 2 MOhm bits.
 
