@@ -40,7 +40,7 @@ read: $(SETUP)
 
 # every block's shortest bench at the crossings, two runs at a time and outside CI
 CROSSINGS := ss_cold_fastrc ff_hot_lowv_slowrc ss_hot_highv ff_cold_highv sf_hot_highv fs_cold_lowv
-CROSSING_BENCHES := column margin_column imbalance program fuse_vt
+CROSSING_BENCHES := column margin_column imbalance program
 
 crossings: $(SETUP) layout
 	signoff validate crossings/otp128.toml

@@ -4,7 +4,7 @@
 .include read_drive.inc
 
 * a 1 TOhm shunt holds the floating fuse nodes through the power-up
-.options method=gear reltol=1e-3 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12 klu
 .tran 0.2n {tstop}
 
 .control
@@ -87,4 +87,7 @@ echo "flagged_500k = $&flagged"
 echo "gap_500k_mv = $&gap_500k_mv"
 echo "gap_2m_mv = $&gap_2m_mv"
 echo "bit_errors_500k = $&errors"
+
+* with measures in the netlist, batch mode runs the whole transient again after this block
+quit
 .endc
