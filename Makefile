@@ -38,7 +38,8 @@ picture: layout
 read: $(SETUP)
 	signoff sim signoff/otp128.toml read --corner tt
 
-# every block's shortest bench at the crossings, two runs at a time and outside CI
+# every block's shortest bench at the crossings, JOBS runs at a time and outside CI
+JOBS ?= 2
 CROSSINGS := ss_cold_fastrc ff_hot_lowv_slowrc ss_hot_highv ff_cold_highv sf_hot_highv fs_cold_lowv
 CROSSING_BENCHES := column margin_column imbalance program
 
@@ -46,7 +47,7 @@ crossings: $(SETUP) layout
 	signoff validate crossings/otp128.toml
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
-	  xargs -P 2 -L 1 sh -c 'signoff sim crossings/otp128.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim crossings/otp128.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
 	    > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 at $$1" >> build/crossings/failed'
 	@cat build/crossings/*.log
 	@if [ -e build/crossings/failed ]; then echo "crossings: these runs failed:"; cat build/crossings/failed; exit 1; fi
