@@ -230,3 +230,17 @@ When SL falls at the end of a read, the unbroken fuse node is left at about 0.2 
 A tester reads MPOL=1 right after MPOL=0 of the same row, so a 0 is judged after a repeated read and a 1 after a first read. Together with the row addressed through the power-up, this made the 9.6 mV between the opposed 500 kOhm reads of a 1 and of a 0 in ``margin`` at tt (55.6 and 65.2 mV) and the 9.3 mV between the aided ones (222.0 and 212.7 mV). The kick itself adds the same imbalance against a 1 and against a 0, within 1.4 mV at every corner and 2.0 mV at every crossing where VWELL comes up (``imbalance``). Both sides sit within 0.2 V of VDD when the kick arrives, where the isolation gates conduct alike, which fits the equal shares.
 
 Holding the precharge until the replica's SL had risen, on a scratch copy of otp_timing, left the shift at 4.4 mV at tt and 3.6 mV at ff_hot, because the node still settles through the select's subthreshold tail during development. The shift is not removed in the circuit. A plain read of each address before its two margin reads would give both margin reads the same start.
+
+Counting the programmed fuses that carry current
+------------------------------------------------
+
+Each read bench counts the programmed fuses that carry current, so that a fuse resistor hung on a misnamed node is seen. Three forms failed before the present one:
+
+- A measure of each fuse's current through ``par()`` stopped ngspice, which allows at most 99 such calls in a deck.
+- Measures in the netlist made ngspice in batch mode run the whole transient a second time after the control block, which doubled the read bench's time (366 s of analysis against 181 s for one transient, on a scratch copy of the tt deck). The read, read_all and margin decks now end their control blocks with ``quit``.
+- On the extracted column, a fuse counted as live once its current exceeded 20 nA at any instant, and ``read`` at tt counted all 128 fuses instead of the 32 of the rows read: the bitline edges kick an idle fuse node by about 6 mV through the drawn wiring, which is 64 nA across 100 kOhm for a moment. A fuse now counts once its node rises 50 mV above the highest level of its FG line, against a V_N of 0.18 V or more in a read.
+
+Read cycle and solver
+---------------------
+
+The read benches used 50 ns cycles with 35 ns of RE high. At ss_cold the last Q settles 14.3 ns after RE rises, the row enable falls at 16.2 ns and SBL is back within 5 mV of VDD 0.7 ns after RE falls (``read``, ss_cold, schematic). The cycle is now 30 ns with 22 ns of RE high. A read run spends most of its time in the switching of each read, not in the waits between them, so this cut the run's Newton iterations by only 10 %. KLU as the solver cut the read bench's time by 13 % at tt with identical figures. A looser reltol of 2e-3 cut the iterations by 22 % but moved the 500 kOhm differential from 139.6 to 130.0 mV, and 5e-4 gave 139.8 mV, so reltol stays at 1e-3.

@@ -139,7 +139,7 @@ Extracted capacitance
 Sign-off
 --------
 
-``signoff/column.toml`` signs off the drawn column on its own: DRC and LVS of the column and of the single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench (``benches/column.sp``), at tt, ss_cold and ff_hot. The bench's level shifter and VBL-good comparator, which are not part of the column, come into its decks from their schematics through ``spice.include``. The planted fault ``tests/faults/blb_contact_missing.patch`` leaves out the via from the shared BLB-side select drain of rows 4 and 5, and LVS must catch it.
+``signoff/column.toml`` signs off the drawn column on its own: DRC and LVS of the column and of the single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench (``benches/column.sp``), at tt, ss_cold and ff_hot. The bench's level shifter, VBL-good comparator and keeper nand2, which are not part of the column, come into its decks from their schematics through ``spice.include``. The planted fault ``tests/faults/blb_contact_missing.patch`` leaves out the via from the shared BLB-side select drain of rows 4 and 5, and LVS must catch it.
 
 .. list-table::
    :header-rows: 1
@@ -152,11 +152,11 @@ Sign-off
      - ff_hot
    * - Differential at the sense inputs, 500 kOhm (mV)
      - at least 100
-     - 148.4
-     - 145.1
-     - 154.7
+     - 149.0
+     - 145.5
+     - 154.5
 
-DRC, LVS, extraction, the row and the planted fault pass.
+In the CI run recorded in the README, DRC, LVS, extraction, the row and the planted fault pass.
 
 ``make picture`` renders ``doc/otp_column.png`` from the built GDS with ``layout/picture.py``. The picture is generated and committed.
 

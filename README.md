@@ -1,6 +1,6 @@
 # otp128
 
-otp128 is a 128-bit anti-fuse one-time-programmable read macro on IHP SG13G2. It holds lane trim and a chip ID for an optical-link transceiver as 16 words of 8 bits. Every bit is a pair of thin-oxide sg13_lv fuses, one on BL and one on BLB, each behind an sg13_hv select, and a bit is programmed by breaking one of the two. A read precharges both bitlines, lets the broken fuse discharge its side and resolves the difference in a latch-type sense amplifier, timed by a replica of the fuse path. Margin read adds a designed imbalance of about 80 mV at the sense amplifier, first against one side and then against the other, so a production tester can flag a weak bit as one whose two margin reads disagree.
+otp128 is a 128-bit anti-fuse one-time-programmable read macro on IHP SG13G2. It holds lane trim and a chip ID for an optical-link transceiver as 16 words of 8 bits. Every bit is a pair of thin-oxide sg13_lv fuses, one on BL and one on BLB, each behind an sg13_hv select, and a bit is programmed by breaking one of the two. A read precharges both bitlines, lets the broken fuse discharge its side and resolves the difference in a latch-type sense amplifier, timed by a replica of the fuse path. Margin read adds a designed imbalance of 80 to 100 mV at the sense amplifier, first against one side and then against the other, so a production tester can flag a weak bit as one whose two margin reads disagree.
 
 Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devices and standard cells. The core column (16 cells, isolation, precharge and sense amplifier) is also drawn, by a KLayout script described in `doc/layout.rst`.
 
@@ -26,86 +26,89 @@ Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devi
 
 ## Results
 
-Every figure below comes from the schematic, in runs made before the column was drawn (figures to be replaced by the CI run on the extracted column).
+Every figure below comes from the CI run of `signoff run` recorded under Use, and names the bench that printed it. Every macro bench simulates the drawn column as signoff extracts it from `build/gds/otp_column.gds` (a flat netlist with its wiring capacitance), and the other blocks as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. Corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_hot (1.08 V, 105 C) and fs_cold (1.32 V, -40 C).
 
 | Row | Limit | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| Read access, 500 kOhm (ns) | at most 30 | read | 9.24 | 14.33 | 7.13 | 11.14 | 7.68 | met on the schematic |
-| Read access, stretch (ns) | at most 20 | read | 9.24 | 14.33 | 7.13 | 11.14 | 7.68 | met on the schematic |
-| Bitline differential, 500 kOhm (mV) | at least 100 | read | 139.7 | 124.1 | 150.8 | 127.6 | 150.2 | met |
+| Read access, 500 kOhm (ns) | at most 30 | read | 9.32 | 14.45 | 7.20 | 11.28 | 7.74 | met, extracted column |
+| Read access, stretch (ns) | at most 20 | read | 9.32 | 14.45 | 7.20 | 11.28 | 7.74 | met, extracted column |
+| Bitline differential, 500 kOhm (mV) | at least 100 | read | 138.4 | 133.6 | 145.5 | 125.9 | 150.3 | met, extracted column |
 | Bits read wrong | 0 | read | 0 | 0 | 0 | 0 | 0 | met |
 | Bits read wrong, all 16 words | 0 | read_all | 0 | | | | | met |
-| Sense offset sigma, 40 samples (mV) | at most 8 | offset | 4.36 | | | | | met |
+| Sense offset sigma, 40 samples (mV) | at most 8 | offset | 3.83 | | | | | met, extracted column |
 | 2 MOhm bits not flagged | 0 | margin | 0 | 0 | 0 | 0 | 0 | met |
 | 500 kOhm bits flagged | 0 | margin | 0 | 0 | 0 | 0 | 0 | met |
-| Unselected fuse in program mode (V) | at most 2.0 | program | 1.827 | 1.821 | 1.835 | 1.833 | 1.822 | met on the schematic |
-| Other sg13_lv device in program mode (V) | at most 1.32 | program | 1.276 | 1.237 | 1.393 | 1.143 | 1.409 | met at tt, ss_cold and sf_hot, pending at ff_hot and fs_cold |
-| sg13_hv device in program mode (V) | at most 3.6 | program | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 | met on the schematic |
-| Read energy per word (pJ) | at most 4 | read | 3.21 | | | | | met |
+| Unselected fuse in program mode (V) | at most 2.0 | program | 1.812 | 1.810 | 1.814 | 1.814 | 1.810 | met |
+| Other sg13_lv device in program mode (V) | at most 1.32 | program | 1.273 | 1.237 | 1.393 | 1.143 | 1.409 | not met at ff_hot and fs_cold, pending |
+| sg13_hv device in program mode (V) | at most 3.6 | program | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 | met |
+| Read energy per word (pJ) | at most 4 | read | 3.60 | | | | | met |
 | Model error of dV (%) | at most 15 | model | | | | | | not built |
 | Sequencer bench failures, outputs unknown after reset | 0 | sequencer | | | | | | not built |
 | Flow violations and slack | 0 | flow | | | | | | not built |
 
-The project's own rows cover supply-order faults in program mode, the read back after it and the programmed fuses of the bench. Each is judged in its own window of the program run.
+At ff_hot and fs_cold VDD is itself 1.32 V, and ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail (the VBL-good latch as it resolves, the hold net, the program driver's gate enables). Three changes to the circuit that lowered the figure from 1.58 V are recorded in the design notes.
+
+The project's own rows cover the supply-order faults in program mode, the read back after it, the programmed fuses that each bench reaches, and the margin read of one column.
 
 | Row | Limit | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| Least VDD current with VPP at 3.6 V and VBL left at VDD (uA) | at least 0 | program | 14.53 | 192.7 | 43.93 | 13.92 | 18.14 | met |
-| Any fuse with VPP ramped and VBL left at VDD (V) | at most 2.0 | program | 1.212 | 1.076 | 1.335 | 1.095 | 1.330 | met |
-| sg13_lv device with PGM lowered and VBL at 1.8 V (V) | at most 1.32 | program | 1.259 | 1.196 | 1.350 | 1.115 | 1.375 | met at tt, ss_cold and sf_hot, pending at ff_hot and fs_cold |
-| sg13_lv device from a read started after that until VBL is back (V) | at most 1.32 | program | 1.271 | 1.210 | 1.404 | 1.144 | 1.411 | met at tt, ss_cold and sf_hot, pending at ff_hot and fs_cold |
-| Steady VBL-pin current with VBL at 0 V and VDD up (uA) | at most 10 | program | 0.098 | 0.076 | 0.179 | 0.173 | 0.050 | met |
-| Programmed fuses of the bench that carry current | exactly 16 | program | 16 | 16 | 16 | 16 | 16 | met |
+| Least VDD current with VPP at 3.6 V and VBL left at VDD (uA) | at least 0 | program | 14.53 | 193.3 | 44.05 | 13.87 | 18.14 | met |
+| Any fuse with VPP ramped and VBL left at VDD (V) | at most 2.0 | program | 1.208 | 1.072 | 1.329 | 1.089 | 1.326 | met |
+| sg13_lv device with PGM lowered and VBL at 1.8 V (V) | at most 1.32 | program | 1.259 | 1.196 | 1.350 | 1.115 | 1.375 | not met at ff_hot and fs_cold, pending |
+| sg13_lv device from a read started after that until VBL is back (V) | at most 1.32 | program | 1.271 | 1.209 | 1.404 | 1.144 | 1.411 | not met at ff_hot and fs_cold, pending |
+| Steady VBL-pin current with VBL at 0 V and VDD up (uA) | at most 10 | program | 0.104 | 0.074 | 0.179 | 0.166 | 0.042 | met |
 | Bits of row 4 read wrong after program mode | 0 | program | 0 | 0 | 0 | 0 | 0 | met |
+| Programmed fuses that carry current | exactly 16 | program | 16 | 16 | 16 | 16 | 16 | met |
+| Programmed fuses that carry current | exactly 32 | read | 32 | 32 | 32 | 32 | 32 | met |
+| Programmed fuses that carry current | exactly 128 | read_all | 128 | | | | | met |
+| Programmed fuses that carry current | exactly 8 | margin | 8 | 8 | 8 | 8 | 8 | met |
+| Spread of the margin imbalance by polarity and data (mV) | at most 5 | imbalance | 1.83 | 2.06 | 1.07 | 2.12 | 0.81 | met |
+| 2 MOhm bits not flagged, one column, nominal devices | 0 | margin_column | | | | 0 | | met |
+| 2 MOhm bits not flagged, one column, 8 mismatch samples | 0 | margin_column | | | | 0 in each | | met |
+| 500 kOhm bits flagged, one column, 8 mismatch samples | 0 | margin_column | | | | 0 in each | | met |
 
-Other figures printed by the same runs:
+Other figures that the same run printed:
 
 | Figure | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| Largest bitline differential, 500 kOhm (mV) | read | 140.2 | 132.5 | 151.4 | 128.7 | 151.3 |
-| SL to 99% of VDD after RE (ns) | read | 1.69 | 2.78 | 1.28 | 2.13 | 1.33 |
-| Read energy per word (pJ) | read | 3.21 | 2.45 | 4.81 | 2.72 | 3.88 |
-| Margin gap, 500 kOhm side (mV) | margin | 55.6 | 23.7 | 67.2 | 54.2 | 57.9 |
-| Margin gap, 2 MOhm side (mV) | margin | 36.6 | 36.6 | 33.7 | 29.9 | 42.6 |
-| Peak VBL-pin current with VBL at 0 V, power-up included (uA) | program | 104.8 | 79.1 | 216.8 | 108.0 | 181.8 |
+| Largest bitline differential, 500 kOhm (mV) | read | 140.1 | 136.3 | 147.4 | 128.0 | 152.2 |
+| SL to 99% of VDD after RE (ns) | read | 1.76 | 2.90 | 1.29 | 2.20 | 1.41 |
+| Read energy per word (pJ) | read | 3.60 | 2.77 | 5.10 | 3.01 | 4.38 |
+| Margin gap, 500 kOhm side (mV) | margin | 44.0 | 44.2 | 50.0 | 43.7 | 45.0 |
+| Margin gap, 2 MOhm side (mV) | margin | 38.2 | 41.2 | 32.7 | 31.8 | 43.8 |
+| Margin imbalance, least of the four (mV) | imbalance | 89.8 | 87.9 | 91.6 | 80.2 | 99.8 |
+| Margin imbalance, greatest of the four (mV) | imbalance | 91.6 | 90.0 | 92.7 | 82.4 | 100.6 |
+| Shift of a repeated read (mV) | imbalance | 11.5 | 6.6 | 16.2 | 11.1 | 12.6 |
 
-Read energy is a row at tt only, and the other corners are shown for information. The VBL-pin peak comes from the same program runs as the rows above. The margin gaps are the differentials, signed so that positive is right, in the margin read whose imbalance works against the bit. The planted fault (MPOL wired so that both polarities kick the same side) was caught by the margin row in the same run.
+Read energy is a row at tt only, and the other corners are shown for information. The margin gaps are the differentials at the sense inputs, signed so that positive is right, in the margin read whose imbalance works against the bit. They leave out the sense amplifier's own offset, which the flag counts include. The imbalance is the differential of a margin read less that of a plain read of the same bit, for each polarity against a 1 and against a 0. The shift of a repeated read is how much larger the differential of a read is when it follows a read of the same row, because the unbroken fuse node keeps part of its charge (see the design notes). A tester reads MPOL=1 right after MPOL=0 of the same row, so a 0 is judged after a repeated read and a 1 after a first read.
+
+The imbalance was 70 to 87 mV on the schematic column with its estimated wire loads (`imbalance`, before the column was drawn), and lies between 80 and 101 mV on the extracted column, above the 70 to 90 mV of the plan at fs_cold. How much of the rise comes from the lower bitline capacitance (32.5 fF at BL extracted, against 34.6 fF in the schematic) and how much from the drawn kick capacitors' coupling was not broken down. The gaps on both sides still keep at least 31 mV, against the 20 mV (4 sigma of the sense offset) of the plan, so the kick was not resized.
 
 ### One column
 
-The column benches hold one column with its row driver, its program driver, the timing block with its replica, and the loads that the macro puts on them. The figures below come from `signoff sim` runs of these benches on the schematic, not from a CI run.
+`signoff/column.toml` signs off the drawn column on its own: DRC and LVS of the column and of one cell, their extraction, and one row on the column bench (one column with its row driver, its program driver and the timing block with its replica), all in the same CI run.
 
-| Figure | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|---|---|---|---|---|---|---|
-| Bitline differential, 500 kOhm, first read of its row (mV) | column | 140.7 | 67.4 | 150.3 | 129.0 | 150.2 |
-| Margin gap, 500 kOhm side (mV) | margin_column | 62.3 | 3.5 | 70.3 | 58.4 | 65.0 |
-| Margin gap, 2 MOhm side (mV) | margin_column | 36.5 | 47.1 | 33.9 | 30.0 | 42.7 |
-| Imbalance, least and greatest of the four (mV) | imbalance | 78.3, 78.8 | 52.2, 85.2 | 80.4, 81.4 | 69.8, 70.3 | 86.0, 87.2 |
-| Shift of a repeated read (mV) | imbalance | 3.4 | 32.5 | 7.0 | 2.8 | 5.5 |
-
-At ss_cold VWELL stays near 0.58 V after power-up, and the bitlines leak through the program driver's pull-ups and the isolation pMOS (see the design notes). Every column figure at ss_cold is spoiled by it. On a scratch copy with VWELL tied to VDD the same benches gave 133.7 mV, gaps of 59.1 and 36.1 mV, an imbalance of 74.9 to 76.3 mV and a shift of 1.6 mV.
-
-The imbalance is the differential of a margin read less that of a plain read of the same bit, taken for each polarity against a 1 and against a 0, in reads that each follow a read of the same row. A read that follows a read of the same row gives a larger differential than the first read, because the unbroken fuse node keeps part of its charge. That shift is printed beside the imbalance. A tester reads MPOL=1 right after MPOL=0 of the same row, so a 0 is judged after a repeated read and a 1 after a first read.
-
-| Row | Limit | Bench | Where | Figure | Status |
+| Row or figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| 2 MOhm bits not flagged, under mismatch | 0 | margin_column | sf_hot, 8 samples | 0 in every sample | met |
-| 500 kOhm bits flagged, under mismatch | 0 | margin_column | sf_hot, 8 samples | 0 in every sample | met |
-| Spread of the imbalance by polarity and data (mV) | at most 5 | imbalance | every corner | 0.52 at tt, 33.0 at ss_cold, 1.04 at ff_hot, 0.57 at sf_hot, 1.15 at fs_cold | not met at ss_cold, pending |
-| Bitline differential, 500 kOhm (mV) | at least 100 | column | ss_cold_fastrc | 58.3 | not met, pending |
+| Bitline differential, 500 kOhm, first read of its row (mV) | at least 100 | 149.0 | 145.5 | 154.5 | met, extracted column and cell |
+| DRC errors, column and cell | 0 | 0 | | | met |
+| LVS, column and cell | match | match | | | met |
+| Column area (um2) | | 432.96 | | | |
 
-The first three rows are in `signoff/otp128.toml`. The last is in `signoff/otp128_crossing.toml`, which CI runs at that crossing alone. The mismatch rows run at sf_hot, whose 2 MOhm gap is the smallest that the margin circuit leaves once VWELL comes up. Each sample's gaps were:
+The column margin read runs at sf_hot, the corner with the smallest gaps on both sides in the nominal column runs, with nominal devices and over eight fixed-seed mismatch samples. Each sample's gaps were:
 
-| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| 500 kOhm gap (mV) | 53.0 | 59.2 | 61.9 | 52.6 | 52.8 | 57.4 | 59.8 | 64.4 |
-| 2 MOhm gap (mV) | 28.9 | 29.0 | 30.7 | 30.1 | 30.8 | 30.5 | 28.9 | 28.3 |
+| Run | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| 500 kOhm gap (mV) | 49.6 | 47.5 | 55.9 | 53.9 | 54.8 | 49.6 | 47.9 | 47.5 | 48.5 |
+| 2 MOhm gap (mV) | 32.4 | 30.2 | 34.0 | 30.1 | 33.2 | 32.8 | 31.9 | 32.4 | 31.2 |
 
-The gaps are differentials at the sense inputs and leave out the sense amplifier's own offset, which the flag counts include. The planted fault is now aimed at the first of these rows. On a scratch copy of the column margin bench at sf_hot with nominal devices, the fault left both 2 MOhm bits unflagged (missed_2m = 2).
+`signoff/otp128_crossing.toml` holds the column read at slow transistors, -40 C and 1.08 V with the fast passives (ss_cold_fastrc), the crossing that first failed: 116.6 mV against at least 100 mV, met.
+
+Both planted faults were caught in the same run. With MPOL wired so that both polarities kick the same side, the nominal column margin read left both 2 MOhm bits unflagged. With one BLB contact left out of the drawn column, LVS failed.
 
 ### Crossings
 
-`make crossings` runs the column read, the column margin read, the imbalance bench, the macro program bench and fuse_vt at six crossings of the specification's ranges, two runs at a time. They are defined in `crossings/otp128.toml`, which CI does not run. Together they cover both pairings of transistors with passives, slow transistors hot, fast transistors cold, and every extreme and skewed process corner at its other supply end.
+`make crossings` runs the column read, the column margin read, the imbalance bench and the macro program bench at six crossings of the specification's ranges, outside CI (`make crossings JOBS=6` ran them six at a time). They are defined in `crossings/otp128.toml`, which CI does not run. Together they cover both pairings of transistors with passives, slow transistors hot, fast transistors cold, and every extreme and skewed process corner at its other supply end. Every run below is on the extracted column.
 
 | Crossing | Process | VDD (V) | Temp (C) | Passives |
 |---|---|---|---|---|
@@ -118,21 +121,25 @@ The gaps are differentials at the sense inputs and leave out the sense amplifier
 
 | Figure | Limit | Bench | ss_cold_fastrc | ff_hot_lowv_slowrc | ss_hot_highv | ff_cold_highv | sf_hot_highv | fs_cold_lowv |
 |---|---|---|---|---|---|---|---|---|
-| Bitline differential, 500 kOhm (mV) | at least 100 | column | 58.3 | 143.0 | 159.2 | 148.1 | 152.1 | 130.3 |
+| Bitline differential, 500 kOhm (mV) | at least 100 | column | 116.6 | 150.7 | 163.5 | 153.6 | 157.4 | 132.6 |
 | 2 MOhm bits not flagged | 0 | margin_column | 0 | 0 | 0 | 0 | 0 | 0 |
 | 500 kOhm bits flagged | 0 | margin_column | 0 | 0 | 0 | 0 | 0 | 0 |
-| Margin gap, 500 kOhm side (mV) | | margin_column | 2.2 | 70.1 | 72.9 | 61.3 | 67.0 | 59.3 |
-| Margin gap, 2 MOhm side (mV) | | margin_column | 39.8 | 29.9 | 36.5 | 43.6 | 38.5 | 33.4 |
-| Imbalance, least and greatest (mV) | | imbalance | 44.4, 75.4 | 73.6, 74.5 | 85.8, 86.6 | 86.7, 86.8 | 85.2, 87.2 | 70.2, 70.9 |
-| Spread of the imbalance (mV) | at most 5 | imbalance | 31.0 | 0.82 | 0.75 | 0.10 | 2.03 | 0.66 |
-| Shift of a repeated read (mV) | | imbalance | 30.2 | 4.6 | 5.7 | 3.7 | 5.9 | 0.9 |
-| Unselected fuse in program mode (V) | at most 2.0 | program | 2.011 | 1.878 | not measured | not measured | 2.162 | 1.833 |
-| Other sg13_lv device in program mode (V) | at most 1.32 | program | 1.512 | 1.301 | not measured | not measured | 1.640 | 1.439 |
-| sg13_hv device in program mode (V) | at most 3.6 | program | 3.601 | 3.601 | not measured | not measured | 3.601 | 3.600 |
+| Margin gap, 500 kOhm side (mV) | | margin_column | 40.6 | 63.4 | 63.5 | 52.8 | 57.1 | 51.1 |
+| Margin gap, 2 MOhm side (mV) | | margin_column | 35.8 | 32.9 | 37.4 | 45.5 | 39.8 | 36.9 |
+| Imbalance, least and greatest (mV) | | imbalance | 74.6, 75.6 | 86.8, 87.7 | 99.5, 100.1 | 99.7, 101.2 | 99.7, 100.1 | 81.1, 82.1 |
+| Spread of the imbalance (mV) | at most 5 | imbalance | 1.03 | 0.87 | 0.62 | 1.52 | 0.41 | 0.99 |
+| Shift of a repeated read (mV) | | imbalance | 6.2 | 11.6 | 16.3 | 12.5 | 16.0 | 7.8 |
+| Unselected fuse in program mode (V) | at most 2.0 | program | 1.810 | 1.815 | 1.814 | 1.810 | 1.813 | 1.810 |
+| Other sg13_lv device in program mode (V) | at most 1.32 | program | 1.236 | 1.141 | 1.402 | 1.401 | 1.394 | 1.228 |
+| sg13_hv device in program mode (V) | at most 3.6 | program | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 |
+| Any fuse with VPP ramped and VBL left at VDD (V) | at most 2.0 | program | 1.072 | 1.089 | 1.328 | 1.326 | 1.328 | 1.072 |
+| sg13_lv device with PGM lowered and VBL at 1.8 V (V) | at most 1.32 | program | 1.199 | 1.125 | 1.361 | 1.362 | 1.360 | 1.177 |
+| sg13_lv device from a read after that until VBL is back (V) | at most 1.32 | program | 1.209 | 1.146 | 1.405 | 1.406 | 1.397 | 1.177 |
+| Least VDD current with VPP at 3.6 V and VBL left at VDD (uA) | at least 0 | program | 193.3 | 22.4 | 17.4 | 19.8 | 21.8 | 219.8 |
+| Steady VBL-pin current with VBL at 0 V and VDD up (uA) | at most 10 | program | 0.0003 | 0.244 | 0.193 | 0.104 | 0.208 | 0.001 |
+| Bits of row 4 read wrong after program mode | 0 | program | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Every run is on the schematic. At ss_cold_fastrc VWELL stays below VDD as at ss_cold, and that case is kept as the row above. With VWELL tied to VDD on a scratch copy it gave 116.5 mV, gaps of 50.3 and 32.7 mV, an imbalance of 65.9 to 66.4 mV and a shift of 1.1 mV. Elsewhere the margin gaps keep at least 20 mV (4 sigma of the sense offset) on both sides, the least being 29.9 mV on the 2 MOhm side at ff_hot_lowv_slowrc, so the replica and the kick were not re-centred.
-
-The stress measurement takes the fuse threshold of the corner with the same transistors and temperature (fuse_vt gave the same thresholds at ss_cold_fastrc as at ss_cold). It has none for ss at 105 C or ff at -40 C, so the program runs at ss_hot_highv and ff_cold_highv give no stress figures. The program figures that were measured miss their limits in the same way as at the corners, and are listed in `signoff/pending`.
+The column read at ss_cold_fastrc first gave 58.3 mV, because VWELL stayed below VDD after power-up with slow transistors at -40 C (design notes). With the well tie held on it gives 116.6 mV, and the case is kept as a row in `signoff/otp128_crossing.toml`, which CI runs at that crossing alone. Elsewhere the margin gaps keep at least 32.9 mV on both sides, so the replica and the kick were not re-centred. The program run misses the sg13_lv limit at the three crossings with VDD at 1.32 V, for the same reason as at ff_hot and fs_cold, and meets every other program figure at all six.
 
 ## Pins
 
@@ -161,25 +168,25 @@ The bitline side (program drivers, VWELL and the isolation gates) stays in progr
 
 ## Verification
 
-The benches are plain ngspice decks under `benches/`, run by `signoff` at the corners of `signoff/otp128.limits.toml`. The fuse patterns of the read benches are generated by `benches/fusemap.py`, and the programmed fuses and the saved nodes of the program bench by `benches/savelist.py`, where one format string holds the fuse-node names. The program bench's device voltages are measured by `benches/stress.py`, which has its own tests under `tests/`.
+The benches are plain ngspice decks under `benches/`, run by `signoff` at the corners of `signoff/otp128.limits.toml`. The one exception is read_all, a command bench whose script writes four decks from `benches/read_all.sp`, each with the corner's models, the extracted column that signoff hands it and the project's other cells, runs them side by side and adds up their figures. The fuse patterns of the read benches are generated by `benches/fusemap.py`, which also counts the programmed fuses that carry current, and the programmed fuses and the saved nodes of the program bench by `benches/savelist.py`, where one format string holds the fuse-node names. The program bench's device voltages are measured by `benches/stress.py`, which has its own tests under `tests/`.
 
 | Bench | Corners | Content |
 |---|---|---|
-| read | every corner | an untimed read, then 0x55 and 0xAA at 500 kOhm, then 0x55 with seven 100 kOhm bits and one 500 kOhm bit |
-| read_all | tt | all 16 words, 100 kOhm and 500 kOhm fuses mixed on both sides |
+| read | every corner | an untimed read, then 0x55 and 0xAA at 500 kOhm, then 0x55 with seven 100 kOhm bits and one 500 kOhm bit, in 30 ns cycles (22 ns of RE high) |
+| read_all | tt | all 16 words, 100 kOhm and 500 kOhm fuses mixed on both sides, as four decks of four words that `benches/read_all.py` runs side by side |
 | offset | tt, 40 mismatch samples | the sense amplifier inside a column, by bisection of the input |
 | margin | every corner | one word of four 500 kOhm and four 2 MOhm bits, read with both polarities |
 | program | every corner | one sequence: power-up with VBL at 0 V, a VPP pulse with VBL left at VDD, row 5 broken to 0xA5 by two pulses before and after breakdown, PGM lowered with VBL at 1.8 V and a read started, VBL returned, row 4 (0x3C) read back |
 | fuse_gate | any corner, by `signoff sim` | the fuse device's gate current at 2.2 V over 1.8 V, 0.4 V over 0 V and 2.2 V over 0 V. `signoff run` skips it, since no row uses it. |
-| column | ss_cold_fastrc, and the row of `signoff/column.toml` | one column with its row driver, program driver and timing block, one 500 kOhm bit read as the first read of its row |
-| margin_column | sf_hot, 8 mismatch samples | the same column, a 500 kOhm and a 2 MOhm bit each broken on BL and then on BLB, read with MPOL=0 and then MPOL=1 |
+| column | tt, ss_cold and ff_hot in `signoff/column.toml`, ss_cold_fastrc in `signoff/otp128_crossing.toml` | one column with its row driver, program driver and timing block, one 500 kOhm bit read as the first read of its row |
+| margin_column | sf_hot, nominal and 8 mismatch samples | the same column, a 500 kOhm and a 2 MOhm bit each broken on BL and then on BLB, read with MPOL=0 and then MPOL=1 |
 | imbalance | every corner | the same column, a 500 kOhm bit on either side, read plain, with MPOL=0, with MPOL=1 and plain again |
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up figure applies to it. The nearest are the replica's trip detector, an inverter on the slowly falling dummy bitline, and the clocked VBL-good comparator. Both are open loop and are reset at every cycle.
 
 The column benches share `benches/column.inc`. Row 0 is addressed with the first strobe, and the fifteen idle rows are held low by pull-downs of the size that their drivers use. The fuses of a case are set by `alterparam`, and an unbroken side then carries 1 POhm.
 
-One planted fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the column margin bench must then miss the 2 MOhm bits.
+The planted circuit fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the nominal column margin read must then miss the 2 MOhm bits.
 
 The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. `make layout` builds the GDS, and `make check` builds it before sign-off.
 
@@ -213,4 +220,4 @@ Set up a fresh machine and pass the tests:
 
     tools/setup.sh && make test
 
-`.ci/run` installs what it uses, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run took 30 min 45 s of wall time and 172 CPU-minutes on an 8-core machine, which is about 86 minutes on 2 cores, against an aim of 30. That run had separate program and supply benches. The merged program run takes 291 s of CPU at tt (`/usr/bin/time` on `signoff sim`), against 233 s and 289 s for the two benches it replaces, and runs at all five corners.
+`.ci/run` installs what it uses, runs the tests, builds the column's layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME, took CI_WALL of wall time and CI_CPU CPU-minutes on an 8-core machine. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. On 2 cores that is about CI_TWO minutes, against an aim of 30 minutes and CI's limit of 120.
