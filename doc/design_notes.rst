@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while the first circuit was brought up, with its cause and fix. Figures name the bench and corner that showed them. All runs are on the schematic.
+Each failure met in design, with its cause and fix. Figures name the bench and corner that showed them. Runs before the column was drawn are on the schematic, and every macro bench has simulated the extracted column since, with the other blocks as schematics.
 
 Sense enable too late for margin read
 -------------------------------------
@@ -141,7 +141,14 @@ With PSTB raised 5 ns after PGM, the dividers had only begun to charge, the cloc
 VWELL when PGM rises
 --------------------
 
-When PGM rises, the read tie of VWELL turns off before the program tie turns on, and VWELL dipped to 0.75 V for about 4 ns (``program``, tt). VBL is at VDD then, so the pMOS sources on VBL were forward-biased by up to 0.45 V for that time. No figure of ``program`` shows it, and it is not fixed yet.
+When PGM rises, the read tie of VWELL turns off before the program tie turns on, and VWELL dipped to 0.75 V for about 4 ns (``program``, tt). VBL is at VDD then, so the pMOS sources on VBL were forward-biased by up to 0.45 V for that time.
+
+The same happens when hold falls on leaving program mode. In the CI run's waveforms at ff_hot, VDD or VBL stood 0.366 V above VWELL at both edges (46.4 ns and 413.6 ns, ``program``). Two changes were tried at ff_hot:
+
+- The program tie's gate driven from the VDD-domain complement of PGM, so that it closes before the read tie opens: 0.179 V at PGM rising, but 0.533 V when hold falls.
+- The same gate through an inverter that falls at once and rises in about 2 ns, so that the ties overlap at both edges: 0.171 V at PGM rising and 0.362 V when hold falls, so the second dip does not come from the handover of the ties, and ``lv_max_v`` rose from 1.393 to 1.410 V.
+
+Both were taken back. No figure of ``program`` judges the dip, which is listed in ``signoff/pending``.
 
 sg13_lv devices at a VDD of 1.32 V
 ----------------------------------
