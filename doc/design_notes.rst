@@ -76,7 +76,7 @@ During a VPP ramp the unselected fuse node of the addressed row floats whenever 
 - FG raised with prog and SL about 12 ns later, so that FG's kick comes before the select holds the node. SL's own rise then carried the node to 1.03 V (ss_cold), and the peak stayed at 2.137 V (tt) and 2.063 V (ss_cold).
 - A 3 ns pulse of the bitline reset once SL and FG are up, 24 ns after PSTB at tt and 35 ns at ss_cold. Every bitline goes to 0 V and the unselected ones return to VBL, so each unselected node restarts at 0 V, is charged only through its select and follows SL up the ramp. This gave 1.821 to 1.835 V over the five corners (1.827 V at tt), and it is the design.
 
-The second change was taken back, so FG is nested inside SL again. The pulse is timed by a second rc on progn, 0.5 x 300 um of rppd into an 11 x 11 um MIM capacitor, with a pMOS that recharges it while PSTB is low. In the second change the long delay first had no such pMOS, did not recover in the 20 ns between pulses and fired 4 ns after PSTB. PSTB must lead the VPP ramp by 40 ns, and the program bench does so. At ss_cold the pulse ends about 2 ns before the ramp starts, so the lead has little to spare there.
+The second change was taken back, so FG is nested inside SL again. The pulse is timed by a second rc on progn, 0.5 x 300 um of rppd into an 11 x 11 um MIM capacitor, with a pMOS that recharges it while PSTB is low. In the second change the long delay first had no such pMOS, did not recover in the 20 ns between pulses and fired 4 ns after PSTB. PSTB must lead the VPP ramp by 40 ns, and the program bench does so. At ss_cold the pulse ends about 2 ns before the ramp starts, so the 40 ns of PSTB ahead of the ramp leave little to spare there.
 
 VBL pin at power-up
 -------------------
@@ -153,7 +153,7 @@ Both were taken back. No figure of ``program`` judges the dip, which is listed i
 sg13_lv devices at a VDD of 1.32 V
 ----------------------------------
 
-At ff_hot and fs_cold VDD is itself 1.32 V, so any overshoot of a switching node past a rail counts against the sg13_lv limit. Three changes lowered the program-mode figure: the reordered kit gates, the keeper gates of the row driver and the read gate, and the rc delays in place of the kit delay cells. ``program`` at ff_hot went from 1.581 V (first circuit) to 1.393 V, and at fs_cold it is 1.409 V. What is left are driven nodes bumped 30 to 75 mV past a rail by the gates they drive or by their own regeneration: the clocked comparator's latch output as it resolves (1.393 V), hold and the program driver's gate enables (1.37 V). A plain buf_1 driven through another overshoots by 72 mV at ff_hot in the delay-cell scratch bench, so the limit cannot be met there while any lv gate switches in program mode. The row stands in ``signoff/pending`` at ff_hot and fs_cold with its best figure, and so do the two exit rows.
+At ff_hot and fs_cold VDD is itself 1.32 V, so any overshoot of a switching node past a rail counts against the sg13_lv limit. Three changes lowered the program-mode figure: the reordered kit gates, the keeper gates of the row driver and the read gate, and the rc delays in place of the kit delay cells. ``program`` at ff_hot went from 1.581 V (first circuit) to 1.393 V, and at fs_cold it is 1.409 V. What is left are driven nodes bumped 30 to 90 mV past a rail by the gates they drive or by their own regeneration: the clocked comparator's latch output as it resolves (1.393 V), hold and the program driver's gate enables (1.37 V). A plain buf_1 driven through another overshoots by 72 mV at ff_hot in the delay-cell scratch bench, so the limit cannot be met there while any lv gate switches in program mode. The row stands in ``signoff/pending`` at ff_hot and fs_cold with its best figure, and so do the two exit rows.
 
 Cost of the program run
 -----------------------
