@@ -13,21 +13,16 @@ import re
 import sys
 
 import stress
+from fusemap import fuse_node
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 GENERATED = ("program_fuses.inc", "program_save.inc")
 
 # the macro benches simulate the extracted column, which is flat (xr5/fbl is xr5_fbl)
-FUSE_NODE = "xdut.xcol{column}.xr{row}_{side}"
 COLUMN = re.compile(r"(xdut\.xcol\d+)\.(.+)")
 
 EARLIER = (4, 0x3C)
 BROKEN = (5, 0xA5)
-
-
-def fuse_node(column, row, bit):
-    """The node of the fuse that a data bit breaks: D=1 the BL side, D=0 the BLB side."""
-    return FUSE_NODE.format(column=column, row=row, side="fbl" if bit else "fblb")
 
 
 def programmed():
@@ -35,11 +30,11 @@ def programmed():
     row, word = EARLIER
     lines = [f"* row {row} programmed earlier to 0x{word:02X}"]
     for column in range(8):
-        lines.append(f"rold{column} {fuse_node(column, row, word >> column & 1)} xdut.fg{row} 100k")
+        lines.append(f"rold{column} {fuse_node(row, column, word >> column & 1)} xdut.fg{row} 100k")
     row, word = BROKEN
     lines.append(f"* row {row} broken to 0x{word:02X} between the two pulses, while PSTB is low and VPP is at VDD")
     for column in range(8):
-        lines.append(f"rbreak{column} {fuse_node(column, row, word >> column & 1)} xdut.fg{row}"
+        lines.append(f"rbreak{column} {fuse_node(row, column, word >> column & 1)} xdut.fg{row}"
                      " r={time < t_break ? 1e15 : 100k}")
     return lines
 

@@ -97,7 +97,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
    * - 17
      - Once the column is extracted, its inner nets are flat and renamed (``xr5/fbl`` becomes ``xr5_fbl``). A bench that programs a fuse by its schematic name hangs it on a new, unconnected node, and the stress measure, which found fuses by their parent cell, would judge the 256 array fuses wrongly or not at all.
      - serious
-     - Every bench reaches fuse nodes by the extracted names, which one function of ``benches/fusemap.py`` and one format string of ``benches/savelist.py`` hold, and the program run saves its nodes under the same names. Each macro bench counts the programmed fuses that carry current, and the stress measure finds the array fuses by their nets.
+     - Every bench reaches fuse nodes by the extracted names, which one function of ``benches/fusemap.py`` gives to both generators, and the program run saves its nodes under the same names. Each macro bench counts the programmed fuses that carry current, and the stress measure finds the array fuses by their nets.
      - Rows of the project's configuration at every corner: ``read`` 32 fuses, ``read_all`` 128, ``margin`` 8 and ``program`` 16, each met in the CI run on the extracted column. The stress measure fails unless it finds 256 array fuses (3502 devices and 256 fuses in the CI run), and its tests include a flat extracted-style column.
    * - 18
      - Taking the column's parts off the cell list once the column is drawn leaves otp_column's subcircuits unresolved, since signoff takes them only from listed cells or the kit, and no macro bench would run.
