@@ -184,7 +184,7 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up figure applies to it. The nearest are the replica's trip detector, an inverter on the slowly falling dummy bitline, and the clocked VBL-good comparator. Both are open loop and are reset at every cycle.
 
-The column benches share `benches/column.inc`. Row 0 is addressed with the first strobe, and the fifteen idle rows are held low by pull-downs of the size that their drivers use. The fuses of a case are set by `alterparam`, and an unbroken side then carries 1 POhm.
+The column benches share `benches/column.inc`. Row 0 is addressed with the first strobe, and the fifteen idle rows are held low by pull-downs of the size that their drivers use. The two margin decks take their fuses from `benches/column_fuses.inc`, set for each case by `alterparam`, and an unbroken side then carries 1 POhm.
 
 The planted circuit fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the nominal column margin read must then miss the 2 MOhm bits.
 
