@@ -11,6 +11,11 @@ if ! python3 -c 'import numpy' 2>/dev/null; then
   python3 -m pip install --quiet numpy
 fi
 
+# the datasheet's plots
+if ! python3 -c 'import matplotlib' 2>/dev/null; then
+  python3 -m pip install --quiet matplotlib
+fi
+
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" ]; then
   echo "setup: the IHP SG13G2 kit was not found under \$PDK_ROOT/ihp-sg13g2" >&2
   exit 1
