@@ -52,6 +52,16 @@ crossings: $(SETUP) layout
 	@cat build/crossings/*.log
 	@if [ -e build/crossings/failed ]; then echo "crossings: these runs failed:"; cat build/crossings/failed; exit 1; fi
 
+.PHONY: sequencer flow
+
+# the margin-test sequencer's testbench and reset test in Icarus
+sequencer:
+	$(PYTHON) rtl/tb/run.py
+
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
+
 signoff: $(SETUP) layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
