@@ -5,7 +5,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SETUP := build/setup.done
 
-.PHONY: all setup patterns test read layout picture crossings check signoff pending clean
+.PHONY: all setup patterns test read layout picture crossings sequencer flow check signoff pending clean
 
 all: check
 
@@ -51,8 +51,6 @@ crossings: $(SETUP) layout
 	    > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 at $$1" >> build/crossings/failed'
 	@cat build/crossings/*.log
 	@if [ -e build/crossings/failed ]; then echo "crossings: these runs failed:"; cat build/crossings/failed; exit 1; fi
-
-.PHONY: sequencer flow
 
 # the margin-test sequencer's testbench and reset test in Icarus
 sequencer:

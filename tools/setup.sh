@@ -26,3 +26,15 @@ for tool in ngspice signoff klayout; do
     exit 1
   fi
 done
+
+# the sequencer's bench and flow
+for tool in iverilog vvp yosys openroad; do
+  if ! command -v "$tool" >/dev/null; then
+    echo "setup: $tool is not on PATH, and the sequencer's bench or flow cannot run without it" >&2
+    exit 1
+  fi
+done
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "setup: the stock OpenROAD flow was not found at \$FLOW_HOME" >&2
+  exit 1
+fi
