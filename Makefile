@@ -5,7 +5,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SETUP := build/setup.done
 
-.PHONY: all setup patterns test read layout picture crossings check signoff pending clean
+.PHONY: all setup patterns test read layout picture crossings datasheet check signoff pending clean
 
 all: check
 
@@ -51,6 +51,14 @@ crossings: $(SETUP) layout
 	    > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 at $$1" >> build/crossings/failed'
 	@cat build/crossings/*.log
 	@if [ -e build/crossings/failed ]; then echo "crossings: these runs failed:"; cat build/crossings/failed; exit 1; fi
+
+# results tables and plots of doc/datasheet.md from the last signoff run of each configuration;
+# COMMIT and RUN, when given, name what the runs were made from
+DATASHEET_RUNS := build/signoff/otp128 build/signoff/column build/signoff/otp128_crossing
+
+datasheet: $(SETUP)
+	$(PYTHON) doc/plots.py table $(DATASHEET_RUNS) $(if $(COMMIT),--commit "$(COMMIT)") $(if $(RUN),--run "$(RUN)")
+	$(PYTHON) doc/plots.py plots build/signoff/otp128
 
 signoff: $(SETUP) layout
 	@status=0; for config in $(CONFIGS); do \
