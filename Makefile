@@ -52,13 +52,13 @@ crossings: $(SETUP) layout
 	@cat build/crossings/*.log
 	@if [ -e build/crossings/failed ]; then echo "crossings: these runs failed:"; cat build/crossings/failed; exit 1; fi
 
-# results tables and plots of doc/datasheet.md from the last signoff run of each configuration;
-# COMMIT and RUN, when given, name what the runs were made from
+# results tables and plots of doc/datasheet.md from the last signoff run of each configuration,
+# with COMMIT and RUN naming what the runs were made from when they are given
 DATASHEET_RUNS := build/signoff/otp128 build/signoff/column build/signoff/otp128_crossing
 
 datasheet: $(SETUP)
 	$(PYTHON) doc/plots.py table $(DATASHEET_RUNS) $(if $(COMMIT),--commit "$(COMMIT)") $(if $(RUN),--run "$(RUN)")
-	$(PYTHON) doc/plots.py plots build/signoff/otp128
+	$(PYTHON) doc/plots.py plots $(firstword $(DATASHEET_RUNS))
 
 signoff: $(SETUP) layout
 	@status=0; for config in $(CONFIGS); do \

@@ -33,9 +33,10 @@ def describe_runs(runs, commit, run_text):
     lines = []
     for run in runs:
         if run.report is not None:
-            lines.append(f"- {run.label}: `signoff run` of {run.name}, verdict {run.report.get('verdict', 'not given')}")
+            lines.append(f"{run.number}. {run.label}, `signoff run` of {run.name} with the verdict "
+                         f"{run.report.get('verdict', 'not given')}")
         else:
-            lines.append(f"- {run.label}: `signoff sim` of one bench, which signoff does not judge")
+            lines.append(f"{run.number}. {run.label}, `signoff sim` of one bench, which is not a sign-off")
     given = []
     if run_text:
         given.append(f"The run was given to the generator as: {run_text}.")
@@ -53,18 +54,20 @@ def layout_table(runs):
     for run in runs:
         if run.report is None:
             continue
-        for check in ("drc", "lvs"):
+        for check in ("drc", "lvs", "faults"):
             for item in run.report["checks"].get(check, {}).get("items", []):
-                status = {"pass": "met", "fail": "not met"}.get(item["status"], item["status"])
-                lines.append(f"| {check.upper()} | {item['name']} | {item['text']} | {status} | {run.label} |")
+                words = {"pass": "caught", "fail": "not caught"} if check == "faults" else {"pass": "met", "fail": "not met"}
+                status = words.get(item["status"], item["status"])
+                name = "planted fault" if check == "faults" else check.upper()
+                lines.append(sheet.table_line([name, item["name"], item["text"], status, run.number]))
     if not lines:
         return []
-    return ["| Check | Cell | Result | Status | Run |", "|---|---|---|---|---|"] + lines
+    return ["| Check | Cell or fault | Result | Status | Run |", "|---|---|---|---|---|"] + lines
 
 
 def results(run_folders, commit, run_text):
     configs = configurations()
-    runs = [sheet.Run(folder) for folder in run_folders]
+    runs = [sheet.Run(folder, number) for number, folder in enumerate(run_folders, start=1)]
     known = {config.name for config in configs}
     for run in runs:
         if run.name is not None and run.name not in known:
@@ -76,7 +79,8 @@ def results(run_folders, commit, run_text):
     pending = sheet.read_pending(PENDING)
 
     listed, given = describe_runs(runs, commit, run_text)
-    out = ["The tables below were made by `doc/plots.py table` from these run folders:", ""]
+    out = ["The tables below were made by `doc/plots.py table` from these run folders, "
+           "to which the Run column refers by number:", ""]
     out += listed
     out += ["", given, ""]
     out.append("A value is the figure that the bench printed at that corner, or the worst of several where a row ran "
@@ -97,17 +101,23 @@ def results(run_folders, commit, run_text):
             title = "Project rows" if locked else "Rows"
             out += [f"### {title} ({config.name})", ""]
             out += sheet.spec_table(config, own, mine, pending) + [""]
+        outside = sheet.outside_corners(config, mine)
+        if outside:
+            out.append("The `signoff sim` folders also hold values of rows at corners where those rows are not "
+                       "defined, and they are left out of the tables: "
+                       + ", ".join(f"{row} at {corner} (run {number})" for row, corner, number in outside) + ".")
+            out.append("")
         limited = [row for row in config.rows if "corners" in row and "reason" in row]
         if limited:
             out += [f"Rows of {config.name} with fewer corners:", "", "| Row | Corners | Reason |", "|---|---|---|"]
-            out += [f"| {row['name']} | {', '.join(row['corners'])} | {row['reason']} |" for row in limited]
+            out += [sheet.table_line([row["name"], ", ".join(row["corners"]), row["reason"]]) for row in limited]
             out.append("")
         if config.name == "otp128":
             out += [f"### Figures printed beside the rows ({config.name})", ""]
             out += sheet.log_table(config, mine) + [""]
         layout = layout_table([run for run in mine if run.name == config.name])
         if layout:
-            out += [f"### Layout checks ({config.name})", ""] + layout + [""]
+            out += [f"### Layout checks and planted faults ({config.name})", ""] + layout + [""]
 
     out += ["### Open items", "", "These entries of the pending list stood when the tables were made.", ""]
     out += sheet.pending_table(pending)
@@ -286,16 +296,18 @@ def plot_margin(plt, records, folders, corners, out):
                       color="C2", linewidth=6, label="imbalance (imbalance bench)" if position == 0 else None)
     window.set_ylabel("mV")
     window.set_title("Margin window", fontsize=9)
-    window.legend(fontsize=7)
+    window.legend(fontsize=7, loc="best")
 
     width = 0.35
     margin.bar([p - width / 2 for p in positions], [gaps[c]["gap_500k_mv"] for c in corners], width,
                color="C0", label="500 kOhm side")
     margin.bar([p + width / 2 for p in positions], [gaps[c]["gap_2m_mv"] for c in corners], width,
                color="C3", label="2 MOhm side")
-    margin.axhline(20, color="black", linestyle=":", linewidth=1)
+    margin.axhline(20, color="black", linestyle=":", linewidth=1, label="20 mV budget")
     margin.set_ylabel("mV")
     margin.set_title("Gaps of the macro margin read (margin bench)", fontsize=9)
+    tallest = max(max(gap.values()) for gap in gaps.values())
+    margin.set_ylim(0, 1.4 * max(tallest, 20))
     margin.legend(fontsize=7)
     for axes in (window, margin):
         axes.set_xticks(list(positions))
@@ -366,19 +378,19 @@ def plot_read_timing(plt, corner, timing, out):
     digital(axes, 1, [timing["se"], timing["re_width"]], begin, end)
     bus(axes, 0, [timing["access"]], begin, end)
     axes.fill_between([0.3, timing["access"] - 0.3], 0, 0.6, color="0.85")
-    for name, time in (("SL 99%", timing["sl"]), ("SE", timing["se"]), ("Q valid", timing["access"])):
+    for level, time in ((2, timing["sl"]), (1, timing["se"]), (0, timing["access"])):
         axes.axvline(time, color="C0", linestyle=":", linewidth=0.8)
-        axes.text(time, 4.9, f"{name}\n{time:.2f} ns", ha="center", va="bottom", fontsize=7, color="C0")
+        axes.text(time + 0.3, level + 0.65, f"{time:.2f} ns", ha="left", va="bottom", fontsize=7, color="C0")
     axes.set_xlim(begin, end)
-    axes.set_ylim(-0.3, 5.8)
+    axes.set_ylim(-0.3, 5.0)
     name_levels(axes, {4: "RE", 3: "A[3:0]", 2: "SL", 1: "SE", 0: "Q[7:0]"})
-    axes.set_xlabel(f"Time from A and RE (ns), read bench at {corner}, first timed read; "
-                    "falls of SL and SE not timed")
+    axes.set_xlabel(f"Time from A and RE (ns), first timed read of the read bench at {corner}\n"
+                    "SL to 99% of VDD, SE and the last Q are timed, and the falls of SL and SE are not")
     save(plt, figure, os.path.join(out, "timing_read.png"))
 
 
 def plot_program_timing(plt, out):
-    # only the three spacings marked are minimums; the other steps are drawn 10 ns apart
+    # Only the three marked spacings are minimums. The other steps are drawn 10 ns apart.
     pstb = PGM_TO_PSTB_NS
     ramp = pstb + PSTB_TO_RAMP_NS
     top = ramp + RAMP_NS
@@ -416,8 +428,8 @@ def check_folders(folders):
 
 
 def draw_timing(plt, args, corners):
-    plot_program_timing(plt, args.out)
     corner, timing = read_timing(args.runs, [args.corner] if args.corner else corners)
+    plot_program_timing(plt, args.out)
     plot_read_timing(plt, corner, timing, args.out)
 
 

@@ -137,7 +137,8 @@ class Table(Folder):
         self.assertEqual(access[header.index("ff_hot")], sheet.NOT_RUN)
         self.assertEqual(access[header.index("Limit")], "at most 30")
         self.assertEqual(access[header.index("Source")], "schematic")
-        self.assertEqual(access[header.index("Status")], "not judged")
+        self.assertEqual(access[header.index("Run")], "1")
+        self.assertEqual(access[header.index("Status")], "not signed off")
 
     def test_row_that_did_not_run_says_so(self):
         folder = self.run_folder("run", HEADER + "read_access,tt,9.3,ns,schematic\n")
@@ -183,10 +184,15 @@ class Table(Folder):
         with self.assertRaises(SheetError):
             self.table([sheet.Run(first), sheet.Run(second)])
 
-    def test_value_outside_the_row_corners_fails(self):
-        folder = self.run_folder("run", HEADER + "read_energy,ff_hot,5.1,pJ,schematic\n")
+    def test_value_outside_the_row_corners(self):
+        values = HEADER + "read_energy,ff_hot,5.1,pJ,schematic\n"
+        judged = self.run_folder("judged", values, report("small", {"read_energy": "pass"}))
         with self.assertRaises(SheetError):
-            self.table([sheet.Run(folder)])
+            self.table([sheet.Run(judged)])
+        simulated = sheet.Run(self.run_folder("simulated", values))
+        rows = self.table([simulated])
+        self.assertEqual(rows["read_energy"][3:6], [sheet.NOT_RUN, sheet.NOT_A_CORNER, sheet.NOT_A_CORNER])
+        self.assertEqual(sheet.outside_corners(self.config, [simulated]), [("read_energy", "ff_hot", simulated.number)])
 
     def test_unknown_corner_fails(self):
         folder = self.run_folder("run", HEADER + "read_access,sf_hot,9.3,ns,schematic\n")

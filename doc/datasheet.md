@@ -1,0 +1,277 @@
+# otp128 datasheet
+
+otp128 is a 128-bit anti-fuse one-time-programmable read macro on IHP SG13G2. It holds lane trim and a chip ID for an optical-link transceiver as 16 words of 8 bits, and a 4-bit row address reads one word, with no column multiplexer. It is specified to read a 500 kOhm fuse within 30 ns at the worst corner, and it has a margin-read mode in which a production tester can find weak bits.
+
+Each bit is a differential pair of thin-oxide sg13_lv fuses (0.15/0.13 um), one on BL and one on BLB, each behind an sg13_hv select nMOS (L = 0.6 um). A bit is programmed by breaking one of its two fuses. A read precharges both bitlines, lets the broken fuse discharge its side, and resolves the difference in a latch-type sense amplifier. Sense enable is timed by a replica of the fuse path, so the differential tracks the fuse current over the corners.
+
+The macro contains a static 4-to-16 decoder, 16 row drivers with level-shifted sg13_hv drivers for the select (SL) and fuse-gate (FG) lines, 8 columns, 8 program drivers, a timing block and the input and output buffers. A column contains 16 cells, an sg13_hv transmission-gate isolation pair, a PMOS precharge and the sense amplifier with its output latch. The column is drawn, and eight columns abut at a pitch of 9.6 um. One column is 9.6 um wide and 45.1 um tall (Column layout, section Floorplan).
+
+![Drawn column of otp128](otp_column.png)
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| VDD | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| VPP in read | tied to VDD |
+| VPP in program mode | VDD, ramped to 3.6 V and back |
+| VBL in read | tied to VDD |
+| VBL in program mode | 1.8 V |
+
+The macro's figures are given at the corners of its sign-off configuration:
+
+| Corner | Process | VDD (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss_cold | ss | 1.08 | -40 | worst case |
+| ff_hot | ff | 1.32 | 105 | best case |
+| sf_hot | sf | 1.08 | 105 | typical |
+| fs_cold | fs | 1.32 | -40 | typical |
+
+The drawn column's own configuration uses tt, ss_cold and ff_hot. One crossing of the ranges, ss_cold_fastrc (ss, 1.08 V, -40 C, best-case passives), has a configuration of its own.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| A[3:0] | in | VDD | Row address. It must be stable while RE or PSTB is high. |
+| RE | in | VDD | Read strobe. A rising edge starts a self-timed read, and RE low precharges the bitlines. |
+| MRG | in | VDD | Margin read. It must be set up before RE rises. |
+| MPOL | in | VDD | Margin polarity. With MPOL=0 a weak bit reads 0, and with MPOL=1 it reads 1. |
+| PGM | in | VDD | Program mode. It may change only while RE and PSTB are low. |
+| PSTB | in | VDD | Selects the addressed row for programming. It may change only while VPP equals VDD. |
+| D[7:0] | in | VDD | Program data. D=1 breaks the BL fuse of its column and D=0 the BLB fuse. |
+| Q[7:0] | out | VDD | Read data, held from the end of one read until the next. Q=1 when the BL side discharges. |
+| VDD | supply | 1.08 to 1.32 V | Core supply |
+| VPP | supply | VDD or 3.6 V | Select and fuse-gate supply. The tester's ramp of VPP is the program pulse. |
+| VBL | supply | VDD or 1.8 V | Bitline supply in program mode |
+| VSS | ground | | |
+
+## Modes
+
+| Mode | PGM | MRG | VPP | VBL | Isolation | Selected SL | Selected FG | Unselected SL and FG | Bitlines |
+|---|---|---|---|---|---|---|---|---|---|
+| Standby (RE low) | 0 | x | VDD | VDD | on | 0 | 0 | 0 | precharged to VDD |
+| Read | 0 | 0 | VDD | VDD | on | VDD | 0 | 0 | released, the broken fuse discharges its side |
+| Margin read | 0 | 1 | VDD | VDD | on | VDD | 0 | 0 | as in read, with the imbalance at the sense amplifier |
+| Program | 1 | 0 | VDD to 3.6 V | 1.8 V | off | VPP | VPP | 0 | side to break at 0 V, every other side at VBL |
+
+## Read
+
+The address and MRG and MPOL are applied with or before the rising edge of RE. On that edge the precharge releases, and after two short delays the row enable raises SL of the addressed row. Each select then acts as a source follower, so a broken fuse draws a nearly constant current from its bitline while the unbroken side stays near VDD. The replica column fires sense enable (SE) when its dummy bitline falls to an inverter threshold, the sense amplifier resolves the differential at its inputs (SBL and SBLB), and the output latch drives Q. SL falls once Q is latched, so neither the fuse current nor the bitline restore grows with the width of the RE pulse. Q keeps its value until the next read. RE low precharges the bitlines for the next read.
+
+Access time is measured from the 50% point of A and RE, which switch together, to the 50% point of the last Q bit. The inputs are driven through a kit buffer (sg13g2_buf_2) from sources with 100 ps edges, and each Q is loaded with a kit flip-flop's D pin and 10 fF of wire. In the read bench every Q bit toggles on every timed read, and a read in which any Q bit has no 50% crossing fails the figure.
+
+| Parameter | Value | Note |
+|---|---|---|
+| Access time, 500 kOhm fuses | at most 30 ns | the specification's limit, given at every corner under Results |
+| RE high | 22 ns | as used by the read benches |
+| Read cycle | 30 ns | as used by the read benches |
+| Address hold | while RE is high | |
+| MRG and MPOL setup | before RE rises | |
+| Q valid | until the next read | |
+
+Shorter RE pulses and cycles than those of the benches have not been simulated. The diagram below is drawn by `doc/plots.py` from the edges that the read bench printed for its first timed read, at the corner with the longest access of the runs it was given.
+
+![Read timing](timing_read.png)
+
+## Margin read
+
+With MRG=1 the timing block steps one of two small MIM capacitors (kick0 and kick1, 1.14 x 1.32 um each) into SBL or SBLB about 1 ns before SE. This adds a designed imbalance at the sense-amplifier inputs that works against a 1 (MPOL=0) or against a 0 (MPOL=1). A bit whose differential is larger than the imbalance reads the same in both margin reads. A bit whose differential is smaller reads 0 with MPOL=0 and 1 with MPOL=1, so the two reads disagree and the bit is weak. A blank bit, with neither fuse broken, has no differential at all and is flagged in the same way. No bench reads a blank bit in margin mode. The imbalance is printed at every corner under Results, as the least and the greatest of the four cases (each polarity against a 1 and against a 0).
+
+The production tester reads each address as follows:
+
+1. A plain read (MRG=0). Its Q is the stored word.
+2. A margin read with MRG=1 and MPOL=0.
+3. A margin read with MRG=1 and MPOL=1.
+4. Every bit whose two margin reads differ is flagged as weak or blank.
+
+The plain read comes first because a repeated read of a row gives a larger differential than the first read after another row. The unbroken fuse node keeps part of its charge from the previous read of the same row (Design notes, section Repeated reads of a row). The shift is 6.6 to 16.2 mV over the five corners (imbalance bench, extracted column), and it is listed under Results as the shift of a repeated read. With the plain read first, both margin reads follow a read of the same row and see the same condition. The column's imbalance bench reads in this order (a plain read, MPOL=0, MPOL=1 and a plain read again). The macro's margin bench reads MPOL=0 and then MPOL=1 without a plain read first, so its MPOL=0 read starts from a first read.
+
+The gaps under Results are the differentials at the sense inputs in the margin read whose imbalance works against the bit, signed so that a positive gap reads correctly. They leave out the sense amplifier's own offset, which the flag counts include. The design budget is at least 20 mV (4 sigma of the sense offset) on each side of the imbalance.
+
+## Programming
+
+Program mode is entered with VPP and VBL at VDD, and nothing switches while VPP is above VDD. The tester takes these steps:
+
+1. Raise PGM. The isolation gates turn off and the pull-ups take every bitline to VBL.
+2. Raise VBL to 1.8 V.
+3. For each word, set A and D and raise PSTB at least 30 ns after PGM. The pull-downs take the sides to break to 0 V, SL of the addressed row rises, and FG follows.
+4. At least 40 ns after PSTB, ramp VPP to 3.6 V over at least 20 ns, hold it for the program time and ramp it back to VDD.
+5. Lower PSTB. FG falls before SL.
+6. To leave program mode, return VBL to VDD and lower PGM.
+
+| Parameter | Value |
+|---|---|
+| PGM rising to PSTB rising | at least 30 ns |
+| PSTB rising to the start of the VPP ramp | at least 40 ns |
+| VPP ramp, each way | at least 20 ns |
+| VPP during the hold | 3.6 V |
+| VBL in program mode | 1.8 V |
+
+The 30 ns lets the dividers of the VBL-good comparator settle after PGM rises. The 40 ns covers a 3 ns bitline reset that comes 24 ns after PSTB at tt and 35 ns at ss_cold, so that each unselected fuse node starts the ramp charged only through its select. FG of every row is held at 0 V unless the comparator finds VBL above VDD by its margin, so a VPP ramp with VBL still at VDD cannot stress the unselected fuses.
+
+If PGM falls while VBL is still at 1.8 V, the bitline side stays in program mode until VBL is back near VDD. A read in that window is ignored and Q keeps its last value. Once VBL is back, a self-timed pulse empties every bitline before the isolation gates reconnect the sense amplifiers, 15 ns (ff_hot) to 37 ns (ss_cold) after VBL reaches VDD. The program bench starts its read back 40 ns after VBL reaches VDD.
+
+The program bench models a broken fuse as a resistor from the fuse node to its FG line, so the breakdown itself and the program time it needs are not simulated. The bench holds VPP at 3.6 V for 5 ns.
+
+![Program timing](timing_program.png)
+
+## Margin-test sequencer
+
+The port table and cycle counts of the margin-test sequencer (rtl/otp_margin_seq.sv) are given in the sequencer's own document.
+
+## Results
+
+Every figure below names its run, its corner and whether it came from the model, the schematic or the extracted column. `make datasheet` rewrites this part from the last `signoff run` of each configuration (build/signoff/NAME), and COMMIT and RUN on its command line name what those runs were made from.
+
+<!-- generated by doc/plots.py table from signoff run folders; edit the script, not this part -->
+The tables below were made by `doc/plots.py table` from these run folders, to which the Run column refers by number:
+
+1. build/sheet_column_column_ff_hot, `signoff sim` of one bench, which is not a sign-off
+2. build/sheet_column_column_ss_cold, `signoff sim` of one bench, which is not a sign-off
+3. build/sheet_column_column_tt, `signoff sim` of one bench, which is not a sign-off
+4. build/sheet_otp128_crossing_column_ss_cold_fastrc, `signoff sim` of one bench, which is not a sign-off
+5. build/sheet_otp128_imbalance_ff_hot, `signoff sim` of one bench, which is not a sign-off
+6. build/sheet_otp128_imbalance_fs_cold, `signoff sim` of one bench, which is not a sign-off
+7. build/sheet_otp128_imbalance_sf_hot, `signoff sim` of one bench, which is not a sign-off
+8. build/sheet_otp128_imbalance_ss_cold, `signoff sim` of one bench, which is not a sign-off
+9. build/sheet_otp128_imbalance_tt, `signoff sim` of one bench, which is not a sign-off
+10. build/sheet_otp128_margin_ff_hot, `signoff sim` of one bench, which is not a sign-off
+11. build/sheet_otp128_margin_fs_cold, `signoff sim` of one bench, which is not a sign-off
+12. build/sheet_otp128_margin_sf_hot, `signoff sim` of one bench, which is not a sign-off
+13. build/sheet_otp128_margin_ss_cold, `signoff sim` of one bench, which is not a sign-off
+14. build/sheet_otp128_margin_tt, `signoff sim` of one bench, which is not a sign-off
+15. build/sheet_otp128_program_ff_hot, `signoff sim` of one bench, which is not a sign-off
+16. build/sheet_otp128_program_fs_cold, `signoff sim` of one bench, which is not a sign-off
+17. build/sheet_otp128_program_sf_hot, `signoff sim` of one bench, which is not a sign-off
+18. build/sheet_otp128_program_ss_cold, `signoff sim` of one bench, which is not a sign-off
+19. build/sheet_otp128_program_tt, `signoff sim` of one bench, which is not a sign-off
+20. build/sheet_otp128_read_ff_hot, `signoff sim` of one bench, which is not a sign-off
+21. build/sheet_otp128_read_fs_cold, `signoff sim` of one bench, which is not a sign-off
+22. build/sheet_otp128_read_sf_hot, `signoff sim` of one bench, which is not a sign-off
+23. build/sheet_otp128_read_ss_cold, `signoff sim` of one bench, which is not a sign-off
+24. build/sheet_otp128_read_tt, `signoff sim` of one bench, which is not a sign-off
+
+The run was given to the generator as: signoff sim of one bench at one corner per folder, on the circuits and benches of that commit. The commit was given as b77d7cc.
+
+A value is the figure that the bench printed at that corner, or the worst of several where a row ran more than once. A corner marked not run had no value in the folders given, and n/a marks a corner at which the row is not defined. The source says whether the figure came from the model, the schematic or the extracted column. Extracted column means the drawn column as signoff extracts it, with every other block as a schematic with estimated wire loads.
+
+### Specification rows (otp128)
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| read_access: address and read strobe to the last data output, 500 kOhm fuses, extracted column | at most 30 | ns | 9.324 | 14.45 | 7.196 | 11.28 | 7.742 | extracted column | 20, 21, 22, 23, 24 | not signed off |
+| read_access_stretch: stretch goal for the same access, extracted column | at most 20, stretch | ns | 9.324 | 14.45 | 7.196 | 11.28 | 7.742 | extracted column | 20, 21, 22, 23, 24 | not signed off |
+| bitline_differential: smallest bitline differential at sense enable over the 500 kOhm bits | at least 100 | mV | 138.4 | 133.6 | 145.5 | 125.9 | 150.3 | extracted column | 20, 21, 22, 23, 24 | not signed off |
+| read_bits: bits read wrong in the every-corner read pattern | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column | 20, 21, 22, 23, 24 | not signed off |
+| read_all_words: bits read wrong over all 16 words | at most 0 | bits | not run | n/a | n/a | n/a | n/a | not run | not run | not run |
+| sense_offset: sense-amplifier input offset, untrimmed, Monte Carlo | at most 8 | mV | not run | not run | not run | not run | not run | not run | not run | not run |
+| margin_flags_weak: 2 MOhm bits that margin mode fails to flag | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column | 10, 11, 12, 13, 14 | not signed off |
+| margin_passes_good: 500 kOhm bits that margin mode flags | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column | 10, 11, 12, 13, 14 | not signed off |
+| program_unselected_fuse: largest oxide or junction voltage on any unselected fuse in program mode | at most 2 | V | 1.812 | 1.810 | 1.814 | 1.814 | 1.810 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| program_lv_devices: largest voltage across any other sg13_lv device in program mode | at most 1.32 | V | 1.273 | 1.237 | 1.393 | 1.143 | 1.409 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| program_hv_devices: largest voltage across any sg13_hv device in program mode | at most 3.6 | V | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| read_energy: energy from all supplies per 8-bit word read | at most 4 | pJ | 3.595 | n/a | n/a | n/a | n/a | extracted column | 24 | not signed off |
+| model_agreement: worst model error of the bitline differential against the transistors, 100 kOhm to 2 MOhm | at most 15 | % | not run | not run | not run | not run | not run | not run | not run | not run |
+| sequencer_bench: failed checks of the margin-test sequencer's self-checking bench | at most 0 | count | not run | n/a | n/a | n/a | n/a | not run | not run | not run |
+| sequencer_reset: outputs unknown after reset, in Icarus | at most 0 | count | not run | n/a | n/a | n/a | n/a | not run | not run | not run |
+| flow_routing: violations left by the stock flow's detailed router | at most 0 | count | not run | n/a | n/a | n/a | n/a | not run | not run | not run |
+| flow_setup_slack: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | ns | not run | n/a | n/a | n/a | n/a | not run | not run | not run |
+| flow_hold_slack: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | ns | not run | n/a | n/a | n/a | n/a | not run | not run | not run |
+
+### Project rows (otp128)
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| program_vdd_backfeed: least current drawn from VDD while VPP is held at 3.6 V with VBL left at VDD; below zero VPP feeds VDD | at least 0 | uA | 14.53 | 193.3 | 44.05 | 13.87 | 18.14 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| program_order_fuse: largest oxide or junction voltage on any fuse when VPP is ramped with VBL left at VDD | at most 2 | V | 1.208 | 1.072 | 1.329 | 1.089 | 1.326 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| program_exit_lv: largest voltage across any sg13_lv device when PGM falls with VBL still at 1.8 V | at most 1.32 | V | 1.259 | 1.196 | 1.350 | 1.115 | 1.375 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| program_exit_read_lv: largest voltage across any sg13_lv device from a read started after PGM falls with VBL at 1.8 V until VBL is back at VDD | at most 1.32 | V | 1.271 | 1.209 | 1.404 | 1.144 | 1.411 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| program_vbl_absent: steady current through the VBL pin held at 0 V once VDD is up; a forward-biased drain junction would draw milliamperes | at most 10 | uA | 0.104 | 0.0743 | 0.179 | 0.166 | 0.042 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| program_fuses_connected: programmed fuses of the bench (eight broken, eight programmed earlier) that carry current; a resistor on a misnamed node carries none | exactly 16 | fuses | 16 | 16 | 16 | 16 | 16 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| program_read_back: bits of the earlier-programmed row read wrong once program mode is left | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column | 15, 16, 17, 18, 19 | not signed off |
+| margin_column_flags_weak: 2 MOhm bits, one broken on each side, that a column margin read fails to flag under mismatch | at most 0 | bits | n/a | n/a | n/a | not run | n/a | not run | not run | not run |
+| margin_column_passes_good: 500 kOhm bits, one broken on each side, that a column margin read flags under mismatch | at most 0 | bits | n/a | n/a | n/a | not run | n/a | not run | not run | not run |
+| margin_column_nominal: 2 MOhm bits, one broken on each side, that a column margin read with nominal devices fails to flag | at most 0 | bits | n/a | n/a | n/a | not run | n/a | not run | not run | not run |
+| margin_imbalance_match: largest difference between the imbalances that MPOL=0 and MPOL=1 add against a 1 and against a 0, 500 kOhm, one column | at most 5 | mV | 1.828 | 2.058 | 1.065 | 2.121 | 0.812 | extracted column | 5, 6, 7, 8, 9 | not signed off |
+| read_fuses_live: programmed fuses that carry current in the read bench, the eight of each of the four rows read | exactly 32 | fuses | 32 | 32 | 32 | 32 | 32 | extracted column | 20, 21, 22, 23, 24 | not signed off |
+| read_all_fuses_live: programmed fuses that carry current in the 16-word read, all of them | exactly 128 | fuses | not run | n/a | n/a | n/a | n/a | not run | not run | not run |
+| margin_fuses_live: programmed fuses that carry current in the margin bench, the eight of the one row read | exactly 8 | fuses | 8 | 8 | 8 | 8 | 8 | extracted column | 10, 11, 12, 13, 14 | not signed off |
+
+The `signoff sim` folders also hold values of rows at corners where those rows are not defined, and they are left out of the tables: read_energy at ff_hot (run 20), read_energy at fs_cold (run 21), read_energy at sf_hot (run 22), read_energy at ss_cold (run 23).
+
+Rows of otp128 with fewer corners:
+
+| Row | Corners | Reason |
+|---|---|---|
+| read_all_words | tt | the whole 16-word pattern read is long; the every-corner read covers the other corners |
+| read_energy | tt | the specification gives read energy at the typical corner |
+| sequencer_bench | tt | a logic simulation, on which no corner bears |
+| sequencer_reset | tt | a logic simulation, on which no corner bears |
+| flow_routing | tt | the flow script times its own slow and fast corners |
+| flow_setup_slack | tt | the flow script times its own slow and fast corners |
+| flow_hold_slack | tt | the flow script times its own slow and fast corners |
+| margin_column_flags_weak | sf_hot | a short mismatch run of one column at sf_hot, the corner with the smallest margin gaps on both sides in the nominal column runs |
+| margin_column_passes_good | sf_hot | a short mismatch run of one column at sf_hot, the corner with the smallest margin gaps on both sides in the nominal column runs |
+| margin_column_nominal | sf_hot | the same column margin read with nominal devices, at the corner of the mismatch run; one run, so the planted MPOL fault is caught on it cheaply |
+| read_all_fuses_live | tt | the whole 16-word pattern read runs at the typical corner only |
+
+### Figures printed beside the rows (otp128)
+
+| Figure | Bench | Unit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Run |
+|---|---|---|---|---|---|---|---|---|
+| Largest bitline differential, 500 kOhm | read | mV | 140.1 | 136.3 | 147.4 | 128.0 | 152.2 | 20, 21, 22, 23, 24 |
+| SL to 99% of VDD after RE | read | ns | 1.760 | 2.902 | 1.288 | 2.204 | 1.405 | 20, 21, 22, 23, 24 |
+| Read energy per word | read | pJ | 3.595 | 2.771 | 5.104 | 3.007 | 4.378 | 20, 21, 22, 23, 24 |
+| Margin gap, 500 kOhm side | margin | mV | 43.96 | 44.24 | 49.98 | 43.71 | 45.03 | 10, 11, 12, 13, 14 |
+| Margin gap, 2 MOhm side | margin | mV | 38.20 | 41.15 | 32.70 | 31.78 | 43.76 | 10, 11, 12, 13, 14 |
+| Margin imbalance, least of the four | imbalance | mV | 89.78 | 87.95 | 91.61 | 80.25 | 99.77 | 5, 6, 7, 8, 9 |
+| Margin imbalance, greatest of the four | imbalance | mV | 91.61 | 90.00 | 92.68 | 82.37 | 100.6 | 5, 6, 7, 8, 9 |
+| Shift of a repeated read | imbalance | mV | 11.51 | 6.588 | 16.16 | 11.14 | 12.65 | 5, 6, 7, 8, 9 |
+
+### Rows (column)
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| column_differential: differential at the sense-amplifier inputs at sense enable, one 500 kOhm bit, extracted column | at least 100 | mV | 149.0 | 145.5 | 154.5 | extracted | 1, 2, 3 | not signed off |
+
+### Rows (otp128_crossing)
+
+| Row | Limit | Unit | ss_cold_fastrc | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| bitline_differential_fastrc: bitline differential at sense enable, one 500 kOhm bit of one column, slow transistors with the fast passives | at least 100 | mV | 116.6 | extracted column | 4 | not signed off |
+
+### Open items
+
+These entries of the pending list stood when the tables were made.
+
+| Item | What is open |
+|---|---|
+| otp128:spec:program_lv_devices | unmet at ff_hot (1.393 V) and fs_cold (1.409 V) against 1.32 V (program, CI run on the extracted column); VDD is itself 1.32 V there, and switching lv nodes are bumped 30 to 90 mV past a rail by the gates they drive or their own regeneration (the VBL-good latch as it resolves, hold, the program driver's gate enables); met at tt (1.273 V), ss_cold (1.237 V) and sf_hot (1.143 V); three changes are recorded in the design notes |
+| otp128:spec:program_exit_lv | unmet at ff_hot (1.350 V) and fs_cold (1.375 V) against 1.32 V (program, CI run on the extracted column); the same rail overshoot at a VDD of 1.32 V as program_lv_devices, on the input buffers and row gates as PGM falls; met at tt (1.259 V), ss_cold (1.196 V) and sf_hot (1.115 V) |
+| otp128:spec:program_exit_read_lv | unmet at ff_hot (1.404 V) and fs_cold (1.411 V) against 1.32 V (program, CI run on the extracted column); the same rail overshoot, on the RE input buffer and the read gate of a read that hold blocks; met at tt (1.271 V), ss_cold (1.209 V) and sf_hot (1.144 V) |
+| otp128:spec:model_agreement | the Python model and its command bench are not built yet, so model.dv_error_pct has no bench |
+| otp128:spec:sequencer_bench | the margin-test sequencer (rtl/otp_margin_seq.sv) and its self-checking Icarus bench are not built yet |
+| otp128:spec:sequencer_reset | the margin-test sequencer and its Icarus reset test are not built yet |
+| otp128:spec:flow_routing | the sequencer's stock OpenROAD flow script is not built yet |
+| otp128:spec:flow_setup_slack | the sequencer's stock OpenROAD flow script is not built yet |
+| otp128:spec:flow_hold_slack | the sequencer's stock OpenROAD flow script is not built yet |
+| model | the Python model of dV against fuse resistance, with offset, noise, error and flag rates and its block-simulation parameters, is not built yet; its row is model_agreement |
+| sequencer | the margin-test sequencer, its behavioural macro model, self-checking bench and reset test are not built yet |
+| flow | the sequencer's flow through the kit's stock OpenROAD flow by one short script is not built yet |
+| datasheet | there is no datasheet yet; the results table in the README stands in for it |
+| fault-logic | the planted logic fault waits for the sequencer |
+| fault-model | the second planted circuit fault, one that must move a figure of the model, waits for the model |
+| crossings-program | every crossing run is recorded in the README (make crossings, extracted column); program misses the sg13_lv limit at the three crossings with VDD at 1.32 V (lv_max_v 1.394 to 1.402 V, exit_lv_max_v 1.360 to 1.362 V, exit_read_lv_max_v 1.397 to 1.406 V at ss_hot_highv, ff_cold_highv and sf_hot_highv), the same rail overshoot as the pending rows at ff_hot and fs_cold; every other figure holds at all six crossings |
+| vwell-edges | VWELL dips below VDD and VBL for a few ns when PGM rises and when hold falls on leaving program mode (0.366 V at ff_hot in the program run's waveforms, schematic blocks and extracted column), forward-biasing the pMOS sources on VBL by as much; no row judges it, and two changes to the well ties did not remove it (design notes) |
+<!-- end of the part generated by doc/plots.py -->
+
+## Model figures
+
+The model's differential against fuse resistance with the extracted column's points, the margin window over the corners, and the read-error and flag rates against fuse resistance are drawn by `doc/plots.py plots` from the model bench's records of a `signoff run`. The model bench is not yet part of the run, so these figures are not yet included.
+
+## What is not met
+
+The open items under Results are those of the pending list when the tables were made. Three program-mode rows (program_lv_devices, program_exit_lv and program_exit_read_lv) miss the 1.32 V limit of sg13_lv devices at ff_hot and fs_cold, where VDD is itself 1.32 V. Ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail there (Design notes, section sg13_lv devices at a VDD of 1.32 V). The same rows miss at the three crossings with VDD at 1.32 V. VWELL dips below VDD and VBL for a few nanoseconds when PGM rises and when program mode is left, and no row judges it (Design notes, section VWELL when PGM rises). The model, the sequencer and its flow are not built yet, so their rows have no figure.
