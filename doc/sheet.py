@@ -309,7 +309,7 @@ def pending_covers(entries, config, row):
 
 
 def collect(config, runs):
-    """Values of one configuration: {(row, corner): [(value, run, source)]}."""
+    """Values of one configuration: {(row, corner): [(value, run, source, sampled)]}."""
     cells = {}
     used = []
     names = {row["name"] for row in config.rows}
@@ -325,18 +325,28 @@ def collect(config, runs):
                 if run.name == config.name:
                     raise SheetError(f"{run.label}: row {record['row']} is not a row of {config.name}")
                 continue
-            corner = record["where"]
-            if corner not in config.corners:
-                raise SheetError(f"{run.label}: row {record['row']} ran at {corner}, which is not a corner of {config.name}")
+            corner = corner_of(record["where"], config)
+            if corner is None:
+                raise SheetError(f"{run.label}: row {record['row']} ran at {record['where']}, which is not a corner of {config.name}")
             if run.name is None and corner not in row_corners(config, row):
                 continue
             bench = row["figure"].split(".")[0]
-            source = source_of(run.folder, bench, corner, record["netlist"])
+            source = source_of(run.folder, bench, record["where"], record["netlist"])
             entry = cells.setdefault((record["row"], corner), [])
             if entry and entry[0][1] is not run:
                 raise SheetError(f"{record['row']} at {corner} comes from both {entry[0][1].label} and {run.label}")
-            entry.append((record["value"], run, source))
+            entry.append((record["value"], run, source, record["where"] != corner))
     return cells, used
+
+
+def corner_of(where, config):
+    """Corner of a values.csv place, which is a corner or one mismatch sample at it (tt_sample_3)."""
+    if where in config.corners:
+        return where
+    match = re.match(r"^(.+)_sample_\d+$", where)
+    if match and match.group(1) in config.corners:
+        return match.group(1)
+    return None
 
 
 def outside_corners(config, runs):
@@ -347,7 +357,8 @@ def outside_corners(config, runs):
             continue
         for record in run.values:
             row = config.row(record["row"])
-            if row is not None and record["where"] in config.corners and record["where"] not in row_corners(config, row):
+            corner = corner_of(record["where"], config)
+            if row is not None and corner is not None and corner not in row_corners(config, row):
                 found.append((record["row"], record["where"], run.number))
     return found
 
@@ -371,6 +382,25 @@ def row_status(config, row, runs, pending):
     return ", ".join(sorted(set(states)))
 
 
+def cell_text(row, entry):
+    unit = row.get("unit", "")
+    samples = [value for value, _, _, sampled in entry if sampled]
+    plain = [value for value, _, _, sampled in entry if not sampled]
+    if samples and plain:
+        raise SheetError(f"row {row['name']} has both mismatch samples and a plain value at one corner")
+    if samples and "statistic" in row:
+        # the statistic is signoff's own figure, so only the spread of the samples is shown
+        low, high = min(samples), max(samples)
+        return f"{len(samples)} samples, {format_value(low, unit)} to {format_value(high, unit)}"
+    values = samples or plain
+    text = format_value(worst(values, row), unit)
+    if samples:
+        text += f" (worst of {len(samples)} samples)"
+    elif len(values) > 1:
+        text += f" (worst of {len(values)})"
+    return text
+
+
 def spec_table(config, rows, runs, pending):
     cells, used = collect(config, runs)
     header = ["Row", "Limit", "Unit"] + config.corners + ["Source", "Run", "Status"]
@@ -390,13 +420,9 @@ def spec_table(config, rows, runs, pending):
             if not entry:
                 texts.append(NOT_RUN)
                 continue
-            values = [value for value, _, _ in entry]
-            text = format_value(worst(values, row), row.get("unit", ""))
-            if len(values) > 1:
-                text += f" (worst of {len(values)})"
-            texts.append(text)
-            sources.update(source for _, _, source in entry)
-            runs_used.update(run.number for _, run, _ in entry)
+            texts.append(cell_text(row, entry))
+            sources.update(source for _, _, source, _ in entry)
+            runs_used.update(run.number for _, run, _, _ in entry)
         status = row_status(config, row, [run for run in used if run.number in runs_used], pending) if runs_used else NOT_RUN
         about = row.get("about", row["name"])
         fields = [f"{row['name']}: {about}", format_limit(row), row.get("unit", "count")] + texts

@@ -64,6 +64,23 @@ CONFIG = """
 include = "signoff/small.limits.toml"
 
 [[spec]]
+name = "sense_offset"
+figure = "offset.vos_mv"
+max = 8
+unit = "mV"
+samples = 40
+statistic = "sigma"
+about = "offset"
+
+[[spec]]
+name = "margin_column_flags_weak"
+figure = "margin_column.missed_2m"
+max = 0
+unit = "bits"
+samples = 8
+about = "missed under mismatch"
+
+[[spec]]
 name = "margin_fuses_live"
 figure = "margin.fuses_live"
 min = 8
@@ -177,6 +194,25 @@ class Table(Folder):
             values = HEADER + f"read_access,tt,{first},ns,schematic\nread_access,tt,{second},ns,schematic\n"
             rows = self.table([sheet.Run(self.run_folder(f"access{first}", values))])
             self.assertEqual(rows["read_access"][3], "14.20 (worst of 2)")
+
+    def test_mismatch_samples(self):
+        values = HEADER + "".join(f"sense_offset,tt_sample_{n},{v},mV,schematic\n" for n, v in ((1, 2.5), (2, -6.1), (3, 4.0)))
+        values += "margin_column_flags_weak,tt_sample_1,0,bits,schematic\nmargin_column_flags_weak,tt_sample_2,1,bits,schematic\n"
+        rows = self.table([sheet.Run(self.run_folder("samples", values))])
+        self.assertEqual(rows["sense_offset"][3], "3 samples, -6.100 to 4.000")
+        self.assertEqual(rows["margin_column_flags_weak"][3], "1 (worst of 2 samples)")
+        self.assertEqual(rows["sense_offset"][4], sheet.NOT_RUN)
+
+    def test_samples_beside_a_plain_value_fail(self):
+        values = HEADER + "sense_offset,tt,3.8,mV,schematic\nsense_offset,tt_sample_1,2.5,mV,schematic\n"
+        with self.assertRaises(SheetError):
+            self.table([sheet.Run(self.run_folder("mixed", values))])
+
+    def test_corner_of_a_place(self):
+        self.assertEqual(sheet.corner_of("tt", self.config), "tt")
+        self.assertEqual(sheet.corner_of("ss_cold_sample_12", self.config), "ss_cold")
+        self.assertIsNone(sheet.corner_of("tt_sample_x", self.config))
+        self.assertIsNone(sheet.corner_of("sf_hot", self.config))
 
     def test_row_from_two_runs_fails(self):
         first = self.run_folder("one", HEADER + "read_access,tt,9.3,ns,schematic\n")
