@@ -5,7 +5,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SETUP := build/setup.done
 
-.PHONY: all setup patterns test read layout picture crossings sequencer flow check signoff pending clean
+.PHONY: all setup patterns test read layout picture crossings sequencer flow datasheet check signoff pending clean
 
 all: check
 
@@ -59,6 +59,14 @@ sequencer:
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
 	$(PYTHON) flow/run.py
+
+# results tables and plots of doc/datasheet.md from the last signoff run of each configuration,
+# with COMMIT and RUN naming what the runs were made from when they are given
+DATASHEET_RUNS := build/signoff/otp128 build/signoff/column build/signoff/otp128_crossing
+
+datasheet: $(SETUP)
+	$(PYTHON) doc/plots.py table $(DATASHEET_RUNS) $(if $(COMMIT),--commit "$(COMMIT)") $(if $(RUN),--run "$(RUN)")
+	$(PYTHON) doc/plots.py plots $(firstword $(DATASHEET_RUNS))
 
 signoff: $(SETUP) layout
 	@status=0; for config in $(CONFIGS); do \
