@@ -5,7 +5,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SETUP := build/setup.done
 
-.PHONY: all setup patterns test read layout picture crossings check signoff pending clean
+.PHONY: all setup patterns test read layout picture crossings model check signoff pending clean
 
 all: check
 
@@ -51,6 +51,19 @@ crossings: $(SETUP) layout
 	    > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 at $$1" >> build/crossings/failed'
 	@cat build/crossings/*.log
 	@if [ -e build/crossings/failed ]; then echo "crossings: these runs failed:"; cat build/crossings/failed; exit 1; fi
+
+# the yield model at every corner, two at a time and outside CI, with its rate curves
+MODEL_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+
+model: $(SETUP) layout
+	@rm -rf build/model && mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do echo $$corner; done | \
+	  xargs -P 2 -I CORNER sh -c 'signoff sim signoff/otp128.toml model --corner CORNER --out build/model/CORNER \
+	    > build/model/CORNER.log 2>&1 || echo CORNER >> build/model/failed'
+	@cat build/model/*.log
+	@if [ -e build/model/failed ]; then echo "model: these corners failed:"; cat build/model/failed; exit 1; fi
+	@for corner in $(MODEL_CORNERS); do $(PYTHON) model/otp_model.py build/model/$$corner/spec/model/$$corner/model.json || exit 1; done
+	@if [ -e doc/plots.py ]; then $(PYTHON) doc/plots.py build/model; fi
 
 signoff: $(SETUP) layout
 	@status=0; for config in $(CONFIGS); do \

@@ -420,17 +420,17 @@ def capacitances(path, vdd, current):
     columns = table(path)
     times = columns["time"]
     top, bottom = round(vdd - 0.01, 6), 0.05
-    grid, total = ramp_capacitance(times, columns["v(bl_a)"], current, top, bottom, after=RAMP_START_S)
-    _, bitline = ramp_capacitance(times, columns["v(bl_b)"], current, top, bottom, after=RAMP_START_S)
-    _, sense = ramp_capacitance(times, columns["v(xc.sbl)"], current, top, bottom, after=RAMP_START_S)
+    grid, total = ramp_capacitance(times, columns["bl_a"], current, top, bottom, after=RAMP_START_S)
+    _, bitline = ramp_capacitance(times, columns["bl_b"], current, top, bottom, after=RAMP_START_S)
+    _, sense = ramp_capacitance(times, columns["sbl_c"], current, top, bottom, after=RAMP_START_S)
     # the isolation gates' channel charge appears only with them on, and is shared by both nodes
     channel = max(0.0, total[-1] - bitline[-1] - sense[-1])
 
     # the far side floats in read, so it follows the near side through the wiring between them
-    start = crossing(times, columns["v(bl_a)"], top, rising=False, after=RAMP_START_S)
-    end = crossing(times, columns["v(bl_a)"], round(top - 0.15, 6), rising=False, after=RAMP_START_S)
-    near = _interp(times, columns["v(xa.sbl)"], end) - _interp(times, columns["v(xa.sbl)"], start)
-    far = _interp(times, columns["v(xa.sblb)"], end) - _interp(times, columns["v(xa.sblb)"], start)
+    start = crossing(times, columns["bl_a"], top, rising=False, after=RAMP_START_S)
+    end = crossing(times, columns["bl_a"], round(top - 0.15, 6), rising=False, after=RAMP_START_S)
+    near = _interp(times, columns["sbl_a"], end) - _interp(times, columns["sbl_a"], start)
+    far = _interp(times, columns["sblb_a"], end) - _interp(times, columns["sblb_a"], start)
     return {"cap_grid_v": grid, "bitline_cap_f": [value + channel / 2 for value in bitline],
             "sense_cap_f": [value + channel / 2 for value in sense], "coupling": far / near}, total[-1]
 
@@ -464,13 +464,54 @@ def offset_figures(text, devices, coefficients, vdd):
     return trips["nominal"], math.sqrt(variance), sensitivities
 
 
-def check_fuse_nodes(netlist, count=16):
-    """Every fuse node that the column decks name exists in the extracted column."""
-    nets = set(re.findall(r"\b(xr\d+_fblb?)\b", pathlib.Path(netlist).read_text(), re.I))
-    missing = [f"xr{row}_{side}" for row in range(count) for side in ("fbl", "fblb")
-               if f"xr{row}_{side}" not in {net.lower() for net in nets}]
+def column_nodes(netlist, rows=16):
+    """Fuse and sense nodes of the drawn column, found by their devices rather than their names.
+
+    A select (sg13_hv_nmos, gate slN) joins a bitline to its fuse node, and an
+    isolation pMOS (sg13_hv_pmos, gate isob) joins it to its sense node. Names
+    follow the schematic only while the layout matches it.
+    """
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+otp_column\b(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise BenchError(f"{netlist}: no otp_column")
+    found = {}
+    for line in match.group(1).replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        drain, gate, source, model = (fields[1].lower(), fields[2].lower(), fields[3].lower(), fields[5].lower())
+        for side in ("bl", "blb"):
+            if side not in (drain, source):
+                continue
+            other = source if drain == side else drain
+            key = None
+            if model == "sg13_hv_nmos" and re.fullmatch(r"sl\d+", gate):
+                key = (side, int(gate[2:]))
+            elif model == "sg13_hv_pmos" and gate == "isob":
+                key = ("s" + side,)
+            if key:
+                if key in found and found[key] != other:
+                    raise BenchError(f"{netlist}: {key} reaches both {found[key]} and {other}")
+                found[key] = other
+    expected = [(side, row) for side in ("bl", "blb") for row in range(rows)] + [("sbl",), ("sblb",)]
+    missing = [key for key in expected if key not in found]
     if missing:
-        raise BenchError(f"{netlist}: no fuse nodes {', '.join(missing[:4])}")
+        raise BenchError(f"{netlist}: no node for {missing[:4]}")
+    names = {f"xr{row}_f{side}": found[(side, row)] for side in ("bl", "blb") for row in range(rows)}
+    names.update({"sbl": found[("sbl",)], "sblb": found[("sblb",)]})
+    if len(set(names.values())) != len(names):
+        raise BenchError(f"{netlist}: two column nodes share a net")
+    return names
+
+
+def rename_nodes(lines, instances, names):
+    """Point hierarchical node names such as xcol.xr0_fbl at the drawn column's own nets."""
+    pattern = re.compile(rf"\b({'|'.join(instances)})\.([A-Za-z0-9_]+)\b")
+
+    def swap(match):
+        return f"{match.group(1)}.{names.get(match.group(2).lower(), match.group(2))}"
+    return [pattern.sub(swap, line) for line in lines]
 
 
 def main():
@@ -492,7 +533,7 @@ def main():
         if not kit.is_file():
             raise BenchError(f"no standard-cell netlist at {kit}")
         coefficients = mismatch_coefficients(pdk / MISMATCH)
-        check_fuse_nodes(netlist)
+        nodes = column_nodes(netlist)
         sense_lines, devices = shifted_sense(CELLS / "otp_sense.spice")
 
         # decks, the longest first
@@ -507,7 +548,10 @@ def main():
             if isinstance(body, tuple):
                 body, settings = body
             drawn = name.startswith("column") or name == "cbl"
-            (folder / f"{name}.sp").write_text(assemble(body, header, netlist, kit, drawn, settings))
+            text = assemble(body, header, netlist, kit, drawn, settings)
+            if drawn:
+                text = "\n".join(rename_nodes(text.splitlines(), ("xcol", "xa", "xb", "xc", "xd"), nodes)) + "\n"
+            (folder / f"{name}.sp").write_text(text)
         logs = run_all(list(decks), folder)
 
         # transistors
@@ -533,8 +577,8 @@ def main():
                        "fg_ohm": printed(timing, "fg_ohm")})
         delay = values["t_se_s"] - printed(timing, "t_kick_s")
         kicks = table(folder / "cbl.txt")
-        values["imbalance0_v"] = kick_drop(kicks["time"], kicks["v(xd.sblb)"], kicks["v(kick0)"], 5e-9, delay)
-        values["imbalance1_v"] = kick_drop(kicks["time"], kicks["v(xd.sbl)"], kicks["v(kick1)"], 5e-9, delay)
+        values["imbalance0_v"] = kick_drop(kicks["time"], kicks["sblb_d"], kicks["kick0_d"], 5e-9, delay)
+        values["imbalance1_v"] = kick_drop(kicks["time"], kicks["sbl_d"], kicks["kick1_d"], 5e-9, delay)
         select_type, select_area = select_size(CELLS / "otp_cell.spice")
         values["select_sigma_v"] = coefficients[select_type] / math.sqrt(select_area)
         mean, sigma, sensitivities = offset_figures(logs["offset"], devices, coefficients, vdd)

@@ -54,10 +54,19 @@ xpgm_d bl_d blb_d low low low low vdd vdd vdd 0 otp_pgmdrv
 .control
 save v(bl_a) v(xa.sbl) v(xa.sblb) v(bl_b) v(xc.sbl) v(xd.sbl) v(xd.sblb) v(kick0) v(kick1)
 run
+let bl_a = v(bl_a)
+let sbl_a = v(xa.sbl)
+let sblb_a = v(xa.sblb)
+let bl_b = v(bl_b)
+let sbl_c = v(xc.sbl)
+let sbl_d = v(xd.sbl)
+let sblb_d = v(xd.sblb)
+let kick0_d = v(kick0)
+let kick1_d = v(kick1)
 set wr_singlescale
 set wr_vecnames
-wrdata cbl.txt v(bl_a) v(xa.sbl) v(xa.sblb) v(bl_b) v(xc.sbl) v(xd.sbl) v(xd.sblb) v(kick0) v(kick1)
-let points = length(v(bl_a))
+wrdata cbl.txt bl_a sbl_a sblb_a bl_b sbl_c sbl_d sblb_d kick0_d kick1_d
+let points = length(bl_a)
 echo "cbl_points = $&points"
 .endc
 .end

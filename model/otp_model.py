@@ -333,3 +333,43 @@ def missed_flag_rate(parameters, r_ohm):
 def ktc_noise(capacitance_f, temp_c):
     """rms kT/C noise left on one capacitor, in volts."""
     return math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance_f)
+
+
+def threshold_ohm(parameters, low=100e3, high=20e6, points=80):
+    """Fuse resistance at which margin mode flags half of the bits, interpolated in log R."""
+    resistances = numpy.geomspace(low, high, points)
+    flags = flag_rate(parameters, resistances)
+    above = numpy.nonzero(flags >= 0.5)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise ModelError("the flag threshold lies outside 100 kOhm to 20 MOhm")
+    k = above[0]
+    share = (0.5 - flags[k - 1]) / (flags[k] - flags[k - 1])
+    return float(numpy.exp(numpy.log(resistances[k - 1]) + share * numpy.log(resistances[k] / resistances[k - 1])))
+
+
+def report(path, points=20):
+    parameters = load(path)
+    resistances = [100e3 * 20 ** (k / (points - 1)) for k in range(points)]
+    dv = bitline_differential(parameters, resistances)
+    errors = read_error_rate(parameters, resistances)
+    flags = flag_rate(parameters, resistances)
+    lines = [f"{parameters.corner}: offset sigma {parameters.offset_sigma_v * 1e3:.2f} mV, "
+             f"noise {parameters.noise_v * 1e3:.2f} mV, imbalance {parameters.imbalance0_v * 1e3:.1f} and "
+             f"{parameters.imbalance1_v * 1e3:.1f} mV, half flagged at {threshold_ohm(parameters) / 1e3:.0f} kOhm",
+             f"{'R (kOhm)':>9} {'dV (mV)':>8} {'read error':>11} {'flagged':>11} {'passed':>11}"]
+    for r, v, e, f in zip(resistances, dv, errors, flags):
+        lines.append(f"{r / 1e3:9.0f} {v * 1e3:8.1f} {e:11.3e} {f:11.3e} {1 - f:11.3e}")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) < 2:
+        print("usage: otp_model.py MODEL_JSON...", file=sys.stderr)
+        sys.exit(2)
+    try:
+        for name in sys.argv[1:]:
+            print(report(name))
+    except ModelError as error:
+        print(f"otp_model: {error}", file=sys.stderr)
+        sys.exit(1)
