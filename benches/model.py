@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Command bench of the otp128 yield model.
-
-The model's parameters come from block decks run at the bench's corner (otp_cell
-and otp_iso DC sweeps, the timing transient, the drawn column's bitline
-capacitance and kick, the sense amplifier's offset sensitivities and its noise).
-Five transients of the extracted column at the agreement resistances run beside
-them and feed nothing into the model. Every deck takes the corner from
-$SIGNOFF_HEADER, and the column decks take the drawn column from $SIGNOFF_NETLIST.
-"""
 import json
 import math
 import os
@@ -527,7 +518,6 @@ def main():
         print(f"model: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2
 
-    started = time.time()
     try:
         kit = pdk / STDCELLS
         if not kit.is_file():
@@ -625,7 +615,6 @@ def main():
     print(f"imbalance0_mv = {values['imbalance0_v'] * 1e3:.2f}")
     print(f"imbalance1_mv = {values['imbalance1_v'] * 1e3:.2f}")
     print(f"fg_ohm = {values['fg_ohm']:.1f}")
-    print(f"wall_s = {time.time() - started:.1f}")
     print(f"dv_error_pct = {error:.2f}")
     return 0
 
