@@ -388,12 +388,14 @@ def ramp_capacitance(times, volts, current, top, bottom, step=0.05, after=0.0):
     return mids[::-1], caps[::-1]
 
 
-def kick_drop(times, volts, kick, after, delay):
-    """How far a node has fallen, 'delay' after its kick's 50% fall, from just before the kick."""
+def kick_imbalance(times, kicked, other, kick, after, delay):
+    """Differential that a kick adds, 'delay' after its 50% fall: the kicked node's fall less the other's."""
     half = (max(kick) + min(kick)) / 2
     start = crossing(times, kick, half, rising=False, after=after)
-    before = _interp(times, volts, start - 0.2e-9)
-    return before - _interp(times, volts, start + delay)
+
+    def fall(volts):
+        return _interp(times, volts, start - 0.2e-9) - _interp(times, volts, start + delay)
+    return fall(kicked) - fall(other)
 
 
 def _interp(times, values, at):
@@ -567,8 +569,10 @@ def main():
                        "fg_ohm": printed(timing, "fg_ohm")})
         delay = values["t_se_s"] - printed(timing, "t_kick_s")
         kicks = table(folder / "cbl.txt")
-        values["imbalance0_v"] = kick_drop(kicks["time"], kicks["sblb_d"], kicks["kick0_d"], 5e-9, delay)
-        values["imbalance1_v"] = kick_drop(kicks["time"], kicks["sbl_d"], kicks["kick1_d"], 5e-9, delay)
+        values["imbalance0_v"] = kick_imbalance(kicks["time"], kicks["sblb_d"], kicks["sbl_d"], kicks["kick0_d"],
+                                                5e-9, delay)
+        values["imbalance1_v"] = kick_imbalance(kicks["time"], kicks["sbl_d"], kicks["sblb_d"], kicks["kick1_d"],
+                                                5e-9, delay)
         select_type, select_area = select_size(CELLS / "otp_cell.spice")
         values["select_sigma_v"] = coefficients[select_type] / math.sqrt(select_area)
         mean, sigma, sensitivities = offset_figures(logs["offset"], devices, coefficients, vdd)

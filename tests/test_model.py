@@ -168,11 +168,15 @@ class Measurements(unittest.TestCase):
         self.assertTrue(all(abs(c - 40e-15) < 0.2e-15 for c in caps))
         self.assertLess(mids[0], mids[-1])
 
-    def test_kick_drop(self):
+    def test_kick_imbalance(self):
         times = [k * 0.1e-9 for k in range(100)]
         kick = [1.2 if t < 3e-9 else 0.0 for t in times]
-        node = [1.2 if t < 3e-9 else 1.1 for t in times]
-        self.assertAlmostEqual(bench.kick_drop(times, node, kick, 0.0, 1e-9), 0.1, places=6)
+        kicked = [1.2 if t < 3e-9 else 1.1 for t in times]
+        other = [1.2 if t < 3e-9 else 1.19 for t in times]
+        self.assertAlmostEqual(bench.kick_imbalance(times, kicked, other, kick, 0.0, 1e-9), 0.09, places=6)
+        self.assertAlmostEqual(bench.kick_imbalance(times, other, kicked, kick, 0.0, 1e-9), -0.09, places=6)
+        with self.assertRaises(bench.BenchError):
+            bench.kick_imbalance(times, kicked, other, kick, 0.0, 20e-9)
 
     def test_table(self):
         path = pathlib.Path(tempfile.mkdtemp()) / "t.txt"
