@@ -22,6 +22,7 @@ IDLE_ROWS = 15
 STEP_V = 0.02
 ISO_STEP_V = 0.01
 OFFSET_SHIFT_V = 0.01
+OFFSET_PARTS = 2
 WORKERS = 5
 RAMP_A = 2e-6
 RAMP_START_S = 5e-9
@@ -228,14 +229,14 @@ def shifted_sense(path):
     return lines, devices
 
 
-def offset_deck(vdd, sense_lines, devices, window_mv=40.0, steps=11, device_window_mv=16.0, device_steps=9):
-    """Latch trip point by bisection, at nominal devices and with each gate shifted in turn.
+def offset_deck(vdd, sense_lines, devices, part, window_mv=40.0, steps=11, device_window_mv=16.0, device_steps=9):
+    """Latch trip point by bisection, at nominal devices and with each listed gate shifted both ways in turn.
 
     The inputs are driven as the offset bench drives its column, through 20 kOhm
     onto about the bitline's capacitance, so the latch's kickback is loaded alike.
     """
     vcm = vdd - 0.07
-    lines = ["* otp128 model: sense amplifier trip point and its sensitivity to each transistor's threshold"]
+    lines = [f"* otp128 model: sense amplifier trip point and its threshold sensitivities, part {part}"]
     lines += sense_lines
     lines += ["", f"vdd vdd 0 {vdd}", f"vsbl sblsrc 0 {vcm}", f"vsblb sblbsrc 0 {vcm}",
               "rsbl sblsrc sbl 20k", "rsblb sblbsrc sblb 20k",
@@ -245,7 +246,10 @@ def offset_deck(vdd, sense_lines, devices, window_mv=40.0, steps=11, device_wind
               "xsa sbl sblb se kick0 kick1 q vdd 0 otp_sense_shifted",
               "xwq q 0 cparasitic c=10f", "vclk clk 0 0", "xff qff qn clk q vdd vdd 0 sg13g2_dfrbp_1", "",
               ".options method=gear reltol=1e-4", "", ".control"]
-    cases = [("nominal", None)] + [(device["name"], device["name"]) for device in devices]
+    cases = [("nominal", None, 0.0)]
+    for device in devices:
+        cases += [(f"{device['name']}_up", device["name"], OFFSET_SHIFT_V),
+                  (f"{device['name']}_down", device["name"], -OFFSET_SHIFT_V)]
 
     # ngspice drops vectors with each new plot, so the search keeps its state in variables
     def drive(value):
@@ -253,9 +257,9 @@ def offset_deck(vdd, sense_lines, devices, window_mv=40.0, steps=11, device_wind
                 "set sbl_v = \"$&sbl_v\"", "set sblb_v = \"$&sblb_v\"",
                 "alter vsbl = $sbl_v", "alter vsblb = $sblb_v", "tran 20p 3n"]
 
-    for case, device in cases:
+    for case, device, shift in cases:
         if device:
-            lines.append(f"alter v.xsa.vshift_{device} = {OFFSET_SHIFT_V}")
+            lines.append(f"alter v.xsa.vshift_{device} = {shift}")
         width, count = (device_window_mv, device_steps) if device else (window_mv, steps)
         centre = "$centre" if device else "0"
         lines += [f"let lo = {centre} - {width}", f"let hi = {centre} + {width}",
@@ -267,11 +271,11 @@ def offset_deck(vdd, sense_lines, devices, window_mv=40.0, steps=11, device_wind
         lines += ["meas tran qmid find v(q) at=2.9n",
                   f"if qmid > {vdd / 2}", "set hi = \"$mid\"", "else", "set lo = \"$mid\"", "end", "end",
                   "let trip = ($lo + $hi) / 2", f"echo \"trip_mv_{case} = $&trip\""]
-        if not device:
-            lines.append("set centre = \"$&trip\"")
         if device:
             lines.append(f"alter v.xsa.vshift_{device} = 0")
-    lines += ["echo \"offset_cases = %d\"" % len(cases), ".endc", ".end"]
+        else:
+            lines.append("set centre = \"$&trip\"")
+    lines += [".endc", ".end"]
     return lines
 
 
@@ -438,23 +442,30 @@ def select_size(path):
     raise BenchError(f"{path}: no select transistor between bl and sl")
 
 
-def offset_figures(text, devices, coefficients, vdd):
-    """Systematic trip point and mismatch sigma, both in volts, and each device's sensitivity."""
-    cases = ["nominal"] + [device["name"] for device in devices]
+def offset_figures(texts, devices, coefficients, vdd):
+    """Systematic trip point and mismatch sigma, both in volts, and each device's sensitivity.
+
+    Each part's log holds its own nominal search, and the first part's sets the mean.
+    """
     trips = {}
-    for case in cases:
-        low, high = printed(text, f"q_lo_{case}"), printed(text, f"q_hi_{case}")
-        if not (low < vdd / 2 < high):
-            raise BenchError(f"offset search for {case} is not bracketed (q {low:g} and {high:g})")
-        trips[case] = printed(text, f"trip_mv_{case}") * 1e-3
+    for part, text in enumerate(texts):
+        names = ["nominal"] + [f"{device['name']}_{way}" for device in devices[part::len(texts)]
+                                for way in ("up", "down")]
+        for case in names:
+            low, high = printed(text, f"q_lo_{case}"), printed(text, f"q_hi_{case}")
+            if not (low < vdd / 2 < high):
+                raise BenchError(f"offset search for {case} is not bracketed (q {low:g} and {high:g})")
+            key = f"nominal{part}" if case == "nominal" else case
+            trips[key] = printed(text, f"trip_mv_{case}") * 1e-3
     variance, sensitivities = 0.0, {}
     for device in devices:
-        sensitivity = (trips[device["name"]] - trips["nominal"]) / OFFSET_SHIFT_V
+        name = device["name"]
+        sensitivity = (trips[f"{name}_up"] - trips[f"{name}_down"]) / (2 * OFFSET_SHIFT_V)
         sigma = coefficients[device["type"]] / math.sqrt(device["area_um2"])
-        sensitivities[device["name"]] = {"sensitivity": sensitivity, "delvto_sigma_mv": sigma * 1e3,
-                                         "offset_sigma_mv": abs(sensitivity) * sigma * 1e3}
+        sensitivities[name] = {"sensitivity": sensitivity, "delvto_sigma_mv": sigma * 1e3,
+                               "offset_sigma_mv": abs(sensitivity) * sigma * 1e3}
         variance += (sensitivity * sigma) ** 2
-    return trips["nominal"], math.sqrt(variance), sensitivities
+    return trips["nominal0"], math.sqrt(variance), sensitivities
 
 
 def column_nodes(netlist, rows=16):
@@ -529,7 +540,9 @@ def main():
         sense_lines, devices = shifted_sense(CELLS / "otp_sense.spice")
 
         # decks, the longest first
-        decks = {"offset": offset_deck(vdd, sense_lines, devices), "timing": BENCHES / "model_timing.sp"}
+        decks = {f"offset{part}": offset_deck(vdd, sense_lines, devices[part::OFFSET_PARTS], part)
+                 for part in range(OFFSET_PARTS)}
+        decks["timing"] = BENCHES / "model_timing.sp"
         for ohms in AGREEMENT_OHMS:
             decks[f"column_{ohms:.0f}"] = (BENCHES / "model_column.sp", {"rfuse": f"{ohms:g}"})
         decks.update({"cbl": (BENCHES / "model_cbl.sp", {"iramp": f"{RAMP_A:g}"}), "cell": cell_deck(vdd),
@@ -575,7 +588,8 @@ def main():
                                                 5e-9, delay)
         select_type, select_area = select_size(CELLS / "otp_cell.spice")
         values["select_sigma_v"] = coefficients[select_type] / math.sqrt(select_area)
-        mean, sigma, sensitivities = offset_figures(logs["offset"], devices, coefficients, vdd)
+        mean, sigma, sensitivities = offset_figures([logs[f"offset{part}"] for part in range(OFFSET_PARTS)],
+                                                    devices, coefficients, vdd)
         values["offset_mean_v"], values["offset_sigma_v"] = mean, sigma
         pair_noise = printed(logs["noise"], "input_rms_v")
         ktc = math.sqrt(2) * otp_model.ktc_noise(cbl, temp)

@@ -222,15 +222,21 @@ class Measurements(unittest.TestCase):
         devices = [{"name": "xa", "type": "sg13_lv_nmos", "area_um2": 4.0},
                    {"name": "xb", "type": "sg13_lv_pmos", "area_um2": 1.0}]
         coefficients = {"sg13_lv_nmos": 0.004, "sg13_lv_pmos": 0.002}
-        log = ("q_lo_nominal = 0\nq_hi_nominal = 1.2\ntrip_mv_nominal = 1\n"
-               "q_lo_xa = 0\nq_hi_xa = 1.2\ntrip_mv_xa = 11\n"
-               "q_lo_xb = 0\nq_hi_xb = 1.2\ntrip_mv_xb = -4\n")
-        mean, sigma, _ = bench.offset_figures(log, devices, coefficients, 1.2)
+        bracket = "q_lo_{0} = 0\nq_hi_{0} = 1.2\n"
+        first = (bracket.format("nominal") + "trip_mv_nominal = 1\n" + bracket.format("xa_up") + "trip_mv_xa_up = 11\n"
+                 + bracket.format("xa_down") + "trip_mv_xa_down = -9\n")
+        second = (bracket.format("nominal") + "trip_mv_nominal = 1.1\n" + bracket.format("xb_up")
+                  + "trip_mv_xb_up = -4\n" + bracket.format("xb_down") + "trip_mv_xb_down = 6\n")
+        mean, sigma, found = bench.offset_figures([first, second], devices, coefficients, 1.2)
         # sensitivities 1 and -0.5 against 2 mV and 2 mV of threshold sigma
         self.assertAlmostEqual(mean, 1e-3)
+        self.assertAlmostEqual(found["xb"]["sensitivity"], -0.5)
         self.assertAlmostEqual(sigma, math.hypot(1 * 2e-3, 0.5 * 2e-3))
         with self.assertRaises(bench.BenchError):
-            bench.offset_figures(log.replace("q_hi_xb = 1.2", "q_hi_xb = 0"), devices, coefficients, 1.2)
+            bench.offset_figures([first, second.replace("q_hi_xb_up = 1.2", "q_hi_xb_up = 0")], devices,
+                                 coefficients, 1.2)
+        with self.assertRaises(bench.BenchError):
+            bench.offset_figures([first, second.replace("trip_mv_xb_down = 6\n", "")], devices, coefficients, 1.2)
 
     def test_mismatch_coefficients(self):
         folder = pathlib.Path(tempfile.mkdtemp())
