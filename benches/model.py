@@ -144,11 +144,11 @@ def assemble(body, header, netlist, kit, drawn=False, settings=None):
     top += [f".include {path}" for path in leaves]
     top.append(f".include {kit}")
     for name, value in (settings or {}).items():
-        pattern = re.compile(rf"^\.param\s+{name}\s*=\s*\S+\s*$", re.I)
-        hits = [index for index, line in enumerate(lines) if pattern.match(line)]
+        pattern = re.compile(rf"(?<=[\s]){name}\s*=\s*\S+", re.I)
+        hits = [index for index, line in enumerate(lines) if line.lower().startswith(".param") and pattern.search(line)]
         if len(hits) != 1:
             raise BenchError(f"{name}: {len(hits)} .param lines to set")
-        lines[hits[0]] = f".param {name}={value}"
+        lines[hits[0]] = pattern.sub(f"{name}={value}", lines[hits[0]])
     return "\n".join(top + lines) + "\n"
 
 
@@ -544,7 +544,7 @@ def main():
                  for part in range(OFFSET_PARTS)}
         decks["timing"] = BENCHES / "model_timing.sp"
         for ohms in AGREEMENT_OHMS:
-            decks[f"column_{ohms:.0f}"] = (BENCHES / "model_column.sp", {"rfuse": f"{ohms:g}"})
+            decks[f"column_{ohms:.0f}"] = (BENCHES / "model_column.sp", {"rbl": f"{ohms:g}"})
         decks.update({"cbl": (BENCHES / "model_cbl.sp", {"iramp": f"{RAMP_A:g}"}), "cell": cell_deck(vdd),
                       "iso": iso_deck(vdd),
                       "noise": noise_deck(vdd, input_pair(CELLS / "otp_sense.spice"), NOISE_STOP_HZ)})
