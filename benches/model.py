@@ -131,11 +131,11 @@ def expand(path, skip):
 def assemble(body, header, netlist, kit, drawn=False, settings=None):
     """A runnable deck: title, corner, cells, kit standard cells, then the body.
 
-    The leaf cells come from cells/, and the drawn column from the netlist only
-    when the deck simulates it.
+    The leaf cells come from cells/. A deck that simulates the drawn column takes
+    it from the netlist, and any other keeps the schematic column of its includes.
     """
     leaves = cell_includes(netlist)
-    skip = {path.stem for path in leaves} | subcircuits(netlist)
+    skip = {path.stem for path in leaves} | (subcircuits(netlist) if drawn else set())
     lines = body if isinstance(body, list) else expand(body, skip)
     title, lines = lines[0], lines[1:]
     top = [title, f".include {header}"]
