@@ -61,9 +61,13 @@ model: $(SETUP) layout
 	  xargs -P 2 -I CORNER sh -c 'signoff sim signoff/otp128.toml model --corner CORNER --out build/model/CORNER \
 	    > build/model/CORNER.log 2>&1 || echo CORNER >> build/model/failed'
 	@cat build/model/*.log
-	@if [ -e build/model/failed ]; then echo "model: these corners failed:"; cat build/model/failed; exit 1; fi
-	@for corner in $(MODEL_CORNERS); do $(PYTHON) model/otp_model.py build/model/$$corner/spec/model/$$corner/model.json || exit 1; done
-	@if [ -e doc/plots.py ]; then $(PYTHON) doc/plots.py build/model; fi
+	@status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	  $(PYTHON) model/otp_model.py build/model/$$corner/spec/model/$$corner/model.json || status=1; \
+	done; \
+	if [ -e build/model/failed ]; then echo "model: these corners failed or missed a row:"; cat build/model/failed; status=1; fi; \
+	if [ -e doc/plots.py ]; then $(PYTHON) doc/plots.py build/model || status=1; fi; \
+	exit $$status
 
 signoff: $(SETUP) layout
 	@status=0; for config in $(CONFIGS); do \
