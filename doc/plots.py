@@ -438,14 +438,17 @@ def make_plots(args):
     corners = sheet.load_config(os.path.join(ROOT, "signoff", "otp128.toml")).corners
     if args.corner and args.corner not in corners:
         raise SheetError(f"{args.corner} is not a corner of otp128")
+    os.makedirs(args.out, exist_ok=True)
     plt = pyplot()
-    draw_timing(plt, args, corners)
+    if args.command != "model":
+        draw_timing(plt, args, corners)
     if args.command == "timing":
         return
 
     model = model_module()
     records = model_records(args.runs, corners)
-    plot_margin(plt, records, args.runs, corners, args.out)
+    if args.command != "model":
+        plot_margin(plt, records, args.runs, corners, args.out)
     plot_dv(plt, model, records, args.out)
     plot_rates(plt, model, records, args.out)
 
@@ -458,7 +461,8 @@ def main(argv=None):
     table.add_argument("--commit", help="commit that the runs were made from")
     table.add_argument("--run", help="name of the run, such as a CI run")
     table.add_argument("--sheet", default=SHEET)
-    for command, text in (("plots", "draw every plot of the datasheet"), ("timing", "draw the timing diagrams only")):
+    for command, text in (("plots", "draw every plot of the datasheet"), ("timing", "draw the timing diagrams only"),
+                          ("model", "draw the model's plots only, from model bench folders")):
         plots = commands.add_parser(command, help=text)
         plots.add_argument("runs", nargs="+", help="signoff run (or signoff sim) folders of otp128")
         plots.add_argument("--corner", help="corner of the read timing; the one with the longest access by default")

@@ -16,9 +16,9 @@ VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MODEL_KEYS = {
     "corner": "corner",
     "parameters": "parameters",
-    "resistance": "resistance_ohm",
-    "model_dv": "model_dv_mv",
-    "transistor_dv": "transistor_dv_mv",
+    "resistance": "resistances_ohm",
+    "model_dv": "dv_model_mv",
+    "transistor_dv": "dv_transistor_mv",
 }
 MODEL_RESISTANCES = [1e5, 2e5, 5e5, 1e6, 2e6]
 
