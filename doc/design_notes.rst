@@ -251,3 +251,23 @@ Read cycle and solver
 ---------------------
 
 The read benches used 50 ns cycles with 35 ns of RE high. At ss_cold the last Q settles 14.3 ns after RE rises, the row enable falls at 16.2 ns and SBL is back within 5 mV of VDD 0.7 ns after RE falls (``read``, ss_cold, schematic). The cycle is now 30 ns with 22 ns of RE high. A read run spends most of its time in the switching of each read, not in the waits between them, so this cut the run's Newton iterations by only 10 %. KLU as the solver cut the read bench's time by 13 % at tt with identical figures. A looser reltol of 2e-3 cut the iterations by 22 % but moved the 500 kOhm differential from 139.6 to 130.0 mV, and 5e-4 gave 139.8 mV, so reltol stays at 1e-3.
+
+Model without side-to-side coupling
+-----------------------------------
+
+The first model integrated each side of the column alone, and read 11.8 % high against the extracted column at tt (``model``). In the drawn column a fall of SBL or BL moves the other side by a few percent, through the sense amplifier's input pair and the equaliser's and wires' coupling, so the unbroken side follows the broken one down and the differential is smaller. The bench now measures that coupling on the extracted column at rest (BL discharged with the isolation on, the fall of SBLB over the fall of SBL), and the model moves each side's nodes by that share of the other's change. The model then reads 1 to 9 % high from 500 kOhm to 2 MOhm at every corner. In the tt read the sides couple 8.4 %, against the 6.3 % measured at rest, and the rest of the difference was not traced.
+
+Model nodes under a planted schematic fault
+-------------------------------------------
+
+With a fault planted in the otp_iso schematic, the drawn column no longer matches its schematic, and its extracted nets lose their schematic names. The model bench then found no ``xr0_fbl`` or ``sbl`` in the extracted column. It now finds the fuse and sense nodes by their devices (a select with its gate on an SL line, an isolation pMOS with its gate on ISOB), so the transistor reads are the same with and without the fault.
+
+Sequencer strobe of three cycles
+--------------------------------
+
+With RE held for three 100 MHz cycles, the sequencer sampled Q exactly 30 ns after RE rose, at the specification's access limit, and the testbench's macro model, which leaves Q unknown for the full access time, gave 55 failures (``sequencer``). RE is now held for four cycles and Q sampled on the edge that lowers it, 40 ns after RE rose.
+
+Clock tree fanout on the kit's Liberty
+--------------------------------------
+
+The stock flow with a clock-tree buffer distance of 100 um gave one root buffer driving 16 leaf buffers, above the kit Liberty's fanout limit of 8 (``flow``). A buffer distance of 20 um with a cluster size of 8 keeps every clock buffer within the limit.

@@ -23,7 +23,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - The margin imbalance left no room for offset. At the budget edges a 2 MOhm bit with 9 mV of offset reads alike in both polarities and is not flagged.
      - serious
      - At least 20 mV between the imbalance and each of dV(500k) and dV(2M), at every corner. The model carries the offset and cell mismatch statistics.
-     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``, which have no row of their own. In the CI run, on the extracted column, they are 43.7 to 50.0 mV and 31.8 to 43.8 mV. ``margin_column`` reads one column at sf_hot with nominal devices and over eight fixed-seed mismatch samples, and flagged every 2 MOhm bit and no 500 kOhm bit in each, with gaps of at least 47.5 and 30.1 mV. The model, which would give the flag rates with offset, is not built yet.
+     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``, which have no row of their own. In the CI run, on the extracted column, they are 43.7 to 50.0 mV and 31.8 to 43.8 mV. ``margin_column`` reads one column at sf_hot with nominal devices and over eight fixed-seed mismatch samples, and flagged every 2 MOhm bit and no 500 kOhm bit in each, with gaps of at least 47.5 and 30.1 mV. The model bench at every corner gives the false-flag and missed-flag rates with the simulated offset, noise and select mismatch (Yield model). Half of the bits are flagged at 835 to 951 kOhm.
    * - 3
      - The eight fuse currents of a row return through one FG pull-down. Seven 100 kOhm bits with a 1/0.45 um pull-down lift FG by 80 to 110 mV hot, and the 500 kOhm bit of the word drops to the 100 mV limit.
      - serious
@@ -33,7 +33,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - A pMOS-only isolation gate stops SBL following BL below about 0.83 V at ss_cold, and a model that treats BL and SBL as one node is off by more than 15 % at 100 kOhm.
      - serious
      - Transmission-gate isolation (sg13_hv nMOS and pMOS). dV is measured at the sense-amplifier inputs.
-     - ``read`` measures at SBL and SBLB. The model bench is not built yet.
+     - ``read`` measures at SBL and SBLB. The model bench integrates BL and SBL as two nodes joined by the isolation gate's swept conduction, and its ``model_agreement`` row against five reads of the extracted column is met at every corner (worst 9.0 %, ss_cold, at 200 kOhm). The planted model fault removes the isolation nMOS from the model's sweep and gives 33 % at ss_cold.
    * - 5
      - An access time taken at the last Q edge cannot see a bit that keeps its value, and the first read starts from an unknown latch state.
      - moderate
@@ -63,7 +63,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - C_BL was taken as 40 fF, but the drains, the program driver, the isolation, wire and the sense amplifier's input gates give 47 to 57 fF.
      - serious
      - Budget of 50 fF including the input gates. Program-driver pull-downs driven from VBL. Shared select drains.
-     - The capacitance at BL of the extracted column with every row off, from a small-signal run at tt, is 32.45 fF (Column layout). The model bench, which would print it at every corner, is not built yet.
+     - The capacitance at BL of the extracted column with every row off, from a small-signal run at tt, is 32.45 fF (Column layout). The model bench prints ``cbl_ff`` at every corner, the capacitance at BL with the isolation on from a 2 uA current drawn from the extracted column: 32.9 to 33.8 fF.
    * - 11
      - The fuse current at ss_cold is about 0.36 uA once the select's body effect is counted, and about half of that until SL is within 1 % of VDD.
      - serious
@@ -113,7 +113,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - A model fault planted in a block that the model takes no parameter from cannot be caught once the column is extracted, and an offset sigma taken from an equation alone is not a block simulation.
      - serious
      - The model fault goes into a block whose sweep feeds the model (otp_iso or otp_cell), and the offset comes from simulated sensitivities combined with the kit's mismatch coefficients.
-     - Not built yet: the model and its fault are listed in ``signoff/pending``.
+     - The ``iso_nmos_gate`` fault of ``signoff/otp128.toml`` wires the otp_iso schematic's nMOS gates to ISOB, and ``model_agreement`` fails at ss_cold (33 % against 15 %). The model bench's offset sigma comes from each sense device's simulated sensitivity and the kit's delvto coefficients: 4.7 to 6.2 mV over the corners, against 3.83 mV from the Monte Carlo row at tt (Yield model, which records the difference).
    * - 21
      - The replica times sense enable with rppd and a MIM capacitor against a fuse that follows no kit corner. With slow transistors at -40 C and 1.08 V and the fast passives, a read gave 108.6 mV and a margin read a 500 kOhm gap of 11.5 mV. At ff, 105 C and 1.08 V with the slow passives, dV(2M) rises toward the imbalance.
      - serious
@@ -122,7 +122,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
    * - 22
      - In a margin read at tt the differential left after the opposing kick differed by about 11 mV between a bit broken on BL and one broken on BLB, and by about 10 mV with the kick aiding, so one margin threshold could not be given.
      - moderate
-     - The kick adds the same imbalance against a 1 and a 0 within 1.4 mV. The difference came from the order of reads: a read that follows a read of the same row gives 1.6 to 7.0 mV more, and a row addressed through the power-up gives a few millivolts less on its first read (design notes). The order effect is not removed in the circuit. A plain read before each pair of margin reads gives both the same start.
+     - The kick adds the same imbalance against a 1 and a 0 within 1.4 mV. The difference came from the order of reads: a read that follows a read of the same row gives 1.6 to 7.0 mV more, and a row addressed through the power-up gives a few millivolts less on its first read (design notes). The order effect is not removed in the circuit. A plain read before each pair of margin reads gives both the same start, and the margin-test sequencer makes one at every address.
      - ``imbalance`` at every corner prints the four imbalances, the shift of a repeated read and the spread, held to 5 mV by ``margin_imbalance_match``: 0.81 to 2.12 mV over the five corners in the CI run, on the extracted column.
    * - 23
      - A read started after PGM falls with VBL still at 1.8 V took every SBL to about 1.58 V when RE fell, because the read tie pulled VWELL to VDD and left the pull-ups partly on.

@@ -42,9 +42,12 @@ Every figure below comes from the CI run of `signoff run` recorded under Use, an
 | Other sg13_lv device in program mode (V) | at most 1.32 | program | 1.273 | 1.237 | 1.393 | 1.143 | 1.409 | not met at ff_hot and fs_cold, pending |
 | sg13_hv device in program mode (V) | at most 3.6 | program | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 | met |
 | Read energy per word (pJ) | at most 4 | read | 3.60 | | | | | met |
-| Model error of dV (%) | at most 15 | model | | | | | | not built |
-| Sequencer bench failures, outputs unknown after reset | 0 | sequencer | | | | | | not built |
-| Flow violations and slack | 0 | flow | | | | | | not built |
+| Model error of dV, worst of 100 kOhm to 2 MOhm (%) | at most 15 | model | 4.70 | 9.00 | 6.86 | 8.97 | 3.08 | met, model against extracted column |
+| Sequencer bench failures | 0 | sequencer | 0 | | | | | met, Icarus |
+| Sequencer outputs unknown after reset | 0 | sequencer | 0 | | | | | met, Icarus |
+| Detailed-route violations | 0 | flow | 0 | | | | | met, stock flow |
+| Worst setup slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | flow | 6.527 | | | | | met, at the slow corner |
+| Worst hold slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | flow | 0.083 | | | | | met, at the fast corner |
 
 At ff_hot and fs_cold VDD is itself 1.32 V, and ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail (the VBL-good latch as it resolves, the hold net, the program driver's gate enables). Three changes to the circuit that lowered the figure from 1.58 V are recorded in the design notes.
 
@@ -79,6 +82,9 @@ Other figures that the same run printed:
 | Margin imbalance, least of the four (mV) | imbalance | 89.8 | 87.9 | 91.6 | 80.2 | 99.8 |
 | Margin imbalance, greatest of the four (mV) | imbalance | 91.6 | 90.0 | 92.7 | 82.4 | 100.6 |
 | Shift of a repeated read (mV) | imbalance | 11.5 | 6.6 | 16.2 | 11.1 | 12.6 |
+| Bitline capacitance at BL, extracted column (fF) | model | 33.63 | 32.94 | 33.77 | 33.83 | 33.58 |
+| Sense offset sigma from simulated sensitivities (mV) | model | 5.43 | 4.72 | 6.23 | 4.95 | 5.48 |
+| Read noise estimate (mV rms) | model | 0.525 | 0.467 | 0.600 | 0.611 | 0.455 |
 
 Read energy is a row at tt only, and the other corners are shown for information. The margin gaps are the differentials at the sense inputs, signed so that positive is right, in the margin read whose imbalance works against the bit. They leave out the sense amplifier's own offset, which the flag counts include. The imbalance is the differential of a margin read less that of a plain read of the same bit, for each polarity against a 1 and against a 0. The shift of a repeated read is how much larger the differential of a read is when it follows a read of the same row, because the unbroken fuse node keeps part of its charge (see the design notes). A tester reads MPOL=1 right after MPOL=0 of the same row, so a 0 is judged after a repeated read and a 1 after a first read.
 
@@ -104,7 +110,7 @@ The column margin read runs at sf_hot, the corner with the smallest gaps on both
 
 `signoff/otp128_crossing.toml` holds the column read at slow transistors, -40 C and 1.08 V with the fast passives (ss_cold_fastrc), the crossing that first failed: 116.6 mV against at least 100 mV, met.
 
-Both planted faults were caught in the same run. With MPOL wired so that both polarities kick the same side, the nominal column margin read left both 2 MOhm bits unflagged. With one BLB contact left out of the drawn column, LVS failed.
+All four planted faults were caught in the same run. With MPOL wired so that both polarities kick the same side, the nominal column margin read left both 2 MOhm bits unflagged. With one BLB contact left out of the drawn column, LVS failed. With the isolation nMOS gates of the otp_iso schematic wired to ISOB, the model parted from the extracted column by more than 15 %. With the sequencer's walk ending after address 14, its testbench counted failures.
 
 ### Crossings
 
@@ -181,12 +187,19 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | column | tt, ss_cold and ff_hot in `signoff/column.toml`, ss_cold_fastrc in `signoff/otp128_crossing.toml` | one column with its row driver, program driver and timing block, one 500 kOhm bit read as the first read of its row |
 | margin_column | sf_hot, nominal and 8 mismatch samples | the same column, a 500 kOhm and a 2 MOhm bit each broken on BL and then on BLB, read with MPOL=0 and then MPOL=1 |
 | imbalance | every corner | the same column, a 500 kOhm bit on either side, read plain, with MPOL=0, with MPOL=1 and plain again |
+| model | every corner, command bench | the yield model's parameters from block simulations (otp_cell and otp_iso sweeps, the timing transient, the bitline capacitance and kick, the sense amplifier's offset sensitivities and noise), against five reads of the extracted column at 100 kOhm to 2 MOhm, by `benches/model.py` |
+| sequencer | one run, no corner | four walks of the 16 addresses around a behavioural model of the macro in Icarus (mixed, all flagged, none flagged, mixed after reset) and a reset test, by `rtl/tb/run.py` |
+| flow | one run, no corner | the sequencer through the kit's stock OpenROAD flow, the routed database then timed at the slow and fast Liberty corners with a 5 % derate, by `flow/run.py` |
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up figure applies to it. The nearest are the replica's trip detector, an inverter on the slowly falling dummy bitline, and the clocked VBL-good comparator. Both are open loop and are reset at every cycle.
 
 The column benches share `benches/column.inc`. Row 0 is addressed with the first strobe, and the fifteen idle rows are held low by pull-downs of the size that their drivers use. The two margin decks take their fuses from `benches/column_fuses.inc`, set for each case by `alterparam`, and an unbroken side then carries 1 POhm.
 
 The planted circuit fault, `tests/faults/mpol_same_side.patch`, wires the margin kick so that both polarities pull the same way, and the nominal column margin read must then miss the 2 MOhm bits.
+
+The yield model (`model/otp_model.py`) is described in `doc/model.rst`. Its bench takes every parameter from block simulations at the corner, with otp_cell, otp_iso and otp_sense from their schematics, and the extracted column's reads feed none of them. The planted model fault, `tests/faults/iso_nmos_gate.patch`, wires the isolation nMOS gates of the otp_iso schematic to ISOB, so the model's isolation sweep loses the nMOS while the extracted column keeps it, and `model_agreement` must fail.
+
+The margin-test sequencer, its behavioural model of the macro, its testbench, reset test and flow are described in `doc/sequencer.rst`. The planted logic fault, `tests/faults/sequencer_stops_at_14.patch`, ends the walk after address 14, and the sequencer bench must then report failures.
 
 The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. `make layout` builds the GDS, and `make check` builds it before sign-off.
 
@@ -206,11 +219,11 @@ The stress measurement finds every sg13_lv and sg13_hv device below the macro in
 
 The read back itself is read mode and is judged only on its data.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The design review's findings and the tests that cover them are in `doc/design_review.rst`, and the failures met in design in `doc/design_notes.rst`.
+The datasheet, `doc/datasheet.md`, gives the macro's pins, modes, timing, margin-read procedure and the results of every row at every corner. What is not met is listed in `signoff/pending`, which CI prints. The design review's findings and the tests that cover them are in `doc/design_review.rst`, and the failures met in design in `doc/design_notes.rst`.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`. `tools/setup.sh` installs numpy and matplotlib and stops with a message when any of the others is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set up a fresh machine and run the main job, a read of the macro at the typical corner:
 
@@ -219,5 +232,16 @@ Set up a fresh machine and run the main job, a read of the macro at the typical 
 Set up a fresh machine and pass the tests:
 
     tools/setup.sh && make test
+
+Other targets, all outside CI:
+
+| Target | Content |
+|---|---|
+| `make model` | the model bench at the five corners, two at a time, then the read-error and flag rates against fuse resistance and the model's plots |
+| `make sequencer` | the sequencer's testbench and reset test |
+| `make flow` | the sequencer through the stock flow, with its slack and violations |
+| `make datasheet` | the results part of `doc/datasheet.md` and its plots, from the last `signoff run` of each configuration (`COMMIT=...` and `RUN="..."` name what the runs were made from) |
+| `make crossings` | the crossing runs |
+| `make picture` | the picture of the drawn column |
 
 `.ci/run` installs what it uses, runs the tests, builds the column's layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME, took 19 min 22 s of wall time and 127.0 CPU-minutes on an 8-core machine. The run before it, on the same circuits and benches, took 17 min 3 s and 108.8 CPU-minutes, so the time varies by about a sixth with the machine. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. On 2 cores that is about 55 to 65 minutes, against an aim of 30 minutes and CI's limit of 120.

@@ -120,7 +120,27 @@ The program bench models a broken fuse as a resistor from the fuse node to its F
 
 ## Margin-test sequencer
 
-The port table and cycle counts of the margin-test sequencer (rtl/otp_margin_seq.sv) are given in the sequencer's own document.
+The margin-test sequencer (`rtl/otp_margin_seq.sv`, synthesisable SystemVerilog) carries out the tester's procedure above from a 100 MHz clock. After start it walks the 16 addresses, and at each one it makes a plain read, a margin read with MPOL=0 and one with MPOL=1. When the two margin words differ it raises report_valid for one cycle with the address, their XOR and the plain word, and it adds the number of set bits to flag_count. After address 15 it lowers busy and raises done. It never programs, so PGM, PSTB and D are held low.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 100 MHz clock |
+| rst_n | in | 1 | Asynchronous reset, active low. Every output is 0 while it is asserted. |
+| start | in | 1 | Starts a walk when sampled high while busy is low |
+| busy | out | 1 | High from the cycle after start until the walk ends |
+| done | out | 1 | Raised when the walk ends, held until the next start |
+| otp_a | out | 4 | Macro A, changed on the edge that raises RE |
+| otp_re | out | 1 | Macro RE |
+| otp_mrg, otp_mpol | out | 1 each | Macro MRG and MPOL, changed on the edge that lowers RE |
+| otp_pgm, otp_pstb, otp_d | out | 1, 1, 8 | Macro PGM, PSTB and D, tied low |
+| otp_q | in | 8 | Macro Q |
+| report_valid | out | 1 | One-cycle strobe for each address with a flagged bit |
+| report_address | out | 4 | Address of the report |
+| report_bits | out | 8 | XOR of the MPOL=0 and MPOL=1 words. A set bit is weak or blank. |
+| report_word | out | 8 | Plain-read word of the address. A blank bit in it has no defined value. |
+| flag_count | out | 8 | Flagged bits of the walk, 0 to 128, cleared by start |
+
+RE is held for READ_CYCLES clock cycles (4 by default, 40 ns) and Q is sampled on the edge that lowers it, so the macro has 40 ns against its 30 ns access limit. RE is low for PRECHARGE_CYCLES (1, 10 ns) between the reads of one address and for two cycles between addresses, against the 8 ns of precharge that the read benches give. One address takes 16 cycles and a walk 256 cycles (2.56 us). The sequencer's testbench, reset test and its run through the kit's stock OpenROAD flow are described in its own document (Margin-test sequencer, sections Verification and Flow). Its rows are under Results.
 
 ## Results
 
@@ -270,8 +290,18 @@ These entries of the pending list stood when the tables were made.
 
 ## Model figures
 
-The model's differential against fuse resistance with the extracted column's points, the margin window over the corners, and the read-error and flag rates against fuse resistance are drawn by `doc/plots.py plots` from the model bench's records of a `signoff run`. The model bench is not yet part of the run, so these figures are not yet included.
+The yield model (`model/otp_model.py`, described in its own document, Yield model) predicts the differential at the sense-amplifier inputs against fuse resistance from block simulations at each corner, and from it, with the sense amplifier's offset and noise and the select's mismatch, the read-error rate and the margin flag rates. Its bench compares the differential with five reads of the extracted column at 100 kOhm to 2 MOhm, which is the row model_agreement under Results. The plots below are drawn by `doc/plots.py` from the model bench's records (model.json) of the run named under Results, and the margin window also from the margin and imbalance benches of the same run.
+
+![Differential against fuse resistance, model and extracted column](dv_resistance.png)
+
+![Margin window over the corners](margin_window.png)
+
+![Read-error and flag rates against fuse resistance](error_flag_rates.png)
+
+The false-flag rate of a good bit is the flagged share at its resistance, and the missed-flag rate of a weak bit is the share not flagged. The rates are tails of normal distributions of the offset, noise and select mismatch. Rates far below one in a million say only that none of these is expected to cause an error, and they leave out defects and the repeated-read shift (Yield model, section Limits of the model).
 
 ## What is not met
 
-The open items under Results are those of the pending list when the tables were made. Three program-mode rows (program_lv_devices, program_exit_lv and program_exit_read_lv) miss the 1.32 V limit of sg13_lv devices at ff_hot and fs_cold, where VDD is itself 1.32 V. Ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail there (Design notes, section sg13_lv devices at a VDD of 1.32 V). The same rows miss at the three crossings with VDD at 1.32 V. VWELL dips below VDD and VBL for a few nanoseconds when PGM rises and when program mode is left, and no row judges it (Design notes, section VWELL when PGM rises). The model, the sequencer and its flow are not built yet, so their rows have no figure.
+The open items under Results are those of the pending list when the tables were made. Three program-mode rows (program_lv_devices, program_exit_lv and program_exit_read_lv) miss the 1.32 V limit of sg13_lv devices at ff_hot and fs_cold, where VDD is itself 1.32 V. Ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail there (Design notes, section sg13_lv devices at a VDD of 1.32 V). Three changes to the circuit are recorded for them in the design notes, and they stay in the pending list with their best figures. The same rows miss at the three crossings with VDD at 1.32 V. VWELL dips below VDD and VBL for a few nanoseconds when PGM rises and when program mode is left, and no row judges it (Design notes, section VWELL when PGM rises).
+
+The model's offset sigma from simulated sensitivities (4.7 to 6.2 mV over the corners) is larger than the 3.83 mV of the Monte Carlo row at tt, and the cause was not found (Yield model, section Sense offset). The model uses its own, larger figure.
