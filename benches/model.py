@@ -233,14 +233,19 @@ def offset_deck(vdd, sense_lines, devices, part, window_mv=40.0, steps=11, devic
     """Latch trip point by bisection, at nominal devices and with each listed gate shifted both ways in turn.
 
     The inputs are driven as the offset bench drives its column, through 20 kOhm
-    onto about the bitline's capacitance, so the latch's kickback is loaded alike.
+    onto about the bitline's capacitance and then through the column's isolation
+    and precharge cells, so the latch's kickback is loaded alike. The isolation
+    gates must stay in the path. Kickback pulls the sense nodes about 0.3 V down,
+    and the gates' recovery then makes the sense-node differential larger than the
+    bitline's, so without them every sensitivity comes out about a third too large.
     """
     vcm = vdd - 0.07
     lines = [f"* otp128 model: sense amplifier trip point and its threshold sensitivities, part {part}"]
     lines += sense_lines
     lines += ["", f"vdd vdd 0 {vdd}", f"vsbl sblsrc 0 {vcm}", f"vsblb sblbsrc 0 {vcm}",
-              "rsbl sblsrc sbl 20k", "rsblb sblbsrc sblb 20k",
-              "xcsbl sbl 0 cparasitic c=30f", "xcsblb sblb 0 cparasitic c=30f",
+              "rsbl sblsrc bl 20k", "rsblb sblbsrc blb 20k",
+              "xcsbl bl 0 cparasitic c=30f", "xcsblb blb 0 cparasitic c=30f",
+              "vlow low 0 0", "xiso bl blb sbl sblb high low vdd 0 otp_iso", "xpre sbl sblb high vdd otp_precharge",
               "vse0 se0 0 pwl(0 0 1n 0 1.1n {vdd})", "xbse se se0 vdd 0 sg13g2_buf_2",
               "vhigh high 0 {vdd}", "xbk0 kick0 high vdd 0 sg13g2_buf_2", "xbk1 kick1 high vdd 0 sg13g2_buf_2",
               "xsa sbl sblb se kick0 kick1 q vdd 0 otp_sense_shifted",

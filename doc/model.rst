@@ -244,16 +244,16 @@ Other parameters that the same runs printed:
      - 81.6, 81.5
      - 101.0, 100.7
    * - Offset sigma, model.offset_sigma_mv
-     - 5.43
-     - 4.72
-     - 6.23
-     - 4.95
-     - 5.48
+     - 4.05
+     - 2.77
+     - 5.36
+     - 4.03
+     - 3.87
    * - Systematic trip point (mV)
-     - -0.41
-     - -3.11
+     - -0.29
+     - -2.05
      - -0.10
-     - -5.14
+     - -4.51
      - 0.06
    * - Noise, model.noise_mv
      - 0.525
@@ -268,11 +268,13 @@ Other parameters that the same runs printed:
      - 951
      - 835
    * - Flagged share at 1 MOhm
-     - 0.961
+     - 0.989
      - 0.903
      - 0.821
      - 0.658
      - 0.997
+
+The offset rows come from the offset decks alone, rerun at each corner after the isolation and precharge cells were added to them. The half-flagged resistance and the flagged share at tt were recomputed from them, and at the other four corners these two rows still rest on the offset figures of the earlier deck (4.72, 6.23, 4.95 and 5.48 mV).
 
 The kick imbalances agree with the 80 to 101 mV of the ``imbalance`` bench on the extracted column (otp128, section Results). At every corner the model puts a 500 kOhm bit's false-flag rate below 1e-21, a 2 MOhm bit's missed-flag rate below 1e-11 and the read-error rate below 1e-12 from 100 kOhm to 2 MOhm. Rates that small are the tails of the normal distributions assumed here and say only that no error is expected from offset, mismatch and noise.
 
@@ -281,7 +283,7 @@ The model reads 1 to 9% high from 500 kOhm to 2 MOhm at every corner. In the ext
 Sense offset
 ------------
 
-The offset sigma is the root sum of squares of each transistor's simulated sensitivity times its threshold sigma from the kit's ``delvto_mm``. The sensitivities at tt (offset at the input over a gate shift of plus and minus 10 mV, from the ``model`` bench):
+The offset sigma is the root sum of squares of each transistor's simulated sensitivity times its threshold sigma from the kit's ``delvto_mm``. The sensitivity deck drives the schematic otp_sense as the ``offset`` bench drives its column, through 20 kOhm onto 30 fF at BL and BLB and then through the otp_iso and otp_precharge cells, with the isolation on and the precharge off. The sensitivities at tt (offset at the input over a gate shift of plus and minus 10 mV, from the ``model`` bench):
 
 .. list-table::
    :header-rows: 1
@@ -294,25 +296,27 @@ The offset sigma is the root sum of squares of each transistor's simulated sensi
    * - xinbl, xinblb (input pair)
      - 4 x 0.6
      - 2.52
-     - 0.997, -1.003
-     - 2.51, 2.53
+     - 0.731, -0.728
+     - 1.84, 1.83
    * - xnbl, xnblb (latch nMOS)
      - 3 x 0.6
      - 2.91
-     - 0.969, -0.966
-     - 2.82, 2.81
+     - 0.728, -0.722
+     - 2.12, 2.10
    * - xpbl, xpblb (latch pMOS)
      - 1 x 0.3
      - 4.02
-     - 0.169, -0.175
-     - 0.68, 0.70
+     - 0.153, -0.156
+     - 0.62, 0.63
    * - xtail and the four reset pMOS
      -
      - 7.80, 8.63
      - 0.003 or less
      - 0.03 or less
 
-The latch nMOS reach the input almost one to one, as in the first amplifier, and the input pair and the latch nMOS share the offset about equally. The total is 5.43 mV at tt, against 3.83 mV from the ``offset`` row's Monte Carlo run (40 samples, tt, the sense amplifier inside the extracted column). A sigma estimated from 40 samples has a standard error of about 11%, which does not cover the difference. The sensitivity deck drives the schematic otp_sense through 20 kOhm onto 30 fF of kit capacitance, while the Monte Carlo bench drives the extracted column, and the kit's other mismatch terms (``factuo``, ``dw``, ``dl``) are left out here, which would raise the figure rather than lower it. The cause was not found. The model keeps its own figure, the larger one, so its read-error and flag rates lean to the pessimistic side.
+The input pair and the latch nMOS share the offset about equally. Kickback pulls SBL and SBLB about 0.3 V down during evaluation, and as the isolation gates restore them the sense-node differential grows larger than the bitline's. A bitline differential therefore outweighs an equal threshold shift in the sense amplifier, and every sensitivity is well below one. With the sense amplifier driven straight at SBL and SBLB, the sensitivities came out about a third higher (1.00, 0.97 and 0.17) and the total was 5.43 mV.
+
+The total is 4.05 mV at tt, against 3.83 mV from the ``offset`` row's Monte Carlo run (40 samples, tt, the sense amplifier inside the extracted column). The difference is well inside the 11% standard error of a sigma taken from 40 samples. In the sensitivity deck, a shift set as the PSP model's own ``delvto`` gives the same sensitivities as the gate-series source to within 0.01, so the source is a true threshold shift. Set as ``delvto`` on both fingers of each device inside the ``offset`` bench's extracted column, the shifts give sensitivities of 0.87, 0.68 and 0.10 and a total of 4.19 mV, so the layout parasitics move the total little. The kit's other mismatch terms (``factuo``, ``dw``, ``dl``) are left out.
 
 Noise
 -----

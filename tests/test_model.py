@@ -258,6 +258,17 @@ class Measurements(unittest.TestCase):
         pair = next(device for device in devices if device["name"] == "xinbl")
         self.assertAlmostEqual(pair["area_um2"], 2.4)
 
+    def test_offset_deck_drives_through_isolation(self):
+        lines = bench.offset_deck(1.2, [], [], 0)
+        cards = [line.split() for line in lines[1:] if line.startswith(("r", "x"))]
+        sources = [card for card in cards if card[0] in ("rsbl", "rsblb")]
+        self.assertEqual(sorted(card[2] for card in sources), ["bl", "blb"])
+        iso = [card for card in cards if card[-1] == "otp_iso"]
+        self.assertEqual(len(iso), 1)
+        self.assertEqual(iso[0][1:5], ["bl", "blb", "sbl", "sblb"])
+        self.assertEqual(iso[0][5], "high")
+        self.assertTrue(any(card[-1] == "otp_precharge" and card[1:3] == ["sbl", "sblb"] for card in cards))
+
     def test_column_nodes(self):
         ports = ".subckt otp_column bl blb " + " ".join(f"sl{r}" for r in range(16)) + " isob vss\n"
         devices = "".join(f"X{r} bl sl{r} net_{r}_a vss sg13_hv_nmos w=0.6u l=0.6u\n"
