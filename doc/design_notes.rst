@@ -257,6 +257,11 @@ Model without side-to-side coupling
 
 The first model integrated each side of the column alone, and read 11.8 % high against the extracted column at tt (``model``). In the drawn column a fall of SBL or BL moves the other side by a few percent, through the sense amplifier's input pair and the equaliser's and wires' coupling, so the unbroken side follows the broken one down and the differential is smaller. The bench now measures that coupling on the extracted column at rest (BL discharged with the isolation on, the fall of SBLB over the fall of SBL), and the model moves each side's nodes by that share of the other's change. The model then reads 1 to 9 % high from 500 kOhm to 2 MOhm at every corner. In the tt read the sides couple 8.4 %, against the 6.3 % measured at rest, and the rest of the difference was not traced.
 
+Model offset without the isolation gates
+----------------------------------------
+
+The model's first offset deck drove the sense amplifier's inputs straight through 20 kOhm onto 30 fF, and gave 5.43 mV of offset sigma at tt against 3.83 mV from the ``offset`` Monte Carlo run (``model``, tt). Kickback pulls SBL and SBLB about 0.33 V down while the latch decides, and in the column the isolation gates then restore them from the bitlines, so a 6 mV bitline differential grows to 13.6 mV at the sense nodes. A bitline differential therefore outweighs an equal threshold shift inside the amplifier, which the deck without the gates could not show. With otp_iso and otp_precharge between the source and the sense amplifier, the sensitivities fell by about a third and the sigma to 4.05 mV at tt. The same shifts applied as each device's delvto inside the ``offset`` bench's extracted column gave 4.19 mV.
+
 Model nodes under a planted schematic fault
 -------------------------------------------
 

@@ -113,7 +113,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - A model fault planted in a block that the model takes no parameter from cannot be caught once the column is extracted, and an offset sigma taken from an equation alone is not a block simulation.
      - serious
      - The model fault goes into a block whose sweep feeds the model (otp_iso or otp_cell), and the offset comes from simulated sensitivities combined with the kit's mismatch coefficients.
-     - The ``iso_nmos_gate`` fault of ``signoff/otp128.toml`` wires the otp_iso schematic's nMOS gates to ISOB, and ``model_agreement`` fails at ss_cold (33 % against 15 %). The model bench's offset sigma comes from each sense device's simulated sensitivity and the kit's delvto coefficients: 4.7 to 6.2 mV over the corners, against 3.83 mV from the Monte Carlo row at tt (Yield model, which records the difference).
+     - The ``iso_nmos_gate`` fault of ``signoff/otp128.toml`` wires the otp_iso schematic's nMOS gates to ISOB, and ``model_agreement`` fails at ss_cold (33 % against 15 %). The model bench's offset sigma comes from each sense device's simulated sensitivity and the kit's delvto coefficients: 2.8 to 5.4 mV over the corners, and 4.05 mV at tt against 3.83 mV from the Monte Carlo row (Yield model, section Sense offset).
    * - 21
      - The replica times sense enable with rppd and a MIM capacitor against a fuse that follows no kit corner. With slow transistors at -40 C and 1.08 V and the fast passives, a read gave 108.6 mV and a margin read a 500 kOhm gap of 11.5 mV. At ff, 105 C and 1.08 V with the slow passives, dV(2M) rises toward the imbalance.
      - serious

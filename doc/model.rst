@@ -154,7 +154,7 @@ The bench writes ``$SIGNOFF_DIR/model.json``, which is ``build/signoff/otp128/sp
 Agreement
 ---------
 
-Every figure below was printed by the ``model`` bench (``signoff sim``, one corner at a time) at the corner that heads its column. The model figure comes from the model and the block decks, and the extracted figure from the transient of the extracted column.
+Every figure below was printed by the ``model`` bench (``signoff sim`` by ``make model``) at the corner that heads its column. The model figure comes from the model and the block decks, and the extracted figure from the transient of the extracted column.
 
 .. list-table:: dV at sense enable, model over extracted column (mV)
    :header-rows: 1
@@ -263,20 +263,20 @@ Other parameters that the same runs printed:
      - 0.455
    * - Half of the bits flagged at (kOhm)
      - 885
-     - 903
+     - 902
      - 931
      - 951
-     - 835
+     - 836
    * - Flagged share at 1 MOhm
      - 0.989
-     - 0.903
-     - 0.821
-     - 0.658
-     - 0.997
+     - 0.982
+     - 0.853
+     - 0.686
+     - 1.000
 
-The offset rows come from the offset decks alone, rerun at each corner after the isolation and precharge cells were added to them. The half-flagged resistance and the flagged share at tt were recomputed from them, and at the other four corners these two rows still rest on the offset figures of the earlier deck (4.72, 6.23, 4.95 and 5.48 mV).
+Every figure of this table comes from one ``make model`` run of the bench at the five corners, with the offset decks driven through the isolation and precharge cells.
 
-The kick imbalances agree with the 80 to 101 mV of the ``imbalance`` bench on the extracted column (otp128, section Results). At every corner the model puts a 500 kOhm bit's false-flag rate below 1e-21, a 2 MOhm bit's missed-flag rate below 1e-11 and the read-error rate below 1e-12 from 100 kOhm to 2 MOhm. Rates that small are the tails of the normal distributions assumed here and say only that no error is expected from offset, mismatch and noise.
+The kick imbalances agree with the 80 to 101 mV of the ``imbalance`` bench on the extracted column (otp128, section Results). At every corner the model puts a 500 kOhm bit's false-flag rate below 1e-35, a 2 MOhm bit's missed-flag rate below 1e-15 and the read-error rate below 1e-16 from 100 kOhm to 2 MOhm (``make model``). Rates that small are the tails of the normal distributions assumed here and say only that no error is expected from offset, mismatch and noise.
 
 The model reads 1 to 9% high from 500 kOhm to 2 MOhm at every corner. In the extracted column read at tt with 500 kOhm, SBLB fell 11.6 mV while SBL fell 138 mV over the 6 ns before sense enable, a ratio of 8.4%, against the 6.3% coupling that the ramp of the column at rest gives, and the rest of the difference was not traced. At 100 kOhm and 200 kOhm the error follows the isolation gate's conduction in the middle of the swing, where the model reads 9% low at ss_cold and 200 kOhm.
 

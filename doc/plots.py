@@ -236,7 +236,7 @@ def plot_dv(plt, model, records, out):
     for index, (corner, (path, data)) in enumerate(records.items()):
         colour = f"C{index}"
         parameters = parameters_of(model, path)
-        curve = [model.bitline_differential(parameters, r) * 1e3 for r in resistances]
+        curve = [value * 1e3 for value in model.bitline_differential(parameters, list(resistances))]
         axes.plot(resistances / 1e3, curve, color=colour, label=f"{corner}, model")
         axes.plot([r / 1e3 for r in sheet.MODEL_RESISTANCES], data[keys["transistor_dv"]], "o",
                   color=colour, label=f"{corner}, extracted column")
@@ -256,8 +256,8 @@ def plot_rates(plt, model, records, out):
     for index, (corner, (path, _)) in enumerate(records.items()):
         colour = f"C{index}"
         parameters = parameters_of(model, path)
-        error = [max(model.read_error_rate(parameters, r), floor) for r in resistances]
-        flag = [model.flag_rate(parameters, r) for r in resistances]
+        error = [max(value, floor) for value in model.read_error_rate(parameters, list(resistances))]
+        flag = list(model.flag_rate(parameters, list(resistances)))
         axes.plot(resistances / 1e3, error, color=colour, linestyle="-", label=f"{corner}, read error")
         axes.plot(resistances / 1e3, [max(value, floor) for value in flag], color=colour, linestyle="--",
                   label=f"{corner}, flagged")

@@ -376,13 +376,13 @@ class StandIn:
         return {"scale": 7e4}
 
     def bitline_differential(self, parameters, r_ohm):
-        return parameters["scale"] / r_ohm
+        return [parameters["scale"] / r for r in r_ohm]
 
     def read_error_rate(self, parameters, r_ohm):
-        return min(1.0, r_ohm / 1e8)
+        return [min(1.0, r / 1e8) for r in r_ohm]
 
     def flag_rate(self, parameters, r_ohm):
-        return min(1.0, r_ohm / 2e6)
+        return [min(1.0, r / 2e6) for r in r_ohm]
 
 
 class Drawing(ModelRecords):

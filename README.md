@@ -83,7 +83,7 @@ Other figures that the same run printed:
 | Margin imbalance, greatest of the four (mV) | imbalance | 91.6 | 90.0 | 92.7 | 82.4 | 100.6 |
 | Shift of a repeated read (mV) | imbalance | 11.5 | 6.6 | 16.2 | 11.1 | 12.6 |
 | Bitline capacitance at BL, extracted column (fF) | model | 33.63 | 32.94 | 33.77 | 33.83 | 33.58 |
-| Sense offset sigma from simulated sensitivities (mV) | model | 5.43 | 4.72 | 6.23 | 4.95 | 5.48 |
+| Sense offset sigma from simulated sensitivities (mV) | model | 4.05 | 2.77 | 5.36 | 4.03 | 3.87 |
 | Read noise estimate (mV rms) | model | 0.525 | 0.467 | 0.600 | 0.611 | 0.455 |
 
 Read energy is a row at tt only, and the other corners are shown for information. The margin gaps are the differentials at the sense inputs, signed so that positive is right, in the margin read whose imbalance works against the bit. They leave out the sense amplifier's own offset, which the flag counts include. The imbalance is the differential of a margin read less that of a plain read of the same bit, for each polarity against a 1 and against a 0. The shift of a repeated read is how much larger the differential of a read is when it follows a read of the same row, because the unbroken fuse node keeps part of its charge (see the design notes). A tester reads MPOL=1 right after MPOL=0 of the same row, so a 0 is judged after a repeated read and a 1 after a first read.

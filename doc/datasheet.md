@@ -303,5 +303,3 @@ The false-flag rate of a good bit is the flagged share at its resistance, and th
 ## What is not met
 
 The open items under Results are those of the pending list when the tables were made. Three program-mode rows (program_lv_devices, program_exit_lv and program_exit_read_lv) miss the 1.32 V limit of sg13_lv devices at ff_hot and fs_cold, where VDD is itself 1.32 V. Ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail there (Design notes, section sg13_lv devices at a VDD of 1.32 V). Three changes to the circuit are recorded for them in the design notes, and they stay in the pending list with their best figures. The same rows miss at the three crossings with VDD at 1.32 V. VWELL dips below VDD and VBL for a few nanoseconds when PGM rises and when program mode is left, and no row judges it (Design notes, section VWELL when PGM rises).
-
-The model's offset sigma from simulated sensitivities (4.7 to 6.2 mV over the corners) is larger than the 3.83 mV of the Monte Carlo row at tt, and the cause was not found (Yield model, section Sense offset). The model uses its own, larger figure.
