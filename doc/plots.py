@@ -296,7 +296,7 @@ def plot_margin(plt, records, folders, corners, out):
                       color="C2", linewidth=6, label="imbalance (imbalance bench)" if position == 0 else None)
     window.set_ylabel("mV")
     window.set_title("Margin window", fontsize=9)
-    window.legend(fontsize=7, loc="best")
+    window.legend(fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 0.12))
 
     width = 0.35
     margin.bar([p - width / 2 for p in positions], [gaps[c]["gap_500k_mv"] for c in corners], width,

@@ -110,6 +110,9 @@ def load_config(path, root=ROOT):
 
 
 def row_corners(config, row):
+    # a mismatch row runs at the typical corner unless it names its corners
+    if "samples" in row and "corners" not in row:
+        return ["tt"]
     return row.get("corners", config.corners)
 
 
@@ -159,7 +162,14 @@ def spec_status(report):
     spec = report["checks"].get("spec")
     if spec is None:
         return {}
-    return {item["name"]: item["status"] for item in spec.get("items", [])}
+    status = {item["name"]: item["status"] for item in spec.get("items", [])}
+
+    # a stretch row gates nothing, so signoff gives its verdict only in a note
+    for note in spec.get("notes", []):
+        match = re.match(r"^stretch row (\S+), (\w+)", note)
+        if match:
+            status[match.group(1)] = "stretch, met" if match.group(2) == "met" else "stretch, not met"
+    return status
 
 
 def parse_log(path, names):
@@ -257,7 +267,7 @@ def worst(values, row):
 
 
 def format_value(value, unit):
-    if unit in ("bits", "fuses") and value == int(value):
+    if unit in ("bits", "fuses", "count", "") and value == int(value):
         return str(int(value))
     size = abs(value)
     if size >= 100:
@@ -309,7 +319,7 @@ def pending_covers(entries, config, row):
 
 
 def collect(config, runs):
-    """Values of one configuration: {(row, corner): [(value, run, source, sampled)]}."""
+    """Values of one configuration: {(row, corner): [(value, run, source, sampled, statistic)]}."""
     cells = {}
     used = []
     names = {row["name"] for row in config.rows}
@@ -325,28 +335,40 @@ def collect(config, runs):
                 if run.name == config.name:
                     raise SheetError(f"{run.label}: row {record['row']} is not a row of {config.name}")
                 continue
-            corner = corner_of(record["where"], config)
+            corner, place, statistic = place_of(record["where"], config)
             if corner is None:
                 raise SheetError(f"{run.label}: row {record['row']} ran at {record['where']}, which is not a corner of {config.name}")
             if run.name is None and corner not in row_corners(config, row):
                 continue
             bench = row["figure"].split(".")[0]
-            source = source_of(run.folder, bench, record["where"], record["netlist"])
+            source = source_of(run.folder, bench, place, record["netlist"])
             entry = cells.setdefault((record["row"], corner), [])
             if entry and entry[0][1] is not run:
                 raise SheetError(f"{record['row']} at {corner} comes from both {entry[0][1].label} and {run.label}")
-            entry.append((record["value"], run, source, record["where"] != corner))
+            entry.append((record["value"], run, source, place != corner and statistic is None, statistic))
     return cells, used
 
 
-def corner_of(where, config):
-    """Corner of a values.csv place, which is a corner or one mismatch sample at it (tt_sample_3)."""
+def place_of(where, config):
+    """Corner, run folder and statistic of a values.csv place.
+
+    A place is a corner, one mismatch sample at it (sf_hot sample 3, or
+    tt_sample_3) or a statistic over its samples (tt, sigma of 40 samples),
+    whose runs lie in the corner's sample folders.
+    """
     if where in config.corners:
-        return where
-    match = re.match(r"^(.+)_sample_\d+$", where)
+        return where, where, None
+    match = re.match(r"^(.+?)(?: |_)sample(?: |_)(\d+)$", where)
     if match and match.group(1) in config.corners:
-        return match.group(1)
-    return None
+        return match.group(1), f"{match.group(1)}_sample_{match.group(2)}", None
+    match = re.match(r"^(.+?), (.+)$", where)
+    if match and match.group(1) in config.corners:
+        return match.group(1), f"{match.group(1)}_sample_1", match.group(2)
+    return None, None, None
+
+
+def corner_of(where, config):
+    return place_of(where, config)[0]
 
 
 def outside_corners(config, runs):
@@ -379,13 +401,21 @@ def row_status(config, row, runs, pending):
         return text
     if all(state == "pass" for state in states):
         return "met"
+    if len(set(states)) == 1 and states[0].startswith("stretch"):
+        return states[0] + " (gates nothing)"
     return ", ".join(sorted(set(states)))
 
 
 def cell_text(row, entry):
     unit = row.get("unit", "")
-    samples = [value for value, _, _, sampled in entry if sampled]
-    plain = [value for value, _, _, sampled in entry if not sampled]
+    statistics = [(value, statistic) for value, _, _, _, statistic in entry if statistic]
+    if statistics:
+        if len(entry) != 1:
+            raise SheetError(f"row {row['name']} has a statistic beside other values at one corner")
+        value, statistic = statistics[0]
+        return f"{format_value(value, unit)} ({statistic})"
+    samples = [value for value, _, _, sampled, _ in entry if sampled]
+    plain = [value for value, _, _, sampled, _ in entry if not sampled]
     if samples and plain:
         raise SheetError(f"row {row['name']} has both mismatch samples and a plain value at one corner")
     if samples and "statistic" in row:
@@ -421,8 +451,8 @@ def spec_table(config, rows, runs, pending):
                 texts.append(NOT_RUN)
                 continue
             texts.append(cell_text(row, entry))
-            sources.update(source for _, _, source, _ in entry)
-            runs_used.update(run.number for _, run, _, _ in entry)
+            sources.update(source for _, _, source, _, _ in entry)
+            runs_used.update(run.number for _, run, _, _, _ in entry)
         status = row_status(config, row, [run for run in used if run.number in runs_used], pending) if runs_used else NOT_RUN
         about = row.get("about", row["name"])
         fields = [f"{row['name']}: {about}", format_limit(row), row.get("unit", "count")] + texts

@@ -201,7 +201,23 @@ class Table(Folder):
         rows = self.table([sheet.Run(self.run_folder("samples", values))])
         self.assertEqual(rows["sense_offset"][3], "3 samples, -6.100 to 4.000")
         self.assertEqual(rows["margin_column_flags_weak"][3], "1 (worst of 2 samples)")
-        self.assertEqual(rows["sense_offset"][4], sheet.NOT_RUN)
+        self.assertEqual(rows["sense_offset"][4], sheet.NOT_A_CORNER)
+
+    def test_statistic_and_spaced_samples_as_signoff_writes_them(self):
+        values = HEADER + "sense_offset,\"tt, sigma of 40 samples\",3.8309,mV,schematic\n"
+        values += "margin_column_flags_weak,tt sample 1,0,bits,schematic\nmargin_column_flags_weak,tt sample 2,2,bits,schematic\n"
+        rows = self.table([sheet.Run(self.run_folder("statistic", values))])
+        self.assertEqual(rows["sense_offset"][3], "3.831 (sigma of 40 samples)")
+        self.assertEqual(rows["margin_column_flags_weak"][3], "2 (worst of 2 samples)")
+        self.assertEqual(sheet.place_of("tt, sigma of 40 samples", self.config), ("tt", "tt_sample_1", "sigma of 40 samples"))
+        self.assertEqual(sheet.place_of("tt sample 7", self.config), ("tt", "tt_sample_7", None))
+        self.assertEqual(sheet.place_of("nokit, sigma of 40 samples", self.config), (None, None, None))
+
+    def test_stretch_verdict_from_the_report_notes(self):
+        met = {"checks": {"spec": {"items": [], "notes": ["stretch row read_access_stretch, met on the schematic: 14.4 ns"]}}}
+        missed = {"checks": {"spec": {"items": [], "notes": ["stretch row read_access_stretch, missed: 24.1 ns"]}}}
+        self.assertEqual(sheet.spec_status(met), {"read_access_stretch": "stretch, met"})
+        self.assertEqual(sheet.spec_status(missed), {"read_access_stretch": "stretch, not met"})
 
     def test_samples_beside_a_plain_value_fail(self):
         values = HEADER + "sense_offset,tt,3.8,mV,schematic\nsense_offset,tt_sample_1,2.5,mV,schematic\n"
