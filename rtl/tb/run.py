@@ -10,6 +10,7 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 
 SOURCES = ["rtl/otp128_model.sv", "rtl/otp_margin_seq.sv"]
+INCLUDES = ["rtl/tb/sequencer_dut.svh"]
 
 BENCHES = [
     ("otp_margin_seq_tb", "rtl/tb/otp_margin_seq_tb.sv", "failures"),
@@ -52,14 +53,14 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    for path in SOURCES + [bench for _, bench, _ in BENCHES]:
+    for path in SOURCES + INCLUDES + [bench for _, bench, _ in BENCHES]:
         if not os.path.isfile(os.path.join(ROOT, path)):
             raise BenchError(f"{path} is missing")
 
     figures = {}
     for top, bench, figure in BENCHES:
         image = os.path.join(out, top + ".vvp")
-        run(["iverilog", "-g2012", "-o", image, "-s", top] + SOURCES + [bench],
+        run(["iverilog", "-g2012", "-I", "rtl/tb", "-o", image, "-s", top] + SOURCES + [bench],
             os.path.join(out, top + ".compile.log"))
         text = run(["vvp", "-n", image], os.path.join(out, top + ".log"))
         figures[figure] = parse_count(text, figure)
