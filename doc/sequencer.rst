@@ -143,7 +143,7 @@ The self-checking testbench runs four walks and prints ``failures = N``, where N
      - The mixed map after a reset
      - As mixed
 
-Each walk checks the address and the MRG and MPOL levels of all 48 reads in order, every report (address, XOR, and the plain word on its non-blank bits), that no address without a flagged bit is reported, the flag count, busy and done, the walk length of 256 cycles and that nothing changes in the 20 cycles after done. On every read it checks RE high for at least 30 ns, RE low for at least 8 ns, MRG and MPOL set up at least 2 ns ahead of RE and A held while RE is high. PGM, PSTB and D are checked low on every cycle.
+Each walk checks the address and the MRG and MPOL levels of all 48 reads in order, every report (address, XOR, and the plain word on its non-blank bits), that no address without a flagged bit is reported, the flag count, busy and done, the walk length of 256 cycles and that nothing changes in the 20 cycles after done. The read timing of every read (RE high for at least 30 ns, RE low for at least 8 ns, MRG and MPOL set up at least 2 ns ahead of RE, A held while RE is high) is checked by the macro model, whose timing errors the testbench adds to its failures. PGM, PSTB and D are checked low on every cycle.
 
 The reset test drives rst_n from unknown to low before the first clock edge, with start unknown and the model's Q unknown. It checks all 48 output bits once before the first edge, on three edges during reset and on ten edges after release, and prints ``unknown_outputs = N``, the number of output bits unknown at any check.
 

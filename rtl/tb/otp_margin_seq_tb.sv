@@ -94,46 +94,15 @@ module otp_margin_seq_tb;
   logic [3:0] read_address [0:READS-1];
   logic       read_mrg     [0:READS-1];
   logic       read_mpol    [0:READS-1];
-  realtime re_rise = -1.0e9;
-  realtime re_fall = -1.0e9;
-  realtime mode_change = -1.0e9;
-
-  always @(otp_mrg or otp_mpol) begin
-    mode_change = $realtime;
-    if (otp_re === 1'b1)
-      fail("MRG or MPOL changed with RE high");
-  end
-
+  // the macro model checks the read timing and counts its own errors
   always @(posedge otp_re) begin
-    re_rise = $realtime;
     if (read_count < READS) begin
       read_address[read_count] = otp_a;
       read_mrg[read_count]     = otp_mrg;
       read_mpol[read_count]    = otp_mpol;
     end
     read_count++;
-    if (re_fall > 0 && re_rise - re_fall < PRECHARGE_NS)
-      fail($sformatf("RE low for %0.1f ns", re_rise - re_fall));
-    if (re_rise - mode_change < MODE_SETUP_NS)
-      fail($sformatf("MRG or MPOL set up %0.1f ns before RE", re_rise - mode_change));
   end
-
-  always @(negedge otp_re) begin
-    if (rst_n === 1'b1) begin
-      re_fall = $realtime;
-      if (re_fall - re_rise < ACCESS_NS)
-        fail($sformatf("RE high for %0.1f ns", re_fall - re_rise));
-    end
-  end
-
-  logic [3:0] strobe_address;
-
-  always @(posedge otp_re)
-    strobe_address = otp_a;
-
-  always @(negedge clk)
-    if (otp_re === 1'b1 && otp_a !== strobe_address)
-      fail("A changed while RE was high");
 
   always @(negedge clk)
     if (rst_n === 1'b1 && (otp_pgm !== 1'b0 || otp_pstb !== 1'b0 || otp_d !== 8'h00))
