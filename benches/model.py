@@ -4,16 +4,14 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT / "model"))
 
-from read_all import FAILED, STDCELLS, BenchError, cell_includes, subcircuits  # noqa: E402
+from read_all import STDCELLS, BenchError, cell_includes, printed, run_all, subcircuits  # noqa: E402
 import otp_model  # noqa: E402
 
 AGREEMENT_OHMS = (100e3, 200e3, 500e3, 1e6, 2e6)
@@ -39,25 +37,6 @@ def spice_number(text):
     if not match:
         raise BenchError(f"not a number: {text!r}")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def printed(text, name):
-    """The one value that a log prints as 'name = number'."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise BenchError(f"{name} printed {len(found)} times")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {found[0]}") from None
-
-
-def check_log(path):
-    text = pathlib.Path(path).read_text(errors="replace")
-    failed = FAILED.search(text)
-    if failed:
-        raise BenchError(f"{path}: {failed.group(0).strip()}")
-    return text
 
 
 def table(path):
@@ -315,34 +294,6 @@ def noise_deck(vdd, pair_lines, stop_hz):
         "echo \"input_rms_v = $&input_rms\"", ".endc", ".end"]
 
 
-def run_all(decks, folder):
-    """Run ngspice on each deck, at most WORKERS at a time, and return each deck's log text."""
-    pending = list(decks)
-    running, logs = {}, {}
-    try:
-        while pending or running:
-            while pending and len(running) < WORKERS:
-                name = pending.pop(0)
-                log = open(folder / f"{name}.log", "w")
-                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT)
-                running[name] = (process, log)
-            for name, (process, log) in list(running.items()):
-                if process.poll() is not None:
-                    log.close()
-                    del running[name]
-                    if process.returncode:
-                        raise BenchError(f"{name}.log: ngspice exited with {process.returncode}")
-                    logs[name] = check_log(folder / f"{name}.log")
-            time.sleep(0.2)
-    finally:
-        for process, log in running.values():
-            process.kill()
-            process.wait()
-            log.close()
-    return logs
-
-
 def grid2(values, inner, outer):
     """A nested-sweep column as a table [outer][inner], checking the sweep order."""
     inner_grid = sorted(set(round(value, 6) for value in inner))
@@ -562,7 +513,7 @@ def main():
             if drawn:
                 text = "\n".join(rename_nodes(text.splitlines(), ("xcol", "xa", "xb", "xc", "xd"), nodes)) + "\n"
             (folder / f"{name}.sp").write_text(text)
-        logs = run_all(list(decks), folder)
+        logs = run_all(list(decks), folder, WORKERS)
 
         # transistors
         transistor = []

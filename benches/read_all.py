@@ -12,6 +12,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -54,18 +55,58 @@ def deck(part, header, netlist, kit):
     return "\n".join(lines) + "\n.end\n"
 
 
-def figures(log):
-    text = log.read_text(errors="replace")
+def printed(text, name):
+    """The one value that a log prints as 'name = number'."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{name} printed {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {found[0]}") from None
+
+
+def check_log(path):
+    text = pathlib.Path(path).read_text(errors="replace")
     failed = FAILED.search(text)
     if failed:
-        raise BenchError(f"{log}: {failed.group(0).strip()}")
-    result = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if len(found) != 1:
-            raise BenchError(f"{log}: {name} printed {len(found)} times")
-        result[name] = float(found[0])
-    return result
+        raise BenchError(f"{path}: {failed.group(0).strip()}")
+    return text
+
+
+def run_all(decks, folder, workers):
+    """Run ngspice on each deck, at most 'workers' at a time, and return each deck's log text."""
+    pending = list(decks)
+    running, logs = {}, {}
+    try:
+        while pending or running:
+            while pending and len(running) < workers:
+                name = pending.pop(0)
+                log = open(folder / f"{name}.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT)
+                running[name] = (process, log)
+            for name, (process, log) in list(running.items()):
+                if process.poll() is not None:
+                    log.close()
+                    del running[name]
+                    if process.returncode:
+                        raise BenchError(f"{name}.log: ngspice exited with {process.returncode}")
+                    logs[name] = check_log(folder / f"{name}.log")
+            time.sleep(0.2)
+    finally:
+        for process, log in running.values():
+            process.kill()
+            process.wait()
+            log.close()
+    return logs
+
+
+def figures(text, name):
+    try:
+        return {figure: printed(text, figure) for figure in FIGURES}
+    except BenchError as error:
+        raise BenchError(f"{name}.log: {error}") from None
 
 
 def main():
@@ -79,37 +120,24 @@ def main():
         return 2
 
     parts = sorted(BENCHES.glob("patterns/read_all_*.inc"))
-    runs = []
     try:
         if not kit.is_file():
             raise BenchError(f"no standard-cell netlist at {kit}")
         if len(parts) < 2:
             raise BenchError("fewer than two read_all patterns; run benches/fusemap.py")
-        for part in range(len(parts)):
-            path = folder / f"part{part}.sp"
-            path.write_text(deck(part, header, netlist, kit))
-            log = open(folder / f"part{part}.log", "w")
-            runs.append((subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log,
-                                          stderr=subprocess.STDOUT), log, folder / f"part{part}.log"))
+        names = [f"part{part}" for part in range(len(parts))]
+        for part, name in enumerate(names):
+            (folder / f"{name}.sp").write_text(deck(part, header, netlist, kit))
+        logs = run_all(names, folder, len(names))
 
         totals = dict.fromkeys(FIGURES, 0.0)
-        for part, (process, log, path) in enumerate(runs):
-            status = process.wait()
-            log.close()
-            if status:
-                raise BenchError(f"{path}: ngspice exited with {status}")
-            for name, value in figures(path).items():
-                print(f"{name}_part{part} = {value:g}")
-                totals[name] += value
+        for part, name in enumerate(names):
+            for figure, value in figures(logs[name], name).items():
+                print(f"{figure}_part{part} = {value:g}")
+                totals[figure] += value
     except (BenchError, OSError) as error:
         print(f"read_all: {error}", file=sys.stderr)
         return 1
-    finally:
-        for process, log, _ in runs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
 
     for name, value in totals.items():
         print(f"{name} = {value:g}")

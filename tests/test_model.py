@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import otp_model  # noqa: E402
+import read_all  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(spec)
@@ -201,8 +202,8 @@ class Measurements(unittest.TestCase):
     def test_failed_log(self):
         path = pathlib.Path(tempfile.mkdtemp()) / "run.log"
         path.write_text("doAnalyses: TRAN:  Timestep too small\n")
-        with self.assertRaises(bench.BenchError):
-            bench.check_log(path)
+        with self.assertRaises(read_all.BenchError):
+            read_all.check_log(path)
 
     def test_grid_order(self):
         inner, outer, rows = bench.grid2([1, 2, 3, 4], [0, 1, 0, 1], [0, 0, 1, 1])

@@ -20,17 +20,10 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/mode
   echo "setup: the IHP SG13G2 kit was not found under \$PDK_ROOT/ihp-sg13g2" >&2
   exit 1
 fi
-for tool in ngspice signoff klayout; do
+# iverilog, vvp, yosys and openroad serve the sequencer's bench and flow
+for tool in ngspice signoff klayout iverilog vvp yosys openroad; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH, and the benches cannot run without it" >&2
-    exit 1
-  fi
-done
-
-# the sequencer's bench and flow
-for tool in iverilog vvp yosys openroad; do
-  if ! command -v "$tool" >/dev/null; then
-    echo "setup: $tool is not on PATH, and the sequencer's bench or flow cannot run without it" >&2
     exit 1
   fi
 done
