@@ -108,7 +108,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - The CI budget did not add up. read_all was one 980 s run, the supply-order rows at four more corners and a macro-level margin mismatch run would add about 45 CPU-minutes, and the extracted column, the model and the flow come on top.
      - serious
      - read_all runs as four decks of four words side by side, reads take 30 ns cycles instead of 50 ns, the supply-order cases run in the one program run, the margin mismatch run uses one column, KLU solves the macro benches, and the MPOL fault reruns one nominal column run.
-     - The CI runs in the README: 17 min 3 s and 108.8 CPU-minutes, and 19 min 22 s and 127.0 CPU-minutes, on 8 cores with the extracted column, against 25 minutes and 150 CPU-minutes. With the model, the sequencer, its flow and their faults, 16 min 33 s and 119.9 CPU-minutes, and 18 min 49 s and 135.9 CPU-minutes, against 30 minutes and 200 CPU-minutes.
+     - The CI runs in the README: 17 min 3 s and 108.8 CPU-minutes, and 19 min 22 s and 127.0 CPU-minutes, on 8 cores with the extracted column, against 25 minutes and 150 CPU-minutes. With the model, the sequencer, its flow and their faults, 16 min 33 s and 119.9 CPU-minutes, 18 min 49 s and 135.9 CPU-minutes, and 17 min 45 s and 129.9 CPU-minutes, against 30 minutes and 200 CPU-minutes.
    * - 20
      - A model fault planted in a block that the model takes no parameter from cannot be caught once the column is extracted, and an offset sigma taken from an equation alone is not a block simulation.
      - serious

@@ -244,4 +244,4 @@ Other targets, all outside CI:
 | `make crossings` | the crossing runs |
 | `make picture` | the picture of the drawn column |
 
-`.ci/run` installs what it uses, runs the tests, builds the column's layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME and with the model, the sequencer and its flow included, took 18 min 49 s of wall time and 135.9 CPU-minutes on an 8-core machine, and the run before it, on the same benches with every figure equal, 16 min 33 s and 119.9 CPU-minutes. The two runs before the model, the sequencer and the flow came in took 19 min 22 s and 127.0 CPU-minutes, and 17 min 3 s and 108.8 CPU-minutes, so the time varies by about a sixth with the load of the machine. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. On 2 cores that is about 60 to 70 minutes, against an aim of 30 minutes and 200 CPU-minutes on 8 cores and CI's limit of 120 minutes.
+`.ci/run` installs what it uses, runs the tests, builds the column's layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME and with the model, the sequencer and its flow included, took 17 min 45 s of wall time and 129.9 CPU-minutes on an 8-core machine. The two runs before it, on the same benches with every figure equal, took 18 min 49 s and 135.9 CPU-minutes, and 16 min 33 s and 119.9 CPU-minutes. The two runs before the model, the sequencer and the flow came in took 19 min 22 s and 127.0 CPU-minutes, and 17 min 3 s and 108.8 CPU-minutes, so the time varies by about a sixth with the load of the machine. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. On 2 cores that is about 60 to 70 minutes, against an aim of 30 minutes and 200 CPU-minutes on 8 cores and CI's limit of 120 minutes.

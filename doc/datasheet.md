@@ -153,7 +153,7 @@ The tables below were made by `doc/plots.py table` from these run folders, to wh
 2. build/signoff/column, `signoff run` of column with the verdict PASS
 3. build/signoff/otp128_crossing, `signoff run` of otp128_crossing with the verdict PASS
 
-The run was given to the generator as: the CI run of .ci/run on a clean clone with an empty HOME, 18 min 49 s on 8 cores. The commit was given as a9377bf.
+The run was given to the generator as: the CI run of .ci/run on a clean clone with an empty HOME, 17 min 45 s on 8 cores. The commit was given as 7240c99.
 
 A value is the figure that the bench printed at that corner, or the worst of several where a row ran more than once. A corner marked not run had no value in the folders given, and n/a marks a corner at which the row is not defined. The source says whether the figure came from the model, the schematic or the extracted column. Extracted column means the drawn column as signoff extracts it, with every other block as a schematic with estimated wire loads.
 
