@@ -30,9 +30,9 @@ test: $(SETUP)
 layout:
 	$(KLAYOUT) layout/otp_column.py
 
-# picture of the drawn column in doc/, generated and committed
+# pictures of the drawn blocks in doc/, generated and committed
 picture: layout
-	$(KLAYOUT) layout/picture.py
+	$(KLAYOUT) layout/picture.py -rd cell=otp_column -rd width=260 -rd height=1100
 
 # the main job: one read of the macro at the typical corner
 read: $(SETUP)

@@ -1,8 +1,15 @@
 import os
 import pya
 
+# klayout -rd cell=NAME -rd width=W -rd height=H
+name = globals().get("cell", "otp_column")
+size = (int(globals().get("width", 260)), int(globals().get("height", 1100)))
+gds = "build/gds/%s.gds" % name
+if not os.path.isfile(gds):
+    raise SystemExit("picture: %s is missing, run make layout first" % gds)
+
 view = pya.LayoutView()
-view.load_layout("build/gds/otp_column.gds", "sg13g2")
+view.load_layout(gds, "sg13g2")
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 view.load_layer_props(properties)
 view.max_hier()
@@ -19,4 +26,4 @@ while not iterator.at_end():
     iterator.next()
 
 view.zoom_fit()
-view.save_image_with_options("doc/otp_column.png", 260, 1100, 1, 2, 0, pya.DBox(), False)
+view.save_image_with_options("doc/%s.png" % name, size[0], size[1], 1, 2, 0, pya.DBox(), False)
