@@ -27,12 +27,12 @@ vsel sel_src 0 pwl(0 0 {tstart-tedge/2} 0 {tstart+tedge/2} {vdd})
 xdrv_sel sel sel_src vdrv 0 sg13g2_buf_2
 
 * timing, row 0 driver, column and program driver
-xtiming re mrg mpol pgm pstb preb rowen fgen se kick0 kick1 iso isob blrst hold vdd vbl vwell 0 otp_timing
-xrow0 sel rowen fgen pgm sl0 fg0 vdd vpp 0 otp_rowdrv
+xtiming re mrg mpol pgm pstb preb rowen fgen se kick0 kick1 iso isob hold pgmh inen strdn stroff rstdnb upok tier tiep rdy vdd vpp vbl vwell 0 otp_timing
+xrow0 sel rowen fgen pgmh sl0 fg0 vdd vpp 0 otp_rowdrv
 xcol bl blb sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15
 + iso isob preb se kick0 kick1 qcol vdd vwell 0 otp_column
-xpgm bl blb d hold pstb blrst vdd vbl vwell 0 otp_pgmdrv
+xpgm bl blb d strdn stroff rstdnb upok tier tiep vdd vbl vwell 0 otp_pgmdrv
 
 * the row's seven other cells, which load sl0 and fg0 as in the macro
 xrow0c1 vdd vdd sl0 fg0 0 otp_cell
@@ -91,9 +91,14 @@ xw_kick0 kick0 0 cparasitic c=10f
 xw_kick1 kick1 0 cparasitic c=10f
 xw_iso iso 0 cparasitic c=10f
 xw_isob isob 0 cparasitic c=10f
-xw_blrst blrst 0 cparasitic c=10f
+xw_strdn strdn 0 cparasitic c=10f
+xw_stroff stroff 0 cparasitic c=10f
+xw_rstdnb rstdnb 0 cparasitic c=10f
+xw_upok upok 0 cparasitic c=10f
+xw_tier tier 0 cparasitic c=10f
+xw_tiep tiep 0 cparasitic c=10f
 xw_hold hold 0 cparasitic c=10f
 xw_vwell vwell 0 cparasitic c=10f
 xw_rowen rowen 0 cparasitic c=15f
 xw_fgen fgen 0 cparasitic c=15f
-xw_pgm pgm 0 cparasitic c=15f
+xw_pgmh pgmh 0 cparasitic c=15f

@@ -22,19 +22,19 @@ xboffb isoboff offb vdd 0 sg13g2_buf_2
 * a: isolation on, current drawn from bl
 xa bl_a blb_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + iso isob preb low kickhigh kickhigh q_a vdd vdd 0 otp_column
-xpgm_a bl_a blb_a low low low low vdd vdd vdd 0 otp_pgmdrv
+xpgm_a bl_a blb_a low low low high low low vdd vdd vdd vdd 0 otp_pgmdrv
 iramp_a bl_a 0 pwl(0 0 5n 0 5.1n {iramp})
 
 * b: isolation off, current drawn from bl
 xb bl_b blb_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + isooff isoboff preb low kickhigh kickhigh q_b vdd vdd 0 otp_column
-xpgm_b bl_b blb_b low low low low vdd vdd vdd 0 otp_pgmdrv
+xpgm_b bl_b blb_b low low low high low low vdd vdd vdd vdd 0 otp_pgmdrv
 iramp_b bl_b 0 pwl(0 0 5n 0 5.1n {iramp})
 
 * c: isolation off, current drawn from sbl
 xc bl_c blb_c 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + isooff isoboff preb low kickhigh kickhigh q_c vdd vdd 0 otp_column
-xpgm_c bl_c blb_c low low low low vdd vdd vdd 0 otp_pgmdrv
+xpgm_c bl_c blb_c low low low high low low vdd vdd vdd vdd 0 otp_pgmdrv
 iramp_c xc.sbl 0 pwl(0 0 5n 0 5.1n {iramp})
 
 * d: isolation on, kick0 falls at 10 ns and kick1 at 20 ns
@@ -46,7 +46,7 @@ xwk0 kick0 0 cparasitic c=10f
 xwk1 kick1 0 cparasitic c=10f
 xd bl_d blb_d 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + iso isob preb low kick0 kick1 q_d vdd vdd 0 otp_column
-xpgm_d bl_d blb_d low low low low vdd vdd vdd 0 otp_pgmdrv
+xpgm_d bl_d blb_d low low low high low low vdd vdd vdd vdd 0 otp_pgmdrv
 
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 .tran 0.1n 30n

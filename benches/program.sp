@@ -60,7 +60,7 @@ xdrv_d5 d5 high_src vdrv 0 sg13g2_buf_2
 xdrv_d6 d6 low_src vdrv 0 sg13g2_buf_2
 xdrv_d7 d7 high_src vdrv 0 sg13g2_buf_2
 
-xdut a0 a1 a2 a3 re mrg mpol pgm pstb d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 vdd vpp vbl 0 otp128
+xdut a0 a1 a2 a3 re mrg mpol pgm pstb d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 rdy vdd vpp vbl 0 otp128
 
 .include outputs.inc
 .include patterns/program_fuses.inc

@@ -20,6 +20,6 @@ xdrv_pgm pgm low_src vdrv 0 sg13g2_buf_2
 xdrv_pstb pstb low_src vdrv 0 sg13g2_buf_2
 xdrv_d d low_src vdrv 0 sg13g2_buf_2
 
-xdut a0 a1 a2 a3 re mrg mpol pgm pstb d d d d d d d d q0 q1 q2 q3 q4 q5 q6 q7 vdd vpp vbl 0 otp128
+xdut a0 a1 a2 a3 re mrg mpol pgm pstb d d d d d d d d q0 q1 q2 q3 q4 q5 q6 q7 rdy vdd vpp vbl 0 otp128
 
 .include outputs.inc

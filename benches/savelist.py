@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Write the programmed fuses and the saved node list of the program bench.
+"""Write the programmed fuses and the saved node list of the program and misorder benches.
 
 program_fuses.inc holds the resistors that stand for programmed fuses: row 4 programmed
-earlier and row 5 broken during the run. program_save.inc holds every node of every
+earlier and row 5 broken during the run. misorder_fuses.inc holds row 4 alone, as the
+word that the misorder bench strobes again with its own data, so its broken fuses are the
+ones being broken there. program_save.inc, which serves both benches, holds every node of every
 sg13_lv and sg13_hv device below xdut, found by flattening the bench with the project's
 cells and the kit's standard cells, so the compact models' inner nodes stay out of the
 raw file.
@@ -16,7 +18,7 @@ import stress
 from fusemap import fuse_node
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-GENERATED = ("program_fuses.inc", "program_save.inc")
+GENERATED = ("program_fuses.inc", "misorder_fuses.inc", "program_save.inc")
 
 # the macro benches simulate the extracted column, which is flat (xr5/fbl is xr5_fbl)
 COLUMN = re.compile(r"(xdut\.xcol\d+)\.(.+)")
@@ -36,6 +38,15 @@ def programmed():
     for column in range(8):
         lines.append(f"rbreak{column} {fuse_node(row, column, word >> column & 1)} xdut.fg{row}"
                      " r={time < t_break ? 1e15 : 100k}")
+    return lines
+
+
+def restrobed():
+    """Resistor lines for the earlier-programmed row, broken again by every strobe of the misorder bench."""
+    row, word = EARLIER
+    lines = [f"* row {row} programmed earlier to 0x{word:02X} and strobed again with the same data"]
+    for column in range(8):
+        lines.append(f"rbreak{column} {fuse_node(row, column, word >> column & 1)} xdut.fg{row} 100k")
     return lines
 
 
@@ -83,6 +94,8 @@ def main(argv):
     output.mkdir(parents=True, exist_ok=True)
     header = "* {} of the program bench, written by benches/savelist.py"
     (output / "program_fuses.inc").write_text("\n".join([header.format("programmed fuses")] + resistors) + "\n")
+    misorder = "* programmed fuses of the misorder bench, written by benches/savelist.py"
+    (output / "misorder_fuses.inc").write_text("\n".join([misorder] + restrobed()) + "\n")
     lines = [header.format("nodes saved")]
     for start in range(0, len(found), 6):
         lines.append(".save " + " ".join(f"v({node})" for node in found[start:start + 6]))

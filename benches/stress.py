@@ -345,6 +345,18 @@ def voltage(waves, net):
     return waves[net]
 
 
+def well_dip(waves, well, supplies, start=0.0, end=None):
+    """Largest depth of the well below the higher of its supplies in [start, end), with its time."""
+    time = waves["time"]
+    window = (time >= start) & (time < (np.inf if end is None else end))
+    if not window.any():
+        raise StressError(f"no point of the run lies in the window from {start:g} s")
+    highest = np.max([voltage(waves, net)[window] for net in supplies], axis=0)
+    depth = highest - voltage(waves, well)[window]
+    index = int(np.argmax(depth))
+    return float(depth[index]), float(time[window][index])
+
+
 def fuse_stress(gate, drain, source, body):
     """Largest oxide or junction voltage of a fuse over time."""
     worst = np.maximum(body - gate, 0.0)
@@ -449,8 +461,49 @@ def program(folder):
 
     print(f"fuses_carrying = {carrying(resistors, waves, moment(params, 't_break'))}")
 
+    # both edges of program mode: the ties hand over as PGM rises, and the bitline reset
+    # and the isolation switch as hold falls
+    dip, moment_of_dip = well_dip(waves, f"{MACRO}.vwell", ("vdd", "vbl"), pgm_up, final)
+    print(f"vwell_dip_v = {dip:.3f}")
+    print(f"  deepest at {moment_of_dip * 1e9:.2f} ns")
 
-BENCHES = {"program": program}
+
+MISORDER_CASES = (
+    ("PSTB raised 35 ns before a ramp", "t_pstb_c", "t_pstb_b"),
+    ("PSTB raised 20 ns before a ramp", "t_pstb_b", "t_vpp_a"),
+    ("PSTB raised as a ramp starts", "t_vpp_a", "t_vpp_e"),
+    ("PSTB raised as a ramp ends", "t_vpp_e", "t_vpp_d"),
+    ("PSTB raised and lowered at the program voltage", "t_vpp_d", "t_pgm_down"),
+    ("PGM lowered at the program voltage, and the exit", "t_pgm_down", "t_read"),
+)
+
+
+def misorder(folder):
+    """Program mode under the tester's misordered strobes, from PGM rising to the read back."""
+    subckts, top, resistors, params = parse_netlist(os.path.join(folder, "run.sp"))
+    devices = flatten(subckts, top)
+    fuses = array_fuses(devices)
+    broken = broken_fuses(devices, fuses, resistors)
+    waves = read_raw(os.path.join(folder, "misorder.raw"))
+
+    bounds = [moment(params, "t_pgm_up")] + [moment(params, start) for _, start, _ in MISORDER_CASES]
+    bounds.append(moment(params, "t_read"))
+    if bounds != sorted(bounds) or len(set(bounds)) != len(bounds):
+        raise StressError("the deck's windows are out of order")
+
+    mode = measure(devices, waves, fuses, broken, bounds[0], bounds[-1])
+    print(f"stress: {len(devices)} devices, {len(fuses)} array fuses, {len(broken)} strobed again")
+    report("fuse_max_v", mode, "fuse")
+    report("hv_max_v", mode, "hv")
+    report("lv_max_v", mode, "lv")
+    for label, start, end in MISORDER_CASES:
+        case = measure(devices, waves, fuses, broken, moment(params, start), moment(params, end))
+        print(f"  {label}: fuse {case['fuse'][0]:.3f} V, sg13_hv {case['hv'][0]:.3f} V, sg13_lv {case['lv'][0]:.3f} V")
+
+    print(f"fuses_carrying = {carrying(resistors, waves, moment(params, 't_final'))}")
+
+
+BENCHES = {"program": program, "misorder": misorder}
 
 
 def main(argv=None):

@@ -1,11 +1,36 @@
-.subckt otp_timing re mrg mpol pgm pstb preb rowen fgen se kick0 kick1 iso isob blrst hold vdd vbl vwell vss
+.subckt otp_timing re mrg mpol pgm pstb preb rowen fgen se kick0 kick1 iso isob hold pgmh inen strdn stroff rstdnb upok tier tiep rdy vdd vpp vbl vwell vss
+* vpp window
+* low is true only while VPP is within about 0.2 to 0.4 V of VDD, and reads false while
+* program mode is off and until the detector has settled after it turns on
+xvpp pgmh vpplow vdd vpp vss otp_vppdet
+xvpphigh vpphigh vpplow vdd vss sg13g2_inv_1
+
+* program mode, held while VPP is high
+* PGM falling is taken only once VPP is back and the row has let go, so that no level
+* shifter flips at the program voltage. The gates of this block that switch in program
+* mode are otp_nand2, whose stack node never floats at VSS.
+xpgmin pgmin pgm vdd vss sg13g2_inv_1
+xkeep keep vpplow rowprogn vdd vss otp_nand2
+xheld held pgmh keep vdd vss otp_nand2
+xpgmh pgmh pgmin held vdd vss otp_nand2
+xpgmhb pgmhb pgmh vdd vss sg13g2_inv_1
+
+* inputs that program mode latches while VPP is high
+xinen inen vpphigh pgmh vdd vss otp_nand2
+xpstbh pstbh pstb vpplow pgmh vdd vss sg13g2_dlhrq_1
+
 * mode
 * hold keeps the bitline side in program mode after PGM falls until VBL is back at
 * VDD, and no read starts before then
-xhold hold pgm vblhigh vdd vss sg13g2_or2_2
+xhold hold pgmh vblhigh vdd vss sg13g2_or2_2
 xholdb holdb hold vdd vss sg13g2_inv_1
 xmpolb mpolb mpol vdd vss sg13g2_inv_1
-xreadn readn re holdb vdd vss otp_nand2
+
+* ready, and reads only while ready
+xblrallb blrallb blrall vdd vss sg13g2_inv_1
+xreadyn readyn isoon blrallb vdd vss otp_nand2
+xready rdy readyn vdd vss sg13g2_inv_1
+xreadn readn re rdy vdd vss otp_nand2
 xread read readn vdd vss sg13g2_inv_1
 
 * precharge release
@@ -17,14 +42,32 @@ xrdly1 readd1 read vdd vss sg13g2_dlygate4sd1_1
 xrdly2 readd readd1 vdd vss sg13g2_dlygate4sd1_1
 xrowrd rowread read readd doneb vdd vss sg13g2_and3_1
 
-* program row and fuse-gate enable
-xpp prog pgm pstb vdd vss sg13g2_and2_1
-xppdrv progn prog vdd vss sg13g2_inv_1
+* program strobe and its sequence
+* seq is the strobe while VPP is low. Once the bitline reset pulse has ended the
+* sequence is armed and rides the ramp; a sequence that VPP leaves unarmed is
+* cancelled, and starts again when VPP returns.
+xppn progb pgmh pstbh vdd vss otp_nand2
+xpp prog progb vdd vss sg13g2_inv_1
+xarmedn armedn armed vdd vss sg13g2_inv_1
+xpreendn preendn preend vdd vss sg13g2_inv_1
+xarmedor armedor armedn preendn vdd vss otp_nand2
+xarmedb armedb prog armedor vdd vss otp_nand2
+xarmed armed armedb vdd vss sg13g2_inv_1
+xseqok seqok vpphigh armedn vdd vss otp_nand2
+xseqb progn prog seqok vdd vss otp_nand2
+xseq seq progn vdd vss sg13g2_inv_1
+
+* row and fuse-gate enable
+* SL follows prog, so it never moves at the program voltage. FG rises after the rc
+* and falls with seq, so it is nested inside SL.
 xpprc progn progrc vss rppd w=0.5u l=196u
 xppcap progrc vss cap_cmim w=6.2u l=6.2u
-xppd progd progrc vdd vss sg13g2_inv_1
-xpgrow rowprog prog progd vdd vss sg13g2_or2_1
-xfgand fgpre progd good prog vdd vss sg13g2_and3_1
+xppdn progrcn progrc vdd vss sg13g2_inv_1
+xppdb progdb progrcn pgmh vdd vss otp_nand2   ; no rowen pulse at power-up
+xppd progd progdb vdd vss sg13g2_inv_1
+xpgrowb rowprog progb progdb vdd vss otp_nand2
+xpgrown rowprogn rowprog vdd vss sg13g2_inv_1
+xfgand fgpre progd good seq vdd vss sg13g2_and3_1
 xfgen fgen fgpre vdd vss sg13g2_buf_4
 
 * bitline reset before each ramp
@@ -33,13 +76,13 @@ xfgen fgen fgpre vdd vss sg13g2_buf_4
 * the VPP ramp to 0.3 V past VBL.
 xprelrc progn prelc vss rppd w=0.5u l=300u
 xprelcap prelc vss cap_cmim w=11u l=11u   ; 24 ns at tt and 35 ns at ss_cold, after FG is up
-xprereset prelc prog progn vdd sg13_lv_pmos w=1u l=0.13u   ; recharges the long delay between pulses
+xprereset prelc seq progn vdd sg13_lv_pmos w=1u l=0.13u   ; recharges the long delay between pulses
 xpreld preld prelc vdd vss sg13g2_inv_1
-xpreldb preldb preld vdd vss sg13g2_inv_1
 xpreerc preld preerc vss rppd w=0.5u l=100u
 xpreecap preerc vss cap_cmim w=7u l=7u
 xpreend preend preerc vdd vss sg13g2_buf_1
-xprerst prerst preend preldb vdd vss sg13g2_nor2_1
+xprelow prelow preld vpplow vdd vss otp_nand2
+xprerst prerst preend prelow vdd vss sg13g2_nor2_1
 
 * row enable drive
 xrowor rowpre rowread rowprog vdd vss sg13g2_or2_1
@@ -79,9 +122,60 @@ xpgdrv pgmn hold vdd vss sg13g2_inv_1
 xpgrc pgmn pgmrc vss rppd w=0.5u l=196u
 xpgcap pgmrc vss cap_cmim w=9.7u l=9.7u
 xpgd pgmd pgmrc vdd vss sg13g2_inv_1
-xblrand blrpre holdb pgmd vdd vss sg13g2_and2_1
+xblrand blrpre pidle pgmd vdd vss sg13g2_and2_1
 xblror blrall blrpre prerst vdd vss sg13g2_or2_1
-xblrst blrst blrall vdd vss sg13g2_buf_4
+
+* program driver windows
+* Each column's pull-up lets go at once and its pull-down follows about 1.4 ns later,
+* and the reverse on the way back. The delay is made here once for every column.
+xsdlr prog strrc vss rppd w=0.5u l=160u
+xsdlc strrc vss cap_cmim w=4u l=4u
+xsdl strd strrc vdd vss sg13g2_buf_1
+xstrdb strdb strd vdd vss sg13g2_inv_1
+xstrdnpre strdnpre prog strd vdd vss otp_nand2
+xstrdn strdn strdnpre vdd vss sg13g2_inv_4
+xstroffpre stroffpre progb strdb vdd vss otp_nand2
+xstroffn stroffn stroffpre vdd vss sg13g2_inv_1
+xstroff stroff stroffn vdd vss sg13g2_inv_4
+xrdlr blrall rstrc vss rppd w=0.5u l=160u
+xrdlc rstrc vss cap_cmim w=4u l=4u
+xrdl rstd rstrc vdd vss sg13g2_buf_1
+xrstdb rstdb rstd vdd vss sg13g2_inv_1
+xrstdnpre rstdnpre blrall rstd vdd vss otp_nand2
+xrstdnn rstdnn rstdnpre vdd vss sg13g2_inv_1
+xrstdnb rstdnb rstdnn vdd vss sg13g2_inv_4
+xrstoffpre rstoffpre blrallb rstdb vdd vss otp_nand2
+xrstoffn rstoffn rstoffpre vdd vss sg13g2_inv_1
+xupokb upokb early rstoffn vdd vss otp_nand2
+xupok upok upokb vdd vss sg13g2_inv_4
+
+* well ties
+* Each program driver ties VWELL to VDD in read (tier low) and to VBL in program mode
+* (tiep low). The program ties close 1.4 ns before the read ties open as hold rises, and
+* the read ties close 1.4 ns before the program ties open as hold falls, so VWELL always
+* has a tie while the level shifters on it flip. VBL equals VDD within 0.2 V at both edges.
+xwdlr hold welrc vss rppd w=0.5u l=160u
+xwdlc welrc vss cap_cmim w=4u l=4u
+xwdl holdd welrc vdd vss sg13g2_buf_1
+xholddb holddb holdd vdd vss sg13g2_inv_1
+xwearly early holdb holddb vdd vss otp_nand2
+xwidle pidle early vdd vss sg13g2_inv_1
+xwlateb lateb hold holdd vdd vss otp_nand2
+xwlate late lateb vdd vss sg13g2_inv_1
+xlstiep pidle tieppre vdd vwell vss otp_ls
+xtiepn1 tiepb tieppre vss vss sg13_hv_nmos w=1u l=0.45u
+xtiepp1 tiepb tieppre vwell vwell sg13_hv_pmos w=2u l=0.45u
+xtiepn2 tiep tiepb vss vss sg13_hv_nmos w=2u l=0.45u
+xtiepp2 tiep tiepb vwell vwell sg13_hv_pmos w=4u l=0.45u
+xlstier late tierpre vdd vwell vss otp_ls
+xtiern1 tierb tierpre vss vss sg13_hv_nmos w=1u l=0.45u
+xtierp1 tierb tierpre vwell vwell sg13_hv_pmos w=2u l=0.45u
+xtiern2 tier tierb vss vss sg13_hv_nmos w=2u l=0.45u
+xtierp2 tier tierb vwell vwell sg13_hv_pmos w=4u l=0.45u
+* the read ties' gates are held low from the VDD domain whenever hold is low, because a
+* shifter supplied from VWELL itself left them near VWELL after power-up at ss_cold
+xtierhold tier lateb vss vss sg13_hv_nmos w=2u l=0.45u
+xtiephold tiep tier vwell vwell sg13_hv_pmos w=0.3u l=1u   ; keeps the program ties open at power-up
 
 * isolation, on only after blrst has ended
 xidlyr pgmd pgmdrc vss rppd w=0.5u l=160u
@@ -93,7 +187,7 @@ xisols isoon isoonhi vdd vwell vss otp_ls
 xisobn isob isoonhi vss vss sg13_hv_nmos w=2u l=0.45u
 xisobp isob isoonhi vwell vwell sg13_hv_pmos w=4u l=0.45u
 
-* vbl-good gate, clocked by pstb in program mode, and vbl-high while the isolation is off
+* vbl-good gate, clocked by the strobe in program mode, and vbl-high while the isolation is off
 xgood prog isoonhi iso good vblhigh vdd vbl vwell vss otp_vblgood
 
 * wires
@@ -104,4 +198,6 @@ xwk1 kick1 vss cparasitic c=20f
 xwrowen rowen vss cparasitic c=30f
 xwiso iso vss cparasitic c=20f
 xwisob isob vss cparasitic c=20f
+xwtier tier vss cparasitic c=20f
+xwtiep tiep vss cparasitic c=20f
 .ends
