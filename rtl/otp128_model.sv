@@ -4,7 +4,10 @@ module otp128_model #(
   parameter real ACCESS_NS     = 30.0,
   parameter real PRECHARGE_NS  = 8.0,
   parameter real MODE_SETUP_NS = 2.0,
-  parameter real MARGIN_OHMS   = 1.0e6
+  parameter real MARGIN_OHMS   = 1.0e6,
+  parameter real READY_NS      = 50.0,
+  parameter real PGM_EXIT_NS   = 40.0,
+  parameter int  BLANK_SEED    = 32'h0f1e_2d3c
 ) (
   input  logic [3:0] a,
   input  logic       re,
@@ -13,15 +16,17 @@ module otp128_model #(
   input  logic       pgm,
   input  logic       pstb,
   input  logic [7:0] d,
-  output logic [7:0] q
+  output logic [7:0] q,
+  output logic       rdy
 );
 
   localparam logic [1:0] BLANK      = 2'd0;
   localparam logic [1:0] BL_BROKEN  = 2'd1;
   localparam logic [1:0] BLB_BROKEN = 2'd2;
 
-  logic [1:0] side  [0:127];
-  real        ohms  [0:127];
+  logic [1:0] side        [0:127];
+  real        ohms        [0:127];
+  logic       blank_value [0:127];
 
   realtime rise_time;
   realtime fall_time;
@@ -30,6 +35,12 @@ module otp128_model #(
   logic    reading;
   logic    read_bad;
   int      timing_errors;
+  int      ignored_reads;
+
+  realtime ready_time = READY_NS;
+  realtime pgm_time   = -1.0e9;
+  int      wakes      = 0;
+  int      wake       = 0;
 
   // fuse map
   task automatic blank_all();
@@ -58,7 +69,7 @@ module otp128_model #(
     for (int column = 0; column < 8; column++) begin
       index = address * 8 + column;
       if (side[index] == BLANK)
-        word[column] = margin ? polarity : 1'bx;
+        word[column] = margin ? polarity : blank_value[index];
       else if (margin && ohms[index] > MARGIN_OHMS)
         word[column] = polarity;
       else
@@ -74,8 +85,51 @@ module otp128_model #(
       $display("otp128_model: %0t: %s", $realtime, message);
   endtask
 
+  // A blank bit has no differential, so a plain read resolves it by the offset that
+  // it meets at the sense amplifier. Each bit gets a fixed value from a seeded generator.
+  task automatic draw_blank_values(input int unsigned seed);
+    for (int i = 0; i < 128; i++) begin
+      seed = seed * 1664525 + 1013904223;
+      blank_value[i] = seed[31];
+    end
+  endtask
+
+  // Each wake-up of the not-ready state carries a new number, so that two scheduled
+  // close together still give two events.
+  task automatic wake_after(input real delay_ns);
+    wakes++;
+    wake <= #(delay_ns) wakes;
+  endtask
+
+  function automatic logic ready_now();
+    return $realtime > ready_time - 0.001 && pgm === 1'b0
+           && $realtime - pgm_time > PGM_EXIT_NS - 0.001;
+  endfunction
+
+  // A power cycle of the macro alone: Q comes up unknown and RDY stays low for ready_ns.
+  task automatic power_up(input real ready_ns);
+    q          = 'x;
+    reading    = 1'b0;
+    ready_time = $realtime + ready_ns;
+    rdy        = 1'b0;
+    wake_after(ready_ns);
+  endtask
+
+  always @(pgm) begin
+    pgm_time = $realtime;
+    rdy      = 1'b0;
+    wake_after(PGM_EXIT_NS);
+  end
+
+  always @(wake)
+    rdy = ready_now();
+
   initial begin
     blank_all();
+    draw_blank_values(BLANK_SEED);
+    ignored_reads = 0;
+    rdy           = 1'b0;
+    wake_after(READY_NS);
     q             = 'x;
     rise_time     = -1.0e9;
     fall_time     = -1.0e9;
@@ -97,8 +151,18 @@ module otp128_model #(
       timing_error("MRG or MPOL changed with RE high");
   end
 
-  // read start
+  // read start, ignored while RDY is low
   always @(posedge re) begin
+    if (rdy !== 1'b1) begin
+      ignored_reads++;
+      if (ignored_reads <= 10)
+        $display("otp128_model: %0t: read ignored, RDY low", $realtime);
+    end else begin
+      read_start();
+    end
+  end
+
+  task automatic read_start();
     rise_time = $realtime;
     reading   = 1'b1;
     read_bad  = 1'b0;
@@ -109,7 +173,7 @@ module otp128_model #(
       timing_error("MRG or MPOL changed too close to RE rising");
     if (pgm !== 1'b0 || pstb !== 1'b0)
       timing_error("read with PGM or PSTB not low");
-  end
+  endtask
 
   // Transport delay, so that a short precharge is not swallowed. A delayed edge
   // whose read has already ended or been replaced is ignored.
