@@ -44,5 +44,15 @@ class ParseCount(unittest.TestCase):
             run.parse_count("failures = 0\nfailures = 0\n", "failures")
 
 
+class Benches(unittest.TestCase):
+    def test_figures_distinct(self):
+        figures = [figure for _, _, _, figure in run.BENCHES]
+        self.assertEqual(len(figures), len(set(figures)))
+
+    def test_controller_figures(self):
+        figures = {figure for _, _, _, figure in run.BENCHES}
+        self.assertLessEqual({"controller_failures", "controller_unknown_outputs"}, figures)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the sequencer's Icarus benches and print failures and unknown_outputs."""
+"""Run the sequencer's and the controller's Icarus benches and print their failure and unknown-output counts."""
 
 import os
 import re
@@ -9,12 +9,15 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 
-SOURCES = ["rtl/otp128_model.sv", "rtl/otp_margin_seq.sv"]
-INCLUDES = ["rtl/tb/sequencer_dut.svh"]
+SOURCES = ["rtl/otp128_model.sv", "rtl/otp_margin_seq.sv", "rtl/otp_ctrl.sv"]
+INCLUDES = ["rtl/tb/sequencer_dut.svh", "rtl/tb/ctrl_dut.svh"]
 
+# top, source, count in its log, figure printed
 BENCHES = [
-    ("otp_margin_seq_tb", "rtl/tb/otp_margin_seq_tb.sv", "failures"),
-    ("otp_margin_seq_reset_tb", "rtl/tb/otp_margin_seq_reset_tb.sv", "unknown_outputs"),
+    ("otp_margin_seq_tb", "rtl/tb/otp_margin_seq_tb.sv", "failures", "failures"),
+    ("otp_margin_seq_reset_tb", "rtl/tb/otp_margin_seq_reset_tb.sv", "unknown_outputs", "unknown_outputs"),
+    ("otp_ctrl_tb", "rtl/tb/otp_ctrl_tb.sv", "failures", "controller_failures"),
+    ("otp_ctrl_reset_tb", "rtl/tb/otp_ctrl_reset_tb.sv", "unknown_outputs", "controller_unknown_outputs"),
 ]
 
 
@@ -53,17 +56,17 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    for path in SOURCES + INCLUDES + [bench for _, bench, _ in BENCHES]:
+    for path in SOURCES + INCLUDES + [bench for _, bench, _, _ in BENCHES]:
         if not os.path.isfile(os.path.join(ROOT, path)):
             raise BenchError(f"{path} is missing")
 
     figures = {}
-    for top, bench, figure in BENCHES:
+    for top, bench, count, figure in BENCHES:
         image = os.path.join(out, top + ".vvp")
         run(["iverilog", "-g2012", "-I", "rtl/tb", "-o", image, "-s", top] + SOURCES + [bench],
             os.path.join(out, top + ".compile.log"))
         text = run(["vvp", "-n", image], os.path.join(out, top + ".log"))
-        figures[figure] = parse_count(text, figure)
+        figures[figure] = parse_count(text, count)
 
     for figure, value in figures.items():
         print(f"{figure} = {value}")
