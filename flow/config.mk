@@ -1,11 +1,11 @@
-export DESIGN_NAME = otp_margin_seq
+export DESIGN_NAME = otp_ctrl
 export PLATFORM    = ihp-sg13g2
 
-SEQUENCER_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+OTP_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
-export VERILOG_FILES      = $(SEQUENCER_DIR)/../rtl/otp_margin_seq.sv
+export VERILOG_FILES      = $(OTP_FLOW_DIR)/../rtl/otp_ctrl.sv $(OTP_FLOW_DIR)/../rtl/otp_margin_seq.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(SEQUENCER_DIR)/constraint.sdc
+export SDC_FILE           = $(OTP_FLOW_DIR)/constraint.sdc
 
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
@@ -15,8 +15,8 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # tracks on the cell grid
-export MAKE_TRACKS   = $(SEQUENCER_DIR)/make_tracks.tcl
-export FASTROUTE_TCL = $(SEQUENCER_DIR)/fastroute.tcl
+export MAKE_TRACKS   = $(OTP_FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(OTP_FLOW_DIR)/fastroute.tcl
 
 # The Liberty fanout limit of 8 binds the clock tree too. At a buffer distance of
 # 100 um the root drove all 16 leaf buffers, because the block is smaller than that.

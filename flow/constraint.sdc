@@ -1,4 +1,4 @@
-current_design otp_margin_seq
+current_design otp_ctrl
 
 set clk_period 10.0
 create_clock -name clk -period $clk_period [get_ports clk]
@@ -10,3 +10,6 @@ set_load 0.015 [all_outputs]
 
 set_input_delay [expr {$clk_period * 0.2}] -clock clk [all_inputs -no_clocks]
 set_output_delay [expr {$clk_period * 0.2}] -clock clk [all_outputs]
+
+# RDY is asynchronous and enters through a two-stage synchroniser
+set_false_path -from [get_ports otp_rdy]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the routed sequencer from the flow's final GDS into doc/otp_margin_seq.png."""
+"""Draw the routed controller from the flow's final GDS into doc/otp_ctrl.png."""
 
 import os
 import sys
@@ -7,8 +7,8 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-GDS = os.path.join(ROOT, "build", "flow", "results", "ihp-sg13g2", "otp_margin_seq", "base", "6_final.gds")
-PNG = os.path.join(ROOT, "doc", "otp_margin_seq.png")
+GDS = os.path.join(ROOT, "build", "flow", "results", "ihp-sg13g2", "otp_ctrl", "base", "6_final.gds")
+PNG = os.path.join(ROOT, "doc", "otp_ctrl.png")
 
 
 def main():

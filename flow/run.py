@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Take the margin-test sequencer through the stock flow and print its routing and slack figures."""
+"""Take the power-on load controller and its sequencer through the stock flow and print its routing and slack figures."""
 
 import math
 import os
@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-DESIGN = "otp_margin_seq"
+DESIGN = "otp_ctrl"
 PLATFORM = "ihp-sg13g2"
 
 CORNER_LIBS = {
