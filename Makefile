@@ -69,11 +69,11 @@ model: $(SETUP) layout
 	$(PYTHON) doc/plots.py model $(addprefix build/model/,$(MODEL_CORNERS)) || status=1; \
 	exit $$status
 
-# the margin-test sequencer's testbench and reset test in Icarus
+# the sequencer's and the controller's testbenches and reset tests in Icarus
 sequencer:
 	$(PYTHON) rtl/tb/run.py
 
-# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+# the controller and its sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
 	$(PYTHON) flow/run.py
 

@@ -120,7 +120,11 @@ A repeated read of a row gives a larger differential than the first read of it a
 Verification
 ------------
 
-The behavioural model ``otp128_model`` stands in for the macro in simulation only. It holds a fuse map (for each bit, blank or the broken side and its resistance) and a margin threshold resistance of 1 MOhm in the testbench. A good bit reads its value in every mode. A weak bit (above the threshold) reads its value in a plain read and as MPOL forces in a margin read. A blank bit reads unknown (X) in a plain read and as MPOL forces in a margin read. Q is unknown from RE rising until 30 ns, the specification's access limit, have passed, so a sequencer that samples early reads X. The model also counts as timing errors a precharge shorter than 8 ns, MRG or MPOL changing less than 2 ns before RE rises or while RE is high, A changing while RE is high, RE falling before the access time, and a read with PGM or PSTB high.
+The behavioural model ``otp128_model`` stands in for the macro in simulation only. It holds a fuse map (for each bit, blank or the broken side and its resistance) and a margin threshold resistance of 1 MOhm in the testbench. A good bit reads its value in every mode. A weak bit (above the threshold) reads its value in a plain read and as MPOL forces in a margin read. A blank bit reads as MPOL forces in a margin read, and in a plain read it gives a fixed value of its own, drawn once from a fixed-seed generator (BLANK_SEED). Q is unknown at power-up and from RE rising until 30 ns, the specification's access limit, have passed, so a sequencer that samples early reads X. The model also counts as timing errors a precharge shorter than 8 ns, MRG or MPOL changing less than 2 ns before RE rises or while RE is high, A changing while RE is high, RE falling before the access time, and a read with PGM or PSTB high.
+
+A blank bit has no differential, so the sense amplifier resolves it by the offset that it meets, and a real blank bit reads the same value at every plain read unless that offset lies within the read noise. The model gave such a bit X until the power-on load controller came in. With X the controller's shadow register would hold unknown bits after a load, and its testbench could then compare only the programmed bits and its reset test could not count unknown outputs after a load. The sequencer's testbench compares the plain word on the programmed bits alone, so none of its checks changed.
+
+The model's RDY output is low from time zero for READY_NS (50 ns by default), while PGM is high or unknown, and for PGM_EXIT_NS (40 ns) after every change of PGM. A read started while RDY is low is ignored and Q keeps its value. The model counts such a read in ``ignored_reads`` and not as a timing error, so a testbench decides whether it fails. The task ``power_up`` models a power cycle of the macro alone: Q becomes unknown and RDY stays low for the time given. Neither time has been simulated at transistor level, because the macro's schematic has no RDY yet. The sequencer's testbench leaves RDY open and makes its first read 75 ns after time zero.
 
 The self-checking testbench runs four walks and prints ``failures = N``, where N counts every mismatch and every timing error of the model.
 
@@ -147,62 +151,19 @@ Each walk checks the address and the MRG and MPOL levels of all 48 reads in orde
 
 The reset test drives rst_n from unknown to low before the first clock edge, with start unknown and the model's Q unknown. It checks all 48 output bits once before the first edge, on three edges during reset and on ten edges after release, and prints ``unknown_outputs = N``, the number of output bits unknown at any check.
 
-``rtl/tb/run.py`` compiles both benches with Icarus Verilog and prints the two figures. It exits non-zero, so that no figure is printed, when Icarus is missing, a source file is missing, a compile or simulation fails, or a figure line is missing, repeated or not a count. Its parser has tests in ``tests/test_sequencer_run.py``.
+``rtl/tb/run.py`` compiles both benches, and the two of the power-on load controller, with Icarus Verilog and prints the four figures. It exits non-zero, so that no figure is printed, when Icarus is missing, a source file is missing, a compile or simulation fails, or a figure line is missing, repeated or not a count. Its parser has tests in ``tests/test_sequencer_run.py``.
 
 The planted logic fault ``tests/faults/sequencer_stops_at_14.patch`` ends the walk after address 14, and the testbench must then report failures.
 
 Flow
 ----
 
-``flow/run.py`` takes the sequencer through the kit's stock OpenROAD flow (``make -C $FLOW_HOME`` with ``DESIGN_CONFIG=flow/config.mk``), writing only under ``build/flow``, and then times the final database itself. The flow's own ``make lvs`` fails as installed and is not called.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Setting
-     - Value
-     - Reason
-   * - SYNTH_HDL_FRONTEND
-     - slang
-     - SystemVerilog source
-   * - CORE_UTILIZATION, PLACE_DENSITY
-     - 30 %, 0.60
-     -
-   * - CORNERS
-     - slow fast
-     - Repair at both corners with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-   * - HOLD_SLACK_MARGIN
-     - 0.1 ns
-     - Margin for the 5 % derate, which the flow does not apply
-   * - MAKE_TRACKS
-     - 0.48 um in x and 0.42 um in y, Metal1 to Metal5
-     - Tracks on the cell grid
-   * - FASTROUTE_TCL
-     - layer adjustment 0.3, Metal2 to Metal5
-     -
-   * - CTS_CLUSTER_SIZE
-     - 8
-     - Liberty fanout limit of 8
-   * - CTS_BUF_DISTANCE
-     - 20 um
-     - At 100 um the root buffer drove all 16 leaf buffers, past the fanout limit, because the block is smaller than that distance
-   * - FILL_CELLS
-     - sg13g2_fill_1, sg13g2_fill_2
-     - No decap cells
-   * - NUM_CORES
-     - 2
-     -
-
-The constraints give a 10 ns clock with 0.1 ns of uncertainty, input and output delays of 2 ns (20 % of the period), inputs driven by sg13g2_buf_2 and a 15 fF load on every output. The Q inputs arrive from the macro long before the sampling edge, so the 2 ns input delay on them is conservative.
-
-After the flow, the script opens ``6_final.odb`` once for each corner with that corner's Liberty alone, extracts the parasitics with the platform's OpenRCX rules, applies a 5 % derate (0.95 early and 1.05 late, on cell and net delays) and reports the worst setup and hold slack with a propagated clock. It prints ``route_violations``, counted in the detailed router's report and required to agree with the last count in its log, and ``setup_slack_ns`` and ``hold_slack_ns``, each the worst of the two corners. It exits non-zero when a stage fails, a report or a result is missing, or a figure cannot be parsed. Its parsers have tests in ``tests/test_flow_run.py``.
-
-The routed layout is drawn into ``doc/otp_margin_seq.png`` from the final GDS by ``flow/picture.py``, run with the Python that has the KLayout module (``$PYTHON_EXE``) after the flow.
+The sequencer goes through the kit's stock OpenROAD flow inside the power-on load controller, whose document gives the flow's settings and figures (Power-on load controller, section Flow).
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/otp128.toml sequencer --corner tt`` and ``signoff sim signoff/otp128.toml flow --corner tt``. Neither bench depends on the corner name, since the flow times its own two Liberty corners.
+The figures below come from ``signoff sim signoff/otp128.toml sequencer --corner tt``, with the macro model that has RDY. The bench does not depend on the corner name.
 
 .. list-table::
    :header-rows: 1
@@ -219,37 +180,10 @@ The figures below come from ``signoff sim signoff/otp128.toml sequencer --corner
      - 0
      - 0
      - sequencer, reset test
-   * - flow.route_violations
-     - 0
-     - 0
-     - flow, detailed router
-   * - flow.setup_slack_ns
-     - at least 0
-     - 6.527 ns (slow)
-     - flow, 5 % derate
-   * - flow.hold_slack_ns
-     - at least 0
-     - 0.083 ns (fast)
-     - flow, 5 % derate
 
-.. list-table::
-   :header-rows: 1
+The sequencer bench, which now also runs the controller's two benches, took 1.2 s of wall time and 1.9 s of CPU time.
 
-   * - Corner of the flow run
-     - Setup slack
-     - Hold slack
-   * - slow (1.08 V, 125 C)
-     - 6.527 ns
-     - 0.352 ns
-   * - fast (1.32 V, -40 C)
-     - 7.309 ns
-     - 0.083 ns
-
-The worst hold path runs from the difference register into report_bits at the fast corner, and the hold margin that the flow repairs to is used up mostly by the derate and the 0.1 ns uncertainty. Synthesis gives 368 cells with 6840 um2 of cell area, 75 of them flip-flops, on a die of 186 by 186 um. Neither timing run reports a slew, capacitance or fanout violator.
-
-The sequencer bench took 0.9 s of wall time and 1.5 s of CPU time. The flow, with both timing runs, took 102 s of wall time and 127 s of CPU time under ``signoff sim`` on this machine.
-
-The planted fault was applied to a scratch copy of the project and the sequencer bench was run there, which gave ``failures = 21``: each walk took 240 cycles and made 45 reads, and address 15 was never reported. Further changes to the sequencer were each simulated once on a scratch copy with the same testbench, outside CI:
+The planted fault was applied to a scratch copy of the project and the sequencer bench was run there, which gave ``failures = 21``, both before and after RDY came into the model: each walk took 240 cycles and made 45 reads, and address 15 was never reported. Further changes to the sequencer were each simulated once on a scratch copy with the same testbench, outside CI:
 
 .. list-table::
    :header-rows: 1

@@ -49,6 +49,8 @@ Every figure below comes from the CI run of `signoff run` recorded under Use, an
 | Worst setup slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | flow | 6.527 | | | | | met, at the slow corner |
 | Worst hold slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | flow | 0.083 | | | | | met, at the fast corner |
 
+The flow rows above are those of the sequencer alone, which the flow took before the power-on load controller came in. The controller's two rows and the flow's figures with the controller have not been through a CI run yet. Their single-bench runs are given in the controller's own document (Power-on load controller, section Results).
+
 At ff_hot and fs_cold VDD is itself 1.32 V, and ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail (the VBL-good latch as it resolves, the hold net, the program driver's gate enables). Three changes to the circuit that lowered the figure from 1.58 V are recorded in the design notes.
 
 The project's own rows cover the supply-order faults in program mode, the read back after it, the programmed fuses that each bench reaches, and the margin read of one column.
@@ -159,6 +161,7 @@ The column read at ss_cold_fastrc first gave 58.3 mV, because VWELL stayed below
 | PSTB | in | VDD | Selects the addressed row for programming, changed only while VPP equals VDD. It rises at least 30 ns after PGM and 40 ns before VPP starts to rise. |
 | D[7:0] | in | VDD | Program data. D=1 breaks the BL fuse of its column and D=0 the BLB fuse. |
 | Q[7:0] | out | VDD | Read data, held until the next read. Q=1 when the BL side discharges. |
+| RDY | out | VDD | Ready, high once the isolation is on and hold and the power-up bitline reset are low. A read started while it is low is ignored. So far in the behavioural model only. |
 | VDD | supply | 1.08 to 1.32 V | Core supply |
 | VPP | supply | VDD or 3.6 V | Tied to VDD in read. In program mode the tester's ramp from VDD to 3.6 V and back is the program pulse. |
 | VBL | supply | VDD or 1.8 V | Tied to VDD in read, 1.8 V in program mode |
@@ -188,8 +191,8 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | margin_column | sf_hot, nominal and 8 mismatch samples | the same column, a 500 kOhm and a 2 MOhm bit each broken on BL and then on BLB, read with MPOL=0 and then MPOL=1 |
 | imbalance | every corner | the same column, a 500 kOhm bit on either side, read plain, with MPOL=0, with MPOL=1 and plain again |
 | model | every corner, command bench | the yield model's parameters from block simulations (otp_cell and otp_iso sweeps, the timing transient, the bitline capacitance and kick, the sense amplifier's offset sensitivities and noise), against five reads of the extracted column at 100 kOhm to 2 MOhm, by `benches/model.py` |
-| sequencer | one run, no corner | four walks of the 16 addresses around a behavioural model of the macro in Icarus (mixed, all flagged, none flagged, mixed after reset) and a reset test, by `rtl/tb/run.py` |
-| flow | one run, no corner | the sequencer through the kit's stock OpenROAD flow, the routed database then timed at the slow and fast Liberty corners with a 5 % derate, by `flow/run.py` |
+| sequencer | one run, no corner | four walks of the 16 addresses around a behavioural model of the macro in Icarus (mixed, all flagged, none flagged, mixed after reset) and a reset test, then five loads and walks of the power-on load controller (power-up, reset in the middle of the load, late RDY, one weak bit, one blank bit) and its reset test, by `rtl/tb/run.py` |
+| flow | one run, no corner | the power-on load controller, with the sequencer inside it, through the kit's stock OpenROAD flow, the routed database then timed at the slow and fast Liberty corners with a 5 % derate, by `flow/run.py` |
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up figure applies to it. The nearest are the replica's trip detector, an inverter on the slowly falling dummy bitline, and the clocked VBL-good comparator. Both are open loop and are reset at every cycle.
 
@@ -199,7 +202,7 @@ The planted circuit fault, `tests/faults/mpol_same_side.patch`, wires the margin
 
 The yield model (`model/otp_model.py`) is described in `doc/model.rst`. Its bench takes every parameter from block simulations at the corner, with otp_cell, otp_iso and otp_sense from their schematics, and the extracted column's reads feed none of them. The planted model fault, `tests/faults/iso_nmos_gate.patch`, wires the isolation nMOS gates of the otp_iso schematic to ISOB, so the model's isolation sweep loses the nMOS while the extracted column keeps it, and `model_agreement` must fail.
 
-The margin-test sequencer, its behavioural model of the macro, its testbench, reset test and flow are described in `doc/sequencer.rst`. The planted logic fault, `tests/faults/sequencer_stops_at_14.patch`, ends the walk after address 14, and the sequencer bench must then report failures.
+The margin-test sequencer, its behavioural model of the macro, its testbench and reset test are described in `doc/sequencer.rst`. The planted logic fault, `tests/faults/sequencer_stops_at_14.patch`, ends the walk after address 14, and the sequencer bench must then report failures. The power-on load controller, its testbench, reset test and flow are described in its own document (Power-on load controller). Its planted fault, `tests/faults/valid_one_word_early.patch`, raises valid with RE of the last word's read, before that word is sampled, and the controller's testbench must then report failures.
 
 The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. `make layout` builds the GDS, and `make check` builds it before sign-off.
 
@@ -238,8 +241,8 @@ Other targets, all outside CI:
 | Target | Content |
 |---|---|
 | `make model` | the model bench at the five corners, two at a time, then the read-error and flag rates against fuse resistance and the model's plots |
-| `make sequencer` | the sequencer's testbench and reset test |
-| `make flow` | the sequencer through the stock flow, with its slack and violations |
+| `make sequencer` | the sequencer's and the controller's testbenches and reset tests |
+| `make flow` | the controller, with the sequencer inside it, through the stock flow, with its slack and violations |
 | `make datasheet` | the results part of `doc/datasheet.md` and its plots, from the last `signoff run` of each configuration (`COMMIT=...` and `RUN="..."` name what the runs were made from) |
 | `make crossings` | the crossing runs |
 | `make picture` | the picture of the drawn column |

@@ -43,6 +43,7 @@ The drawn column's own configuration uses tt, ss_cold and ff_hot. One crossing o
 | PSTB | in | VDD | Selects the addressed row for programming. It may change only while VPP equals VDD. |
 | D[7:0] | in | VDD | Program data. D=1 breaks the BL fuse of its column and D=0 the BLB fuse. |
 | Q[7:0] | out | VDD | Read data, held from the end of one read until the next. Q=1 when the BL side discharges. |
+| RDY | out | VDD | Ready, high once the isolation is on and hold and the power-up bitline reset are low. It is low for a time after power-up, while PGM is high and for a time after PGM falls. A read started while RDY is low is ignored, and Q keeps its value. |
 | VDD | supply | 1.08 to 1.32 V | Core supply |
 | VPP | supply | VDD or 3.6 V | Select and fuse-gate supply. The tester's ramp of VPP is the program pulse. |
 | VBL | supply | VDD or 1.8 V | Bitline supply in program mode |
@@ -59,7 +60,7 @@ The drawn column's own configuration uses tt, ss_cold and ff_hot. One crossing o
 
 ## Read
 
-The address and MRG and MPOL are applied with or before the rising edge of RE. On that edge the precharge releases, and after two short delays the row enable raises SL of the addressed row. Each select then acts as a source follower, so a broken fuse draws a nearly constant current from its bitline while the unbroken side stays near VDD. The replica column fires sense enable (SE) when its dummy bitline falls to an inverter threshold, the sense amplifier resolves the differential at its inputs (SBL and SBLB), and the output latch drives Q. SL falls once Q is latched, so neither the fuse current nor the bitline restore grows with the width of the RE pulse. Q keeps its value until the next read. RE low precharges the bitlines for the next read.
+The address and MRG and MPOL are applied with or before the rising edge of RE. On that edge the precharge releases, and after two short delays the row enable raises SL of the addressed row. Each select then acts as a source follower, so a broken fuse draws a nearly constant current from its bitline while the unbroken side stays near VDD. The replica column fires sense enable (SE) when its dummy bitline falls to an inverter threshold, the sense amplifier resolves the differential at its inputs (SBL and SBLB), and the output latch drives Q. SL falls once Q is latched, so neither the fuse current nor the bitline restore grows with the width of the RE pulse. Q keeps its value until the next read, and its latch powers up with an unknown value. RE low precharges the bitlines for the next read.
 
 Access time is measured from the 50% point of A and RE, which switch together, to the 50% point of the last Q bit. The inputs are driven through a kit buffer (sg13g2_buf_2) from sources with 100 ps edges, and each Q is loaded with a kit flip-flop's D pin and 10 fF of wire. In the read bench every Q bit toggles on every timed read, and a read in which any Q bit has no 50% crossing fails the figure.
 
@@ -140,7 +141,28 @@ The margin-test sequencer (`rtl/otp_margin_seq.sv`, synthesisable SystemVerilog)
 | report_word | out | 8 | Plain-read word of the address. A blank bit in it has no defined value. |
 | flag_count | out | 8 | Flagged bits of the walk, 0 to 128, cleared by start |
 
-RE is held for READ_CYCLES clock cycles (4 by default, 40 ns) and Q is sampled on the edge that lowers it, so the macro has 40 ns against its 30 ns access limit. RE is low for PRECHARGE_CYCLES (1, 10 ns) between the reads of one address and for two cycles between addresses, against the 8 ns of precharge that the read benches give. One address takes 16 cycles and a walk 256 cycles (2.56 us). The sequencer's testbench, reset test and its run through the kit's stock OpenROAD flow are described in its own document (Margin-test sequencer, sections Verification and Flow). Its rows are under Results.
+RE is held for READ_CYCLES clock cycles (4 by default, 40 ns) and Q is sampled on the edge that lowers it, so the macro has 40 ns against its 30 ns access limit. RE is low for PRECHARGE_CYCLES (1, 10 ns) between the reads of one address and for two cycles between addresses, against the 8 ns of precharge that the read benches give. One address takes 16 cycles and a walk 256 cycles (2.56 us). The sequencer's testbench and reset test are described in its own document (Margin-test sequencer, section Verification), and it goes through the kit's stock OpenROAD flow inside the power-on load controller. Its rows are under Results.
+
+## Power-on load
+
+The power-on load controller (`rtl/otp_ctrl.sv`, synthesisable SystemVerilog) owns the macro's read pins. After reset it waits for RDY, reads the 16 words in address order with plain reads and holds them in a 128-bit shadow register, whose bits the lane trim and the chip ID take as wires. It then raises valid. On margin_start it runs the sequencer's margin walk, which it contains, and a flagged bit raises weak_found. The shadow register and valid are not changed by a walk. Its design, testbench and flow are described in its own document (Power-on load controller).
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 100 MHz clock |
+| rst_n | in | 1 | Asynchronous reset, active low. Every output is 0 while it is asserted, and its release starts a new load. |
+| shadow | out | 128 | Shadow register. Word n is shadow[8n+7:8n]. |
+| valid | out | 1 | Raised when word 15 is loaded, held until reset |
+| margin_start | in | 1 | Starts a margin walk when sampled high while valid is high and margin_busy is low |
+| margin_busy, margin_done | out | 1 each | The walk's busy and done |
+| report_valid, report_address, report_bits, report_word, flag_count | out | 1, 4, 8, 8, 8 | The walk's reports and flag count, as the sequencer gives them |
+| weak_found | out | 1 | Raised after the first report of a walk, held until reset |
+| otp_a, otp_re, otp_mrg, otp_mpol | out | 4, 1, 1, 1 | Macro A, RE, MRG and MPOL |
+| otp_pgm, otp_pstb, otp_d | out | 1, 1, 8 | Macro PGM, PSTB and D, tied low |
+| otp_q | in | 8 | Macro Q |
+| otp_rdy | in | 1 | Macro RDY, through a two-stage synchroniser |
+
+The load uses the sequencer's read timing, 5 cycles (50 ns) a word. valid rises on the 83rd rising clock edge after the later of reset release and RDY rising: 2 cycles of synchroniser, 1 wait cycle and 80 cycles of load, which is 820 to 830 ns at 100 MHz and at most 840 ns when the synchroniser takes RDY a cycle late. From power-up the time to valid is the macro's not-ready time plus at most 840 ns. The not-ready time has not been simulated at transistor level, because the macro's schematic does not have RDY yet. The behavioural model takes 50 ns, which gives at most 890 ns.
 
 ## Results
 
