@@ -106,7 +106,7 @@ module otp128_model #(
            && $realtime - pgm_time > PGM_EXIT_NS - 0.001;
   endfunction
 
-  // A power cycle of the macro alone: Q comes up unknown and RDY stays low for ready_ns.
+  // power cycle of the macro alone, with Q unknown and RDY low for ready_ns
   task automatic power_up(input real ready_ns);
     q          = 'x;
     reading    = 1'b0;
