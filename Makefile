@@ -5,7 +5,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SETUP := build/setup.done
 
-.PHONY: all setup patterns test read layout picture crossings model sequencer flow datasheet check signoff pending clean
+.PHONY: all setup patterns test read layout picture crossings model ladder sequencer flow datasheet check signoff pending clean
 
 all: check
 

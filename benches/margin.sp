@@ -1,4 +1,4 @@
-* otp128 margin read: four 500 kOhm and four 2 MOhm bits, MPOL=0 then MPOL=1
+* otp128 margin read: four 500 kOhm and four 2 MOhm bits, in the documented order of a plain read, MPOL=0 and MPOL=1
 .include macro.inc
 .include patterns/margin.inc
 .include read_drive.inc
@@ -30,8 +30,8 @@ let dif7 = v(xdut.xcol7.sblb) - v(xdut.xcol7.sbl)
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply / 2
 
-* margin reads of one word, MPOL=0 then MPOL=1
-foreach k 1 2
+* a plain read of the word, then its margin reads, MPOL=0 then MPOL=1
+foreach k 1 2 3
   meas tran fall$k when v(re)=$&half fall=$k
   meas tran se$k when v(xdut.se)=$&half rise=$k
   let sample = fall$k + 5n
@@ -48,17 +48,21 @@ let flagged = 0
 let errors = 0
 let gapgood = 1
 let gapsoft = 1
+let goodbl = 1
+let goodblb = 1
+let softbl = 1
+let softblb = 1
 foreach b 0 1 2 3 4 5 6 7
   meas tran e$b find v(exp$b) at=$&sample
   meas tran o$b find v(ohm$b) at=$&sample
-  let differ = abs(q1$b - q2$b)
+  let differ = abs(q2$b - q3$b)
   let flag = 0
   if differ > half
     let flag = 1
   end
 
   * the read whose kick works against the bit: MPOL=0 for a 1, MPOL=1 for a 0
-  let against = e$b * d1$b - (1 - e$b) * d2$b
+  let against = e$b * d2$b - (1 - e$b) * d3$b
   if o$b > 4 & o$b < 6
     if flag > 0.5
       let flagged = flagged + 1
@@ -69,6 +73,12 @@ foreach b 0 1 2 3 4 5 6 7
     if against < gapgood
       let gapgood = against
     end
+    if e$b > 0.5 & against < goodbl
+      let goodbl = against
+    end
+    if e$b < 0.5 & against < goodblb
+      let goodblb = against
+    end
   end
   if o$b > 19 & o$b < 21
     if flag < 0.5
@@ -77,7 +87,21 @@ foreach b 0 1 2 3 4 5 6 7
     if -against < gapsoft
       let gapsoft = -against
     end
+    if e$b > 0.5 & -against < softbl
+      let softbl = -against
+    end
+    if e$b < 0.5 & -against < softblb
+      let softblb = -against
+    end
   end
+end
+
+* one threshold for both sides: the BL-side and BLB-side gaps at each resistance
+let sidegood = abs(goodbl - goodblb) * 1e3
+let sidesoft = abs(softbl - softblb) * 1e3
+let side_gap_diff_mv = sidegood
+if sidesoft > sidegood
+  let side_gap_diff_mv = sidesoft
 end
 
 let gap_500k_mv = gapgood * 1e3
@@ -87,6 +111,9 @@ echo "flagged_500k = $&flagged"
 echo "gap_500k_mv = $&gap_500k_mv"
 echo "gap_2m_mv = $&gap_2m_mv"
 echo "bit_errors_500k = $&errors"
+echo "side_gap_diff_500k_mv = $&sidegood"
+echo "side_gap_diff_2m_mv = $&sidesoft"
+echo "side_gap_diff_mv = $&side_gap_diff_mv"
 
 * with measures in the netlist, batch mode runs the whole transient again after this block
 quit

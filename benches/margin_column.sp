@@ -1,11 +1,12 @@
-* otp128 column margin read: 500 kOhm and 2 MOhm bits on either side, MPOL=0 then MPOL=1
+* otp128 column margin read: 500 kOhm and 2 MOhm bits on either side, read plain, with MPOL=0 and with MPOL=1
 .include column.inc
 
 .param tstart=40n tcycle=50n tstrobe=35n tedge=100p
 
-* two margin reads in the tester's order, MPOL set up halfway through the precharge
-vmrg mrg_src 0 {vdd}
-vmpol mpol_src 0 pwl(0 0 82.45n 0 82.55n {vdd})
+* the documented order: a plain read, then MPOL=0 and MPOL=1, each set up halfway
+* through the precharge before its read
+vmrg mrg_src 0 pwl(0 0 82.45n 0 82.55n {vdd})
+vmpol mpol_src 0 pwl(0 0 132.45n 0 132.55n {vdd})
 
 .include column_fuses.inc
 
@@ -35,12 +36,12 @@ foreach ohms 5e5 2e6
       alterparam rowsblb = 1e15
     end
     reset
-    tran 0.2n 140n
+    tran 0.2n 190n
 
     let supply = v(vdd)[length(v(vdd)) - 1]
     let half = supply / 2
     let dif = v(xcol.sblb) - v(xcol.sbl)
-    foreach k 1 2
+    foreach k 1 2 3
       meas tran fall$k when v(re)=$&half fall=$k
       meas tran se$k when v(se)=$&half rise=$k
       let sample = fall$k + 5n
@@ -49,14 +50,14 @@ foreach ohms 5e5 2e6
       meas tran d$k find dif at=$&at
     end
 
-    * flagged when the two reads differ
+    * flagged when the two margin reads differ
     let flag = 0
-    if abs(q1 - q2) > half
+    if abs(q2 - q3) > half
       let flag = 1
     end
 
     * the read whose kick works against the bit: MPOL=0 for a 1, MPOL=1 for a 0
-    let against = $data * d1 - (1 - $data) * d2
+    let against = $data * d2 - (1 - $data) * d3
     if $ohms < 1e6
       let flagged = $flagged + flag
       set flagged = "$&flagged"

@@ -499,6 +499,7 @@ def main():
         decks = {f"offset{part}": offset_deck(vdd, sense_lines, devices[part::OFFSET_PARTS], part)
                  for part in range(OFFSET_PARTS)}
         decks["timing"] = BENCHES / "model_timing.sp"
+        decks["repeat"] = BENCHES / "model_repeat.sp"
         for ohms in AGREEMENT_OHMS:
             decks[f"column_{ohms:.0f}"] = (BENCHES / "model_column.sp", {"rbl": f"{ohms:g}"})
         decks.update({"cbl": (BENCHES / "model_cbl.sp", {"iramp": f"{RAMP_A:g}"}), "cell": cell_deck(vdd),
@@ -536,6 +537,8 @@ def main():
         values.update({"time_s": sl["time"], "select_line_v": sl["v(sl0)"],
                        "t_preb_s": printed(timing, "t_preb_s"), "t_se_s": printed(timing, "t_se_s"),
                        "fg_ohm": printed(timing, "fg_ohm")})
+        values["repeat_shift0_v"] = printed(logs["repeat"], "repeat_shift0_v")
+        values["repeat_shift1_v"] = printed(logs["repeat"], "repeat_shift1_v")
         delay = values["t_se_s"] - printed(timing, "t_kick_s")
         kicks = table(folder / "cbl.txt")
         values["imbalance0_v"] = kick_imbalance(kicks["time"], kicks["sblb_d"], kicks["sbl_d"], kicks["kick0_d"],
@@ -589,6 +592,9 @@ def main():
     print(f"imbalance0_mv = {values['imbalance0_v'] * 1e3:.2f}")
     print(f"imbalance1_mv = {values['imbalance1_v'] * 1e3:.2f}")
     print(f"fg_ohm = {values['fg_ohm']:.1f}")
+    print(f"repeat_shift0_mv = {values['repeat_shift0_v'] * 1e3:.2f}")
+    print(f"repeat_shift1_mv = {values['repeat_shift1_v'] * 1e3:.2f}")
+    print(f"half_flag_kohm = {otp_model.threshold_ohm(parameters) / 1e3:.0f}")
     print(f"dv_error_pct = {error:.2f}")
     return 0
 

@@ -82,6 +82,15 @@ foreach k 1 2 3 4
   end
 end
 
+* FG of row 3 in read 4, where seven 100 kOhm fuses and one 500 kOhm fuse return their
+* current through its pull-downs, against V_N on the 500 kOhm fuse
+let from = rise4
+let to = fall4
+meas tran fgpeak max v(xdut.fg3) from=$&from to=$&to
+meas tran vnpeak max v(xdut.xcol7.xr3_fblb) from=$&from to=$&to
+let fg_rise_pct = 100 * fgpeak / vnpeak
+echo "fg_rise_pct = $&fg_rise_pct"
+
 * SL of row 1 within 1% of VDD
 let slhigh = 0.99 * supply
 meas tran slup when v(xdut.sl1)=$&slhigh rise=1

@@ -17,7 +17,15 @@ xpgmhb pgmhb pgmh vdd vss sg13g2_inv_1
 
 * inputs that program mode latches while VPP is high
 xinen inen vpphigh pgmh vdd vss otp_nand2
-xpstbh pstbh pstb vpplow pgmh vdd vss sg13g2_dlhrq_1
+* The strobe latch is built of keeper gates, because the kit latch's inner node was
+* kicked 85 mV past VDD when PSTB changed in program mode. It clears while pgmh is low.
+xpstbn pstbn pstb vdd vss sg13g2_inv_1
+xpstbset pstbset pstb vpplow vdd vss otp_nand2
+xpstbkeep pstbkeep pstbn vpplow vdd vss otp_nand2
+xpstbmode pstbmode pstbkeep pgmh vdd vss otp_nand2
+xpstbmodeb pstbmodeb pstbmode vdd vss sg13g2_inv_1
+xpstbheld pstbheld pstbh pstbmodeb vdd vss otp_nand2
+xpstbh pstbh pstbset pstbheld vdd vss otp_nand2
 
 * mode
 * hold keeps the bitline side in program mode after PGM falls until VBL is back at

@@ -46,6 +46,8 @@ class Parameters:
     noise_v: float
     imbalance0_v: float
     imbalance1_v: float
+    repeat_shift0_v: float
+    repeat_shift1_v: float
 
 
 def load(path):
@@ -111,7 +113,8 @@ def check(parameters, source="parameters"):
     if not 0 <= parameters.coupling < 0.5:
         raise ModelError(f"{source}: coupling must lie between 0 and 0.5")
     for name in ("vdd", "t_preb_s", "t_se_s", "fg_ohm", "select_sigma_v", "offset_mean_v", "offset_sigma_v",
-                 "noise_v", "imbalance0_v", "imbalance1_v", "temp_c", "coupling"):
+                 "noise_v", "imbalance0_v", "imbalance1_v", "temp_c", "coupling", "repeat_shift0_v",
+                 "repeat_shift1_v"):
         value = getattr(parameters, name)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{source}: {name} must be a number")
@@ -296,12 +299,14 @@ def _read_one(level, noise):
 
 
 def flag_rate(parameters, r_ohm, side=None):
-    """Probability that margin mode flags a bit of resistance r_ohm.
+    """Probability that margin mode flags a bit of resistance r_ohm, read in the documented order.
 
-    Each margin read adds a kick: MPOL=0 lowers SBLB by imbalance0 and MPOL=1
-    lowers SBL by imbalance1. A bit is flagged when its two reads disagree. The
-    offset and the cell's mismatch are shared by both reads and integrated out,
-    while each read draws its own noise.
+    A plain read comes first, so the MPOL=0 read follows one read of the row and the
+    MPOL=1 read follows two, and each has a larger differential than a first read by
+    repeat_shift0 and repeat_shift1. Each margin read adds a kick: MPOL=0 lowers SBLB
+    by imbalance0 and MPOL=1 lowers SBL by imbalance1. A bit is flagged when its two
+    reads disagree. The offset and the cell's mismatch are shared by both reads and
+    integrated out, while each read draws its own noise.
     """
     p = parameters
     r = numpy.atleast_1d(numpy.asarray(r_ohm, dtype=float))
@@ -313,9 +318,9 @@ def flag_rate(parameters, r_ohm, side=None):
     for name, sign in (("bl", 1.0), ("blb", -1.0)):
         result = numpy.zeros(r.shape)
         for x, w in zip(nodes, weights):
-            level = sign * dv - p.offset_mean_v - shared * x
-            one0 = _read_one(level - p.imbalance0_v, p.noise_v)
-            one1 = _read_one(level + p.imbalance1_v, p.noise_v)
+            common = -p.offset_mean_v - shared * x
+            one0 = _read_one(sign * (dv + p.repeat_shift0_v) + common - p.imbalance0_v, p.noise_v)
+            one1 = _read_one(sign * (dv + p.repeat_shift1_v) + common + p.imbalance1_v, p.noise_v)
             result += w * (one0 * (1 - one1) + one1 * (1 - one0))
         rates[name] = result
     result = rates[side] if side else (rates["bl"] + rates["blb"]) / 2

@@ -38,7 +38,8 @@ def flat_parameters(current_a=1e-6, window_s=10e-9, bitline_f=25e-15, sense_f=25
         cap_grid_v=[0.0, 1.2], bitline_cap_f=[bitline_f, bitline_f], sense_cap_f=[sense_f, sense_f],
         coupling=0.0, time_s=[0.0, 100e-9], select_line_v=[vdd, vdd], t_preb_s=20e-9, t_se_s=20e-9 + window_s,
         fg_ohm=0.0, idle_rows=15, select_sigma_v=0.0, offset_mean_v=0.0, offset_sigma_v=offset_sigma_v,
-        noise_v=0.5e-3, imbalance0_v=0.075, imbalance1_v=0.075)
+        noise_v=0.5e-3, imbalance0_v=0.075, imbalance1_v=0.075,
+        repeat_shift0_v=0.0, repeat_shift1_v=0.0)
 
 
 class Equations(unittest.TestCase):
@@ -93,6 +94,15 @@ class Equations(unittest.TestCase):
         parameters = flat_parameters(per_ohm=True)
         threshold = 0.4 / (0.075 * 50e-15 / 10e-9)
         self.assertAlmostEqual(otp_model.flag_rate(parameters, threshold), 0.5, delta=0.05)
+
+    def test_repeated_read_moves_the_threshold(self):
+        # both margin reads follow a read of the row, so dV plus the shift meets the imbalance
+        parameters = flat_parameters(per_ohm=True)
+        parameters.repeat_shift0_v = parameters.repeat_shift1_v = 0.015
+        threshold = 0.4 / ((0.075 - 0.015) * 50e-15 / 10e-9)
+        self.assertAlmostEqual(otp_model.flag_rate(parameters, threshold), 0.5, delta=0.05)
+        self.assertLess(otp_model.flag_rate(parameters, 0.4 / (0.075 * 50e-15 / 10e-9)), 0.01)
+        self.assertAlmostEqual(otp_model.threshold_ohm(parameters), threshold, delta=0.05 * threshold)
 
     def test_normal_tail(self):
         self.assertAlmostEqual(otp_model.normal_tail(0.0), 0.5)

@@ -239,7 +239,8 @@
 .save v(xdut.xtiming.pgmd) v(xdut.xtiming.pgmd2) v(xdut.xtiming.pgmdrc) v(xdut.xtiming.pgmhb) v(xdut.xtiming.pgmin) v(xdut.xtiming.pgmn)
 .save v(xdut.xtiming.pgmrc) v(xdut.xtiming.pidle) v(xdut.xtiming.preend) v(xdut.xtiming.preendn) v(xdut.xtiming.preerc) v(xdut.xtiming.prelc)
 .save v(xdut.xtiming.preld) v(xdut.xtiming.prelow) v(xdut.xtiming.prerst) v(xdut.xtiming.prog) v(xdut.xtiming.progb) v(xdut.xtiming.progd)
-.save v(xdut.xtiming.progdb) v(xdut.xtiming.progn) v(xdut.xtiming.progrc) v(xdut.xtiming.progrcn) v(xdut.xtiming.pstbh) v(xdut.xtiming.read)
+.save v(xdut.xtiming.progdb) v(xdut.xtiming.progn) v(xdut.xtiming.progrc) v(xdut.xtiming.progrcn) v(xdut.xtiming.pstbh) v(xdut.xtiming.pstbheld)
+.save v(xdut.xtiming.pstbkeep) v(xdut.xtiming.pstbmode) v(xdut.xtiming.pstbmodeb) v(xdut.xtiming.pstbn) v(xdut.xtiming.pstbset) v(xdut.xtiming.read)
 .save v(xdut.xtiming.readd) v(xdut.xtiming.readd1) v(xdut.xtiming.readn) v(xdut.xtiming.readyn) v(xdut.xtiming.repfg) v(xdut.xtiming.repsl)
 .save v(xdut.xtiming.rowpre) v(xdut.xtiming.rowprog) v(xdut.xtiming.rowprogn) v(xdut.xtiming.rowread) v(xdut.xtiming.rstd) v(xdut.xtiming.rstdb)
 .save v(xdut.xtiming.rstdnn) v(xdut.xtiming.rstdnpre) v(xdut.xtiming.rstoffn) v(xdut.xtiming.rstoffpre) v(xdut.xtiming.rstrc) v(xdut.xtiming.sepre)
@@ -259,24 +260,23 @@
 .save v(xdut.xtiming.xk1.net2) v(xdut.xtiming.xk1.net3) v(xdut.xtiming.xk1.net5) v(xdut.xtiming.xkeep.mid) v(xdut.xtiming.xlstiep.inb) v(xdut.xtiming.xlstiep.q)
 .save v(xdut.xtiming.xlstiep.qb) v(xdut.xtiming.xlstier.inb) v(xdut.xtiming.xlstier.q) v(xdut.xtiming.xlstier.qb) v(xdut.xtiming.xpgmh.mid) v(xdut.xtiming.xpgrowb.mid)
 .save v(xdut.xtiming.xppdb.mid) v(xdut.xtiming.xppn.mid) v(xdut.xtiming.xpreb.net1) v(xdut.xtiming.xpreend.net1) v(xdut.xtiming.xprelow.mid) v(xdut.xtiming.xprerst.net1)
-.save v(xdut.xtiming.xpstbh.db) v(xdut.xtiming.xpstbh.gate_b) v(xdut.xtiming.xpstbh.gate_bb) v(xdut.xtiming.xpstbh.net116) v(xdut.xtiming.xpstbh.net60) v(xdut.xtiming.xpstbh.net61)
-.save v(xdut.xtiming.xpstbh.net89) v(xdut.xtiming.xpstbh.net92) v(xdut.xtiming.xpstbh.qint) v(xdut.xtiming.xpstbh.qint_b) v(xdut.xtiming.xrdl.net1) v(xdut.xtiming.xrdly1.net1)
-.save v(xdut.xtiming.xrdly1.net2) v(xdut.xtiming.xrdly1.net3) v(xdut.xtiming.xrdly2.net1) v(xdut.xtiming.xrdly2.net2) v(xdut.xtiming.xrdly2.net3) v(xdut.xtiming.xreadn.mid)
-.save v(xdut.xtiming.xreadyn.mid) v(xdut.xtiming.xrep.dbl) v(xdut.xtiming.xrep.fuse) v(xdut.xtiming.xrep.low) v(xdut.xtiming.xrep.lowb) v(xdut.xtiming.xrep.xbit0.fbl)
-.save v(xdut.xtiming.xrep.xbit0.fblb) v(xdut.xtiming.xrep.xbit1.fbl) v(xdut.xtiming.xrep.xbit1.fblb) v(xdut.xtiming.xrep.xbit2.fbl) v(xdut.xtiming.xrep.xbit2.fblb) v(xdut.xtiming.xrep.xbit3.fbl)
-.save v(xdut.xtiming.xrep.xbit3.fblb) v(xdut.xtiming.xrep.xbit4.fbl) v(xdut.xtiming.xrep.xbit4.fblb) v(xdut.xtiming.xrep.xbit5.fbl) v(xdut.xtiming.xrep.xbit5.fblb) v(xdut.xtiming.xrep.xrow0.fbl)
-.save v(xdut.xtiming.xrep.xrow0.fblb) v(xdut.xtiming.xrep.xrow1.fbl) v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl) v(xdut.xtiming.xrep.xrow2.fblb) v(xdut.xtiming.xrep.xrow3.fbl)
-.save v(xdut.xtiming.xrep.xrow3.fblb) v(xdut.xtiming.xrepdrv.fgb) v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb) v(xdut.xtiming.xrepdrv.pgmhi) v(xdut.xtiming.xrepdrv.psel)
-.save v(xdut.xtiming.xrepdrv.pseln) v(xdut.xtiming.xrepdrv.rdb) v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.rsel) v(xdut.xtiming.xrepdrv.rseln) v(xdut.xtiming.xrepdrv.slrst)
-.save v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb) v(xdut.xtiming.xrepdrv.xfgb.mid) v(xdut.xtiming.xrepdrv.xlsfg.inb) v(xdut.xtiming.xrepdrv.xlsfg.q) v(xdut.xtiming.xrepdrv.xlsfg.qb)
-.save v(xdut.xtiming.xrepdrv.xlspg.inb) v(xdut.xtiming.xrepdrv.xlspg.q) v(xdut.xtiming.xrepdrv.xlspg.qb) v(xdut.xtiming.xrepdrv.xlssl.inb) v(xdut.xtiming.xrepdrv.xlssl.q) v(xdut.xtiming.xrepdrv.xlssl.qb)
-.save v(xdut.xtiming.xrepdrv.xpseln.mid) v(xdut.xtiming.xrepdrv.xrdb.mid) v(xdut.xtiming.xrepdrv.xrseln.mid) v(xdut.xtiming.xrepdrv.xslrst.mid) v(xdut.xtiming.xrepdrv.xspb.mid) v(xdut.xtiming.xrowen.net1)
-.save v(xdut.xtiming.xrowor.net2) v(xdut.xtiming.xrowor.net3) v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2) v(xdut.xtiming.xrowrd.net3) v(xdut.xtiming.xrstdnpre.mid)
-.save v(xdut.xtiming.xrstoffpre.mid) v(xdut.xtiming.xsdl.net1) v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2) v(xdut.xtiming.xsdly1.net3) v(xdut.xtiming.xsdly2.net1)
-.save v(xdut.xtiming.xsdly2.net2) v(xdut.xtiming.xsdly2.net3) v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2) v(xdut.xtiming.xsdly3.net3) v(xdut.xtiming.xse.net1)
-.save v(xdut.xtiming.xseand.net2) v(xdut.xtiming.xseand.net4) v(xdut.xtiming.xseqb.mid) v(xdut.xtiming.xseqok.mid) v(xdut.xtiming.xstrdnpre.mid) v(xdut.xtiming.xstroffpre.mid)
-.save v(xdut.xtiming.xupokb.mid) v(xdut.xtiming.xvpp.enb) v(xdut.xtiming.xvpp.enhi) v(xdut.xtiming.xvpp.mirror) v(xdut.xtiming.xvpp.near) v(xdut.xtiming.xvpp.settled)
-.save v(xdut.xtiming.xvpp.settlerc) v(xdut.xtiming.xvpp.side) v(xdut.xtiming.xvpp.tail) v(xdut.xtiming.xvpp.vddtap) v(xdut.xtiming.xvpp.vddtop) v(xdut.xtiming.xvpp.vpptap)
-.save v(xdut.xtiming.xvpp.vpptop) v(xdut.xtiming.xvpp.xenhi.inb) v(xdut.xtiming.xvpp.xenhi.q) v(xdut.xtiming.xvpp.xenhi.qb) v(xdut.xtiming.xvpp.xlow.net2) v(xdut.xtiming.xvpp.xlow.net4)
-.save v(xdut.xtiming.xvpp.xset.net1) v(xdut.xtiming.xwdl.net1) v(xdut.xtiming.xwearly.mid) v(xdut.xtiming.xwlateb.mid)
+.save v(xdut.xtiming.xpstbh.mid) v(xdut.xtiming.xpstbheld.mid) v(xdut.xtiming.xpstbkeep.mid) v(xdut.xtiming.xpstbmode.mid) v(xdut.xtiming.xpstbset.mid) v(xdut.xtiming.xrdl.net1)
+.save v(xdut.xtiming.xrdly1.net1) v(xdut.xtiming.xrdly1.net2) v(xdut.xtiming.xrdly1.net3) v(xdut.xtiming.xrdly2.net1) v(xdut.xtiming.xrdly2.net2) v(xdut.xtiming.xrdly2.net3)
+.save v(xdut.xtiming.xreadn.mid) v(xdut.xtiming.xreadyn.mid) v(xdut.xtiming.xrep.dbl) v(xdut.xtiming.xrep.fuse) v(xdut.xtiming.xrep.low) v(xdut.xtiming.xrep.lowb)
+.save v(xdut.xtiming.xrep.xbit0.fbl) v(xdut.xtiming.xrep.xbit0.fblb) v(xdut.xtiming.xrep.xbit1.fbl) v(xdut.xtiming.xrep.xbit1.fblb) v(xdut.xtiming.xrep.xbit2.fbl) v(xdut.xtiming.xrep.xbit2.fblb)
+.save v(xdut.xtiming.xrep.xbit3.fbl) v(xdut.xtiming.xrep.xbit3.fblb) v(xdut.xtiming.xrep.xbit4.fbl) v(xdut.xtiming.xrep.xbit4.fblb) v(xdut.xtiming.xrep.xbit5.fbl) v(xdut.xtiming.xrep.xbit5.fblb)
+.save v(xdut.xtiming.xrep.xrow0.fbl) v(xdut.xtiming.xrep.xrow0.fblb) v(xdut.xtiming.xrep.xrow1.fbl) v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl) v(xdut.xtiming.xrep.xrow2.fblb)
+.save v(xdut.xtiming.xrep.xrow3.fbl) v(xdut.xtiming.xrep.xrow3.fblb) v(xdut.xtiming.xrepdrv.fgb) v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb) v(xdut.xtiming.xrepdrv.pgmhi)
+.save v(xdut.xtiming.xrepdrv.psel) v(xdut.xtiming.xrepdrv.pseln) v(xdut.xtiming.xrepdrv.rdb) v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.rsel) v(xdut.xtiming.xrepdrv.rseln)
+.save v(xdut.xtiming.xrepdrv.slrst) v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb) v(xdut.xtiming.xrepdrv.xfgb.mid) v(xdut.xtiming.xrepdrv.xlsfg.inb) v(xdut.xtiming.xrepdrv.xlsfg.q)
+.save v(xdut.xtiming.xrepdrv.xlsfg.qb) v(xdut.xtiming.xrepdrv.xlspg.inb) v(xdut.xtiming.xrepdrv.xlspg.q) v(xdut.xtiming.xrepdrv.xlspg.qb) v(xdut.xtiming.xrepdrv.xlssl.inb) v(xdut.xtiming.xrepdrv.xlssl.q)
+.save v(xdut.xtiming.xrepdrv.xlssl.qb) v(xdut.xtiming.xrepdrv.xpseln.mid) v(xdut.xtiming.xrepdrv.xrdb.mid) v(xdut.xtiming.xrepdrv.xrseln.mid) v(xdut.xtiming.xrepdrv.xslrst.mid) v(xdut.xtiming.xrepdrv.xspb.mid)
+.save v(xdut.xtiming.xrowen.net1) v(xdut.xtiming.xrowor.net2) v(xdut.xtiming.xrowor.net3) v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2) v(xdut.xtiming.xrowrd.net3)
+.save v(xdut.xtiming.xrstdnpre.mid) v(xdut.xtiming.xrstoffpre.mid) v(xdut.xtiming.xsdl.net1) v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2) v(xdut.xtiming.xsdly1.net3)
+.save v(xdut.xtiming.xsdly2.net1) v(xdut.xtiming.xsdly2.net2) v(xdut.xtiming.xsdly2.net3) v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2) v(xdut.xtiming.xsdly3.net3)
+.save v(xdut.xtiming.xse.net1) v(xdut.xtiming.xseand.net2) v(xdut.xtiming.xseand.net4) v(xdut.xtiming.xseqb.mid) v(xdut.xtiming.xseqok.mid) v(xdut.xtiming.xstrdnpre.mid)
+.save v(xdut.xtiming.xstroffpre.mid) v(xdut.xtiming.xupokb.mid) v(xdut.xtiming.xvpp.enb) v(xdut.xtiming.xvpp.enhi) v(xdut.xtiming.xvpp.mirror) v(xdut.xtiming.xvpp.near)
+.save v(xdut.xtiming.xvpp.settled) v(xdut.xtiming.xvpp.settlerc) v(xdut.xtiming.xvpp.side) v(xdut.xtiming.xvpp.tail) v(xdut.xtiming.xvpp.vddtap) v(xdut.xtiming.xvpp.vddtop)
+.save v(xdut.xtiming.xvpp.vpptap) v(xdut.xtiming.xvpp.vpptop) v(xdut.xtiming.xvpp.xenhi.inb) v(xdut.xtiming.xvpp.xenhi.q) v(xdut.xtiming.xvpp.xenhi.qb) v(xdut.xtiming.xvpp.xlow.net2)
+.save v(xdut.xtiming.xvpp.xlow.net4) v(xdut.xtiming.xvpp.xset.net1) v(xdut.xtiming.xwdl.net1) v(xdut.xtiming.xwearly.mid) v(xdut.xtiming.xwlateb.mid)
 .save i(vdd) i(vpp) i(vbl)
