@@ -126,7 +126,7 @@ def xs(stripe):
 
 
 def tap(stripe, row):
-    # via1 on a source or drain stripe, with the stripe stretched to reach the track
+    # via1 on a stripe, stretched to the track
     x, y = xs(stripe), track(row)
     if y - 0.105 < stripe.bottom:
         rect("m1", stripe.left, y - 0.105, stripe.right, stripe.bottom)
@@ -172,7 +172,7 @@ def gate_bar(device, fingers, row, contacts):
 
 
 def bar_all(device, row, every=4):
-    # one bar over every finger, contacted above every few fingers
+    # one bar over every finger
     fingers = list(range(len(device.gates)))
     return gate_bar(device, fingers, row, [device.gates[index].center().x for index in fingers[::every]])
 
@@ -200,8 +200,7 @@ def nwell(x1, x2):
     rect("nwell", x1, 0, x2, HEIGHT)
 
 
-# logic units; each has its nMOS at the bottom rail and its pMOS at the top rail, and its output
-# at its right-hand end
+# logic units, with the output at the right-hand end
 
 
 def inverter(frame, n_w, p_w, net_in, net_out, hop=None, supply=None):
@@ -230,7 +229,7 @@ def inverter(frame, n_w, p_w, net_in, net_out, hop=None, supply=None):
 
 
 def nand(frame, net_a, net_b, net_y, hop=None):
-    # pull-down stack in one active (a next to the output), keeper beside it, pull-ups in one active
+    # stack (a next to the output), keeper, pull-ups
     n = frame.device("nmos", NAND_N_W * 2, LV_L, 4, 0.0, N_BOTTOM)
     keep = frame.device("pmos", KEEP_W, LV_L, 1, 2.96, P_BOTTOM)
     up = frame.device("pmos", NAND_P_W * 2, LV_L, 4, 3.98, LV_P_TOP - NAND_P_W / 2)
@@ -271,7 +270,7 @@ def nand(frame, net_a, net_b, net_y, hop=None):
     riser(net_b, x_b, [1, 4], cuts=[1, 4])
 
 
-# level shifter: latch nMOS pair in one active, output nMOS, then the pMOS in a VPP well
+# level shifter and pull-downs
 
 
 def level_shifter(x0, net_in, net_out, in_from):
@@ -291,8 +290,7 @@ def level_shifter(x0, net_in, net_out, in_from):
     wire("m2", 2, [tap(pair.stripes[1], 2), tap(cross.stripes[0], 2), x_qb_p])
     wire("m2", 3, [tap(pair.stripes[3], 3), tap(cross.stripes[2], 3)])
 
-    # inputs on the pair's two bars, in along track 4 from the input inverter's gate, inb from its
-    # output along track 1
+    # in from the input inverter's gate, inb from its output
     x_in = gate_bar(pair, [0, 1], 4, [pair.gates[0].center().x])[0]
     x_inb = gate_bar(pair, [2, 3], 4, [pair.gates[3].center().x])[0]
     wire("m2", 4, [in_from, x_in])
@@ -325,7 +323,7 @@ def level_shifter(x0, net_in, net_out, in_from):
 
 
 def hv_pulldown(x0, w, net_gate, net_drain):
-    # four fingers, sources on the rail, drains on metal2 track 2
+    # four-finger pull-down
     device = Frame(x0).device("nmosHV", w, HV_L, 4, 0.0, HV_N_BOTTOM)
     for stripe in device.stripes[0::2]:
         to_vss(stripe)
@@ -339,7 +337,7 @@ def hv_pulldown(x0, w, net_gate, net_drain):
 
 
 def read_pullup(x0, net_in, net_out):
-    # the lv half of the SL read path: hold-down nMOS and the 8 um pMOS from VDD
+    # lv half of the SL read path
     frame = Frame(x0)
     n = frame.device("nmos", READ_HOLD_W, LV_L, 1, 0.0, N_BOTTOM)
     p = frame.device("pmos", READ_P_W, LV_L, 8, 1.43, LV_P_TOP - READ_P_W / 8)
@@ -405,7 +403,7 @@ def band(x0):
 
 
 def fg_pulldowns(x0):
-    # two 30 um pull-downs, fgn on fgup and fgh on fgb, with gates on the top row
+    # fgn on fgup, fgh on fgb
     devices = []
     x = ptap(x0) + 0.21
     for net in ("fgup", "fgb"):
@@ -422,7 +420,7 @@ def fg_pulldowns(x0):
     return x - 0.21, devices
 
 
-# the logic, left to right; a mirrored unit has its pMOS on the left, so neighbours share wells
+# logic, left to right; mirrored units share wells with their neighbours
 WIDTH = {"inv": 2.24, "nand": 6.32, "read": 5.81}
 LOGIC = [
     ("inv", True, ("pgm", "pgmb")),
@@ -440,7 +438,7 @@ HOPS = {"pseln", "rseln", "rdb"}
 
 
 def logic(x):
-    # place first, so that an output can run straight into the next unit's input riser
+    # placed first, so that an output can hop into the next unit
     places, side, since_ptap = [], "p", 100.0
     for index, (kind, mirror, nets) in enumerate(LOGIC):
         left = "p" if mirror else "n"
@@ -488,7 +486,7 @@ def logic(x):
 
 
 def ls_block(x, net_in, net_out, pulldown=None, supply=None):
-    # well tie, the input inverter (lv, mirrored), a substrate tie, the level shifter and its pull-down
+    # well tie, input inverter, substrate tie, level shifter, pull-down
     ntap(x, P_BOTTOM, LV_P_TOP, to_rail=not supply)
     if supply:
         wire("m2", 4, [tie_pad(x), x + 0.51 + 0.15])
