@@ -276,3 +276,27 @@ Clock tree fanout on the kit's Liberty
 --------------------------------------
 
 The stock flow with a clock-tree buffer distance of 100 um gave one root buffer driving 16 leaf buffers, above the kit Liberty's fanout limit of 8 (``flow``). A buffer distance of 20 um with a cluster size of 8 keeps every clock buffer within the limit.
+
+Row driver routing at the logic's end
+-------------------------------------
+
+The first floorplan of the drawn row driver put the three level-shifter input inverters at the end of the logic. Nine nets then crossed from the logic into the high-voltage part, most of them with a riser within a few micrometres of the boundary. A Metal5 trunk reaches its riser through a Metal4 pad on the same track, so every Metal5 drop needs that Metal4 track free around it, and no assignment of the nets to the six Metal4 and six Metal5 tracks left room for every drop. Each input inverter now sits beside its level shifter and passes in and inb to it on Metal2. Six nets cross the boundary, and the two inverters under the VPP rail take VDD from a Metal4 trunk.
+
+Gate contact merged with a drain tap in Magic's extraction
+----------------------------------------------------------
+
+In the first LVS run of the drawn row driver, the a input of every otp_nand2 was shorted to its output (``signoff/rowdrv.toml``, lvs). The a gates were contacted above the output stripe, so the gate's via1 on track 1.855 lay straight above the stripe's via1 on track 1.445, 0.22 um apart. Magic's GDS input closes the gap between cuts of one layer up to 0.22 um, to read a via array as one contact, so the two cuts became one via joining the gate pad to the drain. The kit's DRC deck allows the spacing, and KLayout's own connectivity kept the two nets apart. Every gate contact now sits over a finger, 0.255 um or more off any stripe, or over a stripe with no tap on the next track.
+
+Output FG of the pull-up left open
+----------------------------------
+
+The next LVS run found the drains of fgp and fgn unmatched. Each device collected its drains on its own pair of Metal2 wires, and only the wires of fgh reached the FG exit. One pair of Metal2 wires now runs from fgp's first drain over fgn and fgh to the exit.
+
+Contact bars, Metal3 area and a missing substrate tie in the drawn row driver
+-------------------------------------------------------------------------------
+
+The first DRC run of the drawn row driver gave three kinds of error (``signoff/rowdrv.toml``, drc):
+
+- ContBar rules (CntB.a1, CntB.b, CntB.b2, CntB.h1) at the start of the VPP band. The band drew its own n-well tie over the tie of the last level shifter, whose well it continues, at a different contact pitch, and the overlapping contacts formed bars. The band now uses the level shifter's tie.
+- M3.d on 20 risers that joined two neighbouring tracks. Such a riser is 0.70 um long and 0.140 um2, below the 0.144 um2 that Metal3 needs. Every riser is now at least 0.73 um long.
+- LU.b on the first two logic nMOS. The script placed a substrate tie only once 12 um of logic had passed, and the first one fell more than 20 um from the first nMOS. The first boundary between two nMOS now gets a tie.

@@ -161,3 +161,185 @@ In the CI run recorded in the README, DRC, LVS, extraction, the row and the plan
 ``make picture`` renders ``doc/otp_column.png`` from the built GDS with ``layout/picture.py``. The picture is generated and committed.
 
 .. image:: otp_column.png
+
+Row driver layout
+=================
+
+The row driver is drawn by ``layout/otp_rowdrv.py``, a KLayout script that places the kit's PCells (library SG13_dev) and draws the wires between them with the helpers of ``layout/draw.py``. ``make layout`` runs it after the column script and writes ``build/gds/otp_rowdrv.gds``. One driver is 218.89 um long and 2.47 um tall (540.66 um2), one pair pitch of the array, and every row has its own. The device sizes are constants at the top of the script, equal to those in ``cells/otp_rowdrv.spice``, ``cells/otp_ls.spice`` and ``cells/otp_nand2.spice``, and the three inverters of otp_rowdrv have the devices of the kit's sg13g2_inv_1.
+
+Floorplan
+---------
+
+The drivers of the even rows are stacked on the left edge of the array and those of the odd rows on the right, one above the other at the pair pitch of 2.47 um, so that each driver's SL and FG meet its row's lines at the array's edge. The odd-row driver is the even-row one turned by 180 degrees. The outline of pair p spans y = 25.175 + 2.47 p to 27.645 + 2.47 p in the coordinates of ``build/gds/otp_column.gds``, 0.105 um below the pair's base and 0.105 um beyond its top, so that the turn about the pair's centre line (base + 1.13) maps the outline onto itself. FG then leaves the even-row driver 0.255 um above its lower edge and SL 0.745 um above it, at the heights of FG (base + 0.15) and SL (base + 0.64) of the even row, and the turned driver puts them at base + 2.11 and base + 1.62. The left stack ends at x = 0 and the right stack starts at x = 76.8 um, the right edge of eight columns. The inputs enter on the end away from the array.
+
+Along its length the driver is one row of devices, with the nMOS on a VSS rail along the bottom edge and the pMOS on a rail along the top edge, VDD over the logic and VPP over the high-voltage part. Every well and thick-oxide region runs through the full height, so the wells of stacked drivers merge. The parts follow one another from the input end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Part
+     - Length (um)
+     - Content
+   * - Logic
+     - 56.7
+     - The six otp_nand2 and the inverters pgmb, psel and rsel, then the sg13_lv half of the SL read path (rdh and the 8 um rdp). Neighbouring gates are mirrored, so that two gates share each n-well and its tie.
+   * - PGM level shifter
+     - 24.6
+     - The level shifter's input inverter, still under the VDD rail, a substrate tie, the level shifter and the clamp pgmc.
+   * - SL level shifter
+     - 24.3
+     - The same with sln in place of pgmc. Its input inverter lies under the VPP rail and takes VDD from a Metal4 trunk.
+   * - FG level shifter
+     - 17.9
+     - The same without a pull-down. Its VPP well continues into the band.
+   * - VPP band
+     - 43.7
+     - The read key rdk (24 um), the SL program pull-up slp and the FG pull-up fgp (24 um), with their gates contacted along the bottom edge. VSS crosses the band on Metal4.
+   * - FG pull-downs
+     - 51.6
+     - fgn and fgh (30 um each) between three substrate ties, and the SL and FG exits.
+
+The height sets the budget. Between the two rails and the gate contact rows a finger can be 1.13 um wide at most. The band and the pull-downs have their gates contacted along the edge that has no rail, and their fingers reach 1.23 um in the pMOS, which must lie 0.62 um inside the n-well, and 1.43 um in the nMOS, whose PCell draws thick oxide 0.52 um beyond the active. The 108 um of sg13_hv width in rdk, fgp, fgn and fgh therefore take 88 fingers at a pitch of 0.98 um, and each boundary between an sg13_hv nMOS and pMOS costs 1.24 um of well spacing. That gives the 540.66 um2 above, against the hand estimate of about 300 um2. Stacked on both sides of eight columns, the drivers make the row of the array 514.6 um long.
+
+Rows within the height
+----------------------
+
+Horizontal wires run on six tracks, 0.205, 0.615, 1.025, 1.445, 1.855 and 2.265 um above the lower edge, symmetric about the centre so that a turned driver keeps them. The tracks of neighbouring drivers are 0.21 um apart across the boundary.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Track
+     - Use
+   * - 0.205
+     - VSS rail (Metal1 and Metal2); the gate contacts of the VPP band
+   * - 0.615
+     - gate contacts of the pMOS outside the band; source and drain taps of the nMOS
+   * - 1.025, 1.445
+     - source and drain taps
+   * - 1.855
+     - gate contacts of the nMOS outside the pull-downs; source and drain taps of the pMOS
+   * - 2.265
+     - VDD or VPP rail (Metal1 and Metal2); the gate contacts of fgn and fgh
+
+Within a unit, Metal2 joins the taps and gate contacts, and a vertical Metal3 riser takes each net that leaves the unit up to its trunk on Metal4, or on Metal5 for fgb and pgm. A level shifter's two inputs come from its input inverter on Metal2, and three outputs run straight into the next gate's input riser on Metal2 (pseln, rseln and rdb).
+
+Placement of devices
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Device
+     - Drawn as
+     - Schematic
+   * - otp_nand2 pull-downs
+     - one active of four 0.72 um fingers, a next to the output
+     - two devices of 1.44 um, two fingers each
+   * - otp_nand2 pull-ups
+     - one active of four 1.12 um fingers
+     - two devices of 2.24 um, two fingers each
+   * - rdp
+     - eight fingers of 1.0 um
+     - one 8 um device
+   * - level-shifter latch nMOS
+     - one active of four 1.0 um fingers
+     - two 2 um devices
+   * - level-shifter latch pMOS
+     - one active of two 0.4 um fingers
+     - two 0.4 um devices
+   * - level-shifter output pMOS
+     - four fingers of 0.5 um
+     - one 2 um device
+   * - pgmc, sln
+     - four fingers of 1.0 um
+     - one 4 um device each
+   * - rdk, fgp
+     - twenty fingers of 1.2 um
+     - one 24 um device each
+   * - slp
+     - two fingers of 1.0 um
+     - one 2 um device
+   * - fgn, fgh
+     - twenty-four fingers of 1.25 um
+     - one 30 um device each
+
+The other devices are drawn as one finger. The cell files were not changed. LVS merges the parallel fingers and compares the total width, so ``cells/otp_rowdrv.spice`` still describes the drawn driver, and the macro benches keep their sizes. Every sg13_hv device has the schematic's gate length of 0.6 um.
+
+Supplies
+--------
+
+VSS runs along the bottom edge on Metal1 and Metal2, from the input end to the last level shifter, and again under the pull-downs. Across the VPP band it is carried on Metal4. VDD runs along the top edge over the logic and the first input inverter, and a Metal4 trunk takes it on to the other two input inverters. VPP runs along the top edge from the first level shifter to the end of the band. Three TopMetal1 straps, 1.64 um wide, cross the full height at x = 70.49 (VDD), 110.46 (VPP) and 213.38 um (VSS), so the straps of stacked drivers abut into continuous vertical rails. Eight drivers stacked on each side of one column passed the kit's DRC deck in a scratch run, with SL and FG of every row joined to the column's lines, which is not part of CI.
+
+Ports
+-----
+
+Every port is a pin shape and a label on its metal in the top cell, at these places in the even-row driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - fgen, sel, pgm, rowen
+     - Metal4
+     - input end (x = 0), at y = 0.205, 1.025, 1.445 and 2.265
+   * - sl
+     - Metal4, 0.3 um wide
+     - array end (x = 218.89), y = 0.745
+   * - fg
+     - Metal3, 0.24 um wide
+     - array end (x = 218.89), y = 0.255
+   * - vss
+     - Metal2
+     - bottom rail at x = 217.44
+   * - vdd, vpp
+     - Metal2
+     - top rail at x = 54.64 and 113.36
+
+Sign-off
+--------
+
+``signoff/rowdrv.toml`` signs off the drawn driver on its own: DRC and LVS of the driver and of the single cell, their extraction, and the SL rise of one row on ``benches/rowdrv.sp``. The bench drives the extracted driver in read mode, with pgm low and vpp tied to vdd, sel from an sg13g2_nor2_1 and rowen from an sg13g2_buf_8 with 15 fF of wire, and loads SL and FG with eight extracted otp_cell, whose bitlines are held at VDD. Seven of the cells have a 100 kOhm fuse and one a 500 kOhm fuse from the BL-side fuse node to FG. The fifteen other drivers on rowen are not loaded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 20 20
+
+   * - Row or figure (rowdrv bench, extracted driver and cells)
+     - Limit
+     - ss_cold
+     - Status
+   * - rowen at 50 % to SL at 99 % of VDD (ns)
+     - at most 3.0
+     - 1.77
+     - met
+   * - DRC errors, driver and cell
+     - 0
+     - 0
+     - met
+   * - LVS, driver and cell
+     - match
+     - match
+     - met
+   * - Driver area (um2)
+     -
+     - 540.66
+     -
+   * - Driver wiring capacitance (fF)
+     -
+     - 338.95
+     -
+
+The row holds at ss_cold only, the corner that sets the pull-up's size in the access budget. The same run printed FG at 1.59 mV in the read, 0.84 % of the 100 kOhm fuse node, against the 2 % that the pull-downs are sized for. These figures come from one ``signoff run signoff/rowdrv.toml`` that ended SIGNOFF PASS, with the planted fault caught. Single runs of the bench by ``signoff sim`` gave 1.07 ns at tt and 0.83 ns at ff_hot, and 1.22 ns at ss_cold on the schematic driver and cells, which carry no wire capacitance.
+
+The planted fault ``tests/faults/rowdrv_pulldown_gate_via.patch`` leaves out the via from the gate contact of pgmc and sln up to their risers, and LVS must catch it.
+
+``make picture`` renders ``doc/otp_rowdrv.png``. The picture is generated and committed.
+
+.. image:: otp_rowdrv.png

@@ -2,7 +2,7 @@
 
 otp128 is a 128-bit anti-fuse one-time-programmable read macro on IHP SG13G2. It holds lane trim and a chip ID for an optical-link transceiver as 16 words of 8 bits. Every bit is a pair of thin-oxide sg13_lv fuses, one on BL and one on BLB, each behind an sg13_hv select, and a bit is programmed by breaking one of the two. A read precharges both bitlines, lets the broken fuse discharge its side and resolves the difference in a latch-type sense amplifier, timed by a replica of the fuse path. Margin read adds a designed imbalance of 80 to 100 mV at the sense amplifier, first against one side and then against the other, so a production tester can flag a weak bit as one whose two margin reads disagree.
 
-Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devices and standard cells. The core column (16 cells, isolation, precharge and sense amplifier) is also drawn, by a KLayout script described in `doc/layout.rst`.
+Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devices and standard cells. The core column (16 cells, isolation, precharge and sense amplifier) is also drawn, by a KLayout script described in `doc/layout.rst`. The row driver is drawn as well (the layout document, section Row driver layout), and signed off on its own, but the macro benches still simulate it from its schematic.
 
 ```
           A[3:0]          RE MRG MPOL PGM PSTB              VPP
@@ -201,7 +201,7 @@ The yield model (`model/otp_model.py`) is described in `doc/model.rst`. Its benc
 
 The margin-test sequencer, its behavioural model of the macro, its testbench, reset test and flow are described in `doc/sequencer.rst`. The planted logic fault, `tests/faults/sequencer_stops_at_14.patch`, ends the walk after address 14, and the sequencer bench must then report failures.
 
-The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. `make layout` builds the GDS, and `make check` builds it before sign-off.
+The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. `make layout` builds the GDS, and `make check` builds it before sign-off. The drawn row driver is signed off on its own by `signoff/rowdrv.toml`: DRC and LVS of the driver, its extraction, and SL to 99 % of VDD within 3 ns of the row enable at ss_cold, with the eight cells of its row as the load. Its planted fault, `tests/faults/rowdrv_pulldown_gate_via.patch`, leaves out the via to the gates of its two sg13_hv pull-downs, and LVS must catch it.
 
 The stress measurement finds every sg13_lv and sg13_hv device below the macro in the deck that ngspice ran. An array fuse is an sg13_lv nMOS with drain on source and its gate on a row's FG net, and the measurement fails unless it finds 256. A fuse is judged on its oxide, the larger of `|V_G - V_N|` and `V_B - V_G`, and on its junction `|V_N - V_B|`. The fuses that the bench breaks are those whose node a breakdown resistor reaches, and they are not judged. The program run's windows are:
 
@@ -242,6 +242,6 @@ Other targets, all outside CI:
 | `make flow` | the sequencer through the stock flow, with its slack and violations |
 | `make datasheet` | the results part of `doc/datasheet.md` and its plots, from the last `signoff run` of each configuration (`COMMIT=...` and `RUN="..."` name what the runs were made from) |
 | `make crossings` | the crossing runs |
-| `make picture` | the picture of the drawn column |
+| `make picture` | the pictures of the drawn column and row driver |
 
 `.ci/run` installs what it uses, runs the tests, builds the column's layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME and with the model, the sequencer and its flow included, took 17 min 45 s of wall time and 129.9 CPU-minutes on an 8-core machine. The two runs before it, on the same benches with every figure equal, took 18 min 49 s and 135.9 CPU-minutes, and 16 min 33 s and 119.9 CPU-minutes. The two runs before the model, the sequencer and the flow came in took 19 min 22 s and 127.0 CPU-minutes, and 17 min 3 s and 108.8 CPU-minutes, so the time varies by about a sixth with the load of the machine. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. On 2 cores that is about 60 to 70 minutes, against an aim of 30 minutes and 200 CPU-minutes on 8 cores and CI's limit of 120 minutes.
