@@ -26,13 +26,15 @@ test: $(SETUP)
 	diff -r benches/patterns build/patterns
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# the drawn column, rebuilt every time since the script takes seconds
+# the drawn blocks, rebuilt every time since the scripts take seconds
 layout:
 	$(KLAYOUT) layout/otp_column.py
+	$(KLAYOUT) layout/otp_pgmdrv.py
 
 # pictures of the drawn blocks in doc/, generated and committed
 picture: layout
 	$(KLAYOUT) layout/picture.py -rd cell=otp_column -rd width=260 -rd height=1100
+	$(KLAYOUT) layout/picture.py -rd cell=otp_pgmdrv -rd width=260 -rd height=975
 
 # the main job: one read of the macro at the typical corner
 read: $(SETUP)
