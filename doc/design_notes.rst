@@ -276,3 +276,30 @@ Clock tree fanout on the kit's Liberty
 --------------------------------------
 
 The stock flow with a clock-tree buffer distance of 100 um gave one root buffer driving 16 leaf buffers, above the kit Liberty's fanout limit of 8 (``flow``). A buffer distance of 20 um with a cluster size of 8 keeps every clock buffer within the limit.
+
+Program driver wider than its pitch
+-----------------------------------
+
+The first drawn program driver measured 10.04 um across instead of 9.6 um (``otp_pgmdrv.area_um2`` of 359.43 um2, ``signoff run signoff/pgmdrv.toml --only drc,lvs``). The output pMOS of the VBL level shifters sat 0.40 um and the cross-coupled pMOS of the VWELL shifters 0.46 um from the side edges, and the kit's sg13_hv pMOS PCell draws its NWell and ThickGateOx 0.62 um around the active area. Every sg13_hv pMOS now lies at least 0.62 um from the side edges, and the outline is 9.6 um.
+
+First DRC runs of the program driver
+------------------------------------
+
+The drawn program driver failed the kit's DRC deck in ``signoff run signoff/pgmdrv.toml --only drc,lvs`` on these rules, each fixed in the script:
+
+- TGO.a at the substrate tie along the bottom edge. The thick oxide starts at the bottom edge so that it merges with the column's, and the tie lay 0.15 um inside it. The tie now starts 0.30 um up, and the pull-downs 1.05 um up, 0.42 um from the tie's implant.
+- Metal1 and Metal2 spacing in the logic rows (72 and 16 places). The a and b gate-contact rows lay 0.30 and 0.22 um from their active areas, so their 0.3 um Metal1 pads came within 0.07 to 0.15 um of the stripe ends, and the b track came within 0.05 um of the drain vias. Both rows now lie 0.33 um from their active areas and 0.41 um apart, with tracks 0.2 um wide, which makes each logic row 0.04 um taller.
+- Gat.b and Metal1 spacing in the gap of each level shifter. The contact of the QB gates, 0.83 um from the pMOS, came within 0.08 um of the end cap of the facing nMOS gate. With the two bars narrowed to 0.2 um and moved to 0.25 and 0.63 um, the Q bar came within 0.15 um of the pMOS source stripe. The bars now lie at 0.28 and 0.66 um from the pMOS.
+- pSD.b between neighbouring sg13_hv pMOS, whose PCells draw their implant 0.18 um beside and 0.4 um beyond the active area and left gaps of 0.04 to 0.12 um. One implant region now covers each row of pMOS in the two wells.
+- Minimum areas (the keeper drain pads on Metal1, short Metal2 stubs and the Metal3 columns of the b inputs), Via1 on a bare 0.16 um stripe, and contact spacing and enclosure in the well ties, each by a larger pad, a longer stub or respaced contacts.
+- Metal3 spacing where a via landing pad beside the pull-up's output jog left a 0.125 um notch, and where the VWELL track's stack stood 0.1 um from that output column. The jog now lands without a pad, and the stack moved 1.8 um aside.
+
+Implant between abutted program drivers
+---------------------------------------
+
+Eight program drivers abutted on top of eight columns in a scratch layout passed the kit's two main DRC decks but failed pSD.b in its maximal deck, with 0.26 um between the logic rows' pMOS implants of neighbouring drivers. Each PCell's implant stopped 0.13 um short of the side edge. The implant over the logic pMOS now runs to the side edges, where it merges with the next driver's, and the scratch layout passed all three decks.
+
+Bitlines short of the column's top edge
+---------------------------------------
+
+In the same scratch layout, the program driver's BL and BLB start at its bottom edge, but the column's end at 44.83 um, 0.27 um below the column's top edge at 45.1 um, which the ThickGateOx of the selects sets. The two blocks therefore do not join on Metal2 by abutment alone. The column's bitlines must be carried to its top edge, in ``layout/otp_column.py``, before the driver is placed on it.

@@ -161,3 +161,153 @@ In the CI run recorded in the README, DRC, LVS, extraction, the row and the plan
 ``make picture`` renders ``doc/otp_column.png`` from the built GDS with ``layout/picture.py``. The picture is generated and committed.
 
 .. image:: otp_column.png
+
+Program driver layout
+=====================
+
+The program driver of each column (``otp_pgmdrv``) is drawn by ``layout/otp_pgmdrv.py``, a KLayout script that places the kit's PCells (library SG13_dev) and one sg13g2_inv_1 and draws the wires between them. ``make layout`` runs it and writes ``build/gds/otp_pgmdrv.gds``. The driver is 9.6 um wide and 36.0 um tall (345.6 um2), with its origin at the lower left. It sits on the column's top edge, and eight drivers abut at the column pitch of 9.6 um.
+
+The BL side is drawn on the left half and the BLB side is its mirror image about the centre line. Two parts break the symmetry: the cross-coupled well switch, whose VDD-sourced device (xwdd) is on the left and VBL-sourced device (xwbl) on the right, and the kit inverter for d, which sits on the centre line. Every device size is a constant at the top of the script, equal to the size in its cell under ``cells/``. The schematic is drawn as it stands, except that each 12 um well tie (xwrd and xwpg) is split into four fingers of 3 um.
+
+Floorplan
+---------
+
+The parts are stacked from the bottom edge up. Heights are those of the band edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Band
+     - Span (um)
+     - Content
+   * - Pull-downs
+     - 0 to 3.17
+     - A substrate tie along the bottom, then the two 2-finger sg13_hv pull-down nMOS with their shared drains on BL and BLB and their gate bars above.
+   * - VWELL well
+     - 3.17 to 12.97
+     - The two pull-ups and the cross-coupled switch in one row, then the two 12 um ties in one row, then the pMOS of the two VWELL level shifters with the well tie.
+   * - Shifter nMOS
+     - 12.97 to 19.83
+     - The nMOS of the VWELL shifters, a VSS rail shared with the row above, and the nMOS of the VBL shifters.
+   * - VBL well
+     - 19.83 to 23.50
+     - The pMOS of the two VBL shifters with the well tie. The thick gate oxide covers everything from the bottom edge to 23.07 um.
+   * - Input inverters
+     - 23.50 to 27.28
+     - One row of standard-cell height with the four level-shifter input inverters and sg13g2_inv_1 on the centre line.
+   * - Logic
+     - 27.28 to 36.0
+     - Two rows of otp_nand2, flipped so that the lower row shares its VDD rail with the inverters and the upper row its VSS rail with the lower row.
+
+Each logic row holds one unit per side, and a unit holds two otp_nand2 as an 8-finger pMOS over an 8-finger nMOS with the gates in the order B A A B B A A B. Each gate's stack node is then the pair of nMOS stripes on either side of its output stripe, and the two keepers form one 2-finger pMOS beside the VDD rail whose gates continue fingers 4 and 5. The lower row holds the pull-up off and pull-down enable gates (puoffbl and pdbl on the left), and the upper row the busy and write gates (busybl and wrbl), whose a inputs are d on the left and db on the right.
+
+Each level shifter has its cross-coupled nMOS as one 2-finger PCell and its cross-coupled pMOS as another, each pair sharing its source. Q and QB cross the 1.24 um gap between the pMOS and the nMOS straight on Metal1, and the cross coupling is made by two Metal1 bars in that gap. The VWELL shifters have their pMOS below their nMOS and the VBL shifters above, so the two nMOS rows share one VSS rail. The two shifters of a side are mirrored against each other, so that their four inputs come down on separate Metal3 columns.
+
+The three n-well nets are each a band across the full width, as are the thick gate oxide, the implant over each pMOS row and the supply rails, so that abutted drivers merge them. Wells of different nets are at least 1.8 um apart (6.86 um between VWELL and VBL, 2.18 um between VBL and the lower VDD well). Every sg13_hv pMOS is at least 0.62 um from the side edges, where its PCell's well and thick oxide end.
+
+Metals
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Layer
+     - Direction
+     - Use
+   * - Metal1
+     - any
+     - Device stripes, gate pads, the cross coupling of the level shifters, the rails of the logic rows and the supply tracks of the wells
+   * - Metal2
+     - horizontal in the rows, vertical for the bitlines
+     - Tracks inside the logic rows and the well-switch rows, BL and BLB from the bottom edge to the pull-ups
+   * - Metal3
+     - vertical
+     - Level-shifter inputs and outputs, logic outputs, stack nodes, d and db, and the b inputs down from their lines
+   * - Metal4
+     - horizontal
+     - Every supply and global input, each line across the full width
+   * - Metal5
+     - vertical
+     - One strap for each supply that joins its Metal4 lines, and tier and tiep down to the 12 um ties
+
+Ports
+-----
+
+Every port is a pin shape and a label on its metal in the top cell. The global inputs are Metal4 lines across the full width over the logic rows, so they connect by abutment, and each carries its pin at the left edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Port
+     - Layer
+     - Place
+   * - bl, blb
+     - Metal2
+     - bottom edge, 0.28 um wide, centred at x = 4.25 and 5.35 um
+   * - d
+     - Metal3
+     - top edge, centred at x = 1.48 um
+   * - upok, rstdnb
+     - Metal4
+     - lines at y = 30.34 and 30.89 um
+   * - stroff, strdn, tier, tiep
+     - Metal4
+     - lines at y = 33.09, 33.69, 34.29 and 34.89 um
+   * - vss
+     - Metal4
+     - lines at y = 0.45, 16.40, 23.50 and 31.48 um
+   * - vdd
+     - Metal4
+     - lines at y = 3.46, 4.75, 9.15, 27.28 and 35.61 um
+   * - vbl
+     - Metal4
+     - lines at y = 4.15, 7.15 and 22.78 um
+   * - vwell
+     - Metal4
+     - lines at y = 5.35, 8.15 and 10.00 um
+
+Joining the column
+------------------
+
+BL and BLB leave the driver's bottom edge where they enter the column's top edge, and the driver's thick oxide starts at its bottom edge, so that it merges with the ThickGateOx of the column's selects, which reaches the column's top edge. In ``build/gds/otp_column.gds`` the column's BL and BLB end at 44.83 um, 0.27 um below its top edge at 45.1 um, so the two blocks join on Metal2 only once the column's bitlines are carried to that edge.
+
+A scratch layout of eight columns with eight drivers abutted on top passed the kit's two main DRC decks and its maximal deck, run directly with KLayout. This run is not part of CI, and no LVS of the assembly was run.
+
+Sign-off
+--------
+
+``signoff/pgmdrv.toml`` signs off the drawn driver on its own: DRC and LVS of the driver, its extraction, and one row on the pgmdrv bench (``benches/pgmdrv.sp``). The bench puts one driver in program mode with VBL at 1.8 V, VWELL tied to VBL through the driver's own ties, d high and stroff raised 1.4 ns before strdn. It then drives 200 uA into BL from VBL, with 30 fF on each bitline. The otp_ls and otp_nand2 inside the driver are listed as parts with no layout of their own. The planted fault ``tests/faults/pgmdrv_pulldown_gate_via.patch`` starts the via stack of the BLB pull-down gate at Metal2, which leaves that gate floating, and LVS must catch it.
+
+A run of ``signoff run signoff/pgmdrv.toml`` outside CI gave the following figures. DRC found no errors, LVS matched, and the planted fault failed LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 16 28
+
+   * - Figure
+     - Limit
+     - Value
+   * - Settled BL with 200 uA, pgmdrv bench, sf_hot (V)
+     - at most 0.3
+     - 0.274
+   * - BL with the pull-down alone, pgmdrv bench, sf_hot (uV)
+     -
+     - 0.31
+   * - BLB and VWELL, pgmdrv bench, sf_hot (V)
+     -
+     - 1.800 and 1.800
+   * - Area, ``otp_pgmdrv.area_um2`` (um2)
+     -
+     - 345.6
+   * - Wiring, ``otp_pgmdrv.wiring_fF`` (fF)
+     -
+     - 110.7
+
+The same bench on the driver's schematic gives 0.274 V at sf_hot (``signoff sim`` with ``--schematic``), because the extracted wiring adds capacitance only and BL settles. Of the extracted wiring, 1.16 fF lies on BL and 1.15 fF on BLB inside the driver.
+
+``make picture`` renders ``doc/otp_pgmdrv.png`` from the built GDS with ``layout/picture.py``.
+
+.. image:: otp_pgmdrv.png

@@ -2,7 +2,7 @@
 
 otp128 is a 128-bit anti-fuse one-time-programmable read macro on IHP SG13G2. It holds lane trim and a chip ID for an optical-link transceiver as 16 words of 8 bits. Every bit is a pair of thin-oxide sg13_lv fuses, one on BL and one on BLB, each behind an sg13_hv select, and a bit is programmed by breaking one of the two. A read precharges both bitlines, lets the broken fuse discharge its side and resolves the difference in a latch-type sense amplifier, timed by a replica of the fuse path. Margin read adds a designed imbalance of 80 to 100 mV at the sense amplifier, first against one side and then against the other, so a production tester can flag a weak bit as one whose two margin reads disagree.
 
-Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devices and standard cells. The core column (16 cells, isolation, precharge and sense amplifier) is also drawn, by a KLayout script described in `doc/layout.rst`.
+Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devices and standard cells. The core column (16 cells, isolation, precharge and sense amplifier) and the program driver are also drawn, by KLayout scripts described in `doc/layout.rst`. The macro benches still simulate the program driver's schematic.
 
 ```
           A[3:0]          RE MRG MPOL PGM PSTB              VPP
@@ -188,6 +188,7 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | program | every corner | one sequence: power-up with VBL at 0 V, a VPP pulse with VBL left at VDD, row 5 broken to 0xA5 by two pulses before and after breakdown, PGM lowered with VBL at 1.8 V and a read started, VBL returned, row 4 (0x3C) read back |
 | fuse_gate | any corner, by `signoff sim` | the fuse device's gate current at 2.2 V over 1.8 V, 0.4 V over 0 V and 2.2 V over 0 V. `signoff run` skips it, since no row uses it. |
 | column | tt, ss_cold and ff_hot in `signoff/column.toml`, ss_cold_fastrc in `signoff/otp128_crossing.toml` | one column with its row driver, program driver and timing block, one 500 kOhm bit read as the first read of its row |
+| pgmdrv | sf_hot in `signoff/pgmdrv.toml` | one drawn program driver in program mode, BL pulled down with 200 uA of fuse current driven into it and BLB held at VBL |
 | margin_column | sf_hot, nominal and 8 mismatch samples | the same column, a 500 kOhm and a 2 MOhm bit each broken on BL and then on BLB, read with MPOL=0 and then MPOL=1 |
 | imbalance | every corner | the same column, a 500 kOhm bit on either side, read plain, with MPOL=0, with MPOL=1 and plain again |
 | model | every corner, command bench | the yield model's parameters from block simulations (otp_cell and otp_iso sweeps, the timing transient, the bitline capacitance and kick, the sense amplifier's offset sensitivities and noise), against five reads of the extracted column at 100 kOhm to 2 MOhm, by `benches/model.py` |
@@ -204,7 +205,7 @@ The yield model (`model/otp_model.py`) is described in `doc/model.rst`. Its benc
 
 The margin-test sequencer, its behavioural model of the macro, its testbench and reset test are described in `doc/sequencer.rst`. The planted logic fault, `tests/faults/sequencer_stops_at_14.patch`, ends the walk after address 14, and the sequencer bench must then report failures. The power-on load controller, its testbench, reset test and flow are described in its own document (Power-on load controller). Its planted fault, `tests/faults/valid_one_word_early.patch`, raises valid with RE of the last word's read, before that word is sampled, and the controller's testbench must then report failures.
 
-The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. `make layout` builds the GDS, and `make check` builds it before sign-off.
+The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. The drawn program driver is signed off on its own by `signoff/pgmdrv.toml`: DRC, LVS and extraction of the driver, and BL held under 0.3 V with 200 uA at sf_hot on the pgmdrv bench. Its planted fault, `tests/faults/pgmdrv_pulldown_gate_via.patch`, leaves out the Via1 on the BLB pull-down gate, and LVS must catch it. `make layout` builds the GDS of both blocks, and `make check` builds them before sign-off.
 
 The stress measurement finds every sg13_lv and sg13_hv device below the macro in the deck that ngspice ran. An array fuse is an sg13_lv nMOS with drain on source and its gate on a row's FG net, and the measurement fails unless it finds 256. A fuse is judged on its oxide, the larger of `|V_G - V_N|` and `V_B - V_G`, and on its junction `|V_N - V_B|`. The fuses that the bench breaks are those whose node a breakdown resistor reaches, and they are not judged. The program run's windows are:
 
@@ -245,6 +246,6 @@ Other targets, all outside CI:
 | `make flow` | the controller, with the sequencer inside it, through the stock flow, with its slack and violations |
 | `make datasheet` | the results part of `doc/datasheet.md` and its plots, from the last `signoff run` of each configuration (`COMMIT=...` and `RUN="..."` name what the runs were made from) |
 | `make crossings` | the crossing runs |
-| `make picture` | the picture of the drawn column |
+| `make picture` | the pictures of the drawn column and program driver |
 
-`.ci/run` installs what it uses, runs the tests, builds the column's layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME and with the model, the sequencer and its flow included, took 17 min 45 s of wall time and 129.9 CPU-minutes on an 8-core machine. The two runs before it, on the same benches with every figure equal, took 18 min 49 s and 135.9 CPU-minutes, and 16 min 33 s and 119.9 CPU-minutes. The two runs before the model, the sequencer and the flow came in took 19 min 22 s and 127.0 CPU-minutes, and 17 min 3 s and 108.8 CPU-minutes, so the time varies by about a sixth with the load of the machine. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. On 2 cores that is about 60 to 70 minutes, against an aim of 30 minutes and 200 CPU-minutes on 8 cores and CI's limit of 120 minutes.
+`.ci/run` installs what it uses, runs the tests, builds the drawn layouts, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME and with the model, the sequencer and its flow included, took 17 min 45 s of wall time and 129.9 CPU-minutes on an 8-core machine. The two runs before it, on the same benches with every figure equal, took 18 min 49 s and 135.9 CPU-minutes, and 16 min 33 s and 119.9 CPU-minutes. The two runs before the model, the sequencer and the flow came in took 19 min 22 s and 127.0 CPU-minutes, and 17 min 3 s and 108.8 CPU-minutes, so the time varies by about a sixth with the load of the machine. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. On 2 cores that is about 60 to 70 minutes, against an aim of 30 minutes and 200 CPU-minutes on 8 cores and CI's limit of 120 minutes.
