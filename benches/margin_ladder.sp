@@ -20,8 +20,12 @@ save v(re) v(q) v(se) v(vdd) v(xcol.sbl) v(xcol.sblb)
 foreach data 1 0
   if $data > 0.5
     set side = bl
+    set thresholdname = threshold_bl_kohm
+    set flaggedname = first_flagged_bl_kohm
   else
     set side = blb
+    set thresholdname = threshold_blb_kohm
+    set flaggedname = first_flagged_blb_kohm
   end
   set lastohms = 0
   set lastgap = 0
@@ -73,8 +77,8 @@ foreach data 1 0
     set lastohms = $ohms
     set lastgap = "$&gap"
   end
-  echo "threshold_$side""_kohm = $threshold"
-  echo "first_flagged_$side""_kohm = $firstflag"
+  echo "$thresholdname = $threshold"
+  echo "$flaggedname = $firstflag"
 end
 .endc
 .end

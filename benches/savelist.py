@@ -20,8 +20,8 @@ from fusemap import fuse_node
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 GENERATED = ("program_fuses.inc", "misorder_fuses.inc", "program_save.inc")
 
-# the macro benches simulate the extracted column, which is flat (xr5/fbl is xr5_fbl)
-COLUMN = re.compile(r"(xdut\.xcol\d+)\.(.+)")
+# the macro benches simulate the drawn blocks extracted, and each is flat (xr5/fbl is xr5_fbl)
+DRAWN = re.compile(r"(xdut\.xcol\d+|xdut\.xrow\d+|xdut\.xtiming\.xrepdrv)\.(.+)")
 
 EARLIER = (4, 0x3C)
 BROKEN = (5, 0xA5)
@@ -51,8 +51,8 @@ def restrobed():
 
 
 def extracted(net):
-    """A net of the schematic column under the name that the flat extracted column gives it."""
-    match = COLUMN.fullmatch(net)
+    """A net of a drawn block's schematic under the name that its flat extraction gives it."""
+    match = DRAWN.fullmatch(net)
     return f"{match.group(1)}.{match.group(2).replace('.', '_')}" if match else net
 
 

@@ -158,79 +158,79 @@
 .save v(xdut.xpgm7.xlspublb.qb) v(xdut.xpgm7.xoffbl.mid) v(xdut.xpgm7.xoffblb.mid) v(xdut.xpgm7.xpdbl.mid) v(xdut.xpgm7.xpdblb.mid) v(xdut.xpgm7.xwrbl.mid)
 .save v(xdut.xpgm7.xwrblb.mid) v(xdut.xrow0.fgb) v(xdut.xrow0.fgup) v(xdut.xrow0.pgmb) v(xdut.xrow0.pgmhi) v(xdut.xrow0.psel)
 .save v(xdut.xrow0.pseln) v(xdut.xrow0.rdb) v(xdut.xrow0.rdmid) v(xdut.xrow0.rsel) v(xdut.xrow0.rseln) v(xdut.xrow0.slrst)
-.save v(xdut.xrow0.slup) v(xdut.xrow0.spb) v(xdut.xrow0.xfgb.mid) v(xdut.xrow0.xlsfg.inb) v(xdut.xrow0.xlsfg.q) v(xdut.xrow0.xlsfg.qb)
-.save v(xdut.xrow0.xlspg.inb) v(xdut.xrow0.xlspg.q) v(xdut.xrow0.xlspg.qb) v(xdut.xrow0.xlssl.inb) v(xdut.xrow0.xlssl.q) v(xdut.xrow0.xlssl.qb)
-.save v(xdut.xrow0.xpseln.mid) v(xdut.xrow0.xrdb.mid) v(xdut.xrow0.xrseln.mid) v(xdut.xrow0.xslrst.mid) v(xdut.xrow0.xspb.mid) v(xdut.xrow1.fgb)
+.save v(xdut.xrow0.slup) v(xdut.xrow0.spb) v(xdut.xrow0.xfgb_mid) v(xdut.xrow0.xlsfg_inb) v(xdut.xrow0.xlsfg_q) v(xdut.xrow0.xlsfg_qb)
+.save v(xdut.xrow0.xlspg_inb) v(xdut.xrow0.xlspg_q) v(xdut.xrow0.xlspg_qb) v(xdut.xrow0.xlssl_inb) v(xdut.xrow0.xlssl_q) v(xdut.xrow0.xlssl_qb)
+.save v(xdut.xrow0.xpseln_mid) v(xdut.xrow0.xrdb_mid) v(xdut.xrow0.xrseln_mid) v(xdut.xrow0.xslrst_mid) v(xdut.xrow0.xspb_mid) v(xdut.xrow1.fgb)
 .save v(xdut.xrow1.fgup) v(xdut.xrow1.pgmb) v(xdut.xrow1.pgmhi) v(xdut.xrow1.psel) v(xdut.xrow1.pseln) v(xdut.xrow1.rdb)
 .save v(xdut.xrow1.rdmid) v(xdut.xrow1.rsel) v(xdut.xrow1.rseln) v(xdut.xrow1.slrst) v(xdut.xrow1.slup) v(xdut.xrow1.spb)
-.save v(xdut.xrow1.xfgb.mid) v(xdut.xrow1.xlsfg.inb) v(xdut.xrow1.xlsfg.q) v(xdut.xrow1.xlsfg.qb) v(xdut.xrow1.xlspg.inb) v(xdut.xrow1.xlspg.q)
-.save v(xdut.xrow1.xlspg.qb) v(xdut.xrow1.xlssl.inb) v(xdut.xrow1.xlssl.q) v(xdut.xrow1.xlssl.qb) v(xdut.xrow1.xpseln.mid) v(xdut.xrow1.xrdb.mid)
-.save v(xdut.xrow1.xrseln.mid) v(xdut.xrow1.xslrst.mid) v(xdut.xrow1.xspb.mid) v(xdut.xrow10.fgb) v(xdut.xrow10.fgup) v(xdut.xrow10.pgmb)
+.save v(xdut.xrow1.xfgb_mid) v(xdut.xrow1.xlsfg_inb) v(xdut.xrow1.xlsfg_q) v(xdut.xrow1.xlsfg_qb) v(xdut.xrow1.xlspg_inb) v(xdut.xrow1.xlspg_q)
+.save v(xdut.xrow1.xlspg_qb) v(xdut.xrow1.xlssl_inb) v(xdut.xrow1.xlssl_q) v(xdut.xrow1.xlssl_qb) v(xdut.xrow1.xpseln_mid) v(xdut.xrow1.xrdb_mid)
+.save v(xdut.xrow1.xrseln_mid) v(xdut.xrow1.xslrst_mid) v(xdut.xrow1.xspb_mid) v(xdut.xrow10.fgb) v(xdut.xrow10.fgup) v(xdut.xrow10.pgmb)
 .save v(xdut.xrow10.pgmhi) v(xdut.xrow10.psel) v(xdut.xrow10.pseln) v(xdut.xrow10.rdb) v(xdut.xrow10.rdmid) v(xdut.xrow10.rsel)
-.save v(xdut.xrow10.rseln) v(xdut.xrow10.slrst) v(xdut.xrow10.slup) v(xdut.xrow10.spb) v(xdut.xrow10.xfgb.mid) v(xdut.xrow10.xlsfg.inb)
-.save v(xdut.xrow10.xlsfg.q) v(xdut.xrow10.xlsfg.qb) v(xdut.xrow10.xlspg.inb) v(xdut.xrow10.xlspg.q) v(xdut.xrow10.xlspg.qb) v(xdut.xrow10.xlssl.inb)
-.save v(xdut.xrow10.xlssl.q) v(xdut.xrow10.xlssl.qb) v(xdut.xrow10.xpseln.mid) v(xdut.xrow10.xrdb.mid) v(xdut.xrow10.xrseln.mid) v(xdut.xrow10.xslrst.mid)
-.save v(xdut.xrow10.xspb.mid) v(xdut.xrow11.fgb) v(xdut.xrow11.fgup) v(xdut.xrow11.pgmb) v(xdut.xrow11.pgmhi) v(xdut.xrow11.psel)
+.save v(xdut.xrow10.rseln) v(xdut.xrow10.slrst) v(xdut.xrow10.slup) v(xdut.xrow10.spb) v(xdut.xrow10.xfgb_mid) v(xdut.xrow10.xlsfg_inb)
+.save v(xdut.xrow10.xlsfg_q) v(xdut.xrow10.xlsfg_qb) v(xdut.xrow10.xlspg_inb) v(xdut.xrow10.xlspg_q) v(xdut.xrow10.xlspg_qb) v(xdut.xrow10.xlssl_inb)
+.save v(xdut.xrow10.xlssl_q) v(xdut.xrow10.xlssl_qb) v(xdut.xrow10.xpseln_mid) v(xdut.xrow10.xrdb_mid) v(xdut.xrow10.xrseln_mid) v(xdut.xrow10.xslrst_mid)
+.save v(xdut.xrow10.xspb_mid) v(xdut.xrow11.fgb) v(xdut.xrow11.fgup) v(xdut.xrow11.pgmb) v(xdut.xrow11.pgmhi) v(xdut.xrow11.psel)
 .save v(xdut.xrow11.pseln) v(xdut.xrow11.rdb) v(xdut.xrow11.rdmid) v(xdut.xrow11.rsel) v(xdut.xrow11.rseln) v(xdut.xrow11.slrst)
-.save v(xdut.xrow11.slup) v(xdut.xrow11.spb) v(xdut.xrow11.xfgb.mid) v(xdut.xrow11.xlsfg.inb) v(xdut.xrow11.xlsfg.q) v(xdut.xrow11.xlsfg.qb)
-.save v(xdut.xrow11.xlspg.inb) v(xdut.xrow11.xlspg.q) v(xdut.xrow11.xlspg.qb) v(xdut.xrow11.xlssl.inb) v(xdut.xrow11.xlssl.q) v(xdut.xrow11.xlssl.qb)
-.save v(xdut.xrow11.xpseln.mid) v(xdut.xrow11.xrdb.mid) v(xdut.xrow11.xrseln.mid) v(xdut.xrow11.xslrst.mid) v(xdut.xrow11.xspb.mid) v(xdut.xrow12.fgb)
+.save v(xdut.xrow11.slup) v(xdut.xrow11.spb) v(xdut.xrow11.xfgb_mid) v(xdut.xrow11.xlsfg_inb) v(xdut.xrow11.xlsfg_q) v(xdut.xrow11.xlsfg_qb)
+.save v(xdut.xrow11.xlspg_inb) v(xdut.xrow11.xlspg_q) v(xdut.xrow11.xlspg_qb) v(xdut.xrow11.xlssl_inb) v(xdut.xrow11.xlssl_q) v(xdut.xrow11.xlssl_qb)
+.save v(xdut.xrow11.xpseln_mid) v(xdut.xrow11.xrdb_mid) v(xdut.xrow11.xrseln_mid) v(xdut.xrow11.xslrst_mid) v(xdut.xrow11.xspb_mid) v(xdut.xrow12.fgb)
 .save v(xdut.xrow12.fgup) v(xdut.xrow12.pgmb) v(xdut.xrow12.pgmhi) v(xdut.xrow12.psel) v(xdut.xrow12.pseln) v(xdut.xrow12.rdb)
 .save v(xdut.xrow12.rdmid) v(xdut.xrow12.rsel) v(xdut.xrow12.rseln) v(xdut.xrow12.slrst) v(xdut.xrow12.slup) v(xdut.xrow12.spb)
-.save v(xdut.xrow12.xfgb.mid) v(xdut.xrow12.xlsfg.inb) v(xdut.xrow12.xlsfg.q) v(xdut.xrow12.xlsfg.qb) v(xdut.xrow12.xlspg.inb) v(xdut.xrow12.xlspg.q)
-.save v(xdut.xrow12.xlspg.qb) v(xdut.xrow12.xlssl.inb) v(xdut.xrow12.xlssl.q) v(xdut.xrow12.xlssl.qb) v(xdut.xrow12.xpseln.mid) v(xdut.xrow12.xrdb.mid)
-.save v(xdut.xrow12.xrseln.mid) v(xdut.xrow12.xslrst.mid) v(xdut.xrow12.xspb.mid) v(xdut.xrow13.fgb) v(xdut.xrow13.fgup) v(xdut.xrow13.pgmb)
+.save v(xdut.xrow12.xfgb_mid) v(xdut.xrow12.xlsfg_inb) v(xdut.xrow12.xlsfg_q) v(xdut.xrow12.xlsfg_qb) v(xdut.xrow12.xlspg_inb) v(xdut.xrow12.xlspg_q)
+.save v(xdut.xrow12.xlspg_qb) v(xdut.xrow12.xlssl_inb) v(xdut.xrow12.xlssl_q) v(xdut.xrow12.xlssl_qb) v(xdut.xrow12.xpseln_mid) v(xdut.xrow12.xrdb_mid)
+.save v(xdut.xrow12.xrseln_mid) v(xdut.xrow12.xslrst_mid) v(xdut.xrow12.xspb_mid) v(xdut.xrow13.fgb) v(xdut.xrow13.fgup) v(xdut.xrow13.pgmb)
 .save v(xdut.xrow13.pgmhi) v(xdut.xrow13.psel) v(xdut.xrow13.pseln) v(xdut.xrow13.rdb) v(xdut.xrow13.rdmid) v(xdut.xrow13.rsel)
-.save v(xdut.xrow13.rseln) v(xdut.xrow13.slrst) v(xdut.xrow13.slup) v(xdut.xrow13.spb) v(xdut.xrow13.xfgb.mid) v(xdut.xrow13.xlsfg.inb)
-.save v(xdut.xrow13.xlsfg.q) v(xdut.xrow13.xlsfg.qb) v(xdut.xrow13.xlspg.inb) v(xdut.xrow13.xlspg.q) v(xdut.xrow13.xlspg.qb) v(xdut.xrow13.xlssl.inb)
-.save v(xdut.xrow13.xlssl.q) v(xdut.xrow13.xlssl.qb) v(xdut.xrow13.xpseln.mid) v(xdut.xrow13.xrdb.mid) v(xdut.xrow13.xrseln.mid) v(xdut.xrow13.xslrst.mid)
-.save v(xdut.xrow13.xspb.mid) v(xdut.xrow14.fgb) v(xdut.xrow14.fgup) v(xdut.xrow14.pgmb) v(xdut.xrow14.pgmhi) v(xdut.xrow14.psel)
+.save v(xdut.xrow13.rseln) v(xdut.xrow13.slrst) v(xdut.xrow13.slup) v(xdut.xrow13.spb) v(xdut.xrow13.xfgb_mid) v(xdut.xrow13.xlsfg_inb)
+.save v(xdut.xrow13.xlsfg_q) v(xdut.xrow13.xlsfg_qb) v(xdut.xrow13.xlspg_inb) v(xdut.xrow13.xlspg_q) v(xdut.xrow13.xlspg_qb) v(xdut.xrow13.xlssl_inb)
+.save v(xdut.xrow13.xlssl_q) v(xdut.xrow13.xlssl_qb) v(xdut.xrow13.xpseln_mid) v(xdut.xrow13.xrdb_mid) v(xdut.xrow13.xrseln_mid) v(xdut.xrow13.xslrst_mid)
+.save v(xdut.xrow13.xspb_mid) v(xdut.xrow14.fgb) v(xdut.xrow14.fgup) v(xdut.xrow14.pgmb) v(xdut.xrow14.pgmhi) v(xdut.xrow14.psel)
 .save v(xdut.xrow14.pseln) v(xdut.xrow14.rdb) v(xdut.xrow14.rdmid) v(xdut.xrow14.rsel) v(xdut.xrow14.rseln) v(xdut.xrow14.slrst)
-.save v(xdut.xrow14.slup) v(xdut.xrow14.spb) v(xdut.xrow14.xfgb.mid) v(xdut.xrow14.xlsfg.inb) v(xdut.xrow14.xlsfg.q) v(xdut.xrow14.xlsfg.qb)
-.save v(xdut.xrow14.xlspg.inb) v(xdut.xrow14.xlspg.q) v(xdut.xrow14.xlspg.qb) v(xdut.xrow14.xlssl.inb) v(xdut.xrow14.xlssl.q) v(xdut.xrow14.xlssl.qb)
-.save v(xdut.xrow14.xpseln.mid) v(xdut.xrow14.xrdb.mid) v(xdut.xrow14.xrseln.mid) v(xdut.xrow14.xslrst.mid) v(xdut.xrow14.xspb.mid) v(xdut.xrow15.fgb)
+.save v(xdut.xrow14.slup) v(xdut.xrow14.spb) v(xdut.xrow14.xfgb_mid) v(xdut.xrow14.xlsfg_inb) v(xdut.xrow14.xlsfg_q) v(xdut.xrow14.xlsfg_qb)
+.save v(xdut.xrow14.xlspg_inb) v(xdut.xrow14.xlspg_q) v(xdut.xrow14.xlspg_qb) v(xdut.xrow14.xlssl_inb) v(xdut.xrow14.xlssl_q) v(xdut.xrow14.xlssl_qb)
+.save v(xdut.xrow14.xpseln_mid) v(xdut.xrow14.xrdb_mid) v(xdut.xrow14.xrseln_mid) v(xdut.xrow14.xslrst_mid) v(xdut.xrow14.xspb_mid) v(xdut.xrow15.fgb)
 .save v(xdut.xrow15.fgup) v(xdut.xrow15.pgmb) v(xdut.xrow15.pgmhi) v(xdut.xrow15.psel) v(xdut.xrow15.pseln) v(xdut.xrow15.rdb)
 .save v(xdut.xrow15.rdmid) v(xdut.xrow15.rsel) v(xdut.xrow15.rseln) v(xdut.xrow15.slrst) v(xdut.xrow15.slup) v(xdut.xrow15.spb)
-.save v(xdut.xrow15.xfgb.mid) v(xdut.xrow15.xlsfg.inb) v(xdut.xrow15.xlsfg.q) v(xdut.xrow15.xlsfg.qb) v(xdut.xrow15.xlspg.inb) v(xdut.xrow15.xlspg.q)
-.save v(xdut.xrow15.xlspg.qb) v(xdut.xrow15.xlssl.inb) v(xdut.xrow15.xlssl.q) v(xdut.xrow15.xlssl.qb) v(xdut.xrow15.xpseln.mid) v(xdut.xrow15.xrdb.mid)
-.save v(xdut.xrow15.xrseln.mid) v(xdut.xrow15.xslrst.mid) v(xdut.xrow15.xspb.mid) v(xdut.xrow2.fgb) v(xdut.xrow2.fgup) v(xdut.xrow2.pgmb)
+.save v(xdut.xrow15.xfgb_mid) v(xdut.xrow15.xlsfg_inb) v(xdut.xrow15.xlsfg_q) v(xdut.xrow15.xlsfg_qb) v(xdut.xrow15.xlspg_inb) v(xdut.xrow15.xlspg_q)
+.save v(xdut.xrow15.xlspg_qb) v(xdut.xrow15.xlssl_inb) v(xdut.xrow15.xlssl_q) v(xdut.xrow15.xlssl_qb) v(xdut.xrow15.xpseln_mid) v(xdut.xrow15.xrdb_mid)
+.save v(xdut.xrow15.xrseln_mid) v(xdut.xrow15.xslrst_mid) v(xdut.xrow15.xspb_mid) v(xdut.xrow2.fgb) v(xdut.xrow2.fgup) v(xdut.xrow2.pgmb)
 .save v(xdut.xrow2.pgmhi) v(xdut.xrow2.psel) v(xdut.xrow2.pseln) v(xdut.xrow2.rdb) v(xdut.xrow2.rdmid) v(xdut.xrow2.rsel)
-.save v(xdut.xrow2.rseln) v(xdut.xrow2.slrst) v(xdut.xrow2.slup) v(xdut.xrow2.spb) v(xdut.xrow2.xfgb.mid) v(xdut.xrow2.xlsfg.inb)
-.save v(xdut.xrow2.xlsfg.q) v(xdut.xrow2.xlsfg.qb) v(xdut.xrow2.xlspg.inb) v(xdut.xrow2.xlspg.q) v(xdut.xrow2.xlspg.qb) v(xdut.xrow2.xlssl.inb)
-.save v(xdut.xrow2.xlssl.q) v(xdut.xrow2.xlssl.qb) v(xdut.xrow2.xpseln.mid) v(xdut.xrow2.xrdb.mid) v(xdut.xrow2.xrseln.mid) v(xdut.xrow2.xslrst.mid)
-.save v(xdut.xrow2.xspb.mid) v(xdut.xrow3.fgb) v(xdut.xrow3.fgup) v(xdut.xrow3.pgmb) v(xdut.xrow3.pgmhi) v(xdut.xrow3.psel)
+.save v(xdut.xrow2.rseln) v(xdut.xrow2.slrst) v(xdut.xrow2.slup) v(xdut.xrow2.spb) v(xdut.xrow2.xfgb_mid) v(xdut.xrow2.xlsfg_inb)
+.save v(xdut.xrow2.xlsfg_q) v(xdut.xrow2.xlsfg_qb) v(xdut.xrow2.xlspg_inb) v(xdut.xrow2.xlspg_q) v(xdut.xrow2.xlspg_qb) v(xdut.xrow2.xlssl_inb)
+.save v(xdut.xrow2.xlssl_q) v(xdut.xrow2.xlssl_qb) v(xdut.xrow2.xpseln_mid) v(xdut.xrow2.xrdb_mid) v(xdut.xrow2.xrseln_mid) v(xdut.xrow2.xslrst_mid)
+.save v(xdut.xrow2.xspb_mid) v(xdut.xrow3.fgb) v(xdut.xrow3.fgup) v(xdut.xrow3.pgmb) v(xdut.xrow3.pgmhi) v(xdut.xrow3.psel)
 .save v(xdut.xrow3.pseln) v(xdut.xrow3.rdb) v(xdut.xrow3.rdmid) v(xdut.xrow3.rsel) v(xdut.xrow3.rseln) v(xdut.xrow3.slrst)
-.save v(xdut.xrow3.slup) v(xdut.xrow3.spb) v(xdut.xrow3.xfgb.mid) v(xdut.xrow3.xlsfg.inb) v(xdut.xrow3.xlsfg.q) v(xdut.xrow3.xlsfg.qb)
-.save v(xdut.xrow3.xlspg.inb) v(xdut.xrow3.xlspg.q) v(xdut.xrow3.xlspg.qb) v(xdut.xrow3.xlssl.inb) v(xdut.xrow3.xlssl.q) v(xdut.xrow3.xlssl.qb)
-.save v(xdut.xrow3.xpseln.mid) v(xdut.xrow3.xrdb.mid) v(xdut.xrow3.xrseln.mid) v(xdut.xrow3.xslrst.mid) v(xdut.xrow3.xspb.mid) v(xdut.xrow4.fgb)
+.save v(xdut.xrow3.slup) v(xdut.xrow3.spb) v(xdut.xrow3.xfgb_mid) v(xdut.xrow3.xlsfg_inb) v(xdut.xrow3.xlsfg_q) v(xdut.xrow3.xlsfg_qb)
+.save v(xdut.xrow3.xlspg_inb) v(xdut.xrow3.xlspg_q) v(xdut.xrow3.xlspg_qb) v(xdut.xrow3.xlssl_inb) v(xdut.xrow3.xlssl_q) v(xdut.xrow3.xlssl_qb)
+.save v(xdut.xrow3.xpseln_mid) v(xdut.xrow3.xrdb_mid) v(xdut.xrow3.xrseln_mid) v(xdut.xrow3.xslrst_mid) v(xdut.xrow3.xspb_mid) v(xdut.xrow4.fgb)
 .save v(xdut.xrow4.fgup) v(xdut.xrow4.pgmb) v(xdut.xrow4.pgmhi) v(xdut.xrow4.psel) v(xdut.xrow4.pseln) v(xdut.xrow4.rdb)
 .save v(xdut.xrow4.rdmid) v(xdut.xrow4.rsel) v(xdut.xrow4.rseln) v(xdut.xrow4.slrst) v(xdut.xrow4.slup) v(xdut.xrow4.spb)
-.save v(xdut.xrow4.xfgb.mid) v(xdut.xrow4.xlsfg.inb) v(xdut.xrow4.xlsfg.q) v(xdut.xrow4.xlsfg.qb) v(xdut.xrow4.xlspg.inb) v(xdut.xrow4.xlspg.q)
-.save v(xdut.xrow4.xlspg.qb) v(xdut.xrow4.xlssl.inb) v(xdut.xrow4.xlssl.q) v(xdut.xrow4.xlssl.qb) v(xdut.xrow4.xpseln.mid) v(xdut.xrow4.xrdb.mid)
-.save v(xdut.xrow4.xrseln.mid) v(xdut.xrow4.xslrst.mid) v(xdut.xrow4.xspb.mid) v(xdut.xrow5.fgb) v(xdut.xrow5.fgup) v(xdut.xrow5.pgmb)
+.save v(xdut.xrow4.xfgb_mid) v(xdut.xrow4.xlsfg_inb) v(xdut.xrow4.xlsfg_q) v(xdut.xrow4.xlsfg_qb) v(xdut.xrow4.xlspg_inb) v(xdut.xrow4.xlspg_q)
+.save v(xdut.xrow4.xlspg_qb) v(xdut.xrow4.xlssl_inb) v(xdut.xrow4.xlssl_q) v(xdut.xrow4.xlssl_qb) v(xdut.xrow4.xpseln_mid) v(xdut.xrow4.xrdb_mid)
+.save v(xdut.xrow4.xrseln_mid) v(xdut.xrow4.xslrst_mid) v(xdut.xrow4.xspb_mid) v(xdut.xrow5.fgb) v(xdut.xrow5.fgup) v(xdut.xrow5.pgmb)
 .save v(xdut.xrow5.pgmhi) v(xdut.xrow5.psel) v(xdut.xrow5.pseln) v(xdut.xrow5.rdb) v(xdut.xrow5.rdmid) v(xdut.xrow5.rsel)
-.save v(xdut.xrow5.rseln) v(xdut.xrow5.slrst) v(xdut.xrow5.slup) v(xdut.xrow5.spb) v(xdut.xrow5.xfgb.mid) v(xdut.xrow5.xlsfg.inb)
-.save v(xdut.xrow5.xlsfg.q) v(xdut.xrow5.xlsfg.qb) v(xdut.xrow5.xlspg.inb) v(xdut.xrow5.xlspg.q) v(xdut.xrow5.xlspg.qb) v(xdut.xrow5.xlssl.inb)
-.save v(xdut.xrow5.xlssl.q) v(xdut.xrow5.xlssl.qb) v(xdut.xrow5.xpseln.mid) v(xdut.xrow5.xrdb.mid) v(xdut.xrow5.xrseln.mid) v(xdut.xrow5.xslrst.mid)
-.save v(xdut.xrow5.xspb.mid) v(xdut.xrow6.fgb) v(xdut.xrow6.fgup) v(xdut.xrow6.pgmb) v(xdut.xrow6.pgmhi) v(xdut.xrow6.psel)
+.save v(xdut.xrow5.rseln) v(xdut.xrow5.slrst) v(xdut.xrow5.slup) v(xdut.xrow5.spb) v(xdut.xrow5.xfgb_mid) v(xdut.xrow5.xlsfg_inb)
+.save v(xdut.xrow5.xlsfg_q) v(xdut.xrow5.xlsfg_qb) v(xdut.xrow5.xlspg_inb) v(xdut.xrow5.xlspg_q) v(xdut.xrow5.xlspg_qb) v(xdut.xrow5.xlssl_inb)
+.save v(xdut.xrow5.xlssl_q) v(xdut.xrow5.xlssl_qb) v(xdut.xrow5.xpseln_mid) v(xdut.xrow5.xrdb_mid) v(xdut.xrow5.xrseln_mid) v(xdut.xrow5.xslrst_mid)
+.save v(xdut.xrow5.xspb_mid) v(xdut.xrow6.fgb) v(xdut.xrow6.fgup) v(xdut.xrow6.pgmb) v(xdut.xrow6.pgmhi) v(xdut.xrow6.psel)
 .save v(xdut.xrow6.pseln) v(xdut.xrow6.rdb) v(xdut.xrow6.rdmid) v(xdut.xrow6.rsel) v(xdut.xrow6.rseln) v(xdut.xrow6.slrst)
-.save v(xdut.xrow6.slup) v(xdut.xrow6.spb) v(xdut.xrow6.xfgb.mid) v(xdut.xrow6.xlsfg.inb) v(xdut.xrow6.xlsfg.q) v(xdut.xrow6.xlsfg.qb)
-.save v(xdut.xrow6.xlspg.inb) v(xdut.xrow6.xlspg.q) v(xdut.xrow6.xlspg.qb) v(xdut.xrow6.xlssl.inb) v(xdut.xrow6.xlssl.q) v(xdut.xrow6.xlssl.qb)
-.save v(xdut.xrow6.xpseln.mid) v(xdut.xrow6.xrdb.mid) v(xdut.xrow6.xrseln.mid) v(xdut.xrow6.xslrst.mid) v(xdut.xrow6.xspb.mid) v(xdut.xrow7.fgb)
+.save v(xdut.xrow6.slup) v(xdut.xrow6.spb) v(xdut.xrow6.xfgb_mid) v(xdut.xrow6.xlsfg_inb) v(xdut.xrow6.xlsfg_q) v(xdut.xrow6.xlsfg_qb)
+.save v(xdut.xrow6.xlspg_inb) v(xdut.xrow6.xlspg_q) v(xdut.xrow6.xlspg_qb) v(xdut.xrow6.xlssl_inb) v(xdut.xrow6.xlssl_q) v(xdut.xrow6.xlssl_qb)
+.save v(xdut.xrow6.xpseln_mid) v(xdut.xrow6.xrdb_mid) v(xdut.xrow6.xrseln_mid) v(xdut.xrow6.xslrst_mid) v(xdut.xrow6.xspb_mid) v(xdut.xrow7.fgb)
 .save v(xdut.xrow7.fgup) v(xdut.xrow7.pgmb) v(xdut.xrow7.pgmhi) v(xdut.xrow7.psel) v(xdut.xrow7.pseln) v(xdut.xrow7.rdb)
 .save v(xdut.xrow7.rdmid) v(xdut.xrow7.rsel) v(xdut.xrow7.rseln) v(xdut.xrow7.slrst) v(xdut.xrow7.slup) v(xdut.xrow7.spb)
-.save v(xdut.xrow7.xfgb.mid) v(xdut.xrow7.xlsfg.inb) v(xdut.xrow7.xlsfg.q) v(xdut.xrow7.xlsfg.qb) v(xdut.xrow7.xlspg.inb) v(xdut.xrow7.xlspg.q)
-.save v(xdut.xrow7.xlspg.qb) v(xdut.xrow7.xlssl.inb) v(xdut.xrow7.xlssl.q) v(xdut.xrow7.xlssl.qb) v(xdut.xrow7.xpseln.mid) v(xdut.xrow7.xrdb.mid)
-.save v(xdut.xrow7.xrseln.mid) v(xdut.xrow7.xslrst.mid) v(xdut.xrow7.xspb.mid) v(xdut.xrow8.fgb) v(xdut.xrow8.fgup) v(xdut.xrow8.pgmb)
+.save v(xdut.xrow7.xfgb_mid) v(xdut.xrow7.xlsfg_inb) v(xdut.xrow7.xlsfg_q) v(xdut.xrow7.xlsfg_qb) v(xdut.xrow7.xlspg_inb) v(xdut.xrow7.xlspg_q)
+.save v(xdut.xrow7.xlspg_qb) v(xdut.xrow7.xlssl_inb) v(xdut.xrow7.xlssl_q) v(xdut.xrow7.xlssl_qb) v(xdut.xrow7.xpseln_mid) v(xdut.xrow7.xrdb_mid)
+.save v(xdut.xrow7.xrseln_mid) v(xdut.xrow7.xslrst_mid) v(xdut.xrow7.xspb_mid) v(xdut.xrow8.fgb) v(xdut.xrow8.fgup) v(xdut.xrow8.pgmb)
 .save v(xdut.xrow8.pgmhi) v(xdut.xrow8.psel) v(xdut.xrow8.pseln) v(xdut.xrow8.rdb) v(xdut.xrow8.rdmid) v(xdut.xrow8.rsel)
-.save v(xdut.xrow8.rseln) v(xdut.xrow8.slrst) v(xdut.xrow8.slup) v(xdut.xrow8.spb) v(xdut.xrow8.xfgb.mid) v(xdut.xrow8.xlsfg.inb)
-.save v(xdut.xrow8.xlsfg.q) v(xdut.xrow8.xlsfg.qb) v(xdut.xrow8.xlspg.inb) v(xdut.xrow8.xlspg.q) v(xdut.xrow8.xlspg.qb) v(xdut.xrow8.xlssl.inb)
-.save v(xdut.xrow8.xlssl.q) v(xdut.xrow8.xlssl.qb) v(xdut.xrow8.xpseln.mid) v(xdut.xrow8.xrdb.mid) v(xdut.xrow8.xrseln.mid) v(xdut.xrow8.xslrst.mid)
-.save v(xdut.xrow8.xspb.mid) v(xdut.xrow9.fgb) v(xdut.xrow9.fgup) v(xdut.xrow9.pgmb) v(xdut.xrow9.pgmhi) v(xdut.xrow9.psel)
+.save v(xdut.xrow8.rseln) v(xdut.xrow8.slrst) v(xdut.xrow8.slup) v(xdut.xrow8.spb) v(xdut.xrow8.xfgb_mid) v(xdut.xrow8.xlsfg_inb)
+.save v(xdut.xrow8.xlsfg_q) v(xdut.xrow8.xlsfg_qb) v(xdut.xrow8.xlspg_inb) v(xdut.xrow8.xlspg_q) v(xdut.xrow8.xlspg_qb) v(xdut.xrow8.xlssl_inb)
+.save v(xdut.xrow8.xlssl_q) v(xdut.xrow8.xlssl_qb) v(xdut.xrow8.xpseln_mid) v(xdut.xrow8.xrdb_mid) v(xdut.xrow8.xrseln_mid) v(xdut.xrow8.xslrst_mid)
+.save v(xdut.xrow8.xspb_mid) v(xdut.xrow9.fgb) v(xdut.xrow9.fgup) v(xdut.xrow9.pgmb) v(xdut.xrow9.pgmhi) v(xdut.xrow9.psel)
 .save v(xdut.xrow9.pseln) v(xdut.xrow9.rdb) v(xdut.xrow9.rdmid) v(xdut.xrow9.rsel) v(xdut.xrow9.rseln) v(xdut.xrow9.slrst)
-.save v(xdut.xrow9.slup) v(xdut.xrow9.spb) v(xdut.xrow9.xfgb.mid) v(xdut.xrow9.xlsfg.inb) v(xdut.xrow9.xlsfg.q) v(xdut.xrow9.xlsfg.qb)
-.save v(xdut.xrow9.xlspg.inb) v(xdut.xrow9.xlspg.q) v(xdut.xrow9.xlspg.qb) v(xdut.xrow9.xlssl.inb) v(xdut.xrow9.xlssl.q) v(xdut.xrow9.xlssl.qb)
-.save v(xdut.xrow9.xpseln.mid) v(xdut.xrow9.xrdb.mid) v(xdut.xrow9.xrseln.mid) v(xdut.xrow9.xslrst.mid) v(xdut.xrow9.xspb.mid) v(xdut.xtiming.armed)
+.save v(xdut.xrow9.slup) v(xdut.xrow9.spb) v(xdut.xrow9.xfgb_mid) v(xdut.xrow9.xlsfg_inb) v(xdut.xrow9.xlsfg_q) v(xdut.xrow9.xlsfg_qb)
+.save v(xdut.xrow9.xlspg_inb) v(xdut.xrow9.xlspg_q) v(xdut.xrow9.xlspg_qb) v(xdut.xrow9.xlssl_inb) v(xdut.xrow9.xlssl_q) v(xdut.xrow9.xlssl_qb)
+.save v(xdut.xrow9.xpseln_mid) v(xdut.xrow9.xrdb_mid) v(xdut.xrow9.xrseln_mid) v(xdut.xrow9.xslrst_mid) v(xdut.xrow9.xspb_mid) v(xdut.xtiming.armed)
 .save v(xdut.xtiming.armedb) v(xdut.xtiming.armedn) v(xdut.xtiming.armedor) v(xdut.xtiming.blrall) v(xdut.xtiming.blrallb) v(xdut.xtiming.blrpre)
 .save v(xdut.xtiming.done) v(xdut.xtiming.done1) v(xdut.xtiming.done2) v(xdut.xtiming.done3) v(xdut.xtiming.done4) v(xdut.xtiming.done5)
 .save v(xdut.xtiming.doneb) v(xdut.xtiming.early) v(xdut.xtiming.fgpre) v(xdut.xtiming.good) v(xdut.xtiming.held) v(xdut.xtiming.holdb)
@@ -268,9 +268,9 @@
 .save v(xdut.xtiming.xrep.xrow0.fbl) v(xdut.xtiming.xrep.xrow0.fblb) v(xdut.xtiming.xrep.xrow1.fbl) v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl) v(xdut.xtiming.xrep.xrow2.fblb)
 .save v(xdut.xtiming.xrep.xrow3.fbl) v(xdut.xtiming.xrep.xrow3.fblb) v(xdut.xtiming.xrepdrv.fgb) v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb) v(xdut.xtiming.xrepdrv.pgmhi)
 .save v(xdut.xtiming.xrepdrv.psel) v(xdut.xtiming.xrepdrv.pseln) v(xdut.xtiming.xrepdrv.rdb) v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.rsel) v(xdut.xtiming.xrepdrv.rseln)
-.save v(xdut.xtiming.xrepdrv.slrst) v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb) v(xdut.xtiming.xrepdrv.xfgb.mid) v(xdut.xtiming.xrepdrv.xlsfg.inb) v(xdut.xtiming.xrepdrv.xlsfg.q)
-.save v(xdut.xtiming.xrepdrv.xlsfg.qb) v(xdut.xtiming.xrepdrv.xlspg.inb) v(xdut.xtiming.xrepdrv.xlspg.q) v(xdut.xtiming.xrepdrv.xlspg.qb) v(xdut.xtiming.xrepdrv.xlssl.inb) v(xdut.xtiming.xrepdrv.xlssl.q)
-.save v(xdut.xtiming.xrepdrv.xlssl.qb) v(xdut.xtiming.xrepdrv.xpseln.mid) v(xdut.xtiming.xrepdrv.xrdb.mid) v(xdut.xtiming.xrepdrv.xrseln.mid) v(xdut.xtiming.xrepdrv.xslrst.mid) v(xdut.xtiming.xrepdrv.xspb.mid)
+.save v(xdut.xtiming.xrepdrv.slrst) v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb) v(xdut.xtiming.xrepdrv.xfgb_mid) v(xdut.xtiming.xrepdrv.xlsfg_inb) v(xdut.xtiming.xrepdrv.xlsfg_q)
+.save v(xdut.xtiming.xrepdrv.xlsfg_qb) v(xdut.xtiming.xrepdrv.xlspg_inb) v(xdut.xtiming.xrepdrv.xlspg_q) v(xdut.xtiming.xrepdrv.xlspg_qb) v(xdut.xtiming.xrepdrv.xlssl_inb) v(xdut.xtiming.xrepdrv.xlssl_q)
+.save v(xdut.xtiming.xrepdrv.xlssl_qb) v(xdut.xtiming.xrepdrv.xpseln_mid) v(xdut.xtiming.xrepdrv.xrdb_mid) v(xdut.xtiming.xrepdrv.xrseln_mid) v(xdut.xtiming.xrepdrv.xslrst_mid) v(xdut.xtiming.xrepdrv.xspb_mid)
 .save v(xdut.xtiming.xrowen.net1) v(xdut.xtiming.xrowor.net2) v(xdut.xtiming.xrowor.net3) v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2) v(xdut.xtiming.xrowrd.net3)
 .save v(xdut.xtiming.xrstdnpre.mid) v(xdut.xtiming.xrstoffpre.mid) v(xdut.xtiming.xsdl.net1) v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2) v(xdut.xtiming.xsdly1.net3)
 .save v(xdut.xtiming.xsdly2.net1) v(xdut.xtiming.xsdly2.net2) v(xdut.xtiming.xsdly2.net3) v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2) v(xdut.xtiming.xsdly3.net3)
