@@ -21,7 +21,7 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 GENERATED = ("program_fuses.inc", "misorder_fuses.inc", "program_save.inc")
 
 # the macro benches simulate the drawn blocks extracted, and each is flat (xr5/fbl is xr5_fbl)
-DRAWN = re.compile(r"(xdut\.xcol\d+|xdut\.xrow\d+|xdut\.xtiming\.xrepdrv)\.(.+)")
+DRAWN = re.compile(r"(xdut\.xcol\d+|xdut\.xrow\d+|xdut\.xpgm\d+|xdut\.xtiming\.xrepdrv)\.(.+)")
 
 EARLIER = (4, 0x3C)
 BROKEN = (5, 0xA5)

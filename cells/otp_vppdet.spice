@@ -18,6 +18,9 @@ xtail tail enb vdd vdd sg13_lv_pmos w=1u l=0.5u
 xinpp mirror vpptap tail vdd sg13_lv_pmos w=1u l=0.5u
 xindd side vddtap tail vdd sg13_lv_pmos w=1u l=0.5u
 xmirror mirror mirror vss vss sg13_lv_nmos w=1u l=0.5u
+* a bleed keeps the mirror biased while VPP holds its side of the pair off, so it
+* recovers within a few ns on the way down
+xbleed mirror vss tail vdd sg13_lv_pmos w=0.15u l=4u
 xload side mirror vss vss sg13_lv_nmos w=1u l=0.5u
 xclear side enb vss vss sg13_lv_nmos w=0.3u l=0.13u   ; held low while off
 xnear near side vdd vss sg13g2_inv_1

@@ -526,9 +526,13 @@ wells(precharge_top, reset_y, rail_y)
 metal3_lines()
 
 # ports
+# the bitlines run on to the top edge, which the selects' thick-oxide layer sets, so the
+# program driver above meets them by abutment
+top_edge = column.dbbox().top
 for side, net in ((-1, "bl"), (1, "blb")):
     x = CENTER + side * 0.55
-    port("m2", net, pya.DBox(x - 0.14, array_top - 0.3, x + 0.14, array_top))
+    vline("m2", x, array_top - 0.3, top_edge, 0.28)
+    port("m2", net, pya.DBox(x - 0.14, top_edge - 0.3, x + 0.14, top_edge))
 for row, y in enumerate(sl_lines):
     port("m4", "sl%d" % row, pya.DBox(0, y - 0.15, 0.3, y + 0.15))
 for row, y in enumerate(fg_lines):

@@ -114,49 +114,49 @@
 .save v(xdut.xout2.net1) v(xdut.xout3.net1) v(xdut.xout4.net1) v(xdut.xout5.net1) v(xdut.xout6.net1) v(xdut.xout7.net1)
 .save v(xdut.xout_rdy.net1) v(xdut.xpgm0.busybl) v(xdut.xpgm0.busyblb) v(xdut.xpgm0.db) v(xdut.xpgm0.gpdbl) v(xdut.xpgm0.gpdblb)
 .save v(xdut.xpgm0.gpubl) v(xdut.xpgm0.gpublb) v(xdut.xpgm0.pdbl) v(xdut.xpgm0.pdblb) v(xdut.xpgm0.puoffbl) v(xdut.xpgm0.puoffblb)
-.save v(xdut.xpgm0.wrbl) v(xdut.xpgm0.wrblb) v(xdut.xpgm0.xbusybl.mid) v(xdut.xpgm0.xbusyblb.mid) v(xdut.xpgm0.xlspdbl.inb) v(xdut.xpgm0.xlspdbl.q)
-.save v(xdut.xpgm0.xlspdbl.qb) v(xdut.xpgm0.xlspdblb.inb) v(xdut.xpgm0.xlspdblb.q) v(xdut.xpgm0.xlspdblb.qb) v(xdut.xpgm0.xlspubl.inb) v(xdut.xpgm0.xlspubl.q)
-.save v(xdut.xpgm0.xlspubl.qb) v(xdut.xpgm0.xlspublb.inb) v(xdut.xpgm0.xlspublb.q) v(xdut.xpgm0.xlspublb.qb) v(xdut.xpgm0.xoffbl.mid) v(xdut.xpgm0.xoffblb.mid)
-.save v(xdut.xpgm0.xpdbl.mid) v(xdut.xpgm0.xpdblb.mid) v(xdut.xpgm0.xwrbl.mid) v(xdut.xpgm0.xwrblb.mid) v(xdut.xpgm1.busybl) v(xdut.xpgm1.busyblb)
+.save v(xdut.xpgm0.wrbl) v(xdut.xpgm0.wrblb) v(xdut.xpgm0.xbusybl_mid) v(xdut.xpgm0.xbusyblb_mid) v(xdut.xpgm0.xlspdbl_inb) v(xdut.xpgm0.xlspdbl_q)
+.save v(xdut.xpgm0.xlspdbl_qb) v(xdut.xpgm0.xlspdblb_inb) v(xdut.xpgm0.xlspdblb_q) v(xdut.xpgm0.xlspdblb_qb) v(xdut.xpgm0.xlspubl_inb) v(xdut.xpgm0.xlspubl_q)
+.save v(xdut.xpgm0.xlspubl_qb) v(xdut.xpgm0.xlspublb_inb) v(xdut.xpgm0.xlspublb_q) v(xdut.xpgm0.xlspublb_qb) v(xdut.xpgm0.xoffbl_mid) v(xdut.xpgm0.xoffblb_mid)
+.save v(xdut.xpgm0.xpdbl_mid) v(xdut.xpgm0.xpdblb_mid) v(xdut.xpgm0.xwrbl_mid) v(xdut.xpgm0.xwrblb_mid) v(xdut.xpgm1.busybl) v(xdut.xpgm1.busyblb)
 .save v(xdut.xpgm1.db) v(xdut.xpgm1.gpdbl) v(xdut.xpgm1.gpdblb) v(xdut.xpgm1.gpubl) v(xdut.xpgm1.gpublb) v(xdut.xpgm1.pdbl)
-.save v(xdut.xpgm1.pdblb) v(xdut.xpgm1.puoffbl) v(xdut.xpgm1.puoffblb) v(xdut.xpgm1.wrbl) v(xdut.xpgm1.wrblb) v(xdut.xpgm1.xbusybl.mid)
-.save v(xdut.xpgm1.xbusyblb.mid) v(xdut.xpgm1.xlspdbl.inb) v(xdut.xpgm1.xlspdbl.q) v(xdut.xpgm1.xlspdbl.qb) v(xdut.xpgm1.xlspdblb.inb) v(xdut.xpgm1.xlspdblb.q)
-.save v(xdut.xpgm1.xlspdblb.qb) v(xdut.xpgm1.xlspubl.inb) v(xdut.xpgm1.xlspubl.q) v(xdut.xpgm1.xlspubl.qb) v(xdut.xpgm1.xlspublb.inb) v(xdut.xpgm1.xlspublb.q)
-.save v(xdut.xpgm1.xlspublb.qb) v(xdut.xpgm1.xoffbl.mid) v(xdut.xpgm1.xoffblb.mid) v(xdut.xpgm1.xpdbl.mid) v(xdut.xpgm1.xpdblb.mid) v(xdut.xpgm1.xwrbl.mid)
-.save v(xdut.xpgm1.xwrblb.mid) v(xdut.xpgm2.busybl) v(xdut.xpgm2.busyblb) v(xdut.xpgm2.db) v(xdut.xpgm2.gpdbl) v(xdut.xpgm2.gpdblb)
+.save v(xdut.xpgm1.pdblb) v(xdut.xpgm1.puoffbl) v(xdut.xpgm1.puoffblb) v(xdut.xpgm1.wrbl) v(xdut.xpgm1.wrblb) v(xdut.xpgm1.xbusybl_mid)
+.save v(xdut.xpgm1.xbusyblb_mid) v(xdut.xpgm1.xlspdbl_inb) v(xdut.xpgm1.xlspdbl_q) v(xdut.xpgm1.xlspdbl_qb) v(xdut.xpgm1.xlspdblb_inb) v(xdut.xpgm1.xlspdblb_q)
+.save v(xdut.xpgm1.xlspdblb_qb) v(xdut.xpgm1.xlspubl_inb) v(xdut.xpgm1.xlspubl_q) v(xdut.xpgm1.xlspubl_qb) v(xdut.xpgm1.xlspublb_inb) v(xdut.xpgm1.xlspublb_q)
+.save v(xdut.xpgm1.xlspublb_qb) v(xdut.xpgm1.xoffbl_mid) v(xdut.xpgm1.xoffblb_mid) v(xdut.xpgm1.xpdbl_mid) v(xdut.xpgm1.xpdblb_mid) v(xdut.xpgm1.xwrbl_mid)
+.save v(xdut.xpgm1.xwrblb_mid) v(xdut.xpgm2.busybl) v(xdut.xpgm2.busyblb) v(xdut.xpgm2.db) v(xdut.xpgm2.gpdbl) v(xdut.xpgm2.gpdblb)
 .save v(xdut.xpgm2.gpubl) v(xdut.xpgm2.gpublb) v(xdut.xpgm2.pdbl) v(xdut.xpgm2.pdblb) v(xdut.xpgm2.puoffbl) v(xdut.xpgm2.puoffblb)
-.save v(xdut.xpgm2.wrbl) v(xdut.xpgm2.wrblb) v(xdut.xpgm2.xbusybl.mid) v(xdut.xpgm2.xbusyblb.mid) v(xdut.xpgm2.xlspdbl.inb) v(xdut.xpgm2.xlspdbl.q)
-.save v(xdut.xpgm2.xlspdbl.qb) v(xdut.xpgm2.xlspdblb.inb) v(xdut.xpgm2.xlspdblb.q) v(xdut.xpgm2.xlspdblb.qb) v(xdut.xpgm2.xlspubl.inb) v(xdut.xpgm2.xlspubl.q)
-.save v(xdut.xpgm2.xlspubl.qb) v(xdut.xpgm2.xlspublb.inb) v(xdut.xpgm2.xlspublb.q) v(xdut.xpgm2.xlspublb.qb) v(xdut.xpgm2.xoffbl.mid) v(xdut.xpgm2.xoffblb.mid)
-.save v(xdut.xpgm2.xpdbl.mid) v(xdut.xpgm2.xpdblb.mid) v(xdut.xpgm2.xwrbl.mid) v(xdut.xpgm2.xwrblb.mid) v(xdut.xpgm3.busybl) v(xdut.xpgm3.busyblb)
+.save v(xdut.xpgm2.wrbl) v(xdut.xpgm2.wrblb) v(xdut.xpgm2.xbusybl_mid) v(xdut.xpgm2.xbusyblb_mid) v(xdut.xpgm2.xlspdbl_inb) v(xdut.xpgm2.xlspdbl_q)
+.save v(xdut.xpgm2.xlspdbl_qb) v(xdut.xpgm2.xlspdblb_inb) v(xdut.xpgm2.xlspdblb_q) v(xdut.xpgm2.xlspdblb_qb) v(xdut.xpgm2.xlspubl_inb) v(xdut.xpgm2.xlspubl_q)
+.save v(xdut.xpgm2.xlspubl_qb) v(xdut.xpgm2.xlspublb_inb) v(xdut.xpgm2.xlspublb_q) v(xdut.xpgm2.xlspublb_qb) v(xdut.xpgm2.xoffbl_mid) v(xdut.xpgm2.xoffblb_mid)
+.save v(xdut.xpgm2.xpdbl_mid) v(xdut.xpgm2.xpdblb_mid) v(xdut.xpgm2.xwrbl_mid) v(xdut.xpgm2.xwrblb_mid) v(xdut.xpgm3.busybl) v(xdut.xpgm3.busyblb)
 .save v(xdut.xpgm3.db) v(xdut.xpgm3.gpdbl) v(xdut.xpgm3.gpdblb) v(xdut.xpgm3.gpubl) v(xdut.xpgm3.gpublb) v(xdut.xpgm3.pdbl)
-.save v(xdut.xpgm3.pdblb) v(xdut.xpgm3.puoffbl) v(xdut.xpgm3.puoffblb) v(xdut.xpgm3.wrbl) v(xdut.xpgm3.wrblb) v(xdut.xpgm3.xbusybl.mid)
-.save v(xdut.xpgm3.xbusyblb.mid) v(xdut.xpgm3.xlspdbl.inb) v(xdut.xpgm3.xlspdbl.q) v(xdut.xpgm3.xlspdbl.qb) v(xdut.xpgm3.xlspdblb.inb) v(xdut.xpgm3.xlspdblb.q)
-.save v(xdut.xpgm3.xlspdblb.qb) v(xdut.xpgm3.xlspubl.inb) v(xdut.xpgm3.xlspubl.q) v(xdut.xpgm3.xlspubl.qb) v(xdut.xpgm3.xlspublb.inb) v(xdut.xpgm3.xlspublb.q)
-.save v(xdut.xpgm3.xlspublb.qb) v(xdut.xpgm3.xoffbl.mid) v(xdut.xpgm3.xoffblb.mid) v(xdut.xpgm3.xpdbl.mid) v(xdut.xpgm3.xpdblb.mid) v(xdut.xpgm3.xwrbl.mid)
-.save v(xdut.xpgm3.xwrblb.mid) v(xdut.xpgm4.busybl) v(xdut.xpgm4.busyblb) v(xdut.xpgm4.db) v(xdut.xpgm4.gpdbl) v(xdut.xpgm4.gpdblb)
+.save v(xdut.xpgm3.pdblb) v(xdut.xpgm3.puoffbl) v(xdut.xpgm3.puoffblb) v(xdut.xpgm3.wrbl) v(xdut.xpgm3.wrblb) v(xdut.xpgm3.xbusybl_mid)
+.save v(xdut.xpgm3.xbusyblb_mid) v(xdut.xpgm3.xlspdbl_inb) v(xdut.xpgm3.xlspdbl_q) v(xdut.xpgm3.xlspdbl_qb) v(xdut.xpgm3.xlspdblb_inb) v(xdut.xpgm3.xlspdblb_q)
+.save v(xdut.xpgm3.xlspdblb_qb) v(xdut.xpgm3.xlspubl_inb) v(xdut.xpgm3.xlspubl_q) v(xdut.xpgm3.xlspubl_qb) v(xdut.xpgm3.xlspublb_inb) v(xdut.xpgm3.xlspublb_q)
+.save v(xdut.xpgm3.xlspublb_qb) v(xdut.xpgm3.xoffbl_mid) v(xdut.xpgm3.xoffblb_mid) v(xdut.xpgm3.xpdbl_mid) v(xdut.xpgm3.xpdblb_mid) v(xdut.xpgm3.xwrbl_mid)
+.save v(xdut.xpgm3.xwrblb_mid) v(xdut.xpgm4.busybl) v(xdut.xpgm4.busyblb) v(xdut.xpgm4.db) v(xdut.xpgm4.gpdbl) v(xdut.xpgm4.gpdblb)
 .save v(xdut.xpgm4.gpubl) v(xdut.xpgm4.gpublb) v(xdut.xpgm4.pdbl) v(xdut.xpgm4.pdblb) v(xdut.xpgm4.puoffbl) v(xdut.xpgm4.puoffblb)
-.save v(xdut.xpgm4.wrbl) v(xdut.xpgm4.wrblb) v(xdut.xpgm4.xbusybl.mid) v(xdut.xpgm4.xbusyblb.mid) v(xdut.xpgm4.xlspdbl.inb) v(xdut.xpgm4.xlspdbl.q)
-.save v(xdut.xpgm4.xlspdbl.qb) v(xdut.xpgm4.xlspdblb.inb) v(xdut.xpgm4.xlspdblb.q) v(xdut.xpgm4.xlspdblb.qb) v(xdut.xpgm4.xlspubl.inb) v(xdut.xpgm4.xlspubl.q)
-.save v(xdut.xpgm4.xlspubl.qb) v(xdut.xpgm4.xlspublb.inb) v(xdut.xpgm4.xlspublb.q) v(xdut.xpgm4.xlspublb.qb) v(xdut.xpgm4.xoffbl.mid) v(xdut.xpgm4.xoffblb.mid)
-.save v(xdut.xpgm4.xpdbl.mid) v(xdut.xpgm4.xpdblb.mid) v(xdut.xpgm4.xwrbl.mid) v(xdut.xpgm4.xwrblb.mid) v(xdut.xpgm5.busybl) v(xdut.xpgm5.busyblb)
+.save v(xdut.xpgm4.wrbl) v(xdut.xpgm4.wrblb) v(xdut.xpgm4.xbusybl_mid) v(xdut.xpgm4.xbusyblb_mid) v(xdut.xpgm4.xlspdbl_inb) v(xdut.xpgm4.xlspdbl_q)
+.save v(xdut.xpgm4.xlspdbl_qb) v(xdut.xpgm4.xlspdblb_inb) v(xdut.xpgm4.xlspdblb_q) v(xdut.xpgm4.xlspdblb_qb) v(xdut.xpgm4.xlspubl_inb) v(xdut.xpgm4.xlspubl_q)
+.save v(xdut.xpgm4.xlspubl_qb) v(xdut.xpgm4.xlspublb_inb) v(xdut.xpgm4.xlspublb_q) v(xdut.xpgm4.xlspublb_qb) v(xdut.xpgm4.xoffbl_mid) v(xdut.xpgm4.xoffblb_mid)
+.save v(xdut.xpgm4.xpdbl_mid) v(xdut.xpgm4.xpdblb_mid) v(xdut.xpgm4.xwrbl_mid) v(xdut.xpgm4.xwrblb_mid) v(xdut.xpgm5.busybl) v(xdut.xpgm5.busyblb)
 .save v(xdut.xpgm5.db) v(xdut.xpgm5.gpdbl) v(xdut.xpgm5.gpdblb) v(xdut.xpgm5.gpubl) v(xdut.xpgm5.gpublb) v(xdut.xpgm5.pdbl)
-.save v(xdut.xpgm5.pdblb) v(xdut.xpgm5.puoffbl) v(xdut.xpgm5.puoffblb) v(xdut.xpgm5.wrbl) v(xdut.xpgm5.wrblb) v(xdut.xpgm5.xbusybl.mid)
-.save v(xdut.xpgm5.xbusyblb.mid) v(xdut.xpgm5.xlspdbl.inb) v(xdut.xpgm5.xlspdbl.q) v(xdut.xpgm5.xlspdbl.qb) v(xdut.xpgm5.xlspdblb.inb) v(xdut.xpgm5.xlspdblb.q)
-.save v(xdut.xpgm5.xlspdblb.qb) v(xdut.xpgm5.xlspubl.inb) v(xdut.xpgm5.xlspubl.q) v(xdut.xpgm5.xlspubl.qb) v(xdut.xpgm5.xlspublb.inb) v(xdut.xpgm5.xlspublb.q)
-.save v(xdut.xpgm5.xlspublb.qb) v(xdut.xpgm5.xoffbl.mid) v(xdut.xpgm5.xoffblb.mid) v(xdut.xpgm5.xpdbl.mid) v(xdut.xpgm5.xpdblb.mid) v(xdut.xpgm5.xwrbl.mid)
-.save v(xdut.xpgm5.xwrblb.mid) v(xdut.xpgm6.busybl) v(xdut.xpgm6.busyblb) v(xdut.xpgm6.db) v(xdut.xpgm6.gpdbl) v(xdut.xpgm6.gpdblb)
+.save v(xdut.xpgm5.pdblb) v(xdut.xpgm5.puoffbl) v(xdut.xpgm5.puoffblb) v(xdut.xpgm5.wrbl) v(xdut.xpgm5.wrblb) v(xdut.xpgm5.xbusybl_mid)
+.save v(xdut.xpgm5.xbusyblb_mid) v(xdut.xpgm5.xlspdbl_inb) v(xdut.xpgm5.xlspdbl_q) v(xdut.xpgm5.xlspdbl_qb) v(xdut.xpgm5.xlspdblb_inb) v(xdut.xpgm5.xlspdblb_q)
+.save v(xdut.xpgm5.xlspdblb_qb) v(xdut.xpgm5.xlspubl_inb) v(xdut.xpgm5.xlspubl_q) v(xdut.xpgm5.xlspubl_qb) v(xdut.xpgm5.xlspublb_inb) v(xdut.xpgm5.xlspublb_q)
+.save v(xdut.xpgm5.xlspublb_qb) v(xdut.xpgm5.xoffbl_mid) v(xdut.xpgm5.xoffblb_mid) v(xdut.xpgm5.xpdbl_mid) v(xdut.xpgm5.xpdblb_mid) v(xdut.xpgm5.xwrbl_mid)
+.save v(xdut.xpgm5.xwrblb_mid) v(xdut.xpgm6.busybl) v(xdut.xpgm6.busyblb) v(xdut.xpgm6.db) v(xdut.xpgm6.gpdbl) v(xdut.xpgm6.gpdblb)
 .save v(xdut.xpgm6.gpubl) v(xdut.xpgm6.gpublb) v(xdut.xpgm6.pdbl) v(xdut.xpgm6.pdblb) v(xdut.xpgm6.puoffbl) v(xdut.xpgm6.puoffblb)
-.save v(xdut.xpgm6.wrbl) v(xdut.xpgm6.wrblb) v(xdut.xpgm6.xbusybl.mid) v(xdut.xpgm6.xbusyblb.mid) v(xdut.xpgm6.xlspdbl.inb) v(xdut.xpgm6.xlspdbl.q)
-.save v(xdut.xpgm6.xlspdbl.qb) v(xdut.xpgm6.xlspdblb.inb) v(xdut.xpgm6.xlspdblb.q) v(xdut.xpgm6.xlspdblb.qb) v(xdut.xpgm6.xlspubl.inb) v(xdut.xpgm6.xlspubl.q)
-.save v(xdut.xpgm6.xlspubl.qb) v(xdut.xpgm6.xlspublb.inb) v(xdut.xpgm6.xlspublb.q) v(xdut.xpgm6.xlspublb.qb) v(xdut.xpgm6.xoffbl.mid) v(xdut.xpgm6.xoffblb.mid)
-.save v(xdut.xpgm6.xpdbl.mid) v(xdut.xpgm6.xpdblb.mid) v(xdut.xpgm6.xwrbl.mid) v(xdut.xpgm6.xwrblb.mid) v(xdut.xpgm7.busybl) v(xdut.xpgm7.busyblb)
+.save v(xdut.xpgm6.wrbl) v(xdut.xpgm6.wrblb) v(xdut.xpgm6.xbusybl_mid) v(xdut.xpgm6.xbusyblb_mid) v(xdut.xpgm6.xlspdbl_inb) v(xdut.xpgm6.xlspdbl_q)
+.save v(xdut.xpgm6.xlspdbl_qb) v(xdut.xpgm6.xlspdblb_inb) v(xdut.xpgm6.xlspdblb_q) v(xdut.xpgm6.xlspdblb_qb) v(xdut.xpgm6.xlspubl_inb) v(xdut.xpgm6.xlspubl_q)
+.save v(xdut.xpgm6.xlspubl_qb) v(xdut.xpgm6.xlspublb_inb) v(xdut.xpgm6.xlspublb_q) v(xdut.xpgm6.xlspublb_qb) v(xdut.xpgm6.xoffbl_mid) v(xdut.xpgm6.xoffblb_mid)
+.save v(xdut.xpgm6.xpdbl_mid) v(xdut.xpgm6.xpdblb_mid) v(xdut.xpgm6.xwrbl_mid) v(xdut.xpgm6.xwrblb_mid) v(xdut.xpgm7.busybl) v(xdut.xpgm7.busyblb)
 .save v(xdut.xpgm7.db) v(xdut.xpgm7.gpdbl) v(xdut.xpgm7.gpdblb) v(xdut.xpgm7.gpubl) v(xdut.xpgm7.gpublb) v(xdut.xpgm7.pdbl)
-.save v(xdut.xpgm7.pdblb) v(xdut.xpgm7.puoffbl) v(xdut.xpgm7.puoffblb) v(xdut.xpgm7.wrbl) v(xdut.xpgm7.wrblb) v(xdut.xpgm7.xbusybl.mid)
-.save v(xdut.xpgm7.xbusyblb.mid) v(xdut.xpgm7.xlspdbl.inb) v(xdut.xpgm7.xlspdbl.q) v(xdut.xpgm7.xlspdbl.qb) v(xdut.xpgm7.xlspdblb.inb) v(xdut.xpgm7.xlspdblb.q)
-.save v(xdut.xpgm7.xlspdblb.qb) v(xdut.xpgm7.xlspubl.inb) v(xdut.xpgm7.xlspubl.q) v(xdut.xpgm7.xlspubl.qb) v(xdut.xpgm7.xlspublb.inb) v(xdut.xpgm7.xlspublb.q)
-.save v(xdut.xpgm7.xlspublb.qb) v(xdut.xpgm7.xoffbl.mid) v(xdut.xpgm7.xoffblb.mid) v(xdut.xpgm7.xpdbl.mid) v(xdut.xpgm7.xpdblb.mid) v(xdut.xpgm7.xwrbl.mid)
-.save v(xdut.xpgm7.xwrblb.mid) v(xdut.xrow0.fgb) v(xdut.xrow0.fgup) v(xdut.xrow0.pgmb) v(xdut.xrow0.pgmhi) v(xdut.xrow0.psel)
+.save v(xdut.xpgm7.pdblb) v(xdut.xpgm7.puoffbl) v(xdut.xpgm7.puoffblb) v(xdut.xpgm7.wrbl) v(xdut.xpgm7.wrblb) v(xdut.xpgm7.xbusybl_mid)
+.save v(xdut.xpgm7.xbusyblb_mid) v(xdut.xpgm7.xlspdbl_inb) v(xdut.xpgm7.xlspdbl_q) v(xdut.xpgm7.xlspdbl_qb) v(xdut.xpgm7.xlspdblb_inb) v(xdut.xpgm7.xlspdblb_q)
+.save v(xdut.xpgm7.xlspdblb_qb) v(xdut.xpgm7.xlspubl_inb) v(xdut.xpgm7.xlspubl_q) v(xdut.xpgm7.xlspubl_qb) v(xdut.xpgm7.xlspublb_inb) v(xdut.xpgm7.xlspublb_q)
+.save v(xdut.xpgm7.xlspublb_qb) v(xdut.xpgm7.xoffbl_mid) v(xdut.xpgm7.xoffblb_mid) v(xdut.xpgm7.xpdbl_mid) v(xdut.xpgm7.xpdblb_mid) v(xdut.xpgm7.xwrbl_mid)
+.save v(xdut.xpgm7.xwrblb_mid) v(xdut.xrow0.fgb) v(xdut.xrow0.fgup) v(xdut.xrow0.pgmb) v(xdut.xrow0.pgmhi) v(xdut.xrow0.psel)
 .save v(xdut.xrow0.pseln) v(xdut.xrow0.rdb) v(xdut.xrow0.rdmid) v(xdut.xrow0.rsel) v(xdut.xrow0.rseln) v(xdut.xrow0.slrst)
 .save v(xdut.xrow0.slup) v(xdut.xrow0.spb) v(xdut.xrow0.xfgb_mid) v(xdut.xrow0.xlsfg_inb) v(xdut.xrow0.xlsfg_q) v(xdut.xrow0.xlsfg_qb)
 .save v(xdut.xrow0.xlspg_inb) v(xdut.xrow0.xlspg_q) v(xdut.xrow0.xlspg_qb) v(xdut.xrow0.xlssl_inb) v(xdut.xrow0.xlssl_q) v(xdut.xrow0.xlssl_qb)
