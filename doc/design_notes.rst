@@ -325,4 +325,33 @@ Eight program drivers abutted on top of eight columns in a scratch layout passed
 Bitlines short of the column's top edge
 ---------------------------------------
 
-In the same scratch layout, the program driver's BL and BLB start at its bottom edge, but the column's end at 44.83 um, 0.27 um below the column's top edge at 45.1 um, which the ThickGateOx of the selects sets. The two blocks therefore do not join on Metal2 by abutment alone. The column's bitlines must be carried to its top edge, in ``layout/otp_column.py``, before the driver is placed on it.
+In the same scratch layout, the program driver's BL and BLB start at its bottom edge, but the column's end at 44.83 um, 0.27 um below the column's top edge at 45.1 um, which the ThickGateOx of the selects sets. The two blocks therefore did not join on Metal2 by abutment alone. The column script now carries both bitlines to its top edge and puts their pins there.
+
+VPP window detector
+-------------------
+
+Program mode latches PSTB, A and D and cancels an unfinished strobe sequence whenever VPP leaves a window just above VDD, which ``otp_vppdet`` finds. Its taps are 0.23 VPP and 0.27 VDD on rhigh dividers, compared by an sg13_lv pMOS pair, so no lv gate sees more than 0.83 V with VPP at 3.6 V. The first comparator had a 2/0.5 um pair and a 0.5/1 um tail. A scratch bench of the detector alone put its static trip at 1.35 V (ss_cold), 1.53 V (tt) and 1.76 V (ff_hot), and on a 20 ns ramp it read VPP as high only at 1.73, 1.83 and 2.00 V. A 1/0.5 um pair and tail and a slightly lower VDD tap gave static trips of 1.29, 1.47 and 1.69 V and 1.58 to 1.87 V on the ramp. On the way down its mirror, starved while VPP held the pair off, recovered so slowly that ``program`` stopped with a time step too small at 368.5 ns (tt), as the detector crossed its trip at the end of a down-ramp. A 0.15/4 um bleed from the tail now keeps the mirror biased. Bench runs of the detector alone gave 1.66 V (ss_cold), 1.76 V (tt) and 1.94 V (ff_hot) on the up-ramp with the bleed, and the program run at tt then completed.
+
+Kit gates in the program-mode logic
+-----------------------------------
+
+The strobe latch, the held PGM and the arming of the program sequence were first built of kit gates (o21ai, a21o, nor3, and2 and the dlhrq latch). ``program`` at tt then gave 1.480 V on an sg13_lv device (the o21ai of the armed latch, its pMOS stack node bumped above VDD as the sequence ended), where it had given 1.273 V before, and 1.450 V from the read after PGM falls until VBL is back. With every gate of that logic an otp_nand2 the figures were 1.405 V and 1.337 V, now on an inner node of the kit's dlhrq latch. The strobe latch is now a set-reset pair of otp_nand2 cells as well.
+
+VWELL at the edges of program mode
+----------------------------------
+
+The third attempt found the cause of the VWELL dips that the two earlier ones (VWELL when PGM rises) could not remove. A scratch bench of the timing block, eight program drivers and their isolation gates reproduced them: 0.459 V as PGM rose and 0.360 V as hold fell (tt). The well's loads are the ratioed level shifters supplied from VWELL, 24 of them (each driver's well-tie shifter and its two pull-up shifters). As a shifter's input changes, its large input nMOS kicks the latch node below VSS, and the 0.4 um pMOS takes about 3 ns to pull it back, so every shifter draws current from VWELL at the same moment. At the rising edge the per-column read tie opened while the program tie, driven through a second inverter on VWELL, closed late, and the well was left with no tie. At the falling edge the well-tie shifter's output, held up by its kicked node, fought the VDD-domain nMOS that holds the read tie on in read. Holding the pull-ups off (0.246 V and 0.207 V) and holding the handover off (0.119 V and 0.230 V) on scratch copies showed both parts.
+
+The tie gates are now made once in otp_timing and the drivers carry no well shifter. The program ties close as soon as hold rises and the read ties open 1.4 ns later, and the read ties close as soon as hold falls and the program ties open 1.4 ns later, so VWELL always has a tie while the shifters flip. VBL equals VDD within 0.2 V at both edges, so the overlap only ties two near-equal supplies. The pull-ups switch with the wider of the two windows, so the exit's pull-up shifters flip under the read tie. With 6 um ties the scratch bench gave 0.070 to 0.151 V, and with 12 um ties 0.036 to 0.053 V at the rising edge and 0.062 to 0.083 V at the falling edge over the five corners. ``program`` gave 0.074 V at tt (schematic drivers), held to 0.1 V by the row ``program_vwell_edges``.
+
+Counting the live fuses by their average
+----------------------------------------
+
+A fuse counted as live once its node rose 50 mV above its FG line at any instant, and in a 16-word read at ff_hot on the extracted column idle programmed fuse nodes were kicked 46 to 57 mV, so the count read 33 and 35 for 32. Each read bench now averages the drop across every fuse of a row that it reads over the first strobe of that row, and counts it at 20 mV or more. A read holds V_N across the fuse for most of the strobe (162.5 mV on average at ss_cold in ``powerup``), while a kick of 60 mV for half a nanosecond averages to about 1.4 mV. ``tests/test_fusemap.py`` drives fuse nodes from sources in ngspice and checks the count against known answers.
+
+Margin reads in the documented order
+------------------------------------
+
+The macro margin bench read MPOL=0 and then MPOL=1 of its row, addressed through the power-up, so a 0 was judged after a repeated read and a 1 after a first read. It now reads the word plainly first, as the sequencer and the controller do, and prints the difference between the gaps of bits broken on BL and on BLB at the same resistance, held to 5 mV by ``margin_one_threshold``. The column margin benches read in the same order. The model's flag rates are for that order, with the repeated-read shift of each margin read taken from three plain reads of the schematic column in the model bench (4.43 mV after one read and 6.34 mV after two, tt).
+
+The shift of 3.4 mV at tt in the note Repeated reads of a row came from the imbalance bench on the schematic column, before the column was drawn. The 11.5 mV in the README's CI table came from the same bench on the extracted column (CI run of commit 7240c99), and is the fourth read of the row against its first, after three reads of which two carried a kick, not the shift of one repeated read.

@@ -163,15 +163,9 @@ In the CI run recorded in the README, DRC, LVS, extraction, the row and the plan
 .. image:: otp_column.png
 
 Row driver layout
+=================
 
 The row driver is drawn by ``layout/otp_rowdrv.py``, a KLayout script that places the kit's PCells (library SG13_dev) and draws the wires between them with the helpers of ``layout/draw.py``. ``make layout`` runs it after the column script and writes ``build/gds/otp_rowdrv.gds``. One driver is 218.89 um long and 2.47 um tall (540.66 um2), one pair pitch of the array, and every row has its own. The device sizes are constants at the top of the script, equal to those in ``cells/otp_rowdrv.spice``, ``cells/otp_ls.spice`` and ``cells/otp_nand2.spice``, and the three inverters of otp_rowdrv have the devices of the kit's sg13g2_inv_1.
-=======
-Program driver layout
-=====================
-
-The program driver of each column (``otp_pgmdrv``) is drawn by ``layout/otp_pgmdrv.py``, a KLayout script that places the kit's PCells (library SG13_dev) and one sg13g2_inv_1 and draws the wires between them. ``make layout`` runs it and writes ``build/gds/otp_pgmdrv.gds``. The driver is 9.6 um wide and 36.0 um tall (345.6 um2), with its origin at the lower left. It sits on the column's top edge, and eight drivers abut at the column pitch of 9.6 um.
-
-The BL side is drawn on the left half and the BLB side is its mirror image about the centre line. Two parts break the symmetry: the cross-coupled well switch, whose VDD-sourced device (xwdd) is on the left and VBL-sourced device (xwbl) on the right, and the kit inverter for d, which sits on the centre line. Every device size is a constant at the top of the script, equal to the size in its cell under ``cells/``. The schematic is drawn as it stands, except that each 12 um well tie (xwrd and xwpg) is split into four fingers of 3 um.
 
 Floorplan
 ---------
@@ -279,6 +273,88 @@ Supplies
 --------
 
 VSS runs along the bottom edge on Metal1 and Metal2, from the input end to the last level shifter, and again under the pull-downs. Across the VPP band it is carried on Metal4. VDD runs along the top edge over the logic and the first input inverter, and a Metal4 trunk takes it on to the other two input inverters. VPP runs along the top edge from the first level shifter to the end of the band. Three TopMetal1 straps, 1.64 um wide, cross the full height at x = 70.49 (VDD), 110.46 (VPP) and 213.38 um (VSS), so the straps of stacked drivers abut into continuous vertical rails. Eight drivers stacked on each side of one column passed the kit's DRC deck in a scratch run, with SL and FG of every row joined to the column's lines, which is not part of CI.
+
+Ports
+-----
+
+Every port is a pin shape and a label on its metal in the top cell, at these places in the even-row driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - fgen, sel, pgm, rowen
+     - Metal4
+     - input end (x = 0), at y = 0.205, 1.025, 1.445 and 2.265
+   * - sl
+     - Metal4, 0.3 um wide
+     - array end (x = 218.89), y = 0.745
+   * - fg
+     - Metal3, 0.24 um wide
+     - array end (x = 218.89), y = 0.255
+   * - vss
+     - Metal2
+     - bottom rail at x = 217.44
+   * - vdd, vpp
+     - Metal2
+     - top rail at x = 54.64 and 113.36
+
+Sign-off
+--------
+
+``signoff/rowdrv.toml`` signs off the drawn driver on its own: DRC and LVS of the driver and of the single cell, their extraction, and the SL rise of one row on ``benches/rowdrv.sp``. The bench drives the extracted driver in read mode, with pgm low and vpp tied to vdd, sel from an sg13g2_nor2_1 and rowen from an sg13g2_buf_8 with 15 fF of wire, and loads SL and FG with eight extracted otp_cell, whose bitlines are held at VDD. Seven of the cells have a 100 kOhm fuse and one a 500 kOhm fuse from the BL-side fuse node to FG. The fifteen other drivers on rowen are not loaded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 20 20
+
+   * - Row or figure (rowdrv bench, extracted driver and cells)
+     - Limit
+     - ss_cold
+     - Status
+   * - rowen at 50 % to SL at 99 % of VDD (ns)
+     - at most 3.0
+     - 1.77
+     - met
+   * - DRC errors, driver and cell
+     - 0
+     - 0
+     - met
+   * - LVS, driver and cell
+     - match
+     - match
+     - met
+   * - Driver area (um2)
+     -
+     - 540.66
+     -
+   * - Driver wiring capacitance (fF)
+     -
+     - 338.95
+     -
+
+The row holds at ss_cold only, the corner that sets the pull-up's size in the access budget. The same run printed FG at 1.59 mV in the read, 0.84 % of the 100 kOhm fuse node, against the 2 % that the pull-downs are sized for. These figures come from one ``signoff run signoff/rowdrv.toml`` that ended SIGNOFF PASS, with the planted fault caught. Single runs of the bench by ``signoff sim`` gave 1.07 ns at tt and 0.83 ns at ff_hot, and 1.22 ns at ss_cold on the schematic driver and cells, which carry no wire capacitance.
+
+The planted fault ``tests/faults/rowdrv_pulldown_gate_via.patch`` leaves out the via from the gate contact of pgmc and sln up to their risers, and LVS must catch it.
+
+``make picture`` renders ``doc/otp_rowdrv.png``. The picture is generated and committed.
+
+.. image:: otp_rowdrv.png
+
+
+Program driver layout
+=====================
+
+The program driver of each column (``otp_pgmdrv``) is drawn by ``layout/otp_pgmdrv.py``, a KLayout script that places the kit's PCells (library SG13_dev) and one sg13g2_inv_1 and draws the wires between them. ``make layout`` runs it and writes ``build/gds/otp_pgmdrv.gds``. The driver is 9.6 um wide and 36.0 um tall (345.6 um2), with its origin at the lower left. It sits on the column's top edge, and eight drivers abut at the column pitch of 9.6 um.
+
+The BL side is drawn on the left half and the BLB side is its mirror image about the centre line. Two parts break the symmetry: the cross-coupled well switch, whose VDD-sourced device (xwdd) is on the left and VBL-sourced device (xwbl) on the right, and the kit inverter for d, which sits on the centre line. Every device size is a constant at the top of the script, equal to the size in its cell under ``cells/``. The schematic is drawn as it stands, except that each 12 um well tie (xwrd and xwpg) is split into four fingers of 3 um.
+
+Floorplan
+---------
+
 The parts are stacked from the bottom edge up. Heights are those of the band edges.
 
 .. list-table::
@@ -342,30 +418,6 @@ Metals
 Ports
 -----
 
-Every port is a pin shape and a label on its metal in the top cell, at these places in the even-row driver.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 60
-
-   * - Port
-     - Layer
-     - Place (um)
-   * - fgen, sel, pgm, rowen
-     - Metal4
-     - input end (x = 0), at y = 0.205, 1.025, 1.445 and 2.265
-   * - sl
-     - Metal4, 0.3 um wide
-     - array end (x = 218.89), y = 0.745
-   * - fg
-     - Metal3, 0.24 um wide
-     - array end (x = 218.89), y = 0.255
-   * - vss
-     - Metal2
-     - bottom rail at x = 217.44
-   * - vdd, vpp
-     - Metal2
-     - top rail at x = 54.64 and 113.36
 Every port is a pin shape and a label on its metal in the top cell. The global inputs are Metal4 lines across the full width over the logic rows, so they connect by abutment, and each carries its pin at the left edge.
 
 .. list-table::
@@ -410,44 +462,6 @@ A scratch layout of eight columns with eight drivers abutted on top passed the k
 Sign-off
 --------
 
-``signoff/rowdrv.toml`` signs off the drawn driver on its own: DRC and LVS of the driver and of the single cell, their extraction, and the SL rise of one row on ``benches/rowdrv.sp``. The bench drives the extracted driver in read mode, with pgm low and vpp tied to vdd, sel from an sg13g2_nor2_1 and rowen from an sg13g2_buf_8 with 15 fF of wire, and loads SL and FG with eight extracted otp_cell, whose bitlines are held at VDD. Seven of the cells have a 100 kOhm fuse and one a 500 kOhm fuse from the BL-side fuse node to FG. The fifteen other drivers on rowen are not loaded.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 14 20 20
-
-   * - Row or figure (rowdrv bench, extracted driver and cells)
-     - Limit
-     - ss_cold
-     - Status
-   * - rowen at 50 % to SL at 99 % of VDD (ns)
-     - at most 3.0
-     - 1.77
-     - met
-   * - DRC errors, driver and cell
-     - 0
-     - 0
-     - met
-   * - LVS, driver and cell
-     - match
-     - match
-     - met
-   * - Driver area (um2)
-     -
-     - 540.66
-     -
-   * - Driver wiring capacitance (fF)
-     -
-     - 338.95
-     -
-
-The row holds at ss_cold only, the corner that sets the pull-up's size in the access budget. The same run printed FG at 1.59 mV in the read, 0.84 % of the 100 kOhm fuse node, against the 2 % that the pull-downs are sized for. These figures come from one ``signoff run signoff/rowdrv.toml`` that ended SIGNOFF PASS, with the planted fault caught. Single runs of the bench by ``signoff sim`` gave 1.07 ns at tt and 0.83 ns at ff_hot, and 1.22 ns at ss_cold on the schematic driver and cells, which carry no wire capacitance.
-
-The planted fault ``tests/faults/rowdrv_pulldown_gate_via.patch`` leaves out the via from the gate contact of pgmc and sln up to their risers, and LVS must catch it.
-
-``make picture`` renders ``doc/otp_rowdrv.png``. The picture is generated and committed.
-
-.. image:: otp_rowdrv.png
 ``signoff/pgmdrv.toml`` signs off the drawn driver on its own: DRC and LVS of the driver, its extraction, and one row on the pgmdrv bench (``benches/pgmdrv.sp``). The bench puts one driver in program mode with VBL at 1.8 V, VWELL tied to VBL through the driver's own ties, d high and stroff raised 1.4 ns before strdn. It then drives 200 uA into BL from VBL, with 30 fF on each bitline. The otp_ls and otp_nand2 inside the driver are listed as parts with no layout of their own. The planted fault ``tests/faults/pgmdrv_pulldown_gate_via.patch`` starts the via stack of the BLB pull-down gate at Metal2, which leaves that gate floating, and LVS must catch it.
 
 A run of ``signoff run signoff/pgmdrv.toml`` outside CI gave the following figures. DRC found no errors, LVS matched, and the planted fault failed LVS.
