@@ -3,9 +3,9 @@
 
 .param t_power=2n t_vbl_on=32n t_pgm_up=44n
 .param t_order=74n t_vpp0=114n t_vbl_up=169n
-.param t_pstb1=184n t_vpp1=224n t_break=279n t_pstb2=284n t_vpp2=324n
-.param t_pgm_down=380n t_exit_read=386n t_vbl_down=400n t_final=445n t_read=450n
-.param t_ramp=20n t_hold=5n t_vbl_ramp=10n t_strobe=90n t_re=10n tedge=100p
+.param t_pstb1=184n t_vpp1=234n t_break=289n t_pstb2=294n t_vpp2=344n
+.param t_pgm_down=400n t_exit_read=406n t_vbl_down=420n t_final=465n t_read=470n
+.param t_ramp=20n t_hold=5n t_vbl_ramp=10n t_strobe=100n t_order_strobe=90n t_re=10n tedge=100p
 
 * tester supplies
 * The run starts from 0 V, because the operating point of the macro with its supplies up does
@@ -32,7 +32,7 @@ vdrv vdrv 0 pwl(0 0 {t_power} {vdd})
 
 * tester logic
 vpgm pgm_src 0 pwl(0 0 {t_pgm_up} 0 {t_pgm_up+tedge} {vdd} {t_pgm_down} {vdd} {t_pgm_down+tedge} 0)
-vpstb pstb_src 0 pwl(0 0 {t_order} 0 {t_order+tedge} {vdd} {t_order+t_strobe} {vdd} {t_order+t_strobe+tedge} 0
+vpstb pstb_src 0 pwl(0 0 {t_order} 0 {t_order+tedge} {vdd} {t_order+t_order_strobe} {vdd} {t_order+t_order_strobe+tedge} 0
 + {t_pstb1} 0 {t_pstb1+tedge} {vdd} {t_pstb1+t_strobe} {vdd} {t_pstb1+t_strobe+tedge} 0
 + {t_pstb2} 0 {t_pstb2+tedge} {vdd} {t_pstb2+t_strobe} {vdd} {t_pstb2+t_strobe+tedge} 0)
 vre re_src 0 pwl(0 0 {t_exit_read} 0 {t_exit_read+tedge} {vdd} {t_exit_read+t_re} {vdd} {t_exit_read+t_re+tedge} 0
@@ -70,7 +70,7 @@ xdut a0 a1 a2 a3 re mrg mpol pgm pstb d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 
 .options method=gear reltol=1e-3 rshunt=1e12 klu
 
 .control
-tran 0.5n 476n 0 0.2n
+tran 0.5n 496n 0 0.2n
 write program.raw
 
 * VBL pin held at 0 V with VDD up, after the power-up bitline reset

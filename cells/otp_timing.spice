@@ -26,6 +26,7 @@ xpstbmode pstbmode pstbkeep pgmh vdd vss otp_nand2
 xpstbmodeb pstbmodeb pstbmode vdd vss sg13g2_inv_1
 xpstbheld pstbheld pstbh pstbmodeb vdd vss otp_nand2
 xpstbh pstbh pstbset pstbheld vdd vss otp_nand2
+xpstbhc pstbh vss cap_cmim w=3u l=3u   ; damps the bump from pstbheld's edge as the latch clears
 
 * mode
 * hold keeps the bitline side in program mode after PGM falls until VBL is back at
@@ -57,7 +58,13 @@ xrowrd rowread read readd doneb vdd vss sg13g2_and3_1
 xppn progb pgmh pstbh vdd vss otp_nand2
 xpp prog progb vdd vss sg13g2_inv_1
 xarmedn armedn armed vdd vss sg13g2_inv_1
-xpreendn preendn preend vdd vss sg13g2_inv_1
+* The sequence arms about 6 ns after the bitline reset ends, once every bitline is back
+* at VBL. A reset that ended as VPP began to ramp left the unbroken fuse nodes at 0 V
+* under an FG already riding the ramp, which reached 1.97 V across a fuse (sf_hot).
+xarmr preend armrc vss rppd w=0.5u l=196u
+xarmc armrc vss cap_cmim w=6.2u l=6.2u
+xarmd preendd armrc vdd vss sg13g2_buf_1
+xpreendn preendn preendd vdd vss sg13g2_inv_1
 xarmedor armedor armedn preendn vdd vss otp_nand2
 xarmedb armedb prog armedor vdd vss otp_nand2
 xarmed armed armedb vdd vss sg13g2_inv_1

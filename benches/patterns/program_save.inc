@@ -84,12 +84,16 @@
 .save v(xdut.xcol7.xr7_fbl) v(xdut.xcol7.xr7_fblb) v(xdut.xcol7.xr8_fbl) v(xdut.xcol7.xr8_fblb) v(xdut.xcol7.xr9_fbl) v(xdut.xcol7.xr9_fblb)
 .save v(xdut.xcol7.xsa_clr) v(xdut.xcol7.xsa_dbl) v(xdut.xcol7.xsa_dblb) v(xdut.xcol7.xsa_held) v(xdut.xcol7.xsa_heldb) v(xdut.xcol7.xsa_outbl)
 .save v(xdut.xcol7.xsa_outblb) v(xdut.xcol7.xsa_set) v(xdut.xcol7.xsa_tail) v(xdut.xcol7.xsa_xclr_net1) v(xdut.xcol7.xsa_xset_net1) v(xdut.xdec.a0b)
-.save v(xdut.xdec.a1b) v(xdut.xdec.a2b) v(xdut.xdec.a3b) v(xdut.xdec.high0b) v(xdut.xdec.high1b) v(xdut.xdec.high2b)
-.save v(xdut.xdec.high3b) v(xdut.xdec.low0b) v(xdut.xdec.low1b) v(xdut.xdec.low2b) v(xdut.xdec.low3b) v(xdut.xdec.xprehigh0.net1)
-.save v(xdut.xdec.xprehigh1.net1) v(xdut.xdec.xprehigh2.net1) v(xdut.xdec.xprehigh3.net1) v(xdut.xdec.xprelow0.net1) v(xdut.xdec.xprelow1.net1) v(xdut.xdec.xprelow2.net1)
-.save v(xdut.xdec.xprelow3.net1) v(xdut.xdec.xsel0.net1) v(xdut.xdec.xsel1.net1) v(xdut.xdec.xsel10.net1) v(xdut.xdec.xsel11.net1) v(xdut.xdec.xsel12.net1)
-.save v(xdut.xdec.xsel13.net1) v(xdut.xdec.xsel14.net1) v(xdut.xdec.xsel15.net1) v(xdut.xdec.xsel2.net1) v(xdut.xdec.xsel3.net1) v(xdut.xdec.xsel4.net1)
-.save v(xdut.xdec.xsel5.net1) v(xdut.xdec.xsel6.net1) v(xdut.xdec.xsel7.net1) v(xdut.xdec.xsel8.net1) v(xdut.xdec.xsel9.net1) v(xdut.xin_a0.net1)
+.save v(xdut.xdec.a1b) v(xdut.xdec.a2b) v(xdut.xdec.a3b) v(xdut.xdec.high0) v(xdut.xdec.high0b) v(xdut.xdec.high1)
+.save v(xdut.xdec.high1b) v(xdut.xdec.high2) v(xdut.xdec.high2b) v(xdut.xdec.high3) v(xdut.xdec.high3b) v(xdut.xdec.low0)
+.save v(xdut.xdec.low0b) v(xdut.xdec.low1) v(xdut.xdec.low1b) v(xdut.xdec.low2) v(xdut.xdec.low2b) v(xdut.xdec.low3)
+.save v(xdut.xdec.low3b) v(xdut.xdec.sel0b) v(xdut.xdec.sel10b) v(xdut.xdec.sel11b) v(xdut.xdec.sel12b) v(xdut.xdec.sel13b)
+.save v(xdut.xdec.sel14b) v(xdut.xdec.sel15b) v(xdut.xdec.sel1b) v(xdut.xdec.sel2b) v(xdut.xdec.sel3b) v(xdut.xdec.sel4b)
+.save v(xdut.xdec.sel5b) v(xdut.xdec.sel6b) v(xdut.xdec.sel7b) v(xdut.xdec.sel8b) v(xdut.xdec.sel9b) v(xdut.xdec.xprehigh0.mid)
+.save v(xdut.xdec.xprehigh1.mid) v(xdut.xdec.xprehigh2.mid) v(xdut.xdec.xprehigh3.mid) v(xdut.xdec.xprelow0.mid) v(xdut.xdec.xprelow1.mid) v(xdut.xdec.xprelow2.mid)
+.save v(xdut.xdec.xprelow3.mid) v(xdut.xdec.xsel0b.mid) v(xdut.xdec.xsel10b.mid) v(xdut.xdec.xsel11b.mid) v(xdut.xdec.xsel12b.mid) v(xdut.xdec.xsel13b.mid)
+.save v(xdut.xdec.xsel14b.mid) v(xdut.xdec.xsel15b.mid) v(xdut.xdec.xsel1b.mid) v(xdut.xdec.xsel2b.mid) v(xdut.xdec.xsel3b.mid) v(xdut.xdec.xsel4b.mid)
+.save v(xdut.xdec.xsel5b.mid) v(xdut.xdec.xsel6b.mid) v(xdut.xdec.xsel7b.mid) v(xdut.xdec.xsel8b.mid) v(xdut.xdec.xsel9b.mid) v(xdut.xin_a0.net1)
 .save v(xdut.xin_a1.net1) v(xdut.xin_a2.net1) v(xdut.xin_a3.net1) v(xdut.xin_d0.net1) v(xdut.xin_d1.net1) v(xdut.xin_d2.net1)
 .save v(xdut.xin_d3.net1) v(xdut.xin_d4.net1) v(xdut.xin_d5.net1) v(xdut.xin_d6.net1) v(xdut.xin_d7.net1) v(xdut.xin_mpol.net1)
 .save v(xdut.xin_mrg.net1) v(xdut.xin_pgm.net1) v(xdut.xin_pstb.net1) v(xdut.xin_re.net1) v(xdut.xlat_a0.db) v(xdut.xlat_a0.gate_b)
@@ -231,52 +235,53 @@
 .save v(xdut.xrow9.slup) v(xdut.xrow9.spb) v(xdut.xrow9.xfgb_mid) v(xdut.xrow9.xlsfg_inb) v(xdut.xrow9.xlsfg_q) v(xdut.xrow9.xlsfg_qb)
 .save v(xdut.xrow9.xlspg_inb) v(xdut.xrow9.xlspg_q) v(xdut.xrow9.xlspg_qb) v(xdut.xrow9.xlssl_inb) v(xdut.xrow9.xlssl_q) v(xdut.xrow9.xlssl_qb)
 .save v(xdut.xrow9.xpseln_mid) v(xdut.xrow9.xrdb_mid) v(xdut.xrow9.xrseln_mid) v(xdut.xrow9.xslrst_mid) v(xdut.xrow9.xspb_mid) v(xdut.xtiming.armed)
-.save v(xdut.xtiming.armedb) v(xdut.xtiming.armedn) v(xdut.xtiming.armedor) v(xdut.xtiming.blrall) v(xdut.xtiming.blrallb) v(xdut.xtiming.blrpre)
-.save v(xdut.xtiming.done) v(xdut.xtiming.done1) v(xdut.xtiming.done2) v(xdut.xtiming.done3) v(xdut.xtiming.done4) v(xdut.xtiming.done5)
-.save v(xdut.xtiming.doneb) v(xdut.xtiming.early) v(xdut.xtiming.fgpre) v(xdut.xtiming.good) v(xdut.xtiming.held) v(xdut.xtiming.holdb)
-.save v(xdut.xtiming.holdd) v(xdut.xtiming.holddb) v(xdut.xtiming.isoon) v(xdut.xtiming.isoonhi) v(xdut.xtiming.keep) v(xdut.xtiming.kick0a)
-.save v(xdut.xtiming.kick0n) v(xdut.xtiming.kick1a) v(xdut.xtiming.kick1n) v(xdut.xtiming.late) v(xdut.xtiming.lateb) v(xdut.xtiming.mpolb)
-.save v(xdut.xtiming.pgmd) v(xdut.xtiming.pgmd2) v(xdut.xtiming.pgmdrc) v(xdut.xtiming.pgmhb) v(xdut.xtiming.pgmin) v(xdut.xtiming.pgmn)
-.save v(xdut.xtiming.pgmrc) v(xdut.xtiming.pidle) v(xdut.xtiming.preend) v(xdut.xtiming.preendn) v(xdut.xtiming.preerc) v(xdut.xtiming.prelc)
-.save v(xdut.xtiming.preld) v(xdut.xtiming.prelow) v(xdut.xtiming.prerst) v(xdut.xtiming.prog) v(xdut.xtiming.progb) v(xdut.xtiming.progd)
-.save v(xdut.xtiming.progdb) v(xdut.xtiming.progn) v(xdut.xtiming.progrc) v(xdut.xtiming.progrcn) v(xdut.xtiming.pstbh) v(xdut.xtiming.pstbheld)
-.save v(xdut.xtiming.pstbkeep) v(xdut.xtiming.pstbmode) v(xdut.xtiming.pstbmodeb) v(xdut.xtiming.pstbn) v(xdut.xtiming.pstbset) v(xdut.xtiming.read)
-.save v(xdut.xtiming.readd) v(xdut.xtiming.readd1) v(xdut.xtiming.readn) v(xdut.xtiming.readyn) v(xdut.xtiming.repfg) v(xdut.xtiming.repsl)
-.save v(xdut.xtiming.rowpre) v(xdut.xtiming.rowprog) v(xdut.xtiming.rowprogn) v(xdut.xtiming.rowread) v(xdut.xtiming.rstd) v(xdut.xtiming.rstdb)
-.save v(xdut.xtiming.rstdnn) v(xdut.xtiming.rstdnpre) v(xdut.xtiming.rstoffn) v(xdut.xtiming.rstoffpre) v(xdut.xtiming.rstrc) v(xdut.xtiming.sepre)
-.save v(xdut.xtiming.seq) v(xdut.xtiming.seqok) v(xdut.xtiming.strd) v(xdut.xtiming.strdb) v(xdut.xtiming.strdnpre) v(xdut.xtiming.stroffn)
-.save v(xdut.xtiming.stroffpre) v(xdut.xtiming.strrc) v(xdut.xtiming.tiepb) v(xdut.xtiming.tieppre) v(xdut.xtiming.tierb) v(xdut.xtiming.tierpre)
-.save v(xdut.xtiming.trip) v(xdut.xtiming.tripd) v(xdut.xtiming.tripd1) v(xdut.xtiming.tripd2) v(xdut.xtiming.upokb) v(xdut.xtiming.vblhigh)
-.save v(xdut.xtiming.vpphigh) v(xdut.xtiming.vpplow) v(xdut.xtiming.welrc) v(xdut.xtiming.xarmedb.mid) v(xdut.xtiming.xarmedor.mid) v(xdut.xtiming.xblrand.net2)
-.save v(xdut.xtiming.xblrand.net4) v(xdut.xtiming.xblror.net2) v(xdut.xtiming.xblror.net3) v(xdut.xtiming.xddly1.net1) v(xdut.xtiming.xddly1.net2) v(xdut.xtiming.xddly1.net3)
-.save v(xdut.xtiming.xddly2.net1) v(xdut.xtiming.xddly2.net2) v(xdut.xtiming.xddly2.net3) v(xdut.xtiming.xddly3.net1) v(xdut.xtiming.xddly3.net2) v(xdut.xtiming.xddly3.net3)
-.save v(xdut.xtiming.xddly4.net1) v(xdut.xtiming.xddly4.net2) v(xdut.xtiming.xddly4.net3) v(xdut.xtiming.xddly5.net1) v(xdut.xtiming.xddly5.net2) v(xdut.xtiming.xddly5.net3)
-.save v(xdut.xtiming.xddly6.net1) v(xdut.xtiming.xddly6.net2) v(xdut.xtiming.xddly6.net3) v(xdut.xtiming.xfgand.net1) v(xdut.xtiming.xfgand.net2) v(xdut.xtiming.xfgand.net3)
-.save v(xdut.xtiming.xfgen.net1) v(xdut.xtiming.xgood.bad) v(xdut.xtiming.xgood.common) v(xdut.xtiming.xgood.hen) v(xdut.xtiming.xgood.hmirror) v(xdut.xtiming.xgood.hout)
-.save v(xdut.xtiming.xgood.hsquare) v(xdut.xtiming.xgood.htail) v(xdut.xtiming.xgood.outn) v(xdut.xtiming.xgood.outp) v(xdut.xtiming.xgood.siden) v(xdut.xtiming.xgood.sidep)
-.save v(xdut.xtiming.xgood.vbldiv) v(xdut.xtiming.xgood.vbltop) v(xdut.xtiming.xgood.vdddiv) v(xdut.xtiming.xgood.vddtop) v(xdut.xtiming.xgood.xhigh.net1) v(xdut.xtiming.xheld.mid)
-.save v(xdut.xtiming.xhold.net2) v(xdut.xtiming.xhold.net3) v(xdut.xtiming.xidly.net1) v(xdut.xtiming.xinen.mid) v(xdut.xtiming.xiso.net1) v(xdut.xtiming.xisols.inb)
-.save v(xdut.xtiming.xisols.q) v(xdut.xtiming.xisols.qb) v(xdut.xtiming.xisonor.net1) v(xdut.xtiming.xk0.net2) v(xdut.xtiming.xk0.net3) v(xdut.xtiming.xk0.net5)
-.save v(xdut.xtiming.xk1.net2) v(xdut.xtiming.xk1.net3) v(xdut.xtiming.xk1.net5) v(xdut.xtiming.xkeep.mid) v(xdut.xtiming.xlstiep.inb) v(xdut.xtiming.xlstiep.q)
-.save v(xdut.xtiming.xlstiep.qb) v(xdut.xtiming.xlstier.inb) v(xdut.xtiming.xlstier.q) v(xdut.xtiming.xlstier.qb) v(xdut.xtiming.xpgmh.mid) v(xdut.xtiming.xpgrowb.mid)
-.save v(xdut.xtiming.xppdb.mid) v(xdut.xtiming.xppn.mid) v(xdut.xtiming.xpreb.net1) v(xdut.xtiming.xpreend.net1) v(xdut.xtiming.xprelow.mid) v(xdut.xtiming.xprerst.net1)
-.save v(xdut.xtiming.xpstbh.mid) v(xdut.xtiming.xpstbheld.mid) v(xdut.xtiming.xpstbkeep.mid) v(xdut.xtiming.xpstbmode.mid) v(xdut.xtiming.xpstbset.mid) v(xdut.xtiming.xrdl.net1)
-.save v(xdut.xtiming.xrdly1.net1) v(xdut.xtiming.xrdly1.net2) v(xdut.xtiming.xrdly1.net3) v(xdut.xtiming.xrdly2.net1) v(xdut.xtiming.xrdly2.net2) v(xdut.xtiming.xrdly2.net3)
-.save v(xdut.xtiming.xreadn.mid) v(xdut.xtiming.xreadyn.mid) v(xdut.xtiming.xrep.dbl) v(xdut.xtiming.xrep.fuse) v(xdut.xtiming.xrep.low) v(xdut.xtiming.xrep.lowb)
-.save v(xdut.xtiming.xrep.xbit0.fbl) v(xdut.xtiming.xrep.xbit0.fblb) v(xdut.xtiming.xrep.xbit1.fbl) v(xdut.xtiming.xrep.xbit1.fblb) v(xdut.xtiming.xrep.xbit2.fbl) v(xdut.xtiming.xrep.xbit2.fblb)
-.save v(xdut.xtiming.xrep.xbit3.fbl) v(xdut.xtiming.xrep.xbit3.fblb) v(xdut.xtiming.xrep.xbit4.fbl) v(xdut.xtiming.xrep.xbit4.fblb) v(xdut.xtiming.xrep.xbit5.fbl) v(xdut.xtiming.xrep.xbit5.fblb)
-.save v(xdut.xtiming.xrep.xrow0.fbl) v(xdut.xtiming.xrep.xrow0.fblb) v(xdut.xtiming.xrep.xrow1.fbl) v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl) v(xdut.xtiming.xrep.xrow2.fblb)
-.save v(xdut.xtiming.xrep.xrow3.fbl) v(xdut.xtiming.xrep.xrow3.fblb) v(xdut.xtiming.xrepdrv.fgb) v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb) v(xdut.xtiming.xrepdrv.pgmhi)
-.save v(xdut.xtiming.xrepdrv.psel) v(xdut.xtiming.xrepdrv.pseln) v(xdut.xtiming.xrepdrv.rdb) v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.rsel) v(xdut.xtiming.xrepdrv.rseln)
-.save v(xdut.xtiming.xrepdrv.slrst) v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb) v(xdut.xtiming.xrepdrv.xfgb_mid) v(xdut.xtiming.xrepdrv.xlsfg_inb) v(xdut.xtiming.xrepdrv.xlsfg_q)
-.save v(xdut.xtiming.xrepdrv.xlsfg_qb) v(xdut.xtiming.xrepdrv.xlspg_inb) v(xdut.xtiming.xrepdrv.xlspg_q) v(xdut.xtiming.xrepdrv.xlspg_qb) v(xdut.xtiming.xrepdrv.xlssl_inb) v(xdut.xtiming.xrepdrv.xlssl_q)
-.save v(xdut.xtiming.xrepdrv.xlssl_qb) v(xdut.xtiming.xrepdrv.xpseln_mid) v(xdut.xtiming.xrepdrv.xrdb_mid) v(xdut.xtiming.xrepdrv.xrseln_mid) v(xdut.xtiming.xrepdrv.xslrst_mid) v(xdut.xtiming.xrepdrv.xspb_mid)
-.save v(xdut.xtiming.xrowen.net1) v(xdut.xtiming.xrowor.net2) v(xdut.xtiming.xrowor.net3) v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2) v(xdut.xtiming.xrowrd.net3)
-.save v(xdut.xtiming.xrstdnpre.mid) v(xdut.xtiming.xrstoffpre.mid) v(xdut.xtiming.xsdl.net1) v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2) v(xdut.xtiming.xsdly1.net3)
-.save v(xdut.xtiming.xsdly2.net1) v(xdut.xtiming.xsdly2.net2) v(xdut.xtiming.xsdly2.net3) v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2) v(xdut.xtiming.xsdly3.net3)
-.save v(xdut.xtiming.xse.net1) v(xdut.xtiming.xseand.net2) v(xdut.xtiming.xseand.net4) v(xdut.xtiming.xseqb.mid) v(xdut.xtiming.xseqok.mid) v(xdut.xtiming.xstrdnpre.mid)
-.save v(xdut.xtiming.xstroffpre.mid) v(xdut.xtiming.xupokb.mid) v(xdut.xtiming.xvpp.enb) v(xdut.xtiming.xvpp.enhi) v(xdut.xtiming.xvpp.mirror) v(xdut.xtiming.xvpp.near)
-.save v(xdut.xtiming.xvpp.settled) v(xdut.xtiming.xvpp.settlerc) v(xdut.xtiming.xvpp.side) v(xdut.xtiming.xvpp.tail) v(xdut.xtiming.xvpp.vddtap) v(xdut.xtiming.xvpp.vddtop)
-.save v(xdut.xtiming.xvpp.vpptap) v(xdut.xtiming.xvpp.vpptop) v(xdut.xtiming.xvpp.xenhi.inb) v(xdut.xtiming.xvpp.xenhi.q) v(xdut.xtiming.xvpp.xenhi.qb) v(xdut.xtiming.xvpp.xlow.net2)
-.save v(xdut.xtiming.xvpp.xlow.net4) v(xdut.xtiming.xvpp.xset.net1) v(xdut.xtiming.xwdl.net1) v(xdut.xtiming.xwearly.mid) v(xdut.xtiming.xwlateb.mid)
+.save v(xdut.xtiming.armedb) v(xdut.xtiming.armedn) v(xdut.xtiming.armedor) v(xdut.xtiming.armrc) v(xdut.xtiming.blrall) v(xdut.xtiming.blrallb)
+.save v(xdut.xtiming.blrpre) v(xdut.xtiming.done) v(xdut.xtiming.done1) v(xdut.xtiming.done2) v(xdut.xtiming.done3) v(xdut.xtiming.done4)
+.save v(xdut.xtiming.done5) v(xdut.xtiming.doneb) v(xdut.xtiming.early) v(xdut.xtiming.fgpre) v(xdut.xtiming.good) v(xdut.xtiming.held)
+.save v(xdut.xtiming.holdb) v(xdut.xtiming.holdd) v(xdut.xtiming.holddb) v(xdut.xtiming.isoon) v(xdut.xtiming.isoonhi) v(xdut.xtiming.keep)
+.save v(xdut.xtiming.kick0a) v(xdut.xtiming.kick0n) v(xdut.xtiming.kick1a) v(xdut.xtiming.kick1n) v(xdut.xtiming.late) v(xdut.xtiming.lateb)
+.save v(xdut.xtiming.mpolb) v(xdut.xtiming.pgmd) v(xdut.xtiming.pgmd2) v(xdut.xtiming.pgmdrc) v(xdut.xtiming.pgmhb) v(xdut.xtiming.pgmin)
+.save v(xdut.xtiming.pgmn) v(xdut.xtiming.pgmrc) v(xdut.xtiming.pidle) v(xdut.xtiming.preend) v(xdut.xtiming.preendd) v(xdut.xtiming.preendn)
+.save v(xdut.xtiming.preerc) v(xdut.xtiming.prelc) v(xdut.xtiming.preld) v(xdut.xtiming.prelow) v(xdut.xtiming.prerst) v(xdut.xtiming.prog)
+.save v(xdut.xtiming.progb) v(xdut.xtiming.progd) v(xdut.xtiming.progdb) v(xdut.xtiming.progn) v(xdut.xtiming.progrc) v(xdut.xtiming.progrcn)
+.save v(xdut.xtiming.pstbh) v(xdut.xtiming.pstbheld) v(xdut.xtiming.pstbkeep) v(xdut.xtiming.pstbmode) v(xdut.xtiming.pstbmodeb) v(xdut.xtiming.pstbn)
+.save v(xdut.xtiming.pstbset) v(xdut.xtiming.read) v(xdut.xtiming.readd) v(xdut.xtiming.readd1) v(xdut.xtiming.readn) v(xdut.xtiming.readyn)
+.save v(xdut.xtiming.repfg) v(xdut.xtiming.repsl) v(xdut.xtiming.rowpre) v(xdut.xtiming.rowprog) v(xdut.xtiming.rowprogn) v(xdut.xtiming.rowread)
+.save v(xdut.xtiming.rstd) v(xdut.xtiming.rstdb) v(xdut.xtiming.rstdnn) v(xdut.xtiming.rstdnpre) v(xdut.xtiming.rstoffn) v(xdut.xtiming.rstoffpre)
+.save v(xdut.xtiming.rstrc) v(xdut.xtiming.sepre) v(xdut.xtiming.seq) v(xdut.xtiming.seqok) v(xdut.xtiming.strd) v(xdut.xtiming.strdb)
+.save v(xdut.xtiming.strdnpre) v(xdut.xtiming.stroffn) v(xdut.xtiming.stroffpre) v(xdut.xtiming.strrc) v(xdut.xtiming.tiepb) v(xdut.xtiming.tieppre)
+.save v(xdut.xtiming.tierb) v(xdut.xtiming.tierpre) v(xdut.xtiming.trip) v(xdut.xtiming.tripd) v(xdut.xtiming.tripd1) v(xdut.xtiming.tripd2)
+.save v(xdut.xtiming.upokb) v(xdut.xtiming.vblhigh) v(xdut.xtiming.vpphigh) v(xdut.xtiming.vpplow) v(xdut.xtiming.welrc) v(xdut.xtiming.xarmd.net1)
+.save v(xdut.xtiming.xarmedb.mid) v(xdut.xtiming.xarmedor.mid) v(xdut.xtiming.xblrand.net2) v(xdut.xtiming.xblrand.net4) v(xdut.xtiming.xblror.net2) v(xdut.xtiming.xblror.net3)
+.save v(xdut.xtiming.xddly1.net1) v(xdut.xtiming.xddly1.net2) v(xdut.xtiming.xddly1.net3) v(xdut.xtiming.xddly2.net1) v(xdut.xtiming.xddly2.net2) v(xdut.xtiming.xddly2.net3)
+.save v(xdut.xtiming.xddly3.net1) v(xdut.xtiming.xddly3.net2) v(xdut.xtiming.xddly3.net3) v(xdut.xtiming.xddly4.net1) v(xdut.xtiming.xddly4.net2) v(xdut.xtiming.xddly4.net3)
+.save v(xdut.xtiming.xddly5.net1) v(xdut.xtiming.xddly5.net2) v(xdut.xtiming.xddly5.net3) v(xdut.xtiming.xddly6.net1) v(xdut.xtiming.xddly6.net2) v(xdut.xtiming.xddly6.net3)
+.save v(xdut.xtiming.xfgand.net1) v(xdut.xtiming.xfgand.net2) v(xdut.xtiming.xfgand.net3) v(xdut.xtiming.xfgen.net1) v(xdut.xtiming.xgood.bad) v(xdut.xtiming.xgood.common)
+.save v(xdut.xtiming.xgood.hen) v(xdut.xtiming.xgood.hmirror) v(xdut.xtiming.xgood.hout) v(xdut.xtiming.xgood.hsquare) v(xdut.xtiming.xgood.htail) v(xdut.xtiming.xgood.outn)
+.save v(xdut.xtiming.xgood.outp) v(xdut.xtiming.xgood.siden) v(xdut.xtiming.xgood.sidep) v(xdut.xtiming.xgood.vbldiv) v(xdut.xtiming.xgood.vbltop) v(xdut.xtiming.xgood.vdddiv)
+.save v(xdut.xtiming.xgood.vddtop) v(xdut.xtiming.xgood.xhigh.net1) v(xdut.xtiming.xheld.mid) v(xdut.xtiming.xhold.net2) v(xdut.xtiming.xhold.net3) v(xdut.xtiming.xidly.net1)
+.save v(xdut.xtiming.xinen.mid) v(xdut.xtiming.xiso.net1) v(xdut.xtiming.xisols.inb) v(xdut.xtiming.xisols.q) v(xdut.xtiming.xisols.qb) v(xdut.xtiming.xisonor.net1)
+.save v(xdut.xtiming.xk0.net2) v(xdut.xtiming.xk0.net3) v(xdut.xtiming.xk0.net5) v(xdut.xtiming.xk1.net2) v(xdut.xtiming.xk1.net3) v(xdut.xtiming.xk1.net5)
+.save v(xdut.xtiming.xkeep.mid) v(xdut.xtiming.xlstiep.inb) v(xdut.xtiming.xlstiep.q) v(xdut.xtiming.xlstiep.qb) v(xdut.xtiming.xlstier.inb) v(xdut.xtiming.xlstier.q)
+.save v(xdut.xtiming.xlstier.qb) v(xdut.xtiming.xpgmh.mid) v(xdut.xtiming.xpgrowb.mid) v(xdut.xtiming.xppdb.mid) v(xdut.xtiming.xppn.mid) v(xdut.xtiming.xpreb.net1)
+.save v(xdut.xtiming.xpreend.net1) v(xdut.xtiming.xprelow.mid) v(xdut.xtiming.xprerst.net1) v(xdut.xtiming.xpstbh.mid) v(xdut.xtiming.xpstbheld.mid) v(xdut.xtiming.xpstbkeep.mid)
+.save v(xdut.xtiming.xpstbmode.mid) v(xdut.xtiming.xpstbset.mid) v(xdut.xtiming.xrdl.net1) v(xdut.xtiming.xrdly1.net1) v(xdut.xtiming.xrdly1.net2) v(xdut.xtiming.xrdly1.net3)
+.save v(xdut.xtiming.xrdly2.net1) v(xdut.xtiming.xrdly2.net2) v(xdut.xtiming.xrdly2.net3) v(xdut.xtiming.xreadn.mid) v(xdut.xtiming.xreadyn.mid) v(xdut.xtiming.xrep.dbl)
+.save v(xdut.xtiming.xrep.fuse) v(xdut.xtiming.xrep.low) v(xdut.xtiming.xrep.lowb) v(xdut.xtiming.xrep.xbit0.fbl) v(xdut.xtiming.xrep.xbit0.fblb) v(xdut.xtiming.xrep.xbit1.fbl)
+.save v(xdut.xtiming.xrep.xbit1.fblb) v(xdut.xtiming.xrep.xbit2.fbl) v(xdut.xtiming.xrep.xbit2.fblb) v(xdut.xtiming.xrep.xbit3.fbl) v(xdut.xtiming.xrep.xbit3.fblb) v(xdut.xtiming.xrep.xbit4.fbl)
+.save v(xdut.xtiming.xrep.xbit4.fblb) v(xdut.xtiming.xrep.xbit5.fbl) v(xdut.xtiming.xrep.xbit5.fblb) v(xdut.xtiming.xrep.xrow0.fbl) v(xdut.xtiming.xrep.xrow0.fblb) v(xdut.xtiming.xrep.xrow1.fbl)
+.save v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl) v(xdut.xtiming.xrep.xrow2.fblb) v(xdut.xtiming.xrep.xrow3.fbl) v(xdut.xtiming.xrep.xrow3.fblb) v(xdut.xtiming.xrepdrv.fgb)
+.save v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb) v(xdut.xtiming.xrepdrv.pgmhi) v(xdut.xtiming.xrepdrv.psel) v(xdut.xtiming.xrepdrv.pseln) v(xdut.xtiming.xrepdrv.rdb)
+.save v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.rsel) v(xdut.xtiming.xrepdrv.rseln) v(xdut.xtiming.xrepdrv.slrst) v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb)
+.save v(xdut.xtiming.xrepdrv.xfgb_mid) v(xdut.xtiming.xrepdrv.xlsfg_inb) v(xdut.xtiming.xrepdrv.xlsfg_q) v(xdut.xtiming.xrepdrv.xlsfg_qb) v(xdut.xtiming.xrepdrv.xlspg_inb) v(xdut.xtiming.xrepdrv.xlspg_q)
+.save v(xdut.xtiming.xrepdrv.xlspg_qb) v(xdut.xtiming.xrepdrv.xlssl_inb) v(xdut.xtiming.xrepdrv.xlssl_q) v(xdut.xtiming.xrepdrv.xlssl_qb) v(xdut.xtiming.xrepdrv.xpseln_mid) v(xdut.xtiming.xrepdrv.xrdb_mid)
+.save v(xdut.xtiming.xrepdrv.xrseln_mid) v(xdut.xtiming.xrepdrv.xslrst_mid) v(xdut.xtiming.xrepdrv.xspb_mid) v(xdut.xtiming.xrowen.net1) v(xdut.xtiming.xrowor.net2) v(xdut.xtiming.xrowor.net3)
+.save v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2) v(xdut.xtiming.xrowrd.net3) v(xdut.xtiming.xrstdnpre.mid) v(xdut.xtiming.xrstoffpre.mid) v(xdut.xtiming.xsdl.net1)
+.save v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2) v(xdut.xtiming.xsdly1.net3) v(xdut.xtiming.xsdly2.net1) v(xdut.xtiming.xsdly2.net2) v(xdut.xtiming.xsdly2.net3)
+.save v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2) v(xdut.xtiming.xsdly3.net3) v(xdut.xtiming.xse.net1) v(xdut.xtiming.xseand.net2) v(xdut.xtiming.xseand.net4)
+.save v(xdut.xtiming.xseqb.mid) v(xdut.xtiming.xseqok.mid) v(xdut.xtiming.xstrdnpre.mid) v(xdut.xtiming.xstroffpre.mid) v(xdut.xtiming.xupokb.mid) v(xdut.xtiming.xvpp.enb)
+.save v(xdut.xtiming.xvpp.enhi) v(xdut.xtiming.xvpp.mirror) v(xdut.xtiming.xvpp.near) v(xdut.xtiming.xvpp.settled) v(xdut.xtiming.xvpp.settlerc) v(xdut.xtiming.xvpp.side)
+.save v(xdut.xtiming.xvpp.tail) v(xdut.xtiming.xvpp.vddtap) v(xdut.xtiming.xvpp.vddtop) v(xdut.xtiming.xvpp.vpptap) v(xdut.xtiming.xvpp.vpptop) v(xdut.xtiming.xvpp.xenhi.inb)
+.save v(xdut.xtiming.xvpp.xenhi.q) v(xdut.xtiming.xvpp.xenhi.qb) v(xdut.xtiming.xvpp.xlow.net2) v(xdut.xtiming.xvpp.xlow.net4) v(xdut.xtiming.xvpp.xset.net1) v(xdut.xtiming.xwdl.net1)
+.save v(xdut.xtiming.xwearly.mid) v(xdut.xtiming.xwlateb.mid)
 .save i(vdd) i(vpp) i(vbl)
