@@ -29,6 +29,10 @@ N_BOTTOM, HV_N_BOTTOM, LV_P_TOP, P_BOTTOM, BAND_P_BOTTOM = 0.44, 0.52, 2.03, 0.9
 risers = {}
 pins = {}
 
+# the logic gates take their rails on metal1 alone, so that no metal2 rail runs beside their
+# inputs on tracks 1 and 4; metal2 joins the rails from here on
+metal2_rails = [0.0]
+
 
 def track(index):
     return TRACK[index]
@@ -141,14 +145,16 @@ def to_vss(stripe):
     x = xs(stripe)
     rect("m1", stripe.left, 0.10, stripe.right, stripe.bottom)
     rect("m1", x - 0.145, 0.10, x + 0.145, 0.31)
-    cut("via1", x, track(0))
+    if x > metal2_rails[0]:
+        cut("via1", x, track(0))
 
 
 def to_top(stripe):
     x = xs(stripe)
     rect("m1", stripe.left, stripe.top, stripe.right, 2.37)
     rect("m1", x - 0.145, 2.16, x + 0.145, 2.37)
-    cut("via1", x, track(5))
+    if x > metal2_rails[0]:
+        cut("via1", x, track(5))
 
 
 def gate_bar(device, fingers, row, contacts):
@@ -182,7 +188,8 @@ def ptap(x):
     stripe = tie.stripes[0]
     rect("m1", stripe.left, 0.10, stripe.right, stripe.top)
     rect("m1", xs(stripe) - 0.145, 0.10, xs(stripe) + 0.145, 0.31)
-    cut("via1", xs(stripe), track(0))
+    if x > metal2_rails[0]:
+        cut("via1", xs(stripe), track(0))
     return x + 0.3
 
 
@@ -203,7 +210,7 @@ def nwell(x1, x2):
 # logic units, with the output at the right-hand end
 
 
-def inverter(frame, n_w, p_w, net_in, net_out, hop=None, supply=None):
+def inverter(frame, n_w, p_w, net_in, net_out, hop=None, supply=None, back=None):
     n = frame.device("nmos", n_w, LV_L, 1, 0.0, N_BOTTOM)
     p = frame.device("pmos", p_w, LV_L, 1, 1.43, LV_P_TOP - p_w)
     to_vss(n.stripes[0])
@@ -214,12 +221,14 @@ def inverter(frame, n_w, p_w, net_in, net_out, hop=None, supply=None):
     else:
         to_top(p.stripes[1])
     x_out = max(xs(n.stripes[0]), xs(p.stripes[1]))
-    wire("m2", 2, [tap(n.stripes[1], 2), tap(p.stripes[0], 2), x_out])
+    wire("m2", 2, [tap(n.stripes[1], 2), tap(p.stripes[0], 2), x_out] + ([back] if back else []))
     x_in = frame.x(1.12)
     wire("m2", 4, gate_bar(n, [0], 4, [n.gates[0].center().x]) + [x_in])
     wire("m2", 1, gate_bar(p, [0], 1, [p.gates[0].center().x]) + [x_in])
     riser(net_in, x_in, [1, 4], cuts=[1, 4])
-    if hop is None:
+    if back:
+        cut("via2", back, track(2))
+    elif hop is None:
         riser(net_out, x_out, [2], cuts=[2])
     else:
         # straight into the next unit along track 1
@@ -251,14 +260,13 @@ def nand(frame, net_a, net_b, net_y, hop=None):
     else:
         wire("m2", 3, ends + [hop])
 
-    # a: pull-down pad to pull-up pad along metal2 track 2
+    # a: each pad rises to the trunk on its own, which keeps metal2 track 2 clear of the input
     a_n = gate_bar(n, [0, 1], 4, [n.gates[1].center().x])[0]
     a_p = gate_bar(up, [2, 3], 1, [up.gates[2].center().x])[0]
     wire("m2", 4, [a_n])
-    wire("m2", 2, [a_n, a_p])
     wire("m2", 1, [a_p])
-    riser(net_a, a_n, [2, 4], cuts=[2, 4])
-    riser(net_a + "#", a_p, [1, 2], cuts=[1, 2])
+    riser(net_a, a_n, [4], cuts=[4])
+    riser(net_a, a_p, [1], cuts=[1])
 
     # b: down the gap between the actives
     b_n = gate_bar(n, [2, 3], 4, [n.gates[3].center().x])[0]
@@ -267,7 +275,7 @@ def nand(frame, net_a, net_b, net_y, hop=None):
     x_b = frame.x(2.70)
     wire("m2", 4, [b_n, x_b])
     wire("m2", 1, [x_b, b_k, b_p])
-    riser(net_b, x_b, [1, 4], cuts=[1, 4])
+    riser(net_b + ("#" if net_b in BACK else ""), x_b, [1, 4], cuts=[1, 4])
 
 
 # level shifter and pull-downs
@@ -322,7 +330,7 @@ def level_shifter(x0, net_in, net_out, in_from):
     return tie + 0.3 + 0.62, x_inb
 
 
-def hv_pulldown(x0, w, net_gate, net_drain):
+def hv_pulldown(x0, w, net_gate, net_drain, drain_row=2):
     # four-finger pull-down
     device = Frame(x0).device("nmosHV", w, HV_L, 4, 0.0, HV_N_BOTTOM)
     for stripe in device.stripes[0::2]:
@@ -330,68 +338,66 @@ def hv_pulldown(x0, w, net_gate, net_drain):
     x_gate = gate_bar(device, [0, 1, 2, 3], 4, [xs(device.stripes[1])])[0]
     wire("m2", 4, [x_gate])
     riser(net_gate, x_gate, [4], cuts=[4])
-    x_drain = xs(device.stripes[3])
-    wire("m2", 2, [tap(device.stripes[1], 2), tap(device.stripes[3], 2)])
-    riser(net_drain, x_drain, [2], cuts=[2])
-    return device.activ.right
+    wire("m2", drain_row, [tap(device.stripes[1], drain_row), tap(device.stripes[3], drain_row)])
+    if net_drain:
+        riser(net_drain, xs(device.stripes[3]), [drain_row], cuts=[drain_row])
+    return device
 
 
-def read_pullup(x0, net_in, net_out):
-    # lv half of the SL read path
+def read_pullup(x0, net_in):
+    # lv half of the SL read path; rdmid leaves to the right on metal2 track 3
     frame = Frame(x0)
     n = frame.device("nmos", READ_HOLD_W, LV_L, 1, 0.0, N_BOTTOM)
     p = frame.device("pmos", READ_P_W, LV_L, 8, 1.43, LV_P_TOP - READ_P_W / 8)
     to_vss(n.stripes[0])
     for stripe in p.stripes[0::2]:
         to_top(stripe)
-    x_out = xs(p.stripes[-1])
-    drains = [tap(n.stripes[1], 2)] + [tap(stripe, 2) for stripe in p.stripes[1::2]]
-    wire("m2", 2, drains + [x_out])
-    wire("m2", 3, [tap(stripe, 3) for stripe in p.stripes[1::2]] + [x_out])
-    riser(net_out, x_out, [2, 3], cuts=[2, 3])
+    drains = [tap(n.stripes[1], 3)] + [tap(stripe, 3) for stripe in p.stripes[1::2]]
     x_in = frame.x(1.12)
     wire("m2", 4, gate_bar(n, [0], 4, [n.gates[0].center().x]) + [x_in])
     wire("m2", 1, bar_all(p, 1) + [x_in])
     riser(net_in, x_in, [1, 4], cuts=[1, 4])
-    return n, p
+    return drains[0]
 
 
-def band(x0):
-    # SL read and program pull-ups and the FG pull-up, in one VPP well with their gates on the bottom
-    # row; the well continues the last level shifter's, whose tie is at x0 + 0.62
-    left = x0 + 0.62
-    frame = Frame(left + 0.51)
+def read_band(x0, rdmid_from, sl_from):
+    # read key rdk and SL program pull-up slp in a VPP well of their own, with a tie at each end
+    # and the gates on the bottom row
+    tie_left = x0 + 0.62
+    ntap(tie_left, BAND_P_BOTTOM, 1.85)
+    frame = Frame(tie_left + 0.51)
     key = frame.device("pmosHV", READ_KEY_W, HV_L, 20, 0.0, BAND_P_BOTTOM)
     up = frame.device("pmosHV", SL_UP_W, HV_L, 2, 20.11, BAND_P_BOTTOM)
-    middle = up.activ.right + 0.21
-    ntap(middle, BAND_P_BOTTOM, 1.85)
-    fg_up = Frame(middle + 0.51).device("pmosHV", FG_UP_W, HV_L, 20, 0.0, BAND_P_BOTTOM)
+    tie_right = up.activ.right + 0.21
+    ntap(tie_right, BAND_P_BOTTOM, 1.85)
+    right = tie_right + 0.3 + 0.62
+    nwell(x0, right)
+
+    # rdmid on track 3 and sl on track 1 only, two tracks apart
+    wire("m2", 3, [rdmid_from] + [tap(stripe, 3) for stripe in key.stripes[0::2]])
+    x_sl = tap(up.stripes[1], 1)
+    wire("m2", 1, [sl_from] + [tap(stripe, 1) for stripe in key.stripes[1::2]] + [x_sl])
+    for stripe in up.stripes[0::2]:
+        to_top(stripe)
+
+    # one gate contact each, at the end nearest the level shifters
+    x_key = gate_bar(key, list(range(20)), 0, [key.gates[-1].center().x])[0]
+    wire("m2", 0, [x_key])
+    riser("pgmhi", x_key, [0], cuts=[0])
+    x_up = gate_bar(up, [0, 1], 0, [up.gates[1].center().x])[0]
+    x_slup = xs(up.stripes[2]) + 0.35
+    wire("m2", 0, [x_up, x_slup])
+    riser("slup", x_slup, [0], cuts=[0])
+    return right, key, x_sl
+
+
+def fg_band(x0):
+    # FG pull-up in the last level shifter's VPP well, whose tie is at x0 + 0.62
+    left = x0 + 0.62
+    fg_up = Frame(left + 0.51).device("pmosHV", FG_UP_W, HV_L, 20, 0.0, BAND_P_BOTTOM)
     right = fg_up.activ.right + 0.21
     ntap(right, BAND_P_BOTTOM, 1.85)
     nwell(x0, right + 0.3 + 0.62)
-
-    # read key: rdmid on tracks 1 and 2, sl on tracks 3 and 4
-    x_mid = xs(key.stripes[0])
-    for row in (1, 2):
-        wire("m2", row, [tap(stripe, row) for stripe in key.stripes[0::2]])
-    riser("rdmid", x_mid, [1, 2], cuts=[1, 2])
-    sl_stripes = key.stripes[1::2] + [up.stripes[1]]
-    for row in (3, 4):
-        wire("m2", row, [tap(stripe, row) for stripe in sl_stripes])
-    x_sl = xs(key.stripes[-2])
-    riser("sl", x_sl, [3, 4], cuts=[3, 4])
-    x_key = bar_all(key, 0)
-    wire("m2", 0, x_key)
-    riser("pgmhi", x_key[0], [0], cuts=[0])
-
-    # program pull-up of sl
-    for stripe in up.stripes[0::2]:
-        to_top(stripe)
-    x_up = gate_bar(up, [0, 1], 0, [xs(up.stripes[1])])[0]
-    wire("m2", 0, [x_up])
-    riser("slup", x_up, [0], cuts=[0])
-
-    # fg pull-up
     for stripe in fg_up.stripes[0::2]:
         to_top(stripe)
     for row in (2, 3):
@@ -420,26 +426,31 @@ def fg_pulldowns(x0):
     return x - 0.21, devices
 
 
-# logic, left to right; mirrored units share wells with their neighbours
+# logic, left to right; mirrored units share wells with their neighbours. The three gates on
+# rowen come first, so that the row enable of every driver stays short.
 WIDTH = {"inv": 2.24, "nand": 6.32, "read": 5.81}
 LOGIC = [
-    ("inv", True, ("pgm", "pgmb")),
+    ("nand", True, ("rowen", "psel", "spb")),
+    ("nand", False, ("rowen", "sel", "slrst")),
+    ("nand", True, ("rowen", "rsel", "rdb")),
+    ("nand", False, ("pgmb", "sel", "rseln")),
+    ("inv", True, ("rseln", "rsel")),
     ("nand", False, ("pgm", "sel", "pseln")),
     ("inv", True, ("pseln", "psel")),
     ("nand", False, ("fgen", "psel", "fgb")),
-    ("nand", True, ("rowen", "psel", "spb")),
-    ("nand", False, ("pgmb", "sel", "rseln")),
-    ("inv", True, ("rseln", "rsel")),
-    ("nand", False, ("rowen", "sel", "slrst")),
-    ("nand", True, ("rowen", "rsel", "rdb")),
+    ("inv", True, ("pgm", "pgmb")),
     ("read", False, ("rdb", "rdmid")),
 ]
-HOPS = {"pseln", "rseln", "rdb"}
+HOPS = {"pseln", "rseln"}
+
+# outputs taken back along metal2 track 2, which no unit uses, to the b input of an earlier gate
+BACK = {"rsel"}
 
 
 def logic(x):
     # placed first, so that an output can hop into the next unit
     places, side, since_ptap = [], "p", 100.0
+    metal2_rails[0] = 1e9
     for index, (kind, mirror, nets) in enumerate(LOGIC):
         left = "p" if mirror else "n"
         if index == 0:
@@ -462,14 +473,20 @@ def logic(x):
         since_ptap += WIDTH[kind]
         x += WIDTH[kind]
         side = "n" if mirror else "p"
+    metal2_rails[0] = places[-1]
+    rdmid_from = None
     for index, (kind, mirror, nets) in enumerate(LOGIC):
         left = places[index]
         frame = Frame(left + WIDTH[kind], mirror=True) if mirror else Frame(left)
         hop = None
         if index + 1 < len(LOGIC) and nets[-1] in HOPS:
             hop = places[index + 1] + 1.12
+        back = None
+        if nets[-1] in BACK:
+            target = [k for k, unit in enumerate(LOGIC) if unit[0] == "nand" and unit[2][1] == nets[-1]][0]
+            back = places[target] + (WIDTH["nand"] - 2.70 if LOGIC[target][1] else 2.70)
         if kind == "inv":
-            inverter(frame, INV_N_W, INV_P_W, *nets)
+            inverter(frame, INV_N_W, INV_P_W, *nets, back=back)
             p_left = left if mirror else left + 1.43
             rect("nwell", p_left - 0.31, 0, p_left + 0.81 + 0.31, HEIGHT)
         elif kind == "nand":
@@ -477,28 +494,28 @@ def logic(x):
             p_left, p_right = (left, left + 3.36) if mirror else (left + 2.96, left + 6.32)
             rect("nwell", p_left - 0.31, 0, p_right + 0.31, HEIGHT)
         else:
-            read_pullup(left, *nets)
+            rdmid_from = read_pullup(left, nets[0])
             rect("nwell", left + 1.43 - 0.31, 0, left + 5.81 + 0.31, HEIGHT)
         for net in nets[:-1]:
             if net in HOPS:
                 cut("via2", left + 1.12, track(3))
-    return x
+    return x, rdmid_from
 
 
-def ls_block(x, net_in, net_out, pulldown=None, supply=None):
-    # well tie, input inverter, substrate tie, level shifter, pull-down
-    ntap(x, P_BOTTOM, LV_P_TOP, to_rail=not supply)
-    if supply:
-        wire("m2", 4, [tie_pad(x), x + 0.51 + 0.15])
+def ls_block(x, net_in, net_out, pulldown=None):
+    # well tie, input inverter, substrate tie, level shifter, pull-down; the input inverter lies
+    # under the VPP rail and takes VDD from a riser
+    ntap(x, P_BOTTOM, LV_P_TOP, to_rail=False)
+    wire("m2", 4, [tie_pad(x), x + 0.51 + 0.15])
     rect("nwell", x - 0.24, 0, x + 0.51 + 0.81 + 0.31, HEIGHT)
     x += 0.51
     ls_x = x + 2.24 + 0.21 + 0.3 + 0.54
     x_in = inverter(Frame(x + 2.24, mirror=True), LS_IN_N_W, LS_IN_P_W, net_in, net_out + ".inb",
-                    hop=ls_x + 3.58, supply=supply)
+                    hop=ls_x + 3.58, supply="vdd")
     ptap(x + 2.24 + 0.21)
     end, x_inb = level_shifter(ls_x, net_in, net_out, x_in)
     if pulldown:
-        end = hv_pulldown(end + 0.62, *pulldown) + 0.62 + 0.31
+        end = hv_pulldown(end + 0.62, *pulldown).activ.right + 0.62 + 0.31
     return end, ls_x
 
 
@@ -509,20 +526,32 @@ def tie_pad(x):
 
 
 cell = draw.start("otp_rowdrv")
-x = logic(0.3)
+x, rdmid_from = logic(0.3)
+tie = x + 0.21
+ntap(tie, P_BOTTOM, LV_P_TOP)
+nwell(x - 0.3, tie + 0.3 + 0.31)
+vdd_end = tie + 0.4
 
-# level shifters, each with its own thick-oxide region; the first input inverter is still under
-# the VDD rail, the other two take VDD from a metal4 trunk under the VPP rail
-tgo = []
-x, pg_x = ls_block(x + 0.21, "pgm", "pgmhi", pulldown=(PGM_CLAMP_W, "pgmb", "pgmhi"))
-vdd_end = pg_x - 0.54 + 0.3
-tgo.append((pg_x - 0.27, x - 0.31 - 0.27))
-x, sl_x = ls_block(x, "spb", "slup", pulldown=(SL_DOWN_W, "slrst", "sl"), supply="vdd")
-tgo.append((sl_x - 0.27, x - 0.31 - 0.27))
-x, fg_x = ls_block(x, "fgb", "fgup", supply="vdd")
+# the program clamp pgmc and the SL hold-off sln between the read pull-up's well and the read
+# band, with a substrate tie between them; sln's drains join sl on track 1, and rdmid passes
+# over both on track 3
+pgmc = hv_pulldown(tie + 0.3 + 0.31 + 0.62, PGM_CLAMP_W, "pgmb", "pgmhi", drain_row=1)
+sln = hv_pulldown(ptap(pgmc.activ.right + 0.54) + 0.54, SL_DOWN_W, "slrst", None, drain_row=1)
+x, key, x_sl = read_band(sln.activ.right + 0.62, rdmid_from, xs(sln.stripes[3]))
+tgo = [(pgmc.activ.left - 0.27, x)]
+vss_hops = [[xs(sln.stripes[4]), None]]
 
-# the VPP band continues the last level shifter's well, then the FG pull-downs
-x, fg_up = band(x - 1.54)
+# level shifters, each with its own thick-oxide region; a VDD well keeps 1.8 um from a VPP well
+gap = 1.8 + 0.24
+vss_hops[0][1] = x + gap + 0.15
+x, pg_x = ls_block(x + gap, "pgm", "pgmhi")
+tgo.append((pg_x - 0.27, x))
+x, sl_x = ls_block(x + gap, "spb", "slup")
+tgo.append((sl_x - 0.27, x))
+x, fg_x = ls_block(x + gap, "fgb", "fgup")
+
+# the FG pull-up continues the last level shifter's well, then the FG pull-downs
+x, fg_up = fg_band(x - 1.54)
 vpp_end = x - 0.62
 x, pulldowns = fg_pulldowns(x + 0.62)
 exit_x = x + 0.4
@@ -531,55 +560,105 @@ tgo.append((fg_x - 0.27, width))
 for x1, x2 in tgo:
     rect("tgo", x1, 0, x2, HEIGHT)
 
-# rails: vss along the bottom, vdd then vpp along the top; vss crosses the VPP band on metal4,
-# from the last level shifter's output nMOS source to the first tie of the pull-downs
-vss_end = fg_x + 5.71 + 0.3
-hop = (fg_x + 4.58, pulldowns[0].activ.left - 0.36)
+# rails: vss along the bottom, vdd then vpp along the top; vss crosses each VPP band on metal4
+vss_hops = [tuple(vss_hops[0]), (fg_x + 4.58, pulldowns[0].activ.left - 0.36)]
+vss_runs = [(0.4, vss_hops[0][0] + 0.3), (vss_hops[0][1] - 0.3, fg_x + 5.71 + 0.3), (vss_hops[1][1] - 0.3, width)]
 for metal, y1, y2 in (("m1", 0.10, 0.26), ("m2", 0.105, 0.305)):
-    rect(metal, 0.4, y1, vss_end, y2)
-    rect(metal, hop[1] - 0.3, y1, width, y2)
-for metal, y1, y2 in (("m1", 2.21, 2.37), ("m2", 2.165, 2.365)):
-    rect(metal, 0.4, y1, vdd_end, y2)
-    rect(metal, vdd_end + 0.3, y1, vpp_end, y2)
-for x_hop in hop:
+    for x1, x2 in vss_runs:
+        rect(metal, max(x1, metal2_rails[0] - 0.3) if metal == "m2" else x1, y1, x2, y2)
+for x_hop in [x for hop in vss_hops for x in hop]:
     cut("via2", x_hop, track(0))
     cut("via3", x_hop, track(0))
     wire("m3", 0, [x_hop])
-wire("m4", 0, hop)
+for hop in vss_hops:
+    wire("m4", 0, hop)
+
+# the VPP rail starts on metal2 beyond the read key, since nothing before it taps the rail
+rect("m1", 0.4, 2.21, vdd_end, 2.37)
+rect("m2", metal2_rails[0] - 0.3, 2.165, vdd_end, 2.365)
+rect("m1", vdd_end + 0.3, 2.21, vpp_end, 2.37)
+rect("m2", key.activ.right + 0.1, 2.165, vpp_end, 2.365)
 riser("vdd", vdd_end - 0.5, [5], cuts=[5])
 
-# trunks, by metal and track
+# trunks by metal and track, left to right, with the x at which a trunk changes track.
+# The nets that switch in a read (rowen, sel, slrst, rdb) keep an empty track on either side,
+# and only via pads of other nets sit beside them.
 TRUNKS = {
-    "fgen": ("m4", 0), "slrst": ("m4", 0),
-    "pgmb": ("m4", 1), "sl": ("m4", 1),
-    "sel": ("m4", 2), "rdmid": ("m4", 2),
-    "psel": ("m4", 3), "rsel": ("m4", 3), "pgmhi": ("m4", 3),
-    "spb": ("m4", 4), "slup": ("m4", 4),
-    "rowen": ("m4", 5), "vdd": ("m4", 5), "fgup": ("m4", 5),
-    "fgb": ("m5", 0), "pgm": ("m5", 3),
+    "rowen": [("m4", 5)],
+    "sel": [("m4", 2)],
+    "slrst": [("m4", 0, 38.2), ("m4", 1)],
+    "rdb": [("m4", 4)],
+    "fgen": [("m5", 0)],
+    "psel": [("m5", 1, 36.0), ("m5", 2)],
+    "pgm": [("m5", 3, 55.0), ("m4", 3)],
+    "spb": [("m5", 4)],
+    "pgmb": [("m5", 5, 52.6), ("m4", 4)],
+    "fgb": [("m5", 2, 68.0), ("m4", 2, 150.0), ("m4", 4)],
+    "vdd": [("m4", 5)],
+    "pgmhi": [("m4", 4)],
+    "slup": [("m4", 1)],
+    "fgup": [("m4", 5)],
 }
 INPUTS = ("pgm", "sel", "rowen", "fgen")
-for net, (metal, row) in TRUNKS.items():
-    y = track(row)
-    points = sorted(pins[net])
-    for x in points:
-        riser(net, x, [row])
-        cut("via3", x, y)
-        if metal == "m5":
-            cut("via4", x, y)
-            wire("m4", row, [x])
-    if net in INPUTS:
-        rect(metal, 0, y - 0.1, points[-1] + 0.145, y + 0.1)
-        if metal == "m5":
-            cut("via4", 0.36, y)
-            wire("m4", row, [0.36])
-        port("m4", net, pya.DBox(0, y - 0.1, 0.3, y + 0.1))
-    else:
-        wire(metal, row, points + ([width - 0.145] if net == "sl" else []))
 
-# sl and fg leave on the array side at the column's heights
+
+def drop(net, x, metal, row):
+    # from a riser up to a trunk
+    riser(net, x, [row])
+    cut("via3", x, track(row))
+    if metal == "m5":
+        cut("via4", x, track(row))
+        wire("m4", row, [x])
+
+
+for net, segments in TRUNKS.items():
+    points = sorted(pins[net])
+    bounds = [segment[2] for segment in segments[:-1]]
+    for index, segment in enumerate(segments):
+        metal, row = segment[:2]
+        low = bounds[index - 1] if index else None
+        high = bounds[index] if index < len(bounds) else None
+        mine = [x for x in points if (low is None or x >= low) and (high is None or x < high)]
+        for x in mine:
+            drop(net, x, metal, row)
+        ends = mine + [b for b in (low, high) if b is not None]
+        if index == 0 and net in INPUTS:
+            y = track(row)
+            rect(metal, 0, y - 0.1, max(ends) + 0.145, y + 0.1)
+            if metal == "m5":
+                cut("via4", 0.36, y)
+                wire("m4", row, [0.36])
+            port("m4", net, pya.DBox(0, y - 0.1, 0.3, y + 0.1))
+        else:
+            wire(metal, row, ends)
+
+    # a change of track is a riser of its own, or a via4 where only the metal changes
+    for index, x in enumerate(bounds):
+        (metal_a, row_a), (metal_b, row_b) = segments[index][:2], segments[index + 1][:2]
+        if row_a == row_b:
+            cut("via4", x, track(row_a))
+            continue
+        riser(net + "#", x, [row_a, row_b])
+        for metal, row in ((metal_a, row_a), (metal_b, row_b)):
+            cut("via3", x, track(row))
+            if metal == "m5":
+                cut("via4", x, track(row))
+                wire("m4", row, [x])
+
+# sl rises at slp's drain to metal5 on track 1, which nothing else uses, and comes down to
+# metal4 over the FG pull-downs to leave at the array end
+sl_down = pulldowns[0].activ.left + 1.3
+for name in ("via2", "via3", "via4"):
+    cut(name, x_sl, track(1))
+rect("m3", x_sl - 0.1, track(1) - 0.36, x_sl + 0.1, track(1) + 0.36)
+wire("m4", 1, [x_sl])
+wire("m5", 1, [x_sl, sl_down])
+cut("via4", sl_down, track(1))
+wire("m4", 1, [sl_down, width - 0.145])
 rect("m4", width - 1.0, SL_Y - 0.15, width, SL_Y + 0.15)
 port("m4", "sl", pya.DBox(width - 0.3, SL_Y - 0.15, width, SL_Y + 0.15))
+
+# fg leaves on metal3 at the column's height
 for row in (2, 3):
     wire("m2", row, [xs(fg_up.stripes[1]), exit_x])
     cut("via2", exit_x, track(row))
@@ -589,7 +668,7 @@ port("m3", "fg", pya.DBox(width - 0.3, FG_Y - 0.12, width, FG_Y + 0.12))
 
 # supply straps on TopMetal1, which continue through the drivers stacked above and below; each
 # sits where no trunk needs its tracks on metal4 and metal5
-straps = (("vdd", vdd_end + 10.0, 5), ("vpp", fg_x + 1.05, 5), ("vss", pulldowns[-1].activ.right - 4.0, 0))
+straps = (("vdd", 125.0, 5), ("vpp", fg_x + 1.05, 5), ("vss", pulldowns[-1].activ.right - 4.0, 0))
 for net, x_strap, row in straps:
     y = track(row)
     if net != "vdd":
