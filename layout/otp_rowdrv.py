@@ -29,9 +29,9 @@ N_BOTTOM, HV_N_BOTTOM, LV_P_TOP, P_BOTTOM, BAND_P_BOTTOM = 0.44, 0.52, 2.03, 0.9
 risers = {}
 pins = {}
 
-# the logic gates take their rails on metal1 alone, so that no metal2 rail runs beside their
-# inputs on tracks 1 and 4; metal2 joins the rails from here on
-metal2_rails = [0.0]
+# The logic gates keep their rails on metal1, so that no metal2 rail runs beside their inputs on
+# tracks 1 and 4. Metal2 joins the rails from this x on.
+metal2_from = float("inf")
 
 
 def track(index):
@@ -145,7 +145,7 @@ def to_vss(stripe):
     x = xs(stripe)
     rect("m1", stripe.left, 0.10, stripe.right, stripe.bottom)
     rect("m1", x - 0.145, 0.10, x + 0.145, 0.31)
-    if x > metal2_rails[0]:
+    if x > metal2_from:
         cut("via1", x, track(0))
 
 
@@ -153,7 +153,7 @@ def to_top(stripe):
     x = xs(stripe)
     rect("m1", stripe.left, stripe.top, stripe.right, 2.37)
     rect("m1", x - 0.145, 2.16, x + 0.145, 2.37)
-    if x > metal2_rails[0]:
+    if x > metal2_from:
         cut("via1", x, track(5))
 
 
@@ -188,7 +188,7 @@ def ptap(x):
     stripe = tie.stripes[0]
     rect("m1", stripe.left, 0.10, stripe.right, stripe.top)
     rect("m1", xs(stripe) - 0.145, 0.10, xs(stripe) + 0.145, 0.31)
-    if x > metal2_rails[0]:
+    if x > metal2_from:
         cut("via1", xs(stripe), track(0))
     return x + 0.3
 
@@ -260,20 +260,23 @@ def nand(frame, net_a, net_b, net_y, hop=None):
     else:
         wire("m2", 3, ends + [hop])
 
-    # a: each pad rises to the trunk on its own, which keeps metal2 track 2 clear of the input
+    # a: each gate pad rises to the trunk on its own, since a metal2 link between them would run
+    # between the stack node and the output; the pads point away from the output
     a_n = gate_bar(n, [0, 1], 4, [n.gates[1].center().x])[0]
     a_p = gate_bar(up, [2, 3], 1, [up.gates[2].center().x])[0]
-    wire("m2", 4, [a_n])
-    wire("m2", 1, [a_p])
+    centred("m2", a_n, track(4) + 0.15, 0.29, 0.5)
+    centred("m2", a_p, track(1) - 0.15, 0.29, 0.5)
     riser(net_a, a_n, [4], cuts=[4])
     riser(net_a, a_p, [1], cuts=[1])
 
-    # b: down the gap between the actives
-    b_n = gate_bar(n, [2, 3], 4, [n.gates[3].center().x])[0]
+    # b: the pull-down's poly bar reaches the riser in the gap between the actives
+    x_b = frame.x(2.70)
+    gates = n.gates[2:4]
+    rect("poly", min(g.left for g in gates), track(4) - 0.15, x_b, track(4) + 0.15)
+    gate_bar(n, [2, 3], 4, [x_b])
+    centred("m2", x_b, track(4) + 0.15, 0.29, 0.5)
     b_k = gate_bar(keep, [0], 1, [keep.gates[0].center().x])[0]
     b_p = gate_bar(up, [0, 1], 1, [up.gates[0].center().x])[0]
-    x_b = frame.x(2.70)
-    wire("m2", 4, [b_n, x_b])
     wire("m2", 1, [x_b, b_k, b_p])
     riser(net_b + ("#" if net_b in BACK else ""), x_b, [1, 4], cuts=[1, 4])
 
@@ -330,17 +333,17 @@ def level_shifter(x0, net_in, net_out, in_from):
     return tie + 0.3 + 0.62, x_inb
 
 
-def hv_pulldown(x0, w, net_gate, net_drain, drain_row=2):
-    # four-finger pull-down
+def hv_pulldown(x0, w, net_gate, net_drain=None):
+    # four-finger pull-down, drains on track 1
     device = Frame(x0).device("nmosHV", w, HV_L, 4, 0.0, HV_N_BOTTOM)
     for stripe in device.stripes[0::2]:
         to_vss(stripe)
     x_gate = gate_bar(device, [0, 1, 2, 3], 4, [xs(device.stripes[1])])[0]
     wire("m2", 4, [x_gate])
     riser(net_gate, x_gate, [4], cuts=[4])
-    wire("m2", drain_row, [tap(device.stripes[1], drain_row), tap(device.stripes[3], drain_row)])
+    wire("m2", 1, [tap(device.stripes[1], 1), tap(device.stripes[3], 1)])
     if net_drain:
-        riser(net_drain, xs(device.stripes[3]), [drain_row], cuts=[drain_row])
+        riser(net_drain, xs(device.stripes[3]), [1], cuts=[1])
     return device
 
 
@@ -361,8 +364,7 @@ def read_pullup(x0, net_in):
 
 
 def read_band(x0, rdmid_from, sl_from):
-    # read key rdk and SL program pull-up slp in a VPP well of their own, with a tie at each end
-    # and the gates on the bottom row
+    # read key rdk and SL program pull-up slp in a VPP well of their own, gates on the bottom row
     tie_left = x0 + 0.62
     ntap(tie_left, BAND_P_BOTTOM, 1.85)
     frame = Frame(tie_left + 0.51)
@@ -373,14 +375,17 @@ def read_band(x0, rdmid_from, sl_from):
     right = tie_right + 0.3 + 0.62
     nwell(x0, right)
 
-    # rdmid on track 3 and sl on track 1 only, two tracks apart
-    wire("m2", 3, [rdmid_from] + [tap(stripe, 3) for stripe in key.stripes[0::2]])
+    # rdmid on track 4 and sl on track 1, three tracks apart
+    x_jog = x0 - 0.31
+    wire("m2", 3, [rdmid_from, x_jog])
+    wire("m2", 4, [x_jog] + [tap(stripe, 4) for stripe in key.stripes[0::2]])
+    riser("rdmid#", x_jog, [3, 4], cuts=[3, 4])
     x_sl = tap(up.stripes[1], 1)
     wire("m2", 1, [sl_from] + [tap(stripe, 1) for stripe in key.stripes[1::2]] + [x_sl])
     for stripe in up.stripes[0::2]:
         to_top(stripe)
 
-    # one gate contact each, at the end nearest the level shifters
+    # one gate contact each, nearest the level shifters; slup rises beyond sl's riser
     x_key = gate_bar(key, list(range(20)), 0, [key.gates[-1].center().x])[0]
     wire("m2", 0, [x_key])
     riser("pgmhi", x_key, [0], cuts=[0])
@@ -427,7 +432,7 @@ def fg_pulldowns(x0):
 
 
 # logic, left to right; mirrored units share wells with their neighbours. The three gates on
-# rowen come first, so that the row enable of every driver stays short.
+# rowen come first, since rowen switches in all 17 drivers on every read.
 WIDTH = {"inv": 2.24, "nand": 6.32, "read": 5.81}
 LOGIC = [
     ("nand", True, ("rowen", "psel", "spb")),
@@ -443,14 +448,14 @@ LOGIC = [
 ]
 HOPS = {"pseln", "rseln"}
 
-# outputs taken back along metal2 track 2, which no unit uses, to the b input of an earlier gate
+# outputs taken back to an earlier gate's b input along metal2 track 2, which no gate uses
 BACK = {"rsel"}
 
 
 def logic(x):
     # placed first, so that an output can hop into the next unit
+    global metal2_from
     places, side, since_ptap = [], "p", 100.0
-    metal2_rails[0] = 1e9
     for index, (kind, mirror, nets) in enumerate(LOGIC):
         left = "p" if mirror else "n"
         if index == 0:
@@ -473,7 +478,7 @@ def logic(x):
         since_ptap += WIDTH[kind]
         x += WIDTH[kind]
         side = "n" if mirror else "p"
-    metal2_rails[0] = places[-1]
+    metal2_from = places[-1]
     rdmid_from = None
     for index, (kind, mirror, nets) in enumerate(LOGIC):
         left = places[index]
@@ -502,9 +507,9 @@ def logic(x):
     return x, rdmid_from
 
 
-def ls_block(x, net_in, net_out, pulldown=None):
-    # well tie, input inverter, substrate tie, level shifter, pull-down; the input inverter lies
-    # under the VPP rail and takes VDD from a riser
+def ls_block(x, net_in, net_out):
+    # well tie, input inverter, substrate tie, level shifter; the input inverter lies under the
+    # VPP rail and takes VDD from a riser
     ntap(x, P_BOTTOM, LV_P_TOP, to_rail=False)
     wire("m2", 4, [tie_pad(x), x + 0.51 + 0.15])
     rect("nwell", x - 0.24, 0, x + 0.51 + 0.81 + 0.31, HEIGHT)
@@ -514,8 +519,6 @@ def ls_block(x, net_in, net_out, pulldown=None):
                     hop=ls_x + 3.58, supply="vdd")
     ptap(x + 2.24 + 0.21)
     end, x_inb = level_shifter(ls_x, net_in, net_out, x_in)
-    if pulldown:
-        end = hv_pulldown(end + 0.62, *pulldown).activ.right + 0.62 + 0.31
     return end, ls_x
 
 
@@ -527,23 +530,24 @@ def tie_pad(x):
 
 cell = draw.start("otp_rowdrv")
 x, rdmid_from = logic(0.3)
+
+# the read pull-up's well tie
 tie = x + 0.21
 ntap(tie, P_BOTTOM, LV_P_TOP)
 nwell(x - 0.3, tie + 0.3 + 0.31)
 vdd_end = tie + 0.4
 
-# the program clamp pgmc and the SL hold-off sln between the read pull-up's well and the read
-# band, with a substrate tie between them; sln's drains join sl on track 1, and rdmid passes
-# over both on track 3
-pgmc = hv_pulldown(tie + 0.3 + 0.31 + 0.62, PGM_CLAMP_W, "pgmb", "pgmhi", drain_row=1)
-sln = hv_pulldown(ptap(pgmc.activ.right + 0.54) + 0.54, SL_DOWN_W, "slrst", None, drain_row=1)
-x, key, x_sl = read_band(sln.activ.right + 0.62, rdmid_from, xs(sln.stripes[3]))
+# pgmc and sln ahead of the read band, rdmid passing over them on track 3 and sl leaving sln's
+# drains on track 1
+pgmc = hv_pulldown(tie + 0.3 + 0.31 + 0.62, PGM_CLAMP_W, "pgmb", "pgmhi")
+sln = hv_pulldown(ptap(pgmc.activ.right + 0.54) + 0.54, SL_DOWN_W, "slrst")
+band_x = sln.activ.right + 0.62
+x, key, x_sl = read_band(band_x, rdmid_from, xs(sln.stripes[3]))
 tgo = [(pgmc.activ.left - 0.27, x)]
-vss_hops = [[xs(sln.stripes[4]), None]]
 
 # level shifters, each with its own thick-oxide region; a VDD well keeps 1.8 um from a VPP well
 gap = 1.8 + 0.24
-vss_hops[0][1] = x + gap + 0.15
+vss_hops = [(xs(sln.stripes[4]), x + gap + 0.15)]
 x, pg_x = ls_block(x + gap, "pgm", "pgmhi")
 tgo.append((pg_x - 0.27, x))
 x, sl_x = ls_block(x + gap, "spb", "slup")
@@ -561,11 +565,11 @@ for x1, x2 in tgo:
     rect("tgo", x1, 0, x2, HEIGHT)
 
 # rails: vss along the bottom, vdd then vpp along the top; vss crosses each VPP band on metal4
-vss_hops = [tuple(vss_hops[0]), (fg_x + 4.58, pulldowns[0].activ.left - 0.36)]
+vss_hops.append((fg_x + 4.58, pulldowns[0].activ.left - 0.36))
 vss_runs = [(0.4, vss_hops[0][0] + 0.3), (vss_hops[0][1] - 0.3, fg_x + 5.71 + 0.3), (vss_hops[1][1] - 0.3, width)]
-for metal, y1, y2 in (("m1", 0.10, 0.26), ("m2", 0.105, 0.305)):
-    for x1, x2 in vss_runs:
-        rect(metal, max(x1, metal2_rails[0] - 0.3) if metal == "m2" else x1, y1, x2, y2)
+for x1, x2 in vss_runs:
+    rect("m1", x1, 0.10, x2, 0.26)
+    rect("m2", max(x1, metal2_from - 0.3), 0.105, x2, 0.305)
 for x_hop in [x for hop in vss_hops for x in hop]:
     cut("via2", x_hop, track(0))
     cut("via3", x_hop, track(0))
@@ -575,7 +579,7 @@ for hop in vss_hops:
 
 # the VPP rail starts on metal2 beyond the read key, since nothing before it taps the rail
 rect("m1", 0.4, 2.21, vdd_end, 2.37)
-rect("m2", metal2_rails[0] - 0.3, 2.165, vdd_end, 2.365)
+rect("m2", metal2_from - 0.3, 2.165, vdd_end, 2.365)
 rect("m1", vdd_end + 0.3, 2.21, vpp_end, 2.37)
 rect("m2", key.activ.right + 0.1, 2.165, vpp_end, 2.365)
 riser("vdd", vdd_end - 0.5, [5], cuts=[5])
@@ -590,7 +594,7 @@ TRUNKS = {
     "rdb": [("m4", 4)],
     "fgen": [("m5", 0)],
     "psel": [("m5", 1, 36.0), ("m5", 2)],
-    "pgm": [("m5", 3, 55.0), ("m4", 3)],
+    "pgm": [("m5", 3, 64.2), ("m4", 3)],
     "spb": [("m5", 4)],
     "pgmb": [("m5", 5, 52.6), ("m4", 4)],
     "fgb": [("m5", 2, 68.0), ("m4", 2, 150.0), ("m4", 4)],
@@ -601,6 +605,10 @@ TRUNKS = {
 }
 INPUTS = ("pgm", "sel", "rowen", "fgen")
 
+# metal4 via pads of the metal5 trunks in the logic are short and point away from the switching
+# trunk beside them, pgm's only where sel no longer runs below
+PAD_AWAY = {("spb", 4): -0.15, ("psel", 1): -0.15, ("psel", 2): 0.15, ("fgb", 2): 0.15, ("pgm", 3): -0.15}
+
 
 def drop(net, x, metal, row):
     # from a riser up to a trunk
@@ -608,7 +616,11 @@ def drop(net, x, metal, row):
     cut("via3", x, track(row))
     if metal == "m5":
         cut("via4", x, track(row))
-        wire("m4", row, [x])
+        shift = PAD_AWAY.get((net, row))
+        if shift and (net != "pgm" or x > max(pins["sel"]) + 1.0):
+            centred("m4", x, track(row) + shift, 0.29, 0.5)
+        else:
+            wire("m4", row, [x])
 
 
 for net, segments in TRUNKS.items():
@@ -646,8 +658,8 @@ for net, segments in TRUNKS.items():
                 wire("m4", row, [x])
 
 # sl rises at slp's drain to metal5 on track 1, which nothing else uses, and comes down to
-# metal4 over the FG pull-downs to leave at the array end
-sl_down = pulldowns[0].activ.left + 1.3
+# metal4 just before the VSS strap to leave at the array end
+sl_down = pulldowns[-1].activ.right - 5.0
 for name in ("via2", "via3", "via4"):
     cut(name, x_sl, track(1))
 rect("m3", x_sl - 0.1, track(1) - 0.36, x_sl + 0.1, track(1) + 0.36)
