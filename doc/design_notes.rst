@@ -355,3 +355,10 @@ Margin reads in the documented order
 The macro margin bench read MPOL=0 and then MPOL=1 of its row, addressed through the power-up, so a 0 was judged after a repeated read and a 1 after a first read. It now reads the word plainly first, as the sequencer and the controller do, and prints the difference between the gaps of bits broken on BL and on BLB at the same resistance, held to 5 mV by ``margin_one_threshold``. The column margin benches read in the same order. The model's flag rates are for that order, with the repeated-read shift of each margin read taken from three plain reads of the schematic column in the model bench (4.43 mV after one read and 6.34 mV after two, tt).
 
 The shift of 3.4 mV at tt in the note Repeated reads of a row came from the imbalance bench on the schematic column, before the column was drawn. The 11.5 mV in the README's CI table came from the same bench on the extracted column (CI run of commit 7240c99), and is the fourth read of the row against its first, after three reads of which two carried a kick, not the shift of one repeated read.
+
+Read energy with the first drawn row driver
+-------------------------------------------
+
+With the drawn row driver in every macro bench, the read energy at tt rose from 3.61 pJ to 4.28 pJ, against a limit of 4 pJ (``read``, tt). Seventeen drivers, the sixteen rows and the replica's copy, hang on rowen, which switches on every read, and the extraction of the first drawn driver gave 20.6 fF of wiring on rowen in each, about 0.5 pJ a read over the seventeen. That floorplan put the three gates on rowen between 21 and 49 um from the input end, so rowen's trunk ran 49 um, and it ran rowen and sel on Metal4 between other trunks. It also put the sg13_lv read pull-up at the end of the logic, 67 um from the read key it feeds, and sln in the SL level shifter's part, so rdmid, slrst and sl each ran along most of the driver (42.0, 18.2 and 39.6 fF).
+
+The driver was rearranged as Row driver layout describes. The gates on rowen come first, pgmc, sln and the read key follow the read pull-up, only sl runs on to the array end (on a Metal5 track of its own), and the nets that switch in a read keep the Metal4 tracks beside them free. Each otp_nand2 takes its a input up to the trunk from both devices, since a Metal2 link between them lay between the stack node and the output. rowen fell to 5.96 fF, sel to 11.47 fF, rdmid to 9.74 fF, slrst to 10.98 fF and sl to 18.31 fF, while rdb rose from 6.88 to 10.58 fF, because it now runs from its gate to rdp on a trunk. The driver grew from 540.66 to 559.90 um2, and SL reaches 99 % of VDD 1.35 ns after rowen at ss_cold instead of 1.77 ns (``signoff run signoff/rowdrv.toml``). One run of ``read`` at tt with the new driver extracted gave 3.78 pJ (``signoff sim``, outside CI). The macro's own sign-off was not rerun with it.

@@ -165,7 +165,7 @@ In the CI run recorded in the README, DRC, LVS, extraction, the row and the plan
 Row driver layout
 =================
 
-The row driver is drawn by ``layout/otp_rowdrv.py``, a KLayout script that places the kit's PCells (library SG13_dev) and draws the wires between them with the helpers of ``layout/draw.py``. ``make layout`` runs it after the column script and writes ``build/gds/otp_rowdrv.gds``. One driver is 218.89 um long and 2.47 um tall (540.66 um2), one pair pitch of the array, and every row has its own. The device sizes are constants at the top of the script, equal to those in ``cells/otp_rowdrv.spice``, ``cells/otp_ls.spice`` and ``cells/otp_nand2.spice``, and the three inverters of otp_rowdrv have the devices of the kit's sg13g2_inv_1.
+The row driver is drawn by ``layout/otp_rowdrv.py``, a KLayout script that places the kit's PCells (library SG13_dev) and draws the wires between them with the helpers of ``layout/draw.py``. ``make layout`` runs it after the column script and writes ``build/gds/otp_rowdrv.gds``. One driver is 226.68 um long and 2.47 um tall (559.90 um2), one pair pitch of the array, and every row has its own. The device sizes are constants at the top of the script, equal to those in ``cells/otp_rowdrv.spice``, ``cells/otp_ls.spice`` and ``cells/otp_nand2.spice``, and the three inverters of otp_rowdrv have the devices of the kit's sg13g2_inv_1.
 
 Floorplan
 ---------
@@ -182,25 +182,33 @@ Along its length the driver is one row of devices, with the nMOS on a VSS rail a
      - Length (um)
      - Content
    * - Logic
-     - 56.7
-     - The six otp_nand2 and the inverters pgmb, psel and rsel, then the sg13_lv half of the SL read path (rdh and the 8 um rdp). Neighbouring gates are mirrored, so that two gates share each n-well and its tie.
-   * - PGM level shifter
+     - 57.5
+     - The three otp_nand2 on rowen (spb, slrst and rdb), then rseln and the inverter rsel, pseln and psel, fgb and the inverter pgmb, then the sg13_lv half of the SL read path (rdh and the 8 um rdp) with its n-well tie. Neighbouring gates are mirrored, so that two gates share each n-well and its tie.
+   * - Clamp and hold-off
+     - 11.1
+     - The program clamp pgmc and the SL hold-off sln, 4 um each, with a substrate tie between them.
+   * - Read band
      - 24.6
-     - The level shifter's input inverter, still under the VDD rail, a substrate tie, the level shifter and the clamp pgmc.
+     - The read key rdk (24 um) and the SL program pull-up slp in a VPP well of their own, with a tie at each end and their gates contacted along the bottom edge.
+   * - PGM level shifter
+     - 20.6
+     - 1.8 um of p-well after the VPP well before it, the level shifter's input inverter, a substrate tie and the level shifter. The input inverter lies under the VPP rail and takes VDD from a Metal4 trunk.
    * - SL level shifter
-     - 24.3
-     - The same with sln in place of pgmc. Its input inverter lies under the VPP rail and takes VDD from a Metal4 trunk.
+     - 20.6
+     - The same.
    * - FG level shifter
-     - 17.9
-     - The same without a pull-down. Its VPP well continues into the band.
-   * - VPP band
-     - 43.7
-     - The read key rdk (24 um), the SL program pull-up slp and the FG pull-up fgp (24 um), with their gates contacted along the bottom edge. VSS crosses the band on Metal4.
+     - 19.1
+     - The same. Its VPP well continues into the FG pull-up.
+   * - FG pull-up
+     - 22.2
+     - fgp (24 um), with its gates contacted along the bottom edge.
    * - FG pull-downs
-     - 51.6
+     - 51.0
      - fgn and fgh (30 um each) between three substrate ties, and the SL and FG exits.
 
-The height sets the budget. Between the two rails and the gate contact rows a finger can be 1.13 um wide at most. The band and the pull-downs have their gates contacted along the edge that has no rail, and their fingers reach 1.23 um in the pMOS, which must lie 0.62 um inside the n-well, and 1.43 um in the nMOS, whose PCell draws thick oxide 0.52 um beyond the active. The 108 um of sg13_hv width in rdk, fgp, fgn and fgh therefore take 88 fingers at a pitch of 0.98 um, and each boundary between an sg13_hv nMOS and pMOS costs 1.24 um of well spacing. That gives the 540.66 um2 above, against the hand estimate of about 300 um2. Stacked on both sides of eight columns, the drivers make the row of the array 514.6 um long.
+The order follows the nets that switch in a read. rowen switches in every driver on every read, so its three gates come first and its trunk ends 20.4 um from the input end. sel switches in the two rows whose address changes and reaches its third gate at 34.1 um. Of the read path, rdb and slrst run from their gates to rdp and sln on trunks, and rdp, sln, rdk and slp lie together, so that rdmid stays short and only sl runs the rest of the driver to the array end. The nets that switch only in program mode (pgm, pgmb, pgmhi, spb, slup, fgb and fgup) take the long runs to and from the level shifters.
+
+The height sets the budget. Between the two rails and the gate contact rows a finger can be 1.13 um wide at most. The read band, the FG pull-up and the pull-downs have their gates contacted along the edge that has no rail, and their fingers reach 1.23 um in the pMOS, which must lie 0.62 um inside the n-well, and 1.43 um in the nMOS, whose PCell draws thick oxide 0.52 um beyond the active. The 108 um of sg13_hv width in rdk, fgp, fgn and fgh therefore take 88 fingers at a pitch of 0.98 um, and each boundary between an sg13_hv nMOS and pMOS costs 1.24 um of well spacing. A VDD well must keep 1.8 um of p-well from a VPP well, which the read band and the SL level shifter need before the next input inverter. That gives the 559.90 um2 above, against the hand estimate of about 300 um2. The first drawn floorplan, with the read key in one band with the FG pull-up, took 540.66 um2. Stacked on both sides of eight columns, the drivers make the row of the array 530.2 um long.
 
 Rows within the height
 ----------------------
@@ -214,17 +222,44 @@ Horizontal wires run on six tracks, 0.205, 0.615, 1.025, 1.445, 1.855 and 2.265 
    * - Track
      - Use
    * - 0.205
-     - VSS rail (Metal1 and Metal2); the gate contacts of the VPP band
+     - VSS rail (Metal1, and Metal2 from rdh on); the gate contacts of the read band and of fgp
    * - 0.615
-     - gate contacts of the pMOS outside the band; source and drain taps of the nMOS
+     - gate contacts of the pMOS outside the bands; source and drain taps of the nMOS; sl on Metal2 from sln through the read band, and on Metal5 from slp to the array end
    * - 1.025, 1.445
-     - source and drain taps
+     - source and drain taps; rsel back to the rdb gate on Metal2 (1.025); rdmid on Metal2 from rdp to the read band (1.445)
    * - 1.855
-     - gate contacts of the nMOS outside the pull-downs; source and drain taps of the pMOS
+     - gate contacts of the nMOS outside the pull-downs; source and drain taps of the pMOS; rdmid on Metal2 in the read band
    * - 2.265
-     - VDD or VPP rail (Metal1 and Metal2); the gate contacts of fgn and fgh
+     - VDD or VPP rail (Metal1, and Metal2 over rdp and beyond the read key); the gate contacts of fgn and fgh
 
-Within a unit, Metal2 joins the taps and gate contacts, and a vertical Metal3 riser takes each net that leaves the unit up to its trunk on Metal4, or on Metal5 for fgb and pgm. A level shifter's two inputs come from its input inverter on Metal2, and three outputs run straight into the next gate's input riser on Metal2 (pseln, rseln and rdb).
+Within a unit, Metal2 joins the taps and gate contacts, and a vertical Metal3 riser takes each net that leaves the unit up to its trunk on Metal4 or Metal5. A trunk changes track at a riser of its own, or through a via4 where only the metal changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Trunk
+     - Metal and track
+   * - rowen, sel
+     - Metal4 at 2.265 and 1.025, from the input end to 20.4 and 34.1 um
+   * - slrst, rdb
+     - Metal4 at 0.205 then 0.615, and at 1.855
+   * - fgen, psel
+     - Metal5 over the logic
+   * - pgm, pgmb
+     - Metal5 over the logic, then Metal4 at 1.445 and 1.855
+   * - spb
+     - Metal5 at 1.855 to the SL level shifter
+   * - fgb
+     - Metal5, then Metal4 at 1.025 and at 1.855
+   * - pgmhi, slup
+     - Metal4 at 1.855 and 0.615
+   * - vdd, fgup
+     - Metal4 at 2.265
+   * - sl
+     - Metal5 at 0.615 from slp to 5 um before the array end, then Metal4
+
+The nets that switch in a read keep the Metal4 tracks beside their trunks free of other wires, and only via pads of Metal5 trunks sit there. Where there is room, such a pad is 0.29 by 0.5 um and points away from the switching trunk. Each otp_nand2 takes its a input up to the trunk from the pad of each device, because a Metal2 link between the pads would run between the stack node and the output. The pull-down's b bar reaches the b riser in poly. A level shifter's two inputs come from its input inverter on Metal2, two outputs run straight into the next gate's input riser on Metal2 (pseln and rseln), and rsel runs back on Metal2 to the b input of the rdb gate.
 
 Placement of devices
 --------------------
@@ -272,7 +307,7 @@ The other devices are drawn as one finger. The cell files were not changed. LVS 
 Supplies
 --------
 
-VSS runs along the bottom edge on Metal1 and Metal2, from the input end to the last level shifter, and again under the pull-downs. Across the VPP band it is carried on Metal4. VDD runs along the top edge over the logic and the first input inverter, and a Metal4 trunk takes it on to the other two input inverters. VPP runs along the top edge from the first level shifter to the end of the band. Three TopMetal1 straps, 1.64 um wide, cross the full height at x = 70.49 (VDD), 110.46 (VPP) and 213.38 um (VSS), so the straps of stacked drivers abut into continuous vertical rails. Eight drivers stacked on each side of one column passed the kit's DRC deck in a scratch run, with SL and FG of every row joined to the column's lines, which is not part of CI.
+VSS runs along the bottom edge from the input end to the last level shifter, and again under the pull-downs. Across the read band and the FG pull-up it is carried on Metal4. VDD runs along the top edge over the logic, and a Metal4 trunk takes it from rdp to the three input inverters. Over the logic gates both rails are Metal1 alone, so that no Metal2 rail lies beside the gate inputs on the tracks at 0.615 and 1.855. Metal2 joins them from rdh on, where rdp draws its current. VPP runs along the top edge from the clamp to the end of the FG pull-up, on Metal1 alone as far as the end of the read key. Three TopMetal1 straps, 1.64 um wide, cross the full height at x = 125.00 (VDD), 141.34 (VPP) and 221.17 um (VSS), so the straps of stacked drivers abut into continuous vertical rails. Eight drivers stacked on each side of one column passed the kit's DRC deck in a scratch run that is not part of CI, and in the same assembly the SL and FG exit of every row overlapped the column's lines.
 
 Ports
 -----
@@ -291,16 +326,16 @@ Every port is a pin shape and a label on its metal in the top cell, at these pla
      - input end (x = 0), at y = 0.205, 1.025, 1.445 and 2.265
    * - sl
      - Metal4, 0.3 um wide
-     - array end (x = 218.89), y = 0.745
+     - array end (x = 226.68), y = 0.745
    * - fg
      - Metal3, 0.24 um wide
-     - array end (x = 218.89), y = 0.255
+     - array end (x = 226.68), y = 0.255
    * - vss
      - Metal2
-     - bottom rail at x = 217.44
+     - bottom rail at x = 225.08
    * - vdd, vpp
      - Metal2
-     - top rail at x = 54.64 and 113.36
+     - top rail at x = 51.33 and 144.09
 
 Sign-off
 --------
@@ -317,7 +352,7 @@ Sign-off
      - Status
    * - rowen at 50 % to SL at 99 % of VDD (ns)
      - at most 3.0
-     - 1.77
+     - 1.35
      - met
    * - DRC errors, driver and cell
      - 0
@@ -329,14 +364,47 @@ Sign-off
      - met
    * - Driver area (um2)
      -
-     - 540.66
+     - 559.90
      -
    * - Driver wiring capacitance (fF)
      -
-     - 338.95
+     - 297.48
      -
 
-The row holds at ss_cold only, the corner that sets the pull-up's size in the access budget. The same run printed FG at 1.59 mV in the read, 0.84 % of the 100 kOhm fuse node, against the 2 % that the pull-downs are sized for. These figures come from one ``signoff run signoff/rowdrv.toml`` that ended SIGNOFF PASS, with the planted fault caught. Single runs of the bench by ``signoff sim`` gave 1.07 ns at tt and 0.83 ns at ff_hot, and 1.22 ns at ss_cold on the schematic driver and cells, which carry no wire capacitance.
+The row holds at ss_cold only, the corner that sets the pull-up's size in the access budget. The same run printed FG at 1.59 mV in the read, 0.84 % of the 100 kOhm fuse node, against the 2 % that the pull-downs are sized for. These figures come from one ``signoff run signoff/rowdrv.toml`` that ended SIGNOFF PASS, with the planted fault caught. Single runs of the bench by ``signoff sim`` gave 0.82 ns at tt and 0.64 ns at ff_hot, and 1.22 ns at ss_cold on the schematic driver and cells, which carry no wire capacitance.
+
+The nets that switch in a read carry the wiring below, each the sum of every capacitor on the net in the netlist that ``signoff extract signoff/rowdrv.toml otp_rowdrv`` writes for the driver alone. The first drawn floorplan is given beside it. rowen switches in every driver on every read, sel and rsel in the two rows whose address changes, and the others in the row that is read. sl counts only the wiring inside the driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - First floorplan (fF)
+     - Now (fF)
+   * - rowen
+     - 20.58
+     - 5.96
+   * - sel
+     - 23.46
+     - 11.47
+   * - rsel
+     - 8.22
+     - 7.00
+   * - slrst
+     - 18.18
+     - 10.98
+   * - rdb
+     - 6.88
+     - 10.58
+   * - rdmid
+     - 41.98
+     - 9.74
+   * - sl
+     - 39.56
+     - 18.31
+
+rdb now runs 31 um from its gate to rdp, where it used to run straight into rdp on Metal2. In scratch extractions of the driver with the risers to one trunk left out (Magic with the kit's rules, outside CI), rowen's trunk alone carried 2.18 fF and sel's 6.10 fF. About 1.26 fF therefore lies in each a input of the gates and 1.79 fF in each b input. sel's trunk lies two tracks from slrst and from rdb over most of its length, since the logic has no other free track for them. These are figures of one driver alone. In the stack, rowen also lies 0.21 um from the track at 0.205 of the neighbouring driver, which carries that driver's slrst along 6.6 um of it.
 
 The planted fault ``tests/faults/rowdrv_pulldown_gate_via.patch`` leaves out the via from the gate contact of pgmc and sln up to their risers, and LVS must catch it.
 
