@@ -2,13 +2,13 @@
 .include macro.inc
 
 * row 4 holds 0x3C from earlier programming, and every case strobes it again with the same data
-.param t_power=2n t_pgm_up=10n t_vbl_up=20n
-.param t_pstb_c=60n t_vpp_c=95n t_pstb_c_off=150n
-.param t_pstb_b=175n t_vpp_b=195n t_pstb_b_off=250n
-.param t_vpp_a=275n t_pstb_a_off=330n
-.param t_vpp_e=345n t_pstb_e=390n t_pstb_e_off=430n
-.param t_vpp_d=445n t_pstb_d=470n t_pstb_d_off=480n t_pgm_down=490n
-.param t_vbl_down=535n t_final=560n t_read=600n
+.param t_power=2n t_pgm_up=40n t_vbl_up=50n
+.param t_pstb_c=90n t_vpp_c=125n t_pstb_c_off=180n
+.param t_pstb_b=205n t_vpp_b=225n t_pstb_b_off=280n
+.param t_vpp_a=305n t_pstb_a_off=360n
+.param t_vpp_e=375n t_pstb_e=420n t_pstb_e_off=460n
+.param t_vpp_d=475n t_pstb_d=500n t_pstb_d_off=510n t_pgm_down=520n
+.param t_vbl_down=565n t_final=590n t_read=630n
 .param t_ramp=20n t_hold=5n t_hold_long=40n t_vbl_ramp=10n t_re=10n tedge=100p
 
 * tester supplies, from 0 V as in the other macro benches
@@ -70,13 +70,13 @@ xdut a0 a1 a2 a3 re mrg mpol pgm pstb d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 
 .options method=gear reltol=1e-3 rshunt=1e12 klu
 
 .control
-tran 0.5n 640n 0 0.2n
+tran 0.5n 670n 0 0.2n
 write misorder.raw
 
 * VPP when the detector first reads it high, on the ramp of the 35 ns case
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply / 2
-meas tran detect when v(xdut.xtiming.vpplow)=$&half fall=1 from=90n
+meas tran detect when v(xdut.xtiming.vpplow)=$&half fall=1 from=120n
 meas tran vpp_detect_v find v(vpp) at=detect
 echo "vpp_detect_v = $&vpp_detect_v"
 

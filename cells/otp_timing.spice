@@ -9,9 +9,18 @@ xvpphigh vpphigh vpplow vdd vss sg13g2_inv_1
 * PGM falling is taken only once VPP is back and the row has let go, so that no level
 * shifter flips at the program voltage. The gates of this block that switch in program
 * mode are otp_nand2, whose stack node never floats at VSS.
-xpgmin pgmin pgm vdd vss sg13g2_inv_1
 xkeep keep vpplow rowprogn vdd vss otp_nand2
-xheld held pgmh keep vdd vss otp_nand2
+xheld held pgmh keepok vdd vss otp_nand2
+
+* power-on hold of program mode
+* Without it the held PGM came up high at ss_cold, program mode ran for 17 ns after
+* power-up, and the program ties then took 30 ns to open with VBL at 0 V.
+xporr vdd porrc vss rppd w=0.5u l=300u
+xporc porrc vss cap_cmim w=11u l=11u
+xpor porok porrc vdd vss sg13g2_buf_1
+xpgmin pgmin pgm porok vdd vss otp_nand2
+xkeepn keepn keep porok vdd vss otp_nand2
+xkeepok keepok keepn vdd vss sg13g2_inv_1
 xpgmh pgmh pgmin held vdd vss otp_nand2
 xpgmhb pgmhb pgmh vdd vss sg13g2_inv_1
 

@@ -239,49 +239,50 @@
 .save v(xdut.xtiming.blrpre) v(xdut.xtiming.done) v(xdut.xtiming.done1) v(xdut.xtiming.done2) v(xdut.xtiming.done3) v(xdut.xtiming.done4)
 .save v(xdut.xtiming.done5) v(xdut.xtiming.doneb) v(xdut.xtiming.early) v(xdut.xtiming.fgpre) v(xdut.xtiming.good) v(xdut.xtiming.held)
 .save v(xdut.xtiming.holdb) v(xdut.xtiming.holdd) v(xdut.xtiming.holddb) v(xdut.xtiming.isoon) v(xdut.xtiming.isoonhi) v(xdut.xtiming.keep)
-.save v(xdut.xtiming.kick0a) v(xdut.xtiming.kick0n) v(xdut.xtiming.kick1a) v(xdut.xtiming.kick1n) v(xdut.xtiming.late) v(xdut.xtiming.lateb)
-.save v(xdut.xtiming.mpolb) v(xdut.xtiming.pgmd) v(xdut.xtiming.pgmd2) v(xdut.xtiming.pgmdrc) v(xdut.xtiming.pgmhb) v(xdut.xtiming.pgmin)
-.save v(xdut.xtiming.pgmn) v(xdut.xtiming.pgmrc) v(xdut.xtiming.pidle) v(xdut.xtiming.preend) v(xdut.xtiming.preendd) v(xdut.xtiming.preendn)
-.save v(xdut.xtiming.preerc) v(xdut.xtiming.prelc) v(xdut.xtiming.preld) v(xdut.xtiming.prelow) v(xdut.xtiming.prerst) v(xdut.xtiming.prog)
-.save v(xdut.xtiming.progb) v(xdut.xtiming.progd) v(xdut.xtiming.progdb) v(xdut.xtiming.progn) v(xdut.xtiming.progrc) v(xdut.xtiming.progrcn)
-.save v(xdut.xtiming.pstbh) v(xdut.xtiming.pstbheld) v(xdut.xtiming.pstbkeep) v(xdut.xtiming.pstbmode) v(xdut.xtiming.pstbmodeb) v(xdut.xtiming.pstbn)
-.save v(xdut.xtiming.pstbset) v(xdut.xtiming.read) v(xdut.xtiming.readd) v(xdut.xtiming.readd1) v(xdut.xtiming.readn) v(xdut.xtiming.readyn)
-.save v(xdut.xtiming.repfg) v(xdut.xtiming.repsl) v(xdut.xtiming.rowpre) v(xdut.xtiming.rowprog) v(xdut.xtiming.rowprogn) v(xdut.xtiming.rowread)
-.save v(xdut.xtiming.rstd) v(xdut.xtiming.rstdb) v(xdut.xtiming.rstdnn) v(xdut.xtiming.rstdnpre) v(xdut.xtiming.rstoffn) v(xdut.xtiming.rstoffpre)
-.save v(xdut.xtiming.rstrc) v(xdut.xtiming.sepre) v(xdut.xtiming.seq) v(xdut.xtiming.seqok) v(xdut.xtiming.strd) v(xdut.xtiming.strdb)
-.save v(xdut.xtiming.strdnpre) v(xdut.xtiming.stroffn) v(xdut.xtiming.stroffpre) v(xdut.xtiming.strrc) v(xdut.xtiming.tiepb) v(xdut.xtiming.tieppre)
-.save v(xdut.xtiming.tierb) v(xdut.xtiming.tierpre) v(xdut.xtiming.trip) v(xdut.xtiming.tripd) v(xdut.xtiming.tripd1) v(xdut.xtiming.tripd2)
-.save v(xdut.xtiming.upokb) v(xdut.xtiming.vblhigh) v(xdut.xtiming.vpphigh) v(xdut.xtiming.vpplow) v(xdut.xtiming.welrc) v(xdut.xtiming.xarmd.net1)
-.save v(xdut.xtiming.xarmedb.mid) v(xdut.xtiming.xarmedor.mid) v(xdut.xtiming.xblrand.net2) v(xdut.xtiming.xblrand.net4) v(xdut.xtiming.xblror.net2) v(xdut.xtiming.xblror.net3)
-.save v(xdut.xtiming.xddly1.net1) v(xdut.xtiming.xddly1.net2) v(xdut.xtiming.xddly1.net3) v(xdut.xtiming.xddly2.net1) v(xdut.xtiming.xddly2.net2) v(xdut.xtiming.xddly2.net3)
-.save v(xdut.xtiming.xddly3.net1) v(xdut.xtiming.xddly3.net2) v(xdut.xtiming.xddly3.net3) v(xdut.xtiming.xddly4.net1) v(xdut.xtiming.xddly4.net2) v(xdut.xtiming.xddly4.net3)
-.save v(xdut.xtiming.xddly5.net1) v(xdut.xtiming.xddly5.net2) v(xdut.xtiming.xddly5.net3) v(xdut.xtiming.xddly6.net1) v(xdut.xtiming.xddly6.net2) v(xdut.xtiming.xddly6.net3)
-.save v(xdut.xtiming.xfgand.net1) v(xdut.xtiming.xfgand.net2) v(xdut.xtiming.xfgand.net3) v(xdut.xtiming.xfgen.net1) v(xdut.xtiming.xgood.bad) v(xdut.xtiming.xgood.common)
-.save v(xdut.xtiming.xgood.hen) v(xdut.xtiming.xgood.hmirror) v(xdut.xtiming.xgood.hout) v(xdut.xtiming.xgood.hsquare) v(xdut.xtiming.xgood.htail) v(xdut.xtiming.xgood.outn)
-.save v(xdut.xtiming.xgood.outp) v(xdut.xtiming.xgood.siden) v(xdut.xtiming.xgood.sidep) v(xdut.xtiming.xgood.vbldiv) v(xdut.xtiming.xgood.vbltop) v(xdut.xtiming.xgood.vdddiv)
-.save v(xdut.xtiming.xgood.vddtop) v(xdut.xtiming.xgood.xhigh.net1) v(xdut.xtiming.xheld.mid) v(xdut.xtiming.xhold.net2) v(xdut.xtiming.xhold.net3) v(xdut.xtiming.xidly.net1)
-.save v(xdut.xtiming.xinen.mid) v(xdut.xtiming.xiso.net1) v(xdut.xtiming.xisols.inb) v(xdut.xtiming.xisols.q) v(xdut.xtiming.xisols.qb) v(xdut.xtiming.xisonor.net1)
-.save v(xdut.xtiming.xk0.net2) v(xdut.xtiming.xk0.net3) v(xdut.xtiming.xk0.net5) v(xdut.xtiming.xk1.net2) v(xdut.xtiming.xk1.net3) v(xdut.xtiming.xk1.net5)
-.save v(xdut.xtiming.xkeep.mid) v(xdut.xtiming.xlstiep.inb) v(xdut.xtiming.xlstiep.q) v(xdut.xtiming.xlstiep.qb) v(xdut.xtiming.xlstier.inb) v(xdut.xtiming.xlstier.q)
-.save v(xdut.xtiming.xlstier.qb) v(xdut.xtiming.xpgmh.mid) v(xdut.xtiming.xpgrowb.mid) v(xdut.xtiming.xppdb.mid) v(xdut.xtiming.xppn.mid) v(xdut.xtiming.xpreb.net1)
-.save v(xdut.xtiming.xpreend.net1) v(xdut.xtiming.xprelow.mid) v(xdut.xtiming.xprerst.net1) v(xdut.xtiming.xpstbh.mid) v(xdut.xtiming.xpstbheld.mid) v(xdut.xtiming.xpstbkeep.mid)
-.save v(xdut.xtiming.xpstbmode.mid) v(xdut.xtiming.xpstbset.mid) v(xdut.xtiming.xrdl.net1) v(xdut.xtiming.xrdly1.net1) v(xdut.xtiming.xrdly1.net2) v(xdut.xtiming.xrdly1.net3)
-.save v(xdut.xtiming.xrdly2.net1) v(xdut.xtiming.xrdly2.net2) v(xdut.xtiming.xrdly2.net3) v(xdut.xtiming.xreadn.mid) v(xdut.xtiming.xreadyn.mid) v(xdut.xtiming.xrep.dbl)
-.save v(xdut.xtiming.xrep.fuse) v(xdut.xtiming.xrep.low) v(xdut.xtiming.xrep.lowb) v(xdut.xtiming.xrep.xbit0.fbl) v(xdut.xtiming.xrep.xbit0.fblb) v(xdut.xtiming.xrep.xbit1.fbl)
-.save v(xdut.xtiming.xrep.xbit1.fblb) v(xdut.xtiming.xrep.xbit2.fbl) v(xdut.xtiming.xrep.xbit2.fblb) v(xdut.xtiming.xrep.xbit3.fbl) v(xdut.xtiming.xrep.xbit3.fblb) v(xdut.xtiming.xrep.xbit4.fbl)
-.save v(xdut.xtiming.xrep.xbit4.fblb) v(xdut.xtiming.xrep.xbit5.fbl) v(xdut.xtiming.xrep.xbit5.fblb) v(xdut.xtiming.xrep.xrow0.fbl) v(xdut.xtiming.xrep.xrow0.fblb) v(xdut.xtiming.xrep.xrow1.fbl)
-.save v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl) v(xdut.xtiming.xrep.xrow2.fblb) v(xdut.xtiming.xrep.xrow3.fbl) v(xdut.xtiming.xrep.xrow3.fblb) v(xdut.xtiming.xrepdrv.fgb)
-.save v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb) v(xdut.xtiming.xrepdrv.pgmhi) v(xdut.xtiming.xrepdrv.psel) v(xdut.xtiming.xrepdrv.pseln) v(xdut.xtiming.xrepdrv.rdb)
-.save v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.rsel) v(xdut.xtiming.xrepdrv.rseln) v(xdut.xtiming.xrepdrv.slrst) v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb)
-.save v(xdut.xtiming.xrepdrv.xfgb_mid) v(xdut.xtiming.xrepdrv.xlsfg_inb) v(xdut.xtiming.xrepdrv.xlsfg_q) v(xdut.xtiming.xrepdrv.xlsfg_qb) v(xdut.xtiming.xrepdrv.xlspg_inb) v(xdut.xtiming.xrepdrv.xlspg_q)
-.save v(xdut.xtiming.xrepdrv.xlspg_qb) v(xdut.xtiming.xrepdrv.xlssl_inb) v(xdut.xtiming.xrepdrv.xlssl_q) v(xdut.xtiming.xrepdrv.xlssl_qb) v(xdut.xtiming.xrepdrv.xpseln_mid) v(xdut.xtiming.xrepdrv.xrdb_mid)
-.save v(xdut.xtiming.xrepdrv.xrseln_mid) v(xdut.xtiming.xrepdrv.xslrst_mid) v(xdut.xtiming.xrepdrv.xspb_mid) v(xdut.xtiming.xrowen.net1) v(xdut.xtiming.xrowor.net2) v(xdut.xtiming.xrowor.net3)
-.save v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2) v(xdut.xtiming.xrowrd.net3) v(xdut.xtiming.xrstdnpre.mid) v(xdut.xtiming.xrstoffpre.mid) v(xdut.xtiming.xsdl.net1)
-.save v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2) v(xdut.xtiming.xsdly1.net3) v(xdut.xtiming.xsdly2.net1) v(xdut.xtiming.xsdly2.net2) v(xdut.xtiming.xsdly2.net3)
-.save v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2) v(xdut.xtiming.xsdly3.net3) v(xdut.xtiming.xse.net1) v(xdut.xtiming.xseand.net2) v(xdut.xtiming.xseand.net4)
-.save v(xdut.xtiming.xseqb.mid) v(xdut.xtiming.xseqok.mid) v(xdut.xtiming.xstrdnpre.mid) v(xdut.xtiming.xstroffpre.mid) v(xdut.xtiming.xupokb.mid) v(xdut.xtiming.xvpp.enb)
-.save v(xdut.xtiming.xvpp.enhi) v(xdut.xtiming.xvpp.mirror) v(xdut.xtiming.xvpp.near) v(xdut.xtiming.xvpp.settled) v(xdut.xtiming.xvpp.settlerc) v(xdut.xtiming.xvpp.side)
-.save v(xdut.xtiming.xvpp.tail) v(xdut.xtiming.xvpp.vddtap) v(xdut.xtiming.xvpp.vddtop) v(xdut.xtiming.xvpp.vpptap) v(xdut.xtiming.xvpp.vpptop) v(xdut.xtiming.xvpp.xenhi.inb)
-.save v(xdut.xtiming.xvpp.xenhi.q) v(xdut.xtiming.xvpp.xenhi.qb) v(xdut.xtiming.xvpp.xlow.net2) v(xdut.xtiming.xvpp.xlow.net4) v(xdut.xtiming.xvpp.xset.net1) v(xdut.xtiming.xwdl.net1)
-.save v(xdut.xtiming.xwearly.mid) v(xdut.xtiming.xwlateb.mid)
+.save v(xdut.xtiming.keepn) v(xdut.xtiming.keepok) v(xdut.xtiming.kick0a) v(xdut.xtiming.kick0n) v(xdut.xtiming.kick1a) v(xdut.xtiming.kick1n)
+.save v(xdut.xtiming.late) v(xdut.xtiming.lateb) v(xdut.xtiming.mpolb) v(xdut.xtiming.pgmd) v(xdut.xtiming.pgmd2) v(xdut.xtiming.pgmdrc)
+.save v(xdut.xtiming.pgmhb) v(xdut.xtiming.pgmin) v(xdut.xtiming.pgmn) v(xdut.xtiming.pgmrc) v(xdut.xtiming.pidle) v(xdut.xtiming.porok)
+.save v(xdut.xtiming.porrc) v(xdut.xtiming.preend) v(xdut.xtiming.preendd) v(xdut.xtiming.preendn) v(xdut.xtiming.preerc) v(xdut.xtiming.prelc)
+.save v(xdut.xtiming.preld) v(xdut.xtiming.prelow) v(xdut.xtiming.prerst) v(xdut.xtiming.prog) v(xdut.xtiming.progb) v(xdut.xtiming.progd)
+.save v(xdut.xtiming.progdb) v(xdut.xtiming.progn) v(xdut.xtiming.progrc) v(xdut.xtiming.progrcn) v(xdut.xtiming.pstbh) v(xdut.xtiming.pstbheld)
+.save v(xdut.xtiming.pstbkeep) v(xdut.xtiming.pstbmode) v(xdut.xtiming.pstbmodeb) v(xdut.xtiming.pstbn) v(xdut.xtiming.pstbset) v(xdut.xtiming.read)
+.save v(xdut.xtiming.readd) v(xdut.xtiming.readd1) v(xdut.xtiming.readn) v(xdut.xtiming.readyn) v(xdut.xtiming.repfg) v(xdut.xtiming.repsl)
+.save v(xdut.xtiming.rowpre) v(xdut.xtiming.rowprog) v(xdut.xtiming.rowprogn) v(xdut.xtiming.rowread) v(xdut.xtiming.rstd) v(xdut.xtiming.rstdb)
+.save v(xdut.xtiming.rstdnn) v(xdut.xtiming.rstdnpre) v(xdut.xtiming.rstoffn) v(xdut.xtiming.rstoffpre) v(xdut.xtiming.rstrc) v(xdut.xtiming.sepre)
+.save v(xdut.xtiming.seq) v(xdut.xtiming.seqok) v(xdut.xtiming.strd) v(xdut.xtiming.strdb) v(xdut.xtiming.strdnpre) v(xdut.xtiming.stroffn)
+.save v(xdut.xtiming.stroffpre) v(xdut.xtiming.strrc) v(xdut.xtiming.tiepb) v(xdut.xtiming.tieppre) v(xdut.xtiming.tierb) v(xdut.xtiming.tierpre)
+.save v(xdut.xtiming.trip) v(xdut.xtiming.tripd) v(xdut.xtiming.tripd1) v(xdut.xtiming.tripd2) v(xdut.xtiming.upokb) v(xdut.xtiming.vblhigh)
+.save v(xdut.xtiming.vpphigh) v(xdut.xtiming.vpplow) v(xdut.xtiming.welrc) v(xdut.xtiming.xarmd.net1) v(xdut.xtiming.xarmedb.mid) v(xdut.xtiming.xarmedor.mid)
+.save v(xdut.xtiming.xblrand.net2) v(xdut.xtiming.xblrand.net4) v(xdut.xtiming.xblror.net2) v(xdut.xtiming.xblror.net3) v(xdut.xtiming.xddly1.net1) v(xdut.xtiming.xddly1.net2)
+.save v(xdut.xtiming.xddly1.net3) v(xdut.xtiming.xddly2.net1) v(xdut.xtiming.xddly2.net2) v(xdut.xtiming.xddly2.net3) v(xdut.xtiming.xddly3.net1) v(xdut.xtiming.xddly3.net2)
+.save v(xdut.xtiming.xddly3.net3) v(xdut.xtiming.xddly4.net1) v(xdut.xtiming.xddly4.net2) v(xdut.xtiming.xddly4.net3) v(xdut.xtiming.xddly5.net1) v(xdut.xtiming.xddly5.net2)
+.save v(xdut.xtiming.xddly5.net3) v(xdut.xtiming.xddly6.net1) v(xdut.xtiming.xddly6.net2) v(xdut.xtiming.xddly6.net3) v(xdut.xtiming.xfgand.net1) v(xdut.xtiming.xfgand.net2)
+.save v(xdut.xtiming.xfgand.net3) v(xdut.xtiming.xfgen.net1) v(xdut.xtiming.xgood.bad) v(xdut.xtiming.xgood.common) v(xdut.xtiming.xgood.hen) v(xdut.xtiming.xgood.hmirror)
+.save v(xdut.xtiming.xgood.hout) v(xdut.xtiming.xgood.hsquare) v(xdut.xtiming.xgood.htail) v(xdut.xtiming.xgood.outn) v(xdut.xtiming.xgood.outp) v(xdut.xtiming.xgood.siden)
+.save v(xdut.xtiming.xgood.sidep) v(xdut.xtiming.xgood.vbldiv) v(xdut.xtiming.xgood.vbltop) v(xdut.xtiming.xgood.vdddiv) v(xdut.xtiming.xgood.vddtop) v(xdut.xtiming.xgood.xhigh.net1)
+.save v(xdut.xtiming.xheld.mid) v(xdut.xtiming.xhold.net2) v(xdut.xtiming.xhold.net3) v(xdut.xtiming.xidly.net1) v(xdut.xtiming.xinen.mid) v(xdut.xtiming.xiso.net1)
+.save v(xdut.xtiming.xisols.inb) v(xdut.xtiming.xisols.q) v(xdut.xtiming.xisols.qb) v(xdut.xtiming.xisonor.net1) v(xdut.xtiming.xk0.net2) v(xdut.xtiming.xk0.net3)
+.save v(xdut.xtiming.xk0.net5) v(xdut.xtiming.xk1.net2) v(xdut.xtiming.xk1.net3) v(xdut.xtiming.xk1.net5) v(xdut.xtiming.xkeep.mid) v(xdut.xtiming.xkeepn.mid)
+.save v(xdut.xtiming.xlstiep.inb) v(xdut.xtiming.xlstiep.q) v(xdut.xtiming.xlstiep.qb) v(xdut.xtiming.xlstier.inb) v(xdut.xtiming.xlstier.q) v(xdut.xtiming.xlstier.qb)
+.save v(xdut.xtiming.xpgmh.mid) v(xdut.xtiming.xpgmin.mid) v(xdut.xtiming.xpgrowb.mid) v(xdut.xtiming.xpor.net1) v(xdut.xtiming.xppdb.mid) v(xdut.xtiming.xppn.mid)
+.save v(xdut.xtiming.xpreb.net1) v(xdut.xtiming.xpreend.net1) v(xdut.xtiming.xprelow.mid) v(xdut.xtiming.xprerst.net1) v(xdut.xtiming.xpstbh.mid) v(xdut.xtiming.xpstbheld.mid)
+.save v(xdut.xtiming.xpstbkeep.mid) v(xdut.xtiming.xpstbmode.mid) v(xdut.xtiming.xpstbset.mid) v(xdut.xtiming.xrdl.net1) v(xdut.xtiming.xrdly1.net1) v(xdut.xtiming.xrdly1.net2)
+.save v(xdut.xtiming.xrdly1.net3) v(xdut.xtiming.xrdly2.net1) v(xdut.xtiming.xrdly2.net2) v(xdut.xtiming.xrdly2.net3) v(xdut.xtiming.xreadn.mid) v(xdut.xtiming.xreadyn.mid)
+.save v(xdut.xtiming.xrep.dbl) v(xdut.xtiming.xrep.fuse) v(xdut.xtiming.xrep.low) v(xdut.xtiming.xrep.lowb) v(xdut.xtiming.xrep.xbit0.fbl) v(xdut.xtiming.xrep.xbit0.fblb)
+.save v(xdut.xtiming.xrep.xbit1.fbl) v(xdut.xtiming.xrep.xbit1.fblb) v(xdut.xtiming.xrep.xbit2.fbl) v(xdut.xtiming.xrep.xbit2.fblb) v(xdut.xtiming.xrep.xbit3.fbl) v(xdut.xtiming.xrep.xbit3.fblb)
+.save v(xdut.xtiming.xrep.xbit4.fbl) v(xdut.xtiming.xrep.xbit4.fblb) v(xdut.xtiming.xrep.xbit5.fbl) v(xdut.xtiming.xrep.xbit5.fblb) v(xdut.xtiming.xrep.xrow0.fbl) v(xdut.xtiming.xrep.xrow0.fblb)
+.save v(xdut.xtiming.xrep.xrow1.fbl) v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl) v(xdut.xtiming.xrep.xrow2.fblb) v(xdut.xtiming.xrep.xrow3.fbl) v(xdut.xtiming.xrep.xrow3.fblb)
+.save v(xdut.xtiming.xrepdrv.fgb) v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb) v(xdut.xtiming.xrepdrv.pgmhi) v(xdut.xtiming.xrepdrv.psel) v(xdut.xtiming.xrepdrv.pseln)
+.save v(xdut.xtiming.xrepdrv.rdb) v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.rsel) v(xdut.xtiming.xrepdrv.rseln) v(xdut.xtiming.xrepdrv.slrst) v(xdut.xtiming.xrepdrv.slup)
+.save v(xdut.xtiming.xrepdrv.spb) v(xdut.xtiming.xrepdrv.xfgb_mid) v(xdut.xtiming.xrepdrv.xlsfg_inb) v(xdut.xtiming.xrepdrv.xlsfg_q) v(xdut.xtiming.xrepdrv.xlsfg_qb) v(xdut.xtiming.xrepdrv.xlspg_inb)
+.save v(xdut.xtiming.xrepdrv.xlspg_q) v(xdut.xtiming.xrepdrv.xlspg_qb) v(xdut.xtiming.xrepdrv.xlssl_inb) v(xdut.xtiming.xrepdrv.xlssl_q) v(xdut.xtiming.xrepdrv.xlssl_qb) v(xdut.xtiming.xrepdrv.xpseln_mid)
+.save v(xdut.xtiming.xrepdrv.xrdb_mid) v(xdut.xtiming.xrepdrv.xrseln_mid) v(xdut.xtiming.xrepdrv.xslrst_mid) v(xdut.xtiming.xrepdrv.xspb_mid) v(xdut.xtiming.xrowen.net1) v(xdut.xtiming.xrowor.net2)
+.save v(xdut.xtiming.xrowor.net3) v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2) v(xdut.xtiming.xrowrd.net3) v(xdut.xtiming.xrstdnpre.mid) v(xdut.xtiming.xrstoffpre.mid)
+.save v(xdut.xtiming.xsdl.net1) v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2) v(xdut.xtiming.xsdly1.net3) v(xdut.xtiming.xsdly2.net1) v(xdut.xtiming.xsdly2.net2)
+.save v(xdut.xtiming.xsdly2.net3) v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2) v(xdut.xtiming.xsdly3.net3) v(xdut.xtiming.xse.net1) v(xdut.xtiming.xseand.net2)
+.save v(xdut.xtiming.xseand.net4) v(xdut.xtiming.xseqb.mid) v(xdut.xtiming.xseqok.mid) v(xdut.xtiming.xstrdnpre.mid) v(xdut.xtiming.xstroffpre.mid) v(xdut.xtiming.xupokb.mid)
+.save v(xdut.xtiming.xvpp.enb) v(xdut.xtiming.xvpp.enhi) v(xdut.xtiming.xvpp.mirror) v(xdut.xtiming.xvpp.near) v(xdut.xtiming.xvpp.settled) v(xdut.xtiming.xvpp.settlerc)
+.save v(xdut.xtiming.xvpp.side) v(xdut.xtiming.xvpp.tail) v(xdut.xtiming.xvpp.vddtap) v(xdut.xtiming.xvpp.vddtop) v(xdut.xtiming.xvpp.vpptap) v(xdut.xtiming.xvpp.vpptop)
+.save v(xdut.xtiming.xvpp.xenhi.inb) v(xdut.xtiming.xvpp.xenhi.q) v(xdut.xtiming.xvpp.xenhi.qb) v(xdut.xtiming.xvpp.xlow.net2) v(xdut.xtiming.xvpp.xlow.net4) v(xdut.xtiming.xvpp.xset.net1)
+.save v(xdut.xtiming.xwdl.net1) v(xdut.xtiming.xwearly.mid) v(xdut.xtiming.xwlateb.mid)
 .save i(vdd) i(vpp) i(vbl)

@@ -40,7 +40,7 @@ The drawn column's own configuration uses tt, ss_cold and ff_hot. One crossing o
 | MRG | in | VDD | Margin read. It must be set up before RE rises. |
 | MPOL | in | VDD | Margin polarity. With MPOL=0 a weak bit reads 0, and with MPOL=1 it reads 1. |
 | PGM | in | VDD | Program mode. It may change only while RE and PSTB are low. |
-| PSTB | in | VDD | Selects the addressed row for programming. It may change only while VPP equals VDD. |
+| PSTB | in | VDD | Selects the addressed row for programming. It is taken only while VPP lies within its window of VDD (Programming, section Misordered strobes). |
 | D[7:0] | in | VDD | Program data. D=1 breaks the BL fuse of its column and D=0 the BLB fuse. |
 | Q[7:0] | out | VDD | Read data, held from the end of one read until the next. Q=1 when the BL side discharges. |
 | RDY | out | VDD | Ready, high once the isolation is on and hold and the power-up bitline reset are low. It is low for a time after power-up, while PGM is high and for a time after PGM falls. A read started while RDY is low is ignored, and Q keeps its value. |
@@ -88,36 +88,57 @@ The production tester reads each address as follows:
 3. A margin read with MRG=1 and MPOL=1.
 4. Every bit whose two margin reads differ is flagged as weak or blank.
 
-The plain read comes first because a repeated read of a row gives a larger differential than the first read after another row. The unbroken fuse node keeps part of its charge from the previous read of the same row (Design notes, section Repeated reads of a row). The shift is 6.6 to 16.2 mV over the five corners (imbalance bench, extracted column), and it is listed under Results as the shift of a repeated read. With the plain read first, both margin reads follow a read of the same row and see the same condition. The column's imbalance bench reads in this order (a plain read, MPOL=0, MPOL=1 and a plain read again). The macro's margin bench reads MPOL=0 and then MPOL=1 without a plain read first, so its MPOL=0 read starts from a first read.
+This order is part of the margin procedure, and the flag threshold below holds only for it. A repeated read of a row gives a larger differential than the first read after another row, because the unbroken fuse node keeps part of its charge from the previous read of the same row (Design notes, section Repeated reads of a row). With the plain read first, both margin reads follow a read of the same row, and a bit broken on BL and one broken on BLB of the same resistance are judged alike. The margin bench, the column margin benches, the sequencer and the power-on load controller read in this order, and the margin bench prints the difference between the two sides' gaps (side_gap_diff_mv, at most 5 mV). The model's flag rates and its half-flag resistance are for this order, with the repeated-read shift of each margin read taken from three plain reads of the column in the model bench. The column margin ladder (`make ladder`, outside CI) finds the resistance at which each side's gap crosses zero, and the Yield model document compares it with the model.
 
 The gaps under Results are the differentials at the sense inputs in the margin read whose imbalance works against the bit, signed so that a positive gap reads correctly. They leave out the sense amplifier's own offset, which the flag counts include. The design budget is at least 20 mV (4 sigma of the sense offset) on each side of the imbalance.
 
 ## Programming
 
-Program mode is entered with VPP and VBL at VDD, and nothing switches while VPP is above VDD. The tester takes these steps:
+Program mode is entered with VPP and VBL at VDD. The tester takes these steps:
 
-1. Raise PGM. The isolation gates turn off and the pull-ups take every bitline to VBL.
+1. Raise PGM. The isolation gates turn off and the pull-ups take every bitline to VBL. RDY falls.
 2. Raise VBL to 1.8 V.
 3. For each word, set A and D and raise PSTB at least 30 ns after PGM. The pull-downs take the sides to break to 0 V, SL of the addressed row rises, and FG follows.
-4. At least 40 ns after PSTB, ramp VPP to 3.6 V over at least 20 ns, hold it for the program time and ramp it back to VDD.
+4. At least 50 ns after PSTB, ramp VPP to 3.6 V over at least 20 ns, hold it for the program time and ramp it back to VDD.
 5. Lower PSTB. FG falls before SL.
-6. To leave program mode, return VBL to VDD and lower PGM.
+6. To leave program mode, return VBL to VDD and lower PGM. RDY rises once the bitlines have been emptied and the isolation is on again.
 
 | Parameter | Value |
 |---|---|
 | PGM rising to PSTB rising | at least 30 ns |
-| PSTB rising to the start of the VPP ramp | at least 40 ns |
+| PSTB rising to the start of the VPP ramp | at least 50 ns |
 | VPP ramp, each way | at least 20 ns |
 | VPP during the hold | 3.6 V |
 | VBL in program mode | 1.8 V |
 
-The 30 ns lets the dividers of the VBL-good comparator settle after PGM rises. The 40 ns covers a 3 ns bitline reset that comes 24 ns after PSTB at tt and 35 ns at ss_cold, so that each unselected fuse node starts the ramp charged only through its select. FG of every row is held at 0 V unless the comparator finds VBL above VDD by its margin, so a VPP ramp with VBL still at VDD cannot stress the unselected fuses.
+The 30 ns lets the dividers of the VBL-good comparator settle after PGM rises. After PSTB rises, a 3 ns bitline reset comes 24 ns (tt) to 35 ns (ss_cold) later, so that each unselected fuse node starts the ramp charged only through its select, and the sequence arms about 6 ns after the reset ends. Only an armed sequence lets FG ride the VPP ramp. FG of every row is held at 0 V unless the comparator finds VBL above VDD by its margin, so a VPP ramp with VBL still at VDD cannot stress the unselected fuses.
 
-If PGM falls while VBL is still at 1.8 V, the bitline side stays in program mode until VBL is back near VDD. A read in that window is ignored and Q keeps its last value. Once VBL is back, a self-timed pulse empties every bitline before the isolation gates reconnect the sense amplifiers, 15 ns (ff_hot) to 37 ns (ss_cold) after VBL reaches VDD. The program bench starts its read back 40 ns after VBL reaches VDD.
+If PGM falls while VBL is still at 1.8 V, the bitline side stays in program mode until VBL is back near VDD. A read in that window is ignored and Q keeps its last value. Once VBL is back, a self-timed pulse empties every bitline before the isolation gates reconnect the sense amplifiers, and RDY rises after that. The program bench starts its read back 40 ns after VBL reaches VDD.
 
 The program bench models a broken fuse as a resistor from the fuse node to its FG line, so the breakdown itself and the program time it needs are not simulated. The bench holds VPP at 3.6 V for 5 ns.
 
+### Misordered strobes
+
+The macro watches VPP with a detector (otp_vppdet) that reads VPP as low only while it lies within a window just above VDD, and as high while program mode is off and until its taps have settled after PGM rises. While VPP is read as high, PSTB, A and D are latched and PGM falling is held off, so nothing that drives SL or FG changes at the program voltage. A strobe sequence that has not armed when VPP leaves the window is cancelled: FG is taken low, the bitline reset is blocked, and the sequence starts again once VPP is back. The detector's window and delay are given under Results of the misorder bench (vpp_detect_v is the VPP at which a 20 ns ramp is read as high).
+
+| Misorder | What the macro does |
+|---|---|
+| PSTB raised while VPP is above the window | ignored until VPP is back; a PSTB still high then starts its sequence |
+| PSTB lowered while VPP is above the window | takes effect once VPP is back, with FG falling before SL |
+| PSTB raised less than 50 ns before a ramp | the sequence is cancelled as VPP leaves the window, and that ramp programs nothing |
+| PSTB raised as a ramp ends | the sequence starts once the detector reads VPP as low |
+| A or D changed while VPP is above the window | latched, and taken once VPP is back |
+| PGM lowered while VPP is above the window | held off until VPP is back, then left as in step 6 |
+
+The misorder bench runs these cases on a word programmed earlier, strobed again with its own data, at every corner. Its rows hold every fuse but the ones being broken at 2.0 V or less and every sg13_hv device at 3.6 V or less, and read the word back with no bit wrong.
+
+What remains the tester's rule: VPP must not exceed 3.6 V or ramp faster than 20 ns, VBL must be at 1.8 V before a ramp is meant to program, PSTB must lead the ramp by 50 ns for the ramp to program, and VPP and VBL are tied to VDD in read. A ramp that comes too early is lost, not harmful, and the tester must repeat it.
+
 ![Program timing](timing_program.png)
+
+## Power-up and RDY
+
+RDY rises once the isolation is on and neither hold nor the power-up bitline reset is active. A read started while RDY is low is ignored and Q keeps its value. RDY does not watch VDD, so the system's power-on reset must hold the controller's reset until VDD is within its range. The powerup bench ramps VDD, VPP and VBL together over 100 ns with the address at 0, applies a strobe as the ramp ends and reads row 0 100 ns later. Its figure rdy_ns is the time from VDD reaching 1.08 V (its final value at ss_cold) to RDY rising, and is negative where RDY rises before the ramp has ended.
 
 ## Margin-test sequencer
 
