@@ -73,6 +73,18 @@ model: $(SETUP) layout
 	$(PYTHON) doc/plots.py model $(addprefix build/model/,$(MODEL_CORNERS)) || status=1; \
 	exit $$status
 
+# the column margin ladder in the documented order at three corners, outside CI, against
+# the model's half-flag resistance in doc/model.rst
+LADDER_CORNERS := tt ss_cold ff_hot
+
+ladder: $(SETUP) layout
+	@rm -rf build/ladder && mkdir -p build/ladder
+	@for corner in $(LADDER_CORNERS); do echo $$corner; done | \
+	  xargs -P $(JOBS) -I CORNER sh -c 'signoff sim signoff/otp128.toml margin_ladder --corner CORNER --out build/ladder/CORNER \
+	    > build/ladder/CORNER.log 2>&1 || echo CORNER >> build/ladder/failed'
+	@grep -h -E "^(ladder|threshold|first_flagged)" build/ladder/*/spec/margin_ladder/*/run.log
+	@if [ -e build/ladder/failed ]; then echo "ladder: these corners failed:"; cat build/ladder/failed; exit 1; fi
+
 # the sequencer's and the controller's testbenches and reset tests in Icarus
 sequencer:
 	$(PYTHON) rtl/tb/run.py

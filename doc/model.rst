@@ -33,15 +33,15 @@ The latch reads 1 when ``v(sblb) - v(sbl)`` exceeds its trip point, whose mean `
 
 Here ``Q`` is the normal tail (``math.erfc``), and the two terms are a bit broken on BL and one broken on BLB, averaged as for random data (``side="bl"`` or ``"blb"`` gives each alone).
 
-Margin mode reads the bit twice. MPOL=0 lowers SBLB by ``V_imb0`` and MPOL=1 lowers SBL by ``V_imb1``, and a bit whose two reads disagree is flagged. For a bit broken on BL the decision levels are
+Margin mode reads the bit twice, in the documented order: a plain read of the row first, then MPOL=0, then MPOL=1. MPOL=0 lowers SBLB by ``V_imb0`` and MPOL=1 lowers SBL by ``V_imb1``, and a bit whose two reads disagree is flagged. Each margin read follows a read of the same row, whose unbroken fuse node keeps part of its charge, so its differential exceeds a first read's by ``S0`` (after one read) or ``S1`` (after two). For a bit broken on BL the decision levels are
 
 .. code-block:: text
 
-   d0 = dV - V_imb0 - x + n0        (MPOL=0, against the bit)
-   d1 = dV + V_imb1 - x + n1        (MPOL=1, with the bit)
+   d0 = dV + S0 - V_imb0 - x + n0        (MPOL=0, against the bit)
+   d1 = dV + S1 + V_imb1 - x + n1        (MPOL=1, with the bit)
    P_flag = E_x[ p0 (1 - p1) + p1 (1 - p0) ],   p_i = P(d_i > 0 | x)
 
-with ``x`` the trip point and cell term shared by both reads (normal, mean ``mu``, sigma ``sqrt(sigma_os^2 + sigma_cell^2)``, integrated by 48-point Gauss-Hermite quadrature) and ``n0``, ``n1`` independent read noise. A bit broken on BLB has ``-dV`` in place of ``dV``. ``flag_rate`` averages the two sides. The false-flag rate of a good bit is ``flag_rate`` and the missed-flag rate of a weak bit is ``1 - flag_rate``.
+``S0`` and ``S1`` come from three plain reads of one 500 kOhm bit of the schematic column in the bench (``benches/model_repeat.sp``), as the second and third read's differential less the first's. The read-error rate is for a plain read that follows a read of another row. With ``x`` the trip point and cell term shared by both reads (normal, mean ``mu``, sigma ``sqrt(sigma_os^2 + sigma_cell^2)``, integrated by 48-point Gauss-Hermite quadrature) and ``n0``, ``n1`` independent read noise. A bit broken on BLB has ``-dV`` in place of ``dV``. ``flag_rate`` averages the two sides. The false-flag rate of a good bit is ``flag_rate`` and the missed-flag rate of a weak bit is ``1 - flag_rate``.
 
 Functions
 ---------
@@ -166,41 +166,41 @@ Every figure below was printed by the ``model`` bench (``signoff sim`` by ``make
      - sf_hot
      - fs_cold
    * - 100 kOhm
-     - 436.9 / 433.2
-     - 365.8 / 353.5
-     - 545.3 / 539.1
-     - 380.0 / 393.8
-     - 565.0 / 553.4
+     - 435.8 / 432.1
+     - 364.4 / 352.9
+     - 544.4 / 538.1
+     - 379.6 / 393.3
+     - 563.2 / 543.9
    * - 200 kOhm
-     - 316.3 / 311.7
-     - 233.9 / 257.0
-     - 345.3 / 333.9
-     - 285.1 / 274.9
-     - 345.3 / 345.3
+     - 316.0 / 311.3
+     - 233.7 / 256.7
+     - 344.8 / 333.5
+     - 284.8 / 274.6
+     - 344.9 / 342.6
    * - 500 kOhm
-     - 151.4 / 145.1
-     - 147.3 / 140.5
-     - 160.7 / 152.0
-     - 140.7 / 131.8
-     - 161.6 / 156.8
+     - 151.2 / 144.9
+     - 147.1 / 140.4
+     - 160.4 / 151.8
+     - 140.5 / 131.7
+     - 161.3 / 155.4
    * - 1 MOhm
-     - 81.8 / 78.2
-     - 80.8 / 76.6
-     - 86.6 / 81.1
-     - 78.1 / 72.2
-     - 85.5 / 83.2
+     - 81.7 / 78.1
+     - 80.7 / 76.5
+     - 86.5 / 81.0
+     - 78.0 / 72.1
+     - 85.4 / 82.5
    * - 2 MOhm
-     - 43.4 / 41.8
-     - 43.2 / 41.2
-     - 45.9 / 43.0
-     - 42.4 / 38.9
-     - 44.6 / 44.2
+     - 43.4 / 41.7
+     - 43.1 / 41.2
+     - 45.8 / 42.9
+     - 42.3 / 38.8
+     - 44.5 / 43.8
    * - Worst error (model.dv_error_pct, %)
-     - 4.70
-     - 9.00
-     - 6.86
-     - 8.97
-     - 3.08
+     - 4.71
+     - 8.95
+     - 6.81
+     - 8.93
+     - 3.80
 
 Other parameters that the same runs printed:
 
@@ -214,23 +214,23 @@ Other parameters that the same runs printed:
      - sf_hot
      - fs_cold
    * - Bitline capacitance, model.cbl_ff (fF)
-     - 33.63
-     - 32.94
-     - 33.77
-     - 33.83
-     - 33.58
+     - 33.66
+     - 32.98
+     - 33.80
+     - 33.86
+     - 33.61
    * - Coupling between the sides
      - 0.063
-     - 0.064
+     - 0.065
      - 0.066
      - 0.063
-     - 0.063
+     - 0.064
    * - PREB to SE, 50% to 50% (ns)
      - 7.93
      - 12.28
      - 6.03
      - 9.34
-     - 6.69
+     - 6.68
    * - FG pull-down (Ohm)
      - 114.0
      - 168.7
@@ -238,11 +238,17 @@ Other parameters that the same runs printed:
      - 198.9
      - 67.1
    * - Imbalance of MPOL=0 and MPOL=1 (mV)
-     - 91.5, 91.2
-     - 88.5, 88.2
-     - 92.5, 92.6
-     - 81.6, 81.5
-     - 101.0, 100.7
+     - 91.3, 91.1
+     - 88.4, 88.1
+     - 92.3, 92.4
+     - 81.5, 81.4
+     - 100.9, 100.6
+   * - Shift of the MPOL=0 and MPOL=1 reads after one and two plain reads (mV)
+     - 4.43, 6.34
+     - 1.41, 1.83
+     - 8.45, 8.60
+     - 3.79, 5.41
+     - 5.70, 5.11
    * - Offset sigma, model.offset_sigma_mv
      - 4.05
      - 2.77
@@ -257,22 +263,22 @@ Other parameters that the same runs printed:
      - 0.06
    * - Noise, model.noise_mv
      - 0.525
-     - 0.467
+     - 0.466
      - 0.600
      - 0.611
-     - 0.455
-   * - Half of the bits flagged at (kOhm)
-     - 885
-     - 902
-     - 931
-     - 951
-     - 836
-   * - Flagged share at 1 MOhm
-     - 0.989
-     - 0.982
-     - 0.853
-     - 0.686
-     - 1.000
+     - 0.454
+   * - Half of the bits flagged at, documented order (kOhm)
+     - 947
+     - 924
+     - 1037
+     - 1017
+     - 889
+   * - Flagged share at 1 MOhm, documented order
+     - 0.838
+     - 0.953
+     - 0.320
+     - 0.424
+     - 0.994
 
 Every figure of this table comes from one ``make model`` run of the bench at the five corners, with the offset decks driven through the isolation and precharge cells.
 
@@ -362,7 +368,7 @@ Run alone at tt, one extracted-column deck took 13 s, the timing deck 18.5 s and
 Limits of the model
 -------------------
 
-- The model follows a first read of the row, with the unbroken fuse node starting from 0 V. A read that follows another read of the same row develops more (the ``imbalance`` bench's shift of a repeated read), and the model does not cover it.
+- The development follows a first read of the row. The margin reads add the repeated-read shift measured at 500 kOhm as a constant, whatever the resistance, and the shift comes from the schematic column.
 - The fuse nodes' own charging, the coupling of SL's edge onto both bitlines and the precharge release, which lifts both bitlines about 34 mV above VDD at tt, are left out. They act on both sides nearly alike.
 - The bitline capacitance, the coupling and the kick are measured on the column at rest with every SL low, and the imbalance is taken on a side held at its precharge level.
 - Cell mismatch covers the select's threshold only. The fuse resistance is the swept variable, and the idle rows' leakage is nominal.
