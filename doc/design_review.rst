@@ -3,7 +3,7 @@ Design review
 
 The plan of otp128 was reviewed before any circuit was drawn, by working concrete cases through it by hand with the process specification's device data. No simulation was run in the review. Every finding below was fixed in the plan, and each now has the bench or test that covers it. No limit of the specification was eased.
 
-A second reading of the plan found one more case (15). It is covered by a supply-order case of its own in the program run. A review of the first circuit, which read its netlists and benches and ran one DC sweep of the fuse device, found further cases (16 to 23), and they are in the table too.
+A second reading of the plan found one more case (15). It is covered by a supply-order case of its own in the program run. A review of the first circuit, which read its netlists and benches and ran one DC sweep of the fuse device, found further cases (16 to 23), and a review of the built macro and of the plan for its drawn periphery, safe program mode and power-on load found cases 24 to 31. They are in the table too.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +129,44 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - serious
      - A continuous comparator on the VBL-good taps keeps the program drivers, VWELL and the isolation in program mode until VBL is back at VDD, and a read in that window is ignored.
      - ``program`` prints ``exit_read_lv_max_v`` from a read started in that window until VBL is back, a row of the project's configuration at every corner, and ``read_errors`` for the read back once VBL has returned.
+
+   * - 24
+     - Program mode trusted the tester's order. PSTB raised with VPP at 3.6 V fired the bitline reset with FG at VPP, and unselected fuses of the addressed row saw 3.69 V (ff_hot) and 3.73 V (fs_cold). PSTB lowered at 3.6 V flipped the SL level shifter at VPP, whose pMOS saw 4.11 and 4.16 V.
+     - serious
+     - A VPP window detector (otp_vppdet, an sg13_lv pMOS pair on 0.23 VPP and 0.24 VDD taps) latches PSTB, A and D and holds PGM while VPP is above the window, and cancels a strobe sequence that has not armed.
+     - ``misorder`` at every corner: PSTB raised 35, 20 and 0 ns before a ramp and as a ramp ends, raised and lowered at 3.6 V, and PGM lowered at 3.6 V, on a word strobed again with its own data. Rows ``misorder_fuse`` (2.0 V), ``misorder_hv_devices`` (3.6 V), ``misorder_read_back`` (0 bits) and ``misorder_fuses_connected``. Figures under Results of the datasheet.
+   * - 25
+     - The margin threshold depended on read history. Read MPOL=0 then MPOL=1, a bit broken on BLB was judged about 19 mV more favourably than one broken on BL, and 1 MOhm BLB bits passed at ff_hot and sf_hot while BL bits were flagged.
+     - serious
+     - The documented order (a plain read, then MPOL=0 and MPOL=1) is the contract, and every margin bench, the sequencer and the controller read in it. The model's flag rates are for that order, with the repeated-read shift from three plain reads of the column in the model bench.
+     - ``margin`` at every corner prints ``side_gap_diff_mv``, held to 5 mV by ``margin_one_threshold``. The column margin ladder (``make ladder``, outside CI) against the model's half-flag resistance is in the Yield model document, section Margin ladder.
+   * - 26
+     - The live-fuse count took a fuse as live once its node rose 50 mV above its FG line at any instant, and counted 33 and 35 for 32 at ff_hot, where the drawn wiring kicked idle fuse nodes 46 to 57 mV.
+     - moderate
+     - A fuse of a row that a bench reads counts when the drop across it, averaged over the first strobe of its row, exceeds 20 mV.
+     - ``tests/test_fusemap.py`` against driven nodes in ngspice (a read's drop counts, a 60 mV kick and a resistor on a stray node do not), and the ``fuses_live`` rows of ``read``, ``read_all``, ``margin`` and ``powerup``.
+   * - 27
+     - The plan let the FG pull-downs shrink for area. Read 4 of the read bench carries seven 100 kOhm fuses and one 500 kOhm fuse on one row, 4.5 times the current of eight 500 kOhm fuses, and a smaller pull-down would lift FG by about 9% of V_N.
+     - serious
+     - The pull-downs stay at 60 um, and the drawn row driver is 226.68 um long (559.90 um2) against a hand estimate of 300 um2.
+     - ``read`` prints ``fg_rise_pct`` in read 4 at every corner, held to 2% by ``read_fg_rise``. ``signoff/rowdrv.toml`` signs off the drawn driver with ``sl_rise`` at ss_cold.
+   * - 28
+     - A program driver could not fit 9.6 x 25 um: its two rppd delays alone need 218 um2.
+     - serious
+     - The 1.4 ns pull-down delay is made once in otp_timing and gated by D in each column. The drawn driver is 9.6 x 36.0 um (345.6 um2).
+     - ``signoff/pgmdrv.toml`` (DRC, LVS and ``bl_200ua_v`` at sf_hot), and every macro bench on the extracted driver.
+   * - 29
+     - A VPP gate on PSTB alone does not stop what the strobe starts: FG's rise, the bitline reset 24 to 35 ns later, PGM falling, and D at the program drivers. A divided VPP on an sg13_lv gate exceeds 1.32 V at 3.6 V for any tap ratio that still trips at 1.08 V and -40 C.
+     - serious
+     - The detector's VPP-low signal gates the strobe, FG's rise, the reset pulse and the A and D latches. A sequence arms 6 ns after its reset ends, and one that VPP leaves unarmed is cancelled with FG low and the reset blocked. PGM falling is held off while VPP is high, and the detector reads VPP as high while program mode is off and until its taps have settled. Its input pair is sg13_lv pMOS on low taps.
+     - ``misorder`` at every corner, and its ``vpp_detect_v``, the VPP at which a 20 ns ramp is read as high.
+   * - 30
+     - Neither circuit fix of the read history meets a 5 mV shift within 4 pJ.
+     - moderate
+     - The documented order is the contract (25).
+     - As for 25.
+   * - 31
+     - The power-on load could store random data and still raise valid: a read was blocked only by hold, Q's latch powers up random, and rowen pulsed through the power-up.
+     - serious
+     - RDY (isolation on, hold and the power-up reset low) blocks reads and is the controller's start. progd is gated by the held PGM, and a power-on hold keeps program mode off while VDD rises.
+     - ``powerup`` at ss_cold and at ss_cold_fastrc (``signoff/otp128_crossing.toml``): a 100 ns ramp with A at 0, a strobe as the ramp ends that must be held off, and row 0 read right. The controller's Icarus bench with RDY 3 us late, and its reset test.

@@ -286,6 +286,37 @@ The kick imbalances agree with the 80 to 101 mV of the ``imbalance`` bench on th
 
 The model reads 1 to 9% high from 500 kOhm to 2 MOhm at every corner. In the extracted column read at tt with 500 kOhm, SBLB fell 11.6 mV while SBL fell 138 mV over the 6 ns before sense enable, a ratio of 8.4%, against the 6.3% coupling that the ramp of the column at rest gives, and the rest of the difference was not traced. At 100 kOhm and 200 kOhm the error follows the isolation gate's conduction in the middle of the swing, where the model reads 9% low at ss_cold and 200 kOhm.
 
+Margin ladder
+-------------
+
+``make ladder`` reads one extracted column (``benches/margin_ladder.sp`` on ``benches/column.inc``) with a single bit broken on BL, then on BLB, at 600 kOhm to 1.6 MOhm in 100 kOhm steps, each in the documented order, with nominal devices. Its threshold is the resistance at which the gap of the opposing margin read crosses zero, interpolated between the steps, and the first flagged step is where the two margin reads first disagree. The model's half-flag resistance is for the same order, from the ``make model`` run above.
+
+.. list-table:: Flag threshold (kOhm)
+   :header-rows: 1
+
+   * - Corner
+     - Ladder, BL side
+     - Ladder, BLB side
+     - First flagged step, BL and BLB
+     - Model, half flagged
+   * - tt
+     - 974
+     - 965
+     - 1100, 1000
+     - 947
+   * - ss_cold
+     - 931
+     - 924
+     - 1000, 1000
+     - 924
+   * - ff_hot
+     - 1072
+     - 1067
+     - 1200, 1100
+     - 1037
+
+The two sides agree within 10 kOhm at each corner, which is the one threshold that the documented order gives. The model lies 0 to 3% below the ladder. The ladder takes no offset or mismatch, so its first flagged step depends on the nominal trip point as well as on the gap, and the model's figure is the resistance at which half of a population is flagged. The ladder was run by ``make ladder`` at the commit that added it to this document, outside CI.
+
 Sense offset
 ------------
 

@@ -11,9 +11,11 @@ Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devi
       | otp_decoder |    |  otp_timing   |          | otp_rowdrv x16 |
       |  4 to 16    |--->| replica, kick |--------->| SL, FG drivers |
       +-------------+    | VBL-good gate |  rowen   | level shifters |
-            | sel[15:0]  +---------------+  fgen    +----------------+
+       A, D latched      | VPP detector  |  fgen    +----------------+
+       while VPP high    +---------------+--> RDY
+            | sel[15:0]         |                              |
             +-----------------|-------------------------->| SL[15:0] FG[15:0]
-                              | preb se kick iso blrst    v
+                              | preb se kick iso windows  v
       +-------------------------------------------------------------+
       | otp_column x8: 16 otp_cell, otp_iso, otp_precharge,         |
       |                otp_sense                                    |
@@ -158,10 +160,10 @@ The column read at ss_cold_fastrc first gave 58.3 mV, because VWELL stayed below
 | MRG | in | VDD | Margin read, set up before RE rises |
 | MPOL | in | VDD | Margin polarity. 0 makes a weak bit read 0 and 1 makes it read 1. |
 | PGM | in | VDD | Program mode, changed only while RE and PSTB are low |
-| PSTB | in | VDD | Selects the addressed row for programming, changed only while VPP equals VDD. It rises at least 30 ns after PGM and 40 ns before VPP starts to rise. |
+| PSTB | in | VDD | Selects the addressed row for programming. It rises at least 30 ns after PGM and 50 ns before VPP starts to rise, and it is taken only while VPP lies within a window just above VDD. |
 | D[7:0] | in | VDD | Program data. D=1 breaks the BL fuse of its column and D=0 the BLB fuse. |
 | Q[7:0] | out | VDD | Read data, held until the next read. Q=1 when the BL side discharges. |
-| RDY | out | VDD | Ready, high once the isolation is on and hold and the power-up bitline reset are low. A read started while it is low is ignored. So far in the behavioural model only. |
+| RDY | out | VDD | Ready, high once the isolation is on and hold and the power-up bitline reset are low. A read started while it is low is ignored. |
 | VDD | supply | 1.08 to 1.32 V | Core supply |
 | VPP | supply | VDD or 3.6 V | Tied to VDD in read. In program mode the tester's ramp from VDD to 3.6 V and back is the program pulse. |
 | VBL | supply | VDD or 1.8 V | Tied to VDD in read, 1.8 V in program mode |
@@ -169,11 +171,13 @@ The column read at ss_cold_fastrc first gave 58.3 mV, because VWELL stayed below
 
 ## Programming
 
-The tester raises PGM with VPP and VBL at VDD, then raises VBL to 1.8 V. For each word it sets A and D and raises PSTB. After 40 ns it ramps VPP to 3.6 V over at least 20 ns, holds it for the program time and ramps it back to VDD, then lowers PSTB. To leave program mode it returns VBL to VDD and lowers PGM.
+The tester raises PGM with VPP and VBL at VDD, then raises VBL to 1.8 V. For each word it sets A and D and raises PSTB. After 50 ns it ramps VPP to 3.6 V over at least 20 ns, holds it for the program time and ramps it back to VDD, then lowers PSTB. To leave program mode it returns VBL to VDD and lowers PGM.
 
-When PSTB rises, the pull-downs take the sides to break to 0 V, SL of the addressed row rises, and FG follows. A 3 ns pulse of the bitline reset then takes every bitline to 0 V and back, so that each unselected fuse node starts the ramp charged only through its select. The pulse comes 24 ns after PSTB at tt and 35 ns at ss_cold, which sets the 40 ns lead of PSTB over the ramp. When PSTB falls, FG falls before SL. FG rises only while the VBL-good comparator finds VBL above VDD by its margin, and the comparator's divider taps settle about 30 ns after PGM rises.
+When PSTB rises, the pull-downs take the sides to break to 0 V, SL of the addressed row rises, and FG follows. A 3 ns pulse of the bitline reset then takes every bitline to 0 V and back, so that each unselected fuse node starts the ramp charged only through its select. The pulse comes 24 ns after PSTB at tt and 35 ns at ss_cold, and the sequence arms 6 ns after it ends, which sets the 50 ns lead of PSTB over the ramp. When PSTB falls, FG falls before SL. FG rises only while the VBL-good comparator finds VBL above VDD by its margin, and the comparator's divider taps settle about 30 ns after PGM rises.
 
-The bitline side (program drivers, VWELL and the isolation gates) stays in program mode while PGM is high or while a continuous comparator on the same taps finds VBL above about 1.17 times VDD. If PGM falls first, the bitlines wait at VBL behind the open isolation gates and a read is ignored, with Q keeping its last value. Once VBL is back, a self-timed pulse empties every bitline before the isolation gates reconnect the sense amplifiers. The isolation turns on 15 ns (ff_hot) to 37 ns (ss_cold) after VBL reaches VDD, and the program run starts its read back 40 ns after.
+A VPP detector (otp_vppdet) reads VPP as low only while it lies within a window just above VDD. While VPP is read as high, PSTB, A and D are latched, PGM falling is held off, and a strobe sequence that has not armed is cancelled with FG low and the bitline reset blocked. A tester that raises or lowers PSTB at the program voltage, or ramps VPP too soon after PSTB, therefore loses that pulse but breaks nothing. The datasheet's section Misordered strobes lists each case.
+
+The bitline side (program drivers, VWELL and the isolation gates) stays in program mode while PGM is high or while a continuous comparator on the same taps finds VBL above about 1.17 times VDD. If PGM falls first, the bitlines wait at VBL behind the open isolation gates and a read is ignored, with Q keeping its last value. Once VBL is back, a self-timed pulse empties every bitline before the isolation gates reconnect the sense amplifiers and RDY rises, and the program run starts its read back 40 ns after VBL reaches VDD. The well ties of VWELL close before they open at both edges of program mode.
 
 ## Verification
 
@@ -184,14 +188,18 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 | read | every corner | an untimed read, then 0x55 and 0xAA at 500 kOhm, then 0x55 with seven 100 kOhm bits and one 500 kOhm bit, in 30 ns cycles (22 ns of RE high) |
 | read_all | tt | all 16 words, 100 kOhm and 500 kOhm fuses mixed on both sides, as four decks of four words that `benches/read_all.py` runs side by side |
 | offset | tt, 40 mismatch samples | the sense amplifier inside a column, by bisection of the input |
-| margin | every corner | one word of four 500 kOhm and four 2 MOhm bits, read with both polarities |
+| margin | every corner | one word of four 500 kOhm and four 2 MOhm bits, read plain, then with MPOL=0 and MPOL=1 |
 | program | every corner | one sequence: power-up with VBL at 0 V, a VPP pulse with VBL left at VDD, row 5 broken to 0xA5 by two pulses before and after breakdown, PGM lowered with VBL at 1.8 V and a read started, VBL returned, row 4 (0x3C) read back |
+| misorder | every corner | row 4 (0x3C) strobed again with its own data: PSTB raised 35, 20 and 0 ns before a ramp and as a ramp ends, raised and lowered at 3.6 V, PGM lowered at 3.6 V, then row 4 read back |
+| powerup | ss_cold, and ss_cold_fastrc in `signoff/otp128_crossing.toml` | VDD, VPP and VBL ramped together over 100 ns with A at 0, a strobe as the ramp ends, and row 0 read 100 ns later |
 | fuse_gate | any corner, by `signoff sim` | the fuse device's gate current at 2.2 V over 1.8 V, 0.4 V over 0 V and 2.2 V over 0 V. `signoff run` skips it, since no row uses it. |
 | column | tt, ss_cold and ff_hot in `signoff/column.toml`, ss_cold_fastrc in `signoff/otp128_crossing.toml` | one column with its row driver, program driver and timing block, one 500 kOhm bit read as the first read of its row |
 | pgmdrv | sf_hot in `signoff/pgmdrv.toml` | one drawn program driver in program mode, BL pulled down with 200 uA of fuse current driven into it and BLB held at VBL |
-| margin_column | sf_hot, nominal and 8 mismatch samples | the same column, a 500 kOhm and a 2 MOhm bit each broken on BL and then on BLB, read with MPOL=0 and then MPOL=1 |
+| rowdrv | ss_cold in `signoff/rowdrv.toml` | one drawn row driver with the eight cells of its row, SL to 99 % of VDD after the row enable |
+| margin_column | sf_hot, nominal and 8 mismatch samples | the same column, a 500 kOhm and a 2 MOhm bit each broken on BL and then on BLB, read plain, then with MPOL=0 and MPOL=1 |
+| margin_ladder | tt, ss_cold and ff_hot, by `make ladder` | the same column from 600 kOhm to 1.6 MOhm in 100 kOhm steps on either side, in the same order; `signoff run` skips it, since no row uses it |
 | imbalance | every corner | the same column, a 500 kOhm bit on either side, read plain, with MPOL=0, with MPOL=1 and plain again |
-| model | every corner, command bench | the yield model's parameters from block simulations (otp_cell and otp_iso sweeps, the timing transient, the bitline capacitance and kick, the sense amplifier's offset sensitivities and noise), against five reads of the extracted column at 100 kOhm to 2 MOhm, by `benches/model.py` |
+| model | every corner, command bench | the yield model's parameters from block simulations (otp_cell and otp_iso sweeps, the timing transient, the repeated-read shift, the bitline capacitance and kick, the sense amplifier's offset sensitivities and noise), against five reads of the extracted column at 100 kOhm to 2 MOhm, by `benches/model.py` |
 | sequencer | one run, no corner | four walks of the 16 addresses around a behavioural model of the macro in Icarus (mixed, all flagged, none flagged, mixed after reset) and a reset test, then five loads and walks of the power-on load controller (power-up, reset in the middle of the load, late RDY, one weak bit, one blank bit) and its reset test, by `rtl/tb/run.py` |
 | flow | one run, no corner | the power-on load controller, with the sequencer inside it, through the kit's stock OpenROAD flow, the routed database then timed at the slow and fast Liberty corners with a 5 % derate, by `flow/run.py` |
 
@@ -205,8 +213,7 @@ The yield model (`model/otp_model.py`) is described in `doc/model.rst`. Its benc
 
 The margin-test sequencer, its behavioural model of the macro, its testbench and reset test are described in `doc/sequencer.rst`. The planted logic fault, `tests/faults/sequencer_stops_at_14.patch`, ends the walk after address 14, and the sequencer bench must then report failures. The power-on load controller, its testbench, reset test and flow are described in its own document (Power-on load controller). Its planted fault, `tests/faults/valid_one_word_early.patch`, raises valid with RE of the last word's read, before that word is sampled, and the controller's testbench must then report failures.
 
-The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. `make layout` builds the GDS, and `make check` builds it before sign-off. The drawn row driver is signed off on its own by `signoff/rowdrv.toml`: DRC and LVS of the driver, its extraction, and SL to 99 % of VDD within 3 ns of the row enable at ss_cold, with the eight cells of its row as the load. Its planted fault, `tests/faults/rowdrv_pulldown_gate_via.patch`, leaves out the via to the gates of its two sg13_hv pull-downs, and LVS must catch it.
-The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. The drawn program driver is signed off on its own by `signoff/pgmdrv.toml`: DRC, LVS and extraction of the driver, and BL held under 0.3 V with 200 uA at sf_hot on the pgmdrv bench. Its planted fault, `tests/faults/pgmdrv_pulldown_gate_via.patch`, leaves out the Via1 on the BLB pull-down gate, and LVS must catch it. `make layout` builds the GDS of both blocks, and `make check` builds them before sign-off.
+The drawn column is signed off on its own by `signoff/column.toml`: DRC and LVS of the column and of a single cell, their extraction, and the differential at the sense-amplifier inputs on the column bench with the extracted column. Its planted fault, `tests/faults/blb_contact_missing.patch`, leaves out one BLB contact, and LVS must catch it. The drawn row driver is signed off by `signoff/rowdrv.toml` (DRC, LVS, extraction and SL to 99 % of VDD within 3 ns at ss_cold), and its planted fault, `tests/faults/rowdrv_pulldown_gate_via.patch`, leaves out the via to the gates of its two sg13_hv pull-downs. The drawn program driver is signed off by `signoff/pgmdrv.toml` (DRC, LVS, extraction and BL held under 0.3 V with 200 uA at sf_hot), and its planted fault, `tests/faults/pgmdrv_pulldown_gate_via.patch`, leaves out the Via1 on the BLB pull-down gate. LVS must catch both. `make layout` builds the GDS of the three blocks, and `make check` builds them before sign-off.
 
 The stress measurement finds every sg13_lv and sg13_hv device below the macro in the deck that ngspice ran. An array fuse is an sg13_lv nMOS with drain on source and its gate on a row's FG net, and the measurement fails unless it finds 256. A fuse is judged on its oxide, the larger of `|V_G - V_N|` and `V_B - V_G`, and on its junction `|V_N - V_B|`. The fuses that the bench breaks are those whose node a breakdown resistor reaches, and they are not judged. The program run's windows are:
 
@@ -220,9 +227,10 @@ The stress measurement finds every sg13_lv and sg13_hv device below the macro in
 | exit_lv_max_v | PGM falling to the read started after it |
 | exit_read_lv_max_v | that read to the read back, VBL's return included |
 | fuses_carrying | breakdown to the end, a resistor counting once 50 mV lies across it |
+| vwell_dip_v | PGM rising to the read back, VWELL below the higher of VDD and VBL |
 | read_errors | the read back of row 4 |
 
-The read back itself is read mode and is judged only on its data.
+The read back itself is read mode and is judged only on its data. The misorder run is judged over the whole of program mode, and `benches/stress.py` prints each case's own worst figures beside it.
 
 The datasheet, `doc/datasheet.md`, gives the macro's pins, modes, timing, margin-read procedure and the results of every row at every corner. What is not met is listed in `signoff/pending`, which CI prints. The design review's findings and the tests that cover them are in `doc/design_review.rst`, and the failures met in design in `doc/design_notes.rst`.
 
@@ -247,6 +255,7 @@ Other targets, all outside CI:
 | `make flow` | the controller, with the sequencer inside it, through the stock flow, with its slack and violations |
 | `make datasheet` | the results part of `doc/datasheet.md` and its plots, from the last `signoff run` of each configuration (`COMMIT=...` and `RUN="..."` name what the runs were made from) |
 | `make crossings` | the crossing runs |
+| `make ladder` | the column margin ladder at tt, ss_cold and ff_hot (`JOBS=3` runs them side by side) |
 | `make picture` | the pictures of the drawn column, row driver and program driver |
 
 `.ci/run` installs what it uses, runs the tests, builds the drawn layouts, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME and with the model, the sequencer and its flow included, took 17 min 45 s of wall time and 129.9 CPU-minutes on an 8-core machine. The two runs before it, on the same benches with every figure equal, took 18 min 49 s and 135.9 CPU-minutes, and 16 min 33 s and 119.9 CPU-minutes. The two runs before the model, the sequencer and the flow came in took 19 min 22 s and 127.0 CPU-minutes, and 17 min 3 s and 108.8 CPU-minutes, so the time varies by about a sixth with the load of the machine. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. On 2 cores that is about 60 to 70 minutes, against an aim of 30 minutes and 200 CPU-minutes on 8 cores and CI's limit of 120 minutes.

@@ -88,7 +88,7 @@ The production tester reads each address as follows:
 3. A margin read with MRG=1 and MPOL=1.
 4. Every bit whose two margin reads differ is flagged as weak or blank.
 
-This order is part of the margin procedure, and the flag threshold below holds only for it. A repeated read of a row gives a larger differential than the first read after another row, because the unbroken fuse node keeps part of its charge from the previous read of the same row (Design notes, section Repeated reads of a row). With the plain read first, both margin reads follow a read of the same row, and a bit broken on BL and one broken on BLB of the same resistance are judged alike. The margin bench, the column margin benches, the sequencer and the power-on load controller read in this order, and the margin bench prints the difference between the two sides' gaps (side_gap_diff_mv, at most 5 mV). The model's flag rates and its half-flag resistance are for this order, with the repeated-read shift of each margin read taken from three plain reads of the column in the model bench. The column margin ladder (`make ladder`, outside CI) finds the resistance at which each side's gap crosses zero, and the Yield model document compares it with the model.
+This order is part of the margin procedure, and the flag threshold below holds only for it. A repeated read of a row gives a larger differential than the first read after another row, because the unbroken fuse node keeps part of its charge from the previous read of the same row (Design notes, section Repeated reads of a row). With the plain read first, both margin reads follow a read of the same row, and a bit broken on BL and one broken on BLB of the same resistance are judged alike. The margin bench, the column margin benches, the sequencer and the power-on load controller read in this order, and the margin bench prints the difference between the two sides' gaps (side_gap_diff_mv, at most 5 mV). The model's flag rates and its half-flag resistance are for this order, with the repeated-read shift of each margin read taken from three plain reads of the column in the model bench. The column margin ladder (`make ladder`, outside CI, nominal devices) puts the threshold at 931 and 924 kOhm (ss_cold), 974 and 965 kOhm (tt) and 1072 and 1067 kOhm (ff_hot) for bits broken on BL and on BLB, and the model flags half of the bits at 924, 947 and 1037 kOhm at the same corners (Yield model, section Margin ladder).
 
 The gaps under Results are the differentials at the sense inputs in the margin read whose imbalance works against the bit, signed so that a positive gap reads correctly. They leave out the sense amplifier's own offset, which the flag counts include. The design budget is at least 20 mV (4 sigma of the sense offset) on each side of the imbalance.
 
