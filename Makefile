@@ -5,7 +5,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SETUP := build/setup.done
 
-.PHONY: all setup patterns test read layout picture crossings model ladder sequencer flow datasheet check signoff pending clean
+.PHONY: all setup patterns test read layout merged picture crossings model ladder sequencer flow datasheet check signoff pending clean
 
 all: check
 
@@ -32,6 +32,14 @@ layout:
 	$(KLAYOUT) layout/otp_rowdrv.py
 	$(KLAYOUT) layout/otp_pgmdrv.py
 
+# the drivers' extractions with their parallel fingers merged, which the macro benches simulate
+merged: layout
+	signoff extract signoff/rowdrv.toml otp_rowdrv
+	signoff extract signoff/pgmdrv.toml otp_pgmdrv
+	@mkdir -p build/merged
+	$(PYTHON) tools/merge_fingers.py build/extracted/otp_rowdrv.spice build/merged/otp_rowdrv.spice
+	$(PYTHON) tools/merge_fingers.py build/extracted/otp_pgmdrv.spice build/merged/otp_pgmdrv.spice
+
 # pictures of the drawn blocks in doc/, generated and committed
 picture: layout
 	$(KLAYOUT) layout/picture.py -rd cell=otp_column -rd width=260 -rd height=1100
@@ -39,7 +47,7 @@ picture: layout
 	$(KLAYOUT) layout/picture.py -rd cell=otp_pgmdrv -rd width=260 -rd height=975
 
 # the main job: one read of the macro at the typical corner
-read: $(SETUP)
+read: $(SETUP) merged
 	signoff sim signoff/otp128.toml read --corner tt
 
 # every block's shortest bench at the crossings, JOBS runs at a time and outside CI
@@ -47,7 +55,7 @@ JOBS ?= 2
 CROSSINGS := ss_cold_fastrc ff_hot_lowv_slowrc ss_hot_highv ff_cold_highv sf_hot_highv fs_cold_lowv
 CROSSING_BENCHES := column margin_column imbalance program
 
-crossings: $(SETUP) layout
+crossings: $(SETUP) merged
 	signoff validate crossings/otp128.toml
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
@@ -59,7 +67,7 @@ crossings: $(SETUP) layout
 # the yield model at every corner, two at a time and outside CI, with its rate curves
 MODEL_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 
-model: $(SETUP) layout
+model: $(SETUP) merged
 	@rm -rf build/model && mkdir -p build/model
 	@for corner in $(MODEL_CORNERS); do echo $$corner; done | \
 	  xargs -P 2 -I CORNER sh -c 'signoff sim signoff/otp128.toml model --corner CORNER --out build/model/CORNER \
@@ -77,7 +85,7 @@ model: $(SETUP) layout
 # the model's half-flag resistance in doc/model.rst
 LADDER_CORNERS := tt ss_cold ff_hot
 
-ladder: $(SETUP) layout
+ladder: $(SETUP) merged
 	@rm -rf build/ladder && mkdir -p build/ladder
 	@for corner in $(LADDER_CORNERS); do echo $$corner; done | \
 	  xargs -P $(JOBS) -I CORNER sh -c 'signoff sim signoff/otp128.toml margin_ladder --corner CORNER --out build/ladder/CORNER \
@@ -101,7 +109,7 @@ datasheet: $(SETUP)
 	$(PYTHON) doc/plots.py table $(DATASHEET_RUNS) $(if $(COMMIT),--commit "$(COMMIT)") $(if $(RUN),--run "$(RUN)")
 	$(PYTHON) doc/plots.py plots $(firstword $(DATASHEET_RUNS))
 
-signoff: $(SETUP) layout
+signoff: $(SETUP) merged
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -3,13 +3,13 @@
 
 * row 4 holds 0x3C from earlier programming, and every case strobes it again with the same data
 .param t_power=2n t_pgm_up=40n t_vbl_up=50n
-.param t_pstb_c=90n t_vpp_c=125n t_pstb_c_off=180n
-.param t_pstb_b=205n t_vpp_b=225n t_pstb_b_off=280n
-.param t_vpp_a=305n t_pstb_a_off=360n
-.param t_vpp_e=375n t_pstb_e=420n t_pstb_e_off=460n
-.param t_vpp_d=475n t_pstb_d=500n t_pstb_d_off=510n t_pgm_down=520n
-.param t_vbl_down=565n t_final=590n t_read=630n
-.param t_ramp=20n t_hold=5n t_hold_long=40n t_vbl_ramp=10n t_re=10n tedge=100p
+.param t_pstb_c=90n t_vpp_c=125n t_pstb_c_off=175n
+.param t_pstb_b=185n t_vpp_b=205n t_pstb_b_off=255n
+.param t_vpp_a=265n t_pstb_a_off=315n
+.param t_vpp_e=320n t_pstb_e=365n t_pstb_e_off=405n
+.param t_vpp_d=410n t_pstb_d=435n t_pstb_d_off=445n t_pgm_down=452n
+.param t_vbl_down=490n t_final=515n t_read=555n
+.param t_ramp=20n t_hold=5n t_hold_long=30n t_vbl_ramp=10n t_re=10n tedge=100p
 
 * tester supplies, from 0 V as in the other macro benches
 vdd vdd 0 pwl(0 0 {t_power} {vdd})
@@ -70,7 +70,7 @@ xdut a0 a1 a2 a3 re mrg mpol pgm pstb d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 
 .options method=gear reltol=1e-3 rshunt=1e12 klu
 
 .control
-tran 0.5n 670n 0 0.2n
+tran 0.5n 590n 0 0.2n
 write misorder.raw
 
 * VPP when the detector first reads it high, on the ramp of the 35 ns case

@@ -70,10 +70,14 @@ xarmedn armedn armed vdd vss sg13g2_inv_1
 * The sequence arms about 6 ns after the bitline reset ends, once every bitline is back
 * at VBL. A reset that ended as VPP began to ramp left the unbroken fuse nodes at 0 V
 * under an FG already riding the ramp, which reached 1.97 V across a fuse (sf_hot).
+* A cancelled sequence clears the delay at once, and it arms only while VPP is low,
+* because a delay still running from a reset that VPP interrupted armed it 5 ns into
+* the ramp and let FG rise again (ss_cold).
 xarmr preend armrc vss rppd w=0.5u l=196u
 xarmc armrc vss cap_cmim w=6.2u l=6.2u
+xarmclr armrc progn vss vss sg13_lv_nmos w=0.5u l=0.13u
 xarmd preendd armrc vdd vss sg13g2_buf_1
-xpreendn preendn preendd vdd vss sg13g2_inv_1
+xpreendn preendn preendd vpplow vdd vss otp_nand2
 xarmedor armedor armedn preendn vdd vss otp_nand2
 xarmedb armedb prog armedor vdd vss otp_nand2
 xarmed armed armedb vdd vss sg13g2_inv_1

@@ -362,3 +362,28 @@ Read energy with the first drawn row driver
 With the drawn row driver in every macro bench, the read energy at tt rose from 3.61 pJ to 4.28 pJ, against a limit of 4 pJ (``read``, tt). Seventeen drivers, the sixteen rows and the replica's copy, hang on rowen, which switches on every read, and the extraction of the first drawn driver gave 20.6 fF of wiring on rowen in each, about 0.5 pJ a read over the seventeen. That floorplan put the three gates on rowen between 21 and 49 um from the input end, so rowen's trunk ran 49 um, and it ran rowen and sel on Metal4 between other trunks. It also put the sg13_lv read pull-up at the end of the logic, 67 um from the read key it feeds, and sln in the SL level shifter's part, so rdmid, slrst and sl each ran along most of the driver (42.0, 18.2 and 39.6 fF).
 
 The driver was rearranged as Row driver layout describes. The gates on rowen come first, pgmc, sln and the read key follow the read pull-up, only sl runs on to the array end (on a Metal5 track of its own), and the nets that switch in a read keep the Metal4 tracks beside them free. Each otp_nand2 takes its a input up to the trunk from both devices, since a Metal2 link between them lay between the stack node and the output. rowen fell to 5.96 fF, sel to 11.47 fF, rdmid to 9.74 fF, slrst to 10.98 fF and sl to 18.31 fF, while rdb rose from 6.88 to 10.58 fF, because it now runs from its gate to rdp on a trunk. The driver grew from 540.66 to 559.90 um2, and SL reaches 99 % of VDD 1.35 ns after rowen at ss_cold instead of 1.77 ns (``signoff run signoff/rowdrv.toml``). One run of ``read`` at tt with the new driver extracted gave 3.78 pJ (``signoff sim``, outside CI). The macro's own sign-off was not rerun with it.
+
+Bitline reset as the ramp begins
+--------------------------------
+
+In the misorder run at sf_hot, with PSTB raised 20 ns before the ramp, the bitline reset fell 3 ns into the ramp, before the detector read VPP as high at 1.70 V. The sequence armed as the reset ended, so FG went on riding the ramp while the unbroken fuse nodes of the row, just emptied, were still near 0 V, and a fuse saw 1.970 V (``misorder``, sf_hot, commit b826d14). The sequence now arms about 6 ns after the reset ends, from an rc of 0.5 x 196 um of rppd into a 6.2 x 6.2 um MIM capacitor, by which time every bitline is back at VBL. A ramp that starts in those 6 ns cancels the sequence and takes FG low. The same case then gave 1.814 V (sf_hot, commit 00d95e6). The lead of PSTB over the ramp grew from 40 to 50 ns for a pulse to program, and the program bench's pulses lead by 50 ns.
+
+Held PGM at power-up
+--------------------
+
+The latch that holds PGM while VPP is high came up set at ss_cold: its input inverter lagged VDD, the latch's hold input was high because the detector reads VPP as high while it is off, and program mode ran for 17 ns after power-up. The program ties of VWELL then took 30 ns to open, and with VBL at 0 V the VBL pin drew 46.9 uA between 24 and 32 ns against 10 uA (``program``, ss_cold). A power-on hold (0.5 x 300 um of rppd into an 11 x 11 um MIM capacitor from VDD) now keeps the latch's hold path and the PGM input off while VDD rises, and the figure is 0.079 uA. The rc follows a slow ramp of VDD, so on a 100 ns ramp it holds the latch only while VDD is below about 0.6 V; the powerup bench at ss_cold and ss_cold_fastrc reads row 0 right after such a ramp.
+
+Decoder gates at ss_cold
+------------------------
+
+With the address latched in program mode, a nor2 of the decoder became the worst sg13_lv device at ss_cold: its pMOS stack node floated above VDD between address changes and stood at 1.324 V, against a VDD of 1.08 V, as PGM rose (``program``, ss_cold, 1.333 V). The decoder is now built of otp_nand2 cells and inverters, and ``program`` at ss_cold gave 1.263 V.
+
+Strobe latch bump
+-----------------
+
+The strobe latch's output overshot VDD by 168 mV at tt as the latch cleared, pushed up through the gate of the nand that it drives while its own pull-up let go (``program``, tt, 1.368 V). A 3 x 3 um MIM capacitor on the output took the figure to 1.314 V at tt. At ff_hot the same node still gives 1.418 V, which stays in the pending list with program_lv_devices.
+
+SL level-shifter output above VPP
+---------------------------------
+
+With the first drawn row driver, every program and misorder run gave 3.601 to 3.602 V on an sg13_hv device, the output nMOS of an idle row's SL level shifter at the top of a VPP ramp. A scratch bench of one extracted driver with its VPP ramped gave the shifter's output 1.5 mV above VPP at tt, and the same at reltol 1e-5 with a 20 ps step, so the overshoot was not numerical. The output ran 7.9 fF and 7.1 fF from the outputs of the PGM and FG level shifters, which lag VPP more on the ramp and catch up after its top. In the rearranged driver these wires no longer run together, and the scratch bench gave 3.6000 V across that device. ``program`` at ss_cold and sf_hot then gave 3.600 V.
