@@ -387,3 +387,13 @@ SL level-shifter output above VPP
 ---------------------------------
 
 With the first drawn row driver, every program and misorder run gave 3.601 to 3.602 V on an sg13_hv device, the output nMOS of an idle row's SL level shifter at the top of a VPP ramp. A scratch bench of one extracted driver with its VPP ramped gave the shifter's output 1.5 mV above VPP at tt, and the same at reltol 1e-5 with a 20 ps step, so the overshoot was not numerical. The output ran 7.9 fF and 7.1 fF from the outputs of the PGM and FG level shifters, which lag VPP more on the ramp and catch up after its top. In the rearranged driver these wires no longer run together, and the scratch bench gave 3.6000 V across that device. ``program`` at ss_cold and sf_hot then gave 3.600 V.
+
+Cost of the drawn drivers in simulation
+---------------------------------------
+
+With the drawn row and program drivers extracted, the macro benches carried 6439 devices against 3692 on the schematic drivers, because the extraction gives every finger of the wide sg13_hv devices its own instance (206 in a row driver, 122 in a program driver). The CI run of commit ce7a150 took 52 min of wall time and 349 CPU-minutes on 8 cores, against an aim of 30 minutes and 200 CPU-minutes, and ``misorder`` at ss_cold also failed there (next note). ``make merged`` now writes each driver's extraction with its parallel fingers merged into one instance with ``m`` (``tools/merge_fingers.py``), which the kit's model passes to PSP as its multiplier. Every capacitor is kept, and each merged instance takes the mean junction area and perimeter of its fingers, so m times each equals their total. signoff takes these netlists through the ``extracted`` key and matches them to the schematic. A row driver then has 69 instances and a program driver 82, and the program run at tt took 454 s of CPU (``signoff sim``), where each program run of that CI run had taken 14 to 15 minutes of wall time under the run's load. A longer time step (0.5 ns in place of 0.2 ns) in the program and misorder runs stopped with a time step too small at ff_hot, fs_cold and ss_cold, and saved 7 % at tt, so it was not kept.
+
+Arming from an interrupted reset
+--------------------------------
+
+In the same CI run the misorder bench gave 2.096 V on a fuse at ss_cold, with PSTB raised 35 ns before the ramp. The bitline reset fell as the ramp began and the detector cancelled the sequence, but the 6 ns arming delay was still charging from that reset. It armed the cancelled sequence 5 ns later, at 2.1 V of VPP, and FG rose again over fuse nodes that the cancel had left low. The arming delay is now cleared by an nMOS as soon as the sequence is cancelled, and the sequence arms only while VPP is read as low. The same case then gave 1.806 V at ss_cold, and the worst case of the run 1.909 V, with PSTB raised 20 ns before the ramp (``signoff sim``, the circuit of commit de99831 with the misorder bench's earlier timing).
