@@ -37,12 +37,16 @@ def bits(word):
 
 
 def read_pattern():
-    """Untimed read of 0xAA, then 0x55 and 0xAA at 500 kOhm, then 0x55 with one 500 kOhm bit."""
+    """Untimed read of 0xAA, then 0x55 and 0xAA at 500 kOhm, 0x55 with one 500 kOhm bit, and row 12.
+
+    Row 12 (0xAA, 100 kOhm) follows row 3, so every address bit and every Q bit changes in the
+    read that costs the most energy.
+    """
     words = {0: (0xAA, [WEAK] * 8), 1: (0x55, [WEAK] * 8), 2: (0xAA, [WEAK] * 8),
              3: (0x55, [GOOD] * 7 + [WEAK])}
     for row in range(4, ROWS):
         words[row] = (0xAA, [GOOD] * 8)
-    reads = [(row, 0, 0) for row in range(4)]
+    reads = [(row, 0, 0) for row in (0, 1, 2, 3, 12)]
     return words, reads
 
 

@@ -1,11 +1,12 @@
-* otp128 read: untimed 0xAA, then 0x55 and 0xAA at 500 kOhm, then 0x55 with seven 100 kOhm bits
+* otp128 read: untimed 0xAA, 0x55 and 0xAA at 500 kOhm, 0x55 with seven 100 kOhm bits, 0xAA at 100 kOhm
 .include macro.inc
 .include patterns/read.inc
 .include read_drive.inc
 
 * a 1 TOhm shunt holds the floating fuse nodes through the power-up
 .options method=gear reltol=1e-3 rshunt=1e12 klu
-.tran 0.2n {tstop}
+* the run goes on past the last read to the strobe edge that ends its energy window
+.tran 0.2n {tstop + 2n}
 
 .control
 save v(re) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.se) v(xdut.sl1) v(vdd)
@@ -36,7 +37,8 @@ let dvmax = -1
 let access = 0
 
 * read k: strobe edges, Q sampled in the precharge that follows
-foreach k 1 2 3 4
+let energy = 0
+foreach k 1 2 3 4 5
   meas tran rise$k when v(re)=$&half rise=$k
   meas tran fall$k when v(re)=$&half fall=$k
   let sample = fall$k + 5n
@@ -61,6 +63,19 @@ foreach k 1 2 3 4
     end
     if late > access
       let access = late
+    end
+
+    * energy from all supplies, one strobe edge to the next
+    let following = $k + 1
+    meas tran edge$k when v(re)=$&half rise=$&following
+    let from = rise$k
+    let to = edge$k
+    meas tran qvdd$k integ i(vdd) from=$&from to=$&to
+    meas tran qvpp$k integ i(vpp) from=$&from to=$&to
+    meas tran qvbl$k integ i(vbl) from=$&from to=$&to
+    let energy$k = -supply * (qvdd$k + qvpp$k + qvbl$k)
+    if energy$k > energy
+      let energy = energy$k
     end
 
     * differential at the sense inputs on each 500 kOhm bit, signed so that right is positive
@@ -96,25 +111,21 @@ let slhigh = 0.99 * supply
 meas tran slup when v(xdut.sl1)=$&slhigh rise=1
 let tsl = slup - rise2
 
-* energy of the first timed read, one strobe edge to the next, from all supplies
-let from = rise2
-let to = rise3
-meas tran qvdd integ i(vdd) from=$&from to=$&to
-meas tran qvpp integ i(vpp) from=$&from to=$&to
-meas tran qvbl integ i(vbl) from=$&from to=$&to
-let energy = -supply * (qvdd + qvpp + qvbl)
-
 let t_access_ns = access * 1e9
 let dv_min_mv = dvmin * 1e3
 let dv_max_mv = dvmax * 1e3
 let t_sl_ns = tsl * 1e9
 let energy_pj = energy * 1e12
+let energy_first_pj = energy2 * 1e12
+let energy_last_pj = energy5 * 1e12
 echo "t_access_ns = $&t_access_ns"
 echo "dv_min_mv = $&dv_min_mv"
 echo "dv_max_mv = $&dv_max_mv"
 echo "bit_errors = $&errors"
 echo "t_sl_ns = $&t_sl_ns"
 echo "energy_pj = $&energy_pj"
+echo "energy_first_pj = $&energy_first_pj"
+echo "energy_last_pj = $&energy_last_pj"
 
 * with measures in the netlist, batch mode runs the whole transient again after this block
 quit
