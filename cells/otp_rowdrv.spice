@@ -3,13 +3,14 @@
 * Every gate is an otp_nand2, because sel, rowen, fgen and pgm fall in every order
 * between pulses, reads, mode changes and address changes, and the stack node of a
 * kit gate was then kicked below VSS. Three-input gates are built from two.
+* rowen reaches one gate only, since it switches in all seventeen drivers on every
+* read, and the row's read and program paths take the decoded row from active.
+xslrst slrst rowen sel vdd vss otp_nand2
+xactive active slrst vdd vss sg13g2_inv_1
+xspb spb active pgm vdd vss otp_nand2
 xpgmb pgmb pgm vdd vss sg13g2_inv_1
 xpseln pseln pgm sel vdd vss otp_nand2
 xpsel psel pseln vdd vss sg13g2_inv_1
-xrseln rseln pgmb sel vdd vss otp_nand2
-xrsel rsel rseln vdd vss sg13g2_inv_1
-xslrst slrst rowen sel vdd vss otp_nand2
-xspb spb rowen psel vdd vss otp_nand2
 xfgb fgb fgen psel vdd vss otp_nand2
 
 * level shifters
@@ -27,7 +28,7 @@ xsln sl slrst vss vss sg13_hv_nmos w=4u l=0.6u
 * The lv device is off in program mode too, and the node between the two is
 * held at 0 V whenever the row is not being read, because it floated and was
 * kicked to -0.47 V when pgm fell.
-xrdb rdb rowen rsel vdd vss otp_nand2
+xrdb rdb active pgmb vdd vss otp_nand2
 xrdp rdmid rdb vdd vdd sg13_lv_pmos w=8u l=0.13u
 xrdh rdmid rdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrdk sl pgmhi rdmid vpp sg13_hv_pmos w=24u l=0.6u   ; sl to 99% in 1.8 ns at ss_cold

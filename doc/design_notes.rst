@@ -397,3 +397,12 @@ Arming from an interrupted reset
 --------------------------------
 
 In the same CI run the misorder bench gave 2.096 V on a fuse at ss_cold, with PSTB raised 35 ns before the ramp. The bitline reset fell as the ramp began and the detector cancelled the sequence, but the 6 ns arming delay was still charging from that reset. It armed the cancelled sequence 5 ns later, at 2.1 V of VPP, and FG rose again over fuse nodes that the cancel had left low. The arming delay is now cleared by an nMOS as soon as the sequence is cancelled, and the sequence arms only while VPP is read as low. The same case then gave 1.806 V at ss_cold, and the worst case of the run 1.909 V, with PSTB raised 20 ns before the ramp (``signoff sim``, the circuit of commit de99831 with the misorder bench's earlier timing).
+
+Energy of the worst read
+------------------------
+
+The read bench took the energy of its first timed read alone, in which one address bit changes and the fuses are 500 kOhm. With a fifth read added, row 12 (0xAA, 100 kOhm) after row 3 (0x55), which changes all four address bits and every Q bit, the worst read took 4.155 pJ at tt against the limit of 4 pJ, and the first timed read 3.821 pJ (``read``, tt, ``signoff sim`` of commit baacd0f). A scratch copy of that deck with each block on its own supply source gave, for the worst read, 1.42 pJ in the eight columns, 0.64 pJ in the buffer of rowen and its gates, 0.46 pJ in the sense-enable delay and buffer, 0.28 pJ in the delay that ends the row enable, 0.28 pJ in the sixteen row drivers, 0.20 pJ in the replica's driver and 0.26 pJ in the decoder, against 0.10 pJ there in a read that changes one address bit. rowen drove three otp_nand2 a inputs in each of the seventeen drivers, 51 gate inputs and 5.96 fF of wire a driver, and switches on every read.
+
+rowen now drives one gate in each driver, slrst, and the row's read and program gates (rdb and spb) take the decoded row from its inverter, active. The driver's logic function is unchanged, the decode gate of the read path and its inverter (rseln and rsel) are gone, and the driver is 219.98 um long (543.35 um2, ``signoff run signoff/rowdrv.toml``). rowen carries 1.90 fF of wire in each driver. The same scratch deck with both drivers as schematics, without wire loads, gave 3.99 pJ before and 3.76 pJ after for the worst read. With the new driver drawn and extracted, ``read`` at tt gave 3.905 pJ for the worst read and 3.577 pJ for the first (``signoff sim``).
+
+The read path from rowen to rdp passes two more gates, so SL reaches 99 % of VDD 1.69 ns after rowen at ss_cold instead of 1.35 ns (``signoff run signoff/rowdrv.toml``). The replica's copy of the driver has the same path, so the sense enable moves with SL. ``read`` at ss_cold gave an access time of 14.67 ns against 14.49 ns and a least differential of 129.45 mV against 129.49 mV, and at tt 133.71 mV against 133.61 mV (``signoff sim``, both circuits). ``program`` at ff_hot gave 1.410 V (1.428 V before) for ``lv_max_v``, 1.381 V (1.372 V) for ``exit_lv_max_v`` and 1.404 V (1.404 V) for ``exit_read_lv_max_v``, and at fs_cold 1.459 V (1.459 V), 1.425 V (1.457 V) and 1.411 V (1.411 V) (``signoff sim``, both circuits).

@@ -148,7 +148,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
    * - 27
      - The plan let the FG pull-downs shrink for area. Read 4 of the read bench carries seven 100 kOhm fuses and one 500 kOhm fuse on one row, 4.5 times the current of eight 500 kOhm fuses, and a smaller pull-down would lift FG by about 9% of V_N.
      - serious
-     - The pull-downs stay at 60 um, and the drawn row driver is 226.68 um long (559.90 um2) against a hand estimate of 300 um2.
+     - The pull-downs stay at 60 um, and the drawn row driver is 219.98 um long (543.35 um2) against a hand estimate of 300 um2.
      - ``read`` prints ``fg_rise_pct`` in read 4 at every corner, held to 2% by ``read_fg_rise``. ``signoff/rowdrv.toml`` signs off the drawn driver with ``sl_rise`` at ss_cold.
    * - 28
      - A program driver could not fit 9.6 x 25 um: its two rppd delays alone need 218 um2.
@@ -170,3 +170,8 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - serious
      - RDY (isolation on, hold and the power-up reset low) blocks reads and is the controller's start. progd is gated by the held PGM, and a power-on hold keeps program mode off while VDD rises.
      - ``powerup`` at ss_cold and at ss_cold_fastrc (``signoff/otp128_crossing.toml``): a 100 ns ramp with A at 0, a strobe as the ramp ends that must be held off, and row 0 read right. The controller's Icarus bench with RDY 3 us late, and its reset test.
+   * - 32
+     - Read energy came from the first timed read only. Row 12 at 100 kOhm after row 3 took 4.155 pJ at tt.
+     - moderate
+     - rowen drives one gate in each row driver.
+     - ``read`` takes the worst of four timed reads.

@@ -165,7 +165,7 @@ In the CI run recorded in the README, DRC, LVS, extraction, the row and the plan
 Row driver layout
 =================
 
-The row driver is drawn by ``layout/otp_rowdrv.py``, a KLayout script that places the kit's PCells (library SG13_dev) and draws the wires between them with the helpers of ``layout/draw.py``. ``make layout`` runs it after the column script and writes ``build/gds/otp_rowdrv.gds``. One driver is 226.68 um long and 2.47 um tall (559.90 um2), one pair pitch of the array, and every row has its own. The device sizes are constants at the top of the script, equal to those in ``cells/otp_rowdrv.spice``, ``cells/otp_ls.spice`` and ``cells/otp_nand2.spice``, and the three inverters of otp_rowdrv have the devices of the kit's sg13g2_inv_1.
+The row driver is drawn by ``layout/otp_rowdrv.py``, a KLayout script that places the kit's PCells (library SG13_dev) and draws the wires between them with the helpers of ``layout/draw.py``. ``make layout`` runs it after the column script and writes ``build/gds/otp_rowdrv.gds``. One driver is 219.98 um long and 2.47 um tall (543.35 um2), one pair pitch of the array, and every row has its own. The device sizes are constants at the top of the script, equal to those in ``cells/otp_rowdrv.spice``, ``cells/otp_ls.spice`` and ``cells/otp_nand2.spice``, and the three inverters of otp_rowdrv have the devices of the kit's sg13g2_inv_1.
 
 Floorplan
 ---------
@@ -182,8 +182,8 @@ Along its length the driver is one row of devices, with the nMOS on a VSS rail a
      - Length (um)
      - Content
    * - Logic
-     - 57.5
-     - The three otp_nand2 on rowen (spb, slrst and rdb), then rseln and the inverter rsel, pseln and psel, fgb and the inverter pgmb, then the sg13_lv half of the SL read path (rdh and the 8 um rdp) with its n-well tie. Neighbouring gates are mirrored, so that two gates share each n-well and its tie.
+     - 50.8
+     - The otp_nand2 slrst on rowen and sel and the inverter active, then spb and rdb on active, pseln and psel, fgb and the inverter pgmb, then the sg13_lv half of the SL read path (rdh and the 8 um rdp) with its n-well tie. Neighbouring gates are mirrored, so that two gates share each n-well and its tie, and the n-well of pgmb has a tie of its own.
    * - Clamp and hold-off
      - 11.1
      - The program clamp pgmc and the SL hold-off sln, 4 um each, with a substrate tie between them.
@@ -206,9 +206,9 @@ Along its length the driver is one row of devices, with the nMOS on a VSS rail a
      - 51.0
      - fgn and fgh (30 um each) between three substrate ties, and the SL and FG exits.
 
-The order follows the nets that switch in a read. rowen switches in every driver on every read, so its three gates come first and its trunk ends 20.4 um from the input end. sel switches in the two rows whose address changes and reaches its third gate at 34.1 um. Of the read path, rdb and slrst run from their gates to rdp and sln on trunks, and rdp, sln, rdk and slp lie together, so that rdmid stays short and only sl runs the rest of the driver to the array end. The nets that switch only in program mode (pgm, pgmb, pgmhi, spb, slup, fgb and fgup) take the long runs to and from the level shifters.
+The order follows the nets that switch in a read. rowen switches in every driver on every read, so it drives one gate, which comes first, and its trunk ends 6.4 um from the input end. The row's read and program paths take the decoded row from active, which switches only in the row that is read. sel switches in the two rows whose address changes and reaches its second gate at 28.1 um. Of the read path, rdb and slrst run from their gates to rdp and sln on trunks, and rdp, sln, rdk and slp lie together, so that rdmid stays short and only sl runs the rest of the driver to the array end. The nets that switch only in program mode (pgm, pgmb, pgmhi, spb, slup, fgb and fgup) take the long runs to and from the level shifters.
 
-The height sets the budget. Between the two rails and the gate contact rows a finger can be 1.13 um wide at most. The read band, the FG pull-up and the pull-downs have their gates contacted along the edge that has no rail, and their fingers reach 1.23 um in the pMOS, which must lie 0.62 um inside the n-well, and 1.43 um in the nMOS, whose PCell draws thick oxide 0.52 um beyond the active. The 108 um of sg13_hv width in rdk, fgp, fgn and fgh therefore take 88 fingers at a pitch of 0.98 um, and each boundary between an sg13_hv nMOS and pMOS costs 1.24 um of well spacing. A VDD well must keep 1.8 um of p-well from a VPP well, which the read band and the SL level shifter need before the next input inverter. That gives the 559.90 um2 above, against the hand estimate of about 300 um2. The first drawn floorplan, with the read key in one band with the FG pull-up, took 540.66 um2. Stacked on both sides of eight columns, the drivers make the row of the array 530.2 um long.
+The height sets the budget. Between the two rails and the gate contact rows a finger can be 1.13 um wide at most. The read band, the FG pull-up and the pull-downs have their gates contacted along the edge that has no rail, and their fingers reach 1.23 um in the pMOS, which must lie 0.62 um inside the n-well, and 1.43 um in the nMOS, whose PCell draws thick oxide 0.52 um beyond the active. The 108 um of sg13_hv width in rdk, fgp, fgn and fgh therefore take 88 fingers at a pitch of 0.98 um, and each boundary between an sg13_hv nMOS and pMOS costs 1.24 um of well spacing. A VDD well must keep 1.8 um of p-well from a VPP well, which the read band and the SL level shifter need before the next input inverter. That gives the 543.35 um2 above, against the hand estimate of about 300 um2. Stacked on both sides of eight columns, the drivers make the row of the array 516.8 um long.
 
 Rows within the height
 ----------------------
@@ -226,7 +226,7 @@ Horizontal wires run on six tracks, 0.205, 0.615, 1.025, 1.445, 1.855 and 2.265 
    * - 0.615
      - gate contacts of the pMOS outside the bands; source and drain taps of the nMOS; sl on Metal2 from sln through the read band, and on Metal5 from slp to the array end
    * - 1.025, 1.445
-     - source and drain taps; rsel back to the rdb gate on Metal2 (1.025); rdmid on Metal2 from rdp to the read band (1.445)
+     - source and drain taps; rdmid on Metal2 from rdp to the read band (1.445)
    * - 1.855
      - gate contacts of the nMOS outside the pull-downs; source and drain taps of the pMOS; rdmid on Metal2 in the read band
    * - 2.265
@@ -241,9 +241,11 @@ Within a unit, Metal2 joins the taps and gate contacts, and a vertical Metal3 ri
    * - Trunk
      - Metal and track
    * - rowen, sel
-     - Metal4 at 2.265 and 1.025, from the input end to 20.4 and 34.1 um
+     - Metal4 at 2.265 and 1.025, from the input end to 6.4 and 28.1 um
    * - slrst, rdb
      - Metal4 at 0.205 then 0.615, and at 1.855
+   * - active
+     - Metal4 at 0.615 over the logic
    * - fgen, psel
      - Metal5 over the logic
    * - pgm, pgmb
@@ -259,7 +261,7 @@ Within a unit, Metal2 joins the taps and gate contacts, and a vertical Metal3 ri
    * - sl
      - Metal5 at 0.615 from slp to 5 um before the array end, then Metal4
 
-The nets that switch in a read keep the Metal4 tracks beside their trunks free of other wires, and only via pads of Metal5 trunks sit there. Where there is room, such a pad is 0.29 by 0.5 um and points away from the switching trunk. Each otp_nand2 takes its a input up to the trunk from the pad of each device, because a Metal2 link between the pads would run between the stack node and the output. The pull-down's b bar reaches the b riser in poly. A level shifter's two inputs come from its input inverter on Metal2, two outputs run straight into the next gate's input riser on Metal2 (pseln and rseln), and rsel runs back on Metal2 to the b input of the rdb gate.
+rowen and sel keep the Metal4 tracks beside their trunks free of other wires, and only via pads of Metal5 trunks sit there. Where there is room, such a pad is 0.29 by 0.5 um and points away from the switching trunk. Each otp_nand2 takes its a input up to the trunk from the pad of each device, because a Metal2 link between the pads would run between the stack node and the output. The pull-down's b bar reaches the b riser in poly. A level shifter's two inputs come from its input inverter on Metal2, and pseln runs straight into the input riser of psel on Metal2.
 
 Placement of devices
 --------------------
@@ -307,7 +309,7 @@ The other devices are drawn as one finger. The cell files were not changed. LVS 
 Supplies
 --------
 
-VSS runs along the bottom edge from the input end to the last level shifter, and again under the pull-downs. Across the read band and the FG pull-up it is carried on Metal4. VDD runs along the top edge over the logic, and a Metal4 trunk takes it from rdp to the three input inverters. Over the logic gates both rails are Metal1 alone, so that no Metal2 rail lies beside the gate inputs on the tracks at 0.615 and 1.855. Metal2 joins them from rdh on, where rdp draws its current. VPP runs along the top edge from the clamp to the end of the FG pull-up, on Metal1 alone as far as the end of the read key. Three TopMetal1 straps, 1.64 um wide, cross the full height at x = 125.00 (VDD), 141.34 (VPP) and 221.17 um (VSS), so the straps of stacked drivers abut into continuous vertical rails. Eight drivers stacked on each side of one column passed the kit's DRC deck in a scratch run that is not part of CI, and in the same assembly the SL and FG exit of every row overlapped the column's lines.
+VSS runs along the bottom edge from the input end to the last level shifter, and again under the pull-downs. Across the read band and the FG pull-up it is carried on Metal4. VDD runs along the top edge over the logic, and a Metal4 trunk takes it from rdp to the three input inverters. Over the logic gates both rails are Metal1 alone, so that no Metal2 rail lies beside the gate inputs on the tracks at 0.615 and 1.855. Metal2 joins them from rdh on, where rdp draws its current. VPP runs along the top edge from the clamp to the end of the FG pull-up, on Metal1 alone as far as the end of the read key. Three TopMetal1 straps, 1.64 um wide, cross the full height at x = 118.30 (VDD), 134.64 (VPP) and 214.47 um (VSS), so the straps of stacked drivers abut into continuous vertical rails. Eight drivers stacked on each side of one column passed the kit's DRC deck in a scratch run that is not part of CI, and in the same assembly the SL and FG exit of every row overlapped the column's lines.
 
 Ports
 -----
@@ -326,16 +328,16 @@ Every port is a pin shape and a label on its metal in the top cell, at these pla
      - input end (x = 0), at y = 0.205, 1.025, 1.445 and 2.265
    * - sl
      - Metal4, 0.3 um wide
-     - array end (x = 226.68), y = 0.745
+     - array end (x = 219.98), y = 0.745
    * - fg
      - Metal3, 0.24 um wide
-     - array end (x = 226.68), y = 0.255
+     - array end (x = 219.98), y = 0.255
    * - vss
      - Metal2
-     - bottom rail at x = 225.08
+     - bottom rail at x = 218.38
    * - vdd, vpp
      - Metal2
-     - top rail at x = 51.33 and 144.09
+     - top rail at x = 44.63 and 137.39
 
 Sign-off
 --------
@@ -352,7 +354,7 @@ Sign-off
      - Status
    * - rowen at 50 % to SL at 99 % of VDD (ns)
      - at most 3.0
-     - 1.35
+     - 1.69
      - met
    * - DRC errors, driver and cell
      - 0
@@ -364,47 +366,39 @@ Sign-off
      - met
    * - Driver area (um2)
      -
-     - 559.90
+     - 543.35
      -
    * - Driver wiring capacitance (fF)
      -
-     - 297.48
+     - 275.10
      -
 
-The row holds at ss_cold only, the corner that sets the pull-up's size in the access budget. The same run printed FG at 1.59 mV in the read, 0.84 % of the 100 kOhm fuse node, against the 2 % that the pull-downs are sized for. These figures come from one ``signoff run signoff/rowdrv.toml`` that ended SIGNOFF PASS, with the planted fault caught. Single runs of the bench by ``signoff sim`` gave 0.82 ns at tt and 0.64 ns at ff_hot, and 1.22 ns at ss_cold on the schematic driver and cells, which carry no wire capacitance.
+The row holds at ss_cold only, the corner that sets the pull-up's size in the access budget. The same run printed FG at 1.59 mV in the read, 0.84 % of the 100 kOhm fuse node, against the 2 % that the pull-downs are sized for. These figures come from one ``signoff run signoff/rowdrv.toml`` that ended SIGNOFF PASS, with the planted fault caught. Single runs of the bench by ``signoff sim`` gave 1.03 ns at tt and 0.80 ns at ff_hot, and 1.42 ns at ss_cold on the schematic driver and cells, which carry no wire capacitance. The read path from rowen to rdp passes slrst and active, two gates more than rowen's own gate into rdb would take, and the replica's copy of the driver has the same path, so the sense enable moves with SL.
 
-The nets that switch in a read carry the wiring below, each the sum of every capacitor on the net in the netlist that ``signoff extract signoff/rowdrv.toml otp_rowdrv`` writes for the driver alone. The first drawn floorplan is given beside it. rowen switches in every driver on every read, sel and rsel in the two rows whose address changes, and the others in the row that is read. sl counts only the wiring inside the driver.
+The nets that switch in a read carry the wiring below, each the sum of every capacitor on the net in the netlist that ``signoff extract signoff/rowdrv.toml otp_rowdrv`` writes for the driver alone. rowen switches in every driver on every read, sel in the two rows whose address changes, and the others in the row that is read. sl counts only the wiring inside the driver.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 50 50
 
    * - Net
-     - First floorplan (fF)
-     - Now (fF)
+     - Wiring (fF)
    * - rowen
-     - 20.58
-     - 5.96
+     - 1.90
    * - sel
-     - 23.46
-     - 11.47
-   * - rsel
-     - 8.22
-     - 7.00
+     - 9.97
    * - slrst
-     - 18.18
-     - 10.98
+     - 13.71
+   * - active
+     - 9.86
    * - rdb
-     - 6.88
-     - 10.58
+     - 8.39
    * - rdmid
-     - 41.98
      - 9.74
    * - sl
-     - 39.56
      - 18.31
 
-rdb now runs 31 um from its gate to rdp, where it used to run straight into rdp on Metal2. In scratch extractions of the driver with the risers to one trunk left out (Magic with the kit's rules, outside CI), rowen's trunk alone carried 2.18 fF and sel's 6.10 fF. About 1.26 fF therefore lies in each a input of the gates and 1.79 fF in each b input. sel's trunk lies two tracks from slrst and from rdb over most of its length, since the logic has no other free track for them. These are figures of one driver alone. In the stack, rowen also lies 0.21 um from the track at 0.205 of the neighbouring driver, which carries that driver's slrst along 6.6 um of it.
+rowen's gate is an otp_nand2's a input, a pMOS of 2.24 um and an nMOS of 1.44 um, so each driver puts one such input and 1.90 fF of wire on rowen. slrst and active run beside each other on Metal4 over the logic, since they switch only in the row that is read. These are figures of one driver alone. In the stack, rowen lies 0.21 um from the track at 0.205 of the neighbouring driver, which carries only that driver's 0.72 um fgen stub beside it, and that driver's slrst starts 0.48 um beyond rowen's end.
 
 The planted fault ``tests/faults/rowdrv_pulldown_gate_via.patch`` leaves out the via from the gate contact of pgmc and sln up to their risers, and LVS must catch it.
 

@@ -210,7 +210,7 @@ def nwell(x1, x2):
 # logic units, with the output at the right-hand end
 
 
-def inverter(frame, n_w, p_w, net_in, net_out, hop=None, supply=None, back=None):
+def inverter(frame, n_w, p_w, net_in, net_out, hop=None, supply=None):
     n = frame.device("nmos", n_w, LV_L, 1, 0.0, N_BOTTOM)
     p = frame.device("pmos", p_w, LV_L, 1, 1.43, LV_P_TOP - p_w)
     to_vss(n.stripes[0])
@@ -221,14 +221,12 @@ def inverter(frame, n_w, p_w, net_in, net_out, hop=None, supply=None, back=None)
     else:
         to_top(p.stripes[1])
     x_out = max(xs(n.stripes[0]), xs(p.stripes[1]))
-    wire("m2", 2, [tap(n.stripes[1], 2), tap(p.stripes[0], 2), x_out] + ([back] if back else []))
+    wire("m2", 2, [tap(n.stripes[1], 2), tap(p.stripes[0], 2), x_out])
     x_in = frame.x(1.12)
     wire("m2", 4, gate_bar(n, [0], 4, [n.gates[0].center().x]) + [x_in])
     wire("m2", 1, gate_bar(p, [0], 1, [p.gates[0].center().x]) + [x_in])
     riser(net_in, x_in, [1, 4], cuts=[1, 4])
-    if back:
-        cut("via2", back, track(2))
-    elif hop is None:
+    if hop is None:
         riser(net_out, x_out, [2], cuts=[2])
     else:
         # straight into the next unit along track 1
@@ -278,7 +276,7 @@ def nand(frame, net_a, net_b, net_y, hop=None):
     b_k = gate_bar(keep, [0], 1, [keep.gates[0].center().x])[0]
     b_p = gate_bar(up, [0, 1], 1, [up.gates[0].center().x])[0]
     wire("m2", 1, [x_b, b_k, b_p])
-    riser(net_b + ("#" if net_b in BACK else ""), x_b, [1, 4], cuts=[1, 4])
+    riser(net_b, x_b, [1, 4], cuts=[1, 4])
 
 
 # level shifter and pull-downs
@@ -431,25 +429,21 @@ def fg_pulldowns(x0):
     return x - 0.21, devices
 
 
-# logic, left to right; mirrored units share wells with their neighbours. The three gates on
-# rowen come first, since rowen switches in all 17 drivers on every read.
+# logic, left to right; mirrored units share wells with their neighbours. The one gate on
+# rowen comes first, since rowen switches in all 17 drivers on every read.
 WIDTH = {"inv": 2.24, "nand": 6.32, "read": 5.81}
 LOGIC = [
-    ("nand", True, ("rowen", "psel", "spb")),
-    ("nand", False, ("rowen", "sel", "slrst")),
-    ("nand", True, ("rowen", "rsel", "rdb")),
-    ("nand", False, ("pgmb", "sel", "rseln")),
-    ("inv", True, ("rseln", "rsel")),
-    ("nand", False, ("pgm", "sel", "pseln")),
-    ("inv", True, ("pseln", "psel")),
-    ("nand", False, ("fgen", "psel", "fgb")),
-    ("inv", True, ("pgm", "pgmb")),
+    ("nand", True, ("rowen", "sel", "slrst")),
+    ("inv", False, ("slrst", "active")),
+    ("nand", True, ("active", "pgm", "spb")),
+    ("nand", False, ("active", "pgmb", "rdb")),
+    ("nand", True, ("pgm", "sel", "pseln")),
+    ("inv", False, ("pseln", "psel")),
+    ("nand", True, ("fgen", "psel", "fgb")),
+    ("inv", False, ("pgm", "pgmb")),
     ("read", False, ("rdb", "rdmid")),
 ]
-HOPS = {"pseln", "rseln"}
-
-# outputs taken back to an earlier gate's b input along metal2 track 2, which no gate uses
-BACK = {"rsel"}
+HOPS = {"pseln"}
 
 
 def logic(x):
@@ -472,6 +466,11 @@ def logic(x):
                 since_ptap = 0.0
             else:
                 x += 0.21
+        elif kind == "read":
+            # the last gate's pMOS well has no neighbour to share a tie with, so it gets its own
+            ntap(x + 0.21, P_BOTTOM, LV_P_TOP)
+            rect("nwell", x - 0.03, 0, x + 0.75, HEIGHT)
+            x += 1.06
         else:
             x += 0.62
         places.append(x)
@@ -486,12 +485,8 @@ def logic(x):
         hop = None
         if index + 1 < len(LOGIC) and nets[-1] in HOPS:
             hop = places[index + 1] + 1.12
-        back = None
-        if nets[-1] in BACK:
-            target = [k for k, unit in enumerate(LOGIC) if unit[0] == "nand" and unit[2][1] == nets[-1]][0]
-            back = places[target] + (WIDTH["nand"] - 2.70 if LOGIC[target][1] else 2.70)
         if kind == "inv":
-            inverter(frame, INV_N_W, INV_P_W, *nets, back=back)
+            inverter(frame, INV_N_W, INV_P_W, *nets)
             p_left = left if mirror else left + 1.43
             rect("nwell", p_left - 0.31, 0, p_left + 0.81 + 0.31, HEIGHT)
         elif kind == "nand":
@@ -585,19 +580,20 @@ rect("m2", key.activ.right + 0.1, 2.165, vpp_end, 2.365)
 riser("vdd", vdd_end - 0.5, [5], cuts=[5])
 
 # trunks by metal and track, left to right, with the x at which a trunk changes track.
-# The nets that switch in a read (rowen, sel, slrst, rdb) keep an empty track on either side,
-# and only via pads of other nets sit beside them.
+# rowen and sel keep an empty track on either side, and only via pads of other nets sit
+# beside them.
 TRUNKS = {
     "rowen": [("m4", 5)],
     "sel": [("m4", 2)],
-    "slrst": [("m4", 0, 38.2), ("m4", 1)],
+    "slrst": [("m4", 0, 34.12), ("m4", 1)],
+    "active": [("m4", 1)],
     "rdb": [("m4", 4)],
     "fgen": [("m5", 0)],
-    "psel": [("m5", 1, 36.0), ("m5", 2)],
-    "pgm": [("m5", 3, 64.2), ("m4", 3)],
+    "psel": [("m5", 2)],
+    "pgm": [("m5", 3, 57.5), ("m4", 3)],
     "spb": [("m5", 4)],
-    "pgmb": [("m5", 5, 52.6), ("m4", 4)],
-    "fgb": [("m5", 2, 68.0), ("m4", 2, 150.0), ("m4", 4)],
+    "pgmb": [("m5", 5, 45.9), ("m4", 4)],
+    "fgb": [("m5", 2, 61.3), ("m4", 2, 143.3), ("m4", 4)],
     "vdd": [("m4", 5)],
     "pgmhi": [("m4", 4)],
     "slup": [("m4", 1)],
@@ -607,7 +603,7 @@ INPUTS = ("pgm", "sel", "rowen", "fgen")
 
 # metal4 via pads of the metal5 trunks in the logic are short and point away from the switching
 # trunk beside them, pgm's only where sel no longer runs below
-PAD_AWAY = {("spb", 4): -0.15, ("psel", 1): -0.15, ("psel", 2): 0.15, ("fgb", 2): 0.15, ("pgm", 3): -0.15}
+PAD_AWAY = {("spb", 4): -0.15, ("psel", 2): 0.15, ("fgb", 2): 0.15, ("pgm", 3): -0.15}
 
 
 def drop(net, x, metal, row):
@@ -680,7 +676,7 @@ port("m3", "fg", pya.DBox(width - 0.3, FG_Y - 0.12, width, FG_Y + 0.12))
 
 # supply straps on TopMetal1, which continue through the drivers stacked above and below; each
 # sits where no trunk needs its tracks on metal4 and metal5
-straps = (("vdd", 125.0, 5), ("vpp", fg_x + 1.05, 5), ("vss", pulldowns[-1].activ.right - 4.0, 0))
+straps = (("vdd", 118.3, 5), ("vpp", fg_x + 1.05, 5), ("vss", pulldowns[-1].activ.right - 4.0, 0))
 for net, x_strap, row in straps:
     y = track(row)
     if net != "vdd":

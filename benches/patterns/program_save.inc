@@ -160,129 +160,123 @@
 .save v(xdut.xpgm7.xbusyblb_mid) v(xdut.xpgm7.xlspdbl_inb) v(xdut.xpgm7.xlspdbl_q) v(xdut.xpgm7.xlspdbl_qb) v(xdut.xpgm7.xlspdblb_inb) v(xdut.xpgm7.xlspdblb_q)
 .save v(xdut.xpgm7.xlspdblb_qb) v(xdut.xpgm7.xlspubl_inb) v(xdut.xpgm7.xlspubl_q) v(xdut.xpgm7.xlspubl_qb) v(xdut.xpgm7.xlspublb_inb) v(xdut.xpgm7.xlspublb_q)
 .save v(xdut.xpgm7.xlspublb_qb) v(xdut.xpgm7.xoffbl_mid) v(xdut.xpgm7.xoffblb_mid) v(xdut.xpgm7.xpdbl_mid) v(xdut.xpgm7.xpdblb_mid) v(xdut.xpgm7.xwrbl_mid)
-.save v(xdut.xpgm7.xwrblb_mid) v(xdut.xrow0.fgb) v(xdut.xrow0.fgup) v(xdut.xrow0.pgmb) v(xdut.xrow0.pgmhi) v(xdut.xrow0.psel)
-.save v(xdut.xrow0.pseln) v(xdut.xrow0.rdb) v(xdut.xrow0.rdmid) v(xdut.xrow0.rsel) v(xdut.xrow0.rseln) v(xdut.xrow0.slrst)
-.save v(xdut.xrow0.slup) v(xdut.xrow0.spb) v(xdut.xrow0.xfgb_mid) v(xdut.xrow0.xlsfg_inb) v(xdut.xrow0.xlsfg_q) v(xdut.xrow0.xlsfg_qb)
-.save v(xdut.xrow0.xlspg_inb) v(xdut.xrow0.xlspg_q) v(xdut.xrow0.xlspg_qb) v(xdut.xrow0.xlssl_inb) v(xdut.xrow0.xlssl_q) v(xdut.xrow0.xlssl_qb)
-.save v(xdut.xrow0.xpseln_mid) v(xdut.xrow0.xrdb_mid) v(xdut.xrow0.xrseln_mid) v(xdut.xrow0.xslrst_mid) v(xdut.xrow0.xspb_mid) v(xdut.xrow1.fgb)
-.save v(xdut.xrow1.fgup) v(xdut.xrow1.pgmb) v(xdut.xrow1.pgmhi) v(xdut.xrow1.psel) v(xdut.xrow1.pseln) v(xdut.xrow1.rdb)
-.save v(xdut.xrow1.rdmid) v(xdut.xrow1.rsel) v(xdut.xrow1.rseln) v(xdut.xrow1.slrst) v(xdut.xrow1.slup) v(xdut.xrow1.spb)
-.save v(xdut.xrow1.xfgb_mid) v(xdut.xrow1.xlsfg_inb) v(xdut.xrow1.xlsfg_q) v(xdut.xrow1.xlsfg_qb) v(xdut.xrow1.xlspg_inb) v(xdut.xrow1.xlspg_q)
-.save v(xdut.xrow1.xlspg_qb) v(xdut.xrow1.xlssl_inb) v(xdut.xrow1.xlssl_q) v(xdut.xrow1.xlssl_qb) v(xdut.xrow1.xpseln_mid) v(xdut.xrow1.xrdb_mid)
-.save v(xdut.xrow1.xrseln_mid) v(xdut.xrow1.xslrst_mid) v(xdut.xrow1.xspb_mid) v(xdut.xrow10.fgb) v(xdut.xrow10.fgup) v(xdut.xrow10.pgmb)
-.save v(xdut.xrow10.pgmhi) v(xdut.xrow10.psel) v(xdut.xrow10.pseln) v(xdut.xrow10.rdb) v(xdut.xrow10.rdmid) v(xdut.xrow10.rsel)
-.save v(xdut.xrow10.rseln) v(xdut.xrow10.slrst) v(xdut.xrow10.slup) v(xdut.xrow10.spb) v(xdut.xrow10.xfgb_mid) v(xdut.xrow10.xlsfg_inb)
-.save v(xdut.xrow10.xlsfg_q) v(xdut.xrow10.xlsfg_qb) v(xdut.xrow10.xlspg_inb) v(xdut.xrow10.xlspg_q) v(xdut.xrow10.xlspg_qb) v(xdut.xrow10.xlssl_inb)
-.save v(xdut.xrow10.xlssl_q) v(xdut.xrow10.xlssl_qb) v(xdut.xrow10.xpseln_mid) v(xdut.xrow10.xrdb_mid) v(xdut.xrow10.xrseln_mid) v(xdut.xrow10.xslrst_mid)
-.save v(xdut.xrow10.xspb_mid) v(xdut.xrow11.fgb) v(xdut.xrow11.fgup) v(xdut.xrow11.pgmb) v(xdut.xrow11.pgmhi) v(xdut.xrow11.psel)
-.save v(xdut.xrow11.pseln) v(xdut.xrow11.rdb) v(xdut.xrow11.rdmid) v(xdut.xrow11.rsel) v(xdut.xrow11.rseln) v(xdut.xrow11.slrst)
-.save v(xdut.xrow11.slup) v(xdut.xrow11.spb) v(xdut.xrow11.xfgb_mid) v(xdut.xrow11.xlsfg_inb) v(xdut.xrow11.xlsfg_q) v(xdut.xrow11.xlsfg_qb)
-.save v(xdut.xrow11.xlspg_inb) v(xdut.xrow11.xlspg_q) v(xdut.xrow11.xlspg_qb) v(xdut.xrow11.xlssl_inb) v(xdut.xrow11.xlssl_q) v(xdut.xrow11.xlssl_qb)
-.save v(xdut.xrow11.xpseln_mid) v(xdut.xrow11.xrdb_mid) v(xdut.xrow11.xrseln_mid) v(xdut.xrow11.xslrst_mid) v(xdut.xrow11.xspb_mid) v(xdut.xrow12.fgb)
-.save v(xdut.xrow12.fgup) v(xdut.xrow12.pgmb) v(xdut.xrow12.pgmhi) v(xdut.xrow12.psel) v(xdut.xrow12.pseln) v(xdut.xrow12.rdb)
-.save v(xdut.xrow12.rdmid) v(xdut.xrow12.rsel) v(xdut.xrow12.rseln) v(xdut.xrow12.slrst) v(xdut.xrow12.slup) v(xdut.xrow12.spb)
-.save v(xdut.xrow12.xfgb_mid) v(xdut.xrow12.xlsfg_inb) v(xdut.xrow12.xlsfg_q) v(xdut.xrow12.xlsfg_qb) v(xdut.xrow12.xlspg_inb) v(xdut.xrow12.xlspg_q)
-.save v(xdut.xrow12.xlspg_qb) v(xdut.xrow12.xlssl_inb) v(xdut.xrow12.xlssl_q) v(xdut.xrow12.xlssl_qb) v(xdut.xrow12.xpseln_mid) v(xdut.xrow12.xrdb_mid)
-.save v(xdut.xrow12.xrseln_mid) v(xdut.xrow12.xslrst_mid) v(xdut.xrow12.xspb_mid) v(xdut.xrow13.fgb) v(xdut.xrow13.fgup) v(xdut.xrow13.pgmb)
-.save v(xdut.xrow13.pgmhi) v(xdut.xrow13.psel) v(xdut.xrow13.pseln) v(xdut.xrow13.rdb) v(xdut.xrow13.rdmid) v(xdut.xrow13.rsel)
-.save v(xdut.xrow13.rseln) v(xdut.xrow13.slrst) v(xdut.xrow13.slup) v(xdut.xrow13.spb) v(xdut.xrow13.xfgb_mid) v(xdut.xrow13.xlsfg_inb)
-.save v(xdut.xrow13.xlsfg_q) v(xdut.xrow13.xlsfg_qb) v(xdut.xrow13.xlspg_inb) v(xdut.xrow13.xlspg_q) v(xdut.xrow13.xlspg_qb) v(xdut.xrow13.xlssl_inb)
-.save v(xdut.xrow13.xlssl_q) v(xdut.xrow13.xlssl_qb) v(xdut.xrow13.xpseln_mid) v(xdut.xrow13.xrdb_mid) v(xdut.xrow13.xrseln_mid) v(xdut.xrow13.xslrst_mid)
-.save v(xdut.xrow13.xspb_mid) v(xdut.xrow14.fgb) v(xdut.xrow14.fgup) v(xdut.xrow14.pgmb) v(xdut.xrow14.pgmhi) v(xdut.xrow14.psel)
-.save v(xdut.xrow14.pseln) v(xdut.xrow14.rdb) v(xdut.xrow14.rdmid) v(xdut.xrow14.rsel) v(xdut.xrow14.rseln) v(xdut.xrow14.slrst)
-.save v(xdut.xrow14.slup) v(xdut.xrow14.spb) v(xdut.xrow14.xfgb_mid) v(xdut.xrow14.xlsfg_inb) v(xdut.xrow14.xlsfg_q) v(xdut.xrow14.xlsfg_qb)
-.save v(xdut.xrow14.xlspg_inb) v(xdut.xrow14.xlspg_q) v(xdut.xrow14.xlspg_qb) v(xdut.xrow14.xlssl_inb) v(xdut.xrow14.xlssl_q) v(xdut.xrow14.xlssl_qb)
-.save v(xdut.xrow14.xpseln_mid) v(xdut.xrow14.xrdb_mid) v(xdut.xrow14.xrseln_mid) v(xdut.xrow14.xslrst_mid) v(xdut.xrow14.xspb_mid) v(xdut.xrow15.fgb)
-.save v(xdut.xrow15.fgup) v(xdut.xrow15.pgmb) v(xdut.xrow15.pgmhi) v(xdut.xrow15.psel) v(xdut.xrow15.pseln) v(xdut.xrow15.rdb)
-.save v(xdut.xrow15.rdmid) v(xdut.xrow15.rsel) v(xdut.xrow15.rseln) v(xdut.xrow15.slrst) v(xdut.xrow15.slup) v(xdut.xrow15.spb)
-.save v(xdut.xrow15.xfgb_mid) v(xdut.xrow15.xlsfg_inb) v(xdut.xrow15.xlsfg_q) v(xdut.xrow15.xlsfg_qb) v(xdut.xrow15.xlspg_inb) v(xdut.xrow15.xlspg_q)
-.save v(xdut.xrow15.xlspg_qb) v(xdut.xrow15.xlssl_inb) v(xdut.xrow15.xlssl_q) v(xdut.xrow15.xlssl_qb) v(xdut.xrow15.xpseln_mid) v(xdut.xrow15.xrdb_mid)
-.save v(xdut.xrow15.xrseln_mid) v(xdut.xrow15.xslrst_mid) v(xdut.xrow15.xspb_mid) v(xdut.xrow2.fgb) v(xdut.xrow2.fgup) v(xdut.xrow2.pgmb)
-.save v(xdut.xrow2.pgmhi) v(xdut.xrow2.psel) v(xdut.xrow2.pseln) v(xdut.xrow2.rdb) v(xdut.xrow2.rdmid) v(xdut.xrow2.rsel)
-.save v(xdut.xrow2.rseln) v(xdut.xrow2.slrst) v(xdut.xrow2.slup) v(xdut.xrow2.spb) v(xdut.xrow2.xfgb_mid) v(xdut.xrow2.xlsfg_inb)
-.save v(xdut.xrow2.xlsfg_q) v(xdut.xrow2.xlsfg_qb) v(xdut.xrow2.xlspg_inb) v(xdut.xrow2.xlspg_q) v(xdut.xrow2.xlspg_qb) v(xdut.xrow2.xlssl_inb)
-.save v(xdut.xrow2.xlssl_q) v(xdut.xrow2.xlssl_qb) v(xdut.xrow2.xpseln_mid) v(xdut.xrow2.xrdb_mid) v(xdut.xrow2.xrseln_mid) v(xdut.xrow2.xslrst_mid)
-.save v(xdut.xrow2.xspb_mid) v(xdut.xrow3.fgb) v(xdut.xrow3.fgup) v(xdut.xrow3.pgmb) v(xdut.xrow3.pgmhi) v(xdut.xrow3.psel)
-.save v(xdut.xrow3.pseln) v(xdut.xrow3.rdb) v(xdut.xrow3.rdmid) v(xdut.xrow3.rsel) v(xdut.xrow3.rseln) v(xdut.xrow3.slrst)
-.save v(xdut.xrow3.slup) v(xdut.xrow3.spb) v(xdut.xrow3.xfgb_mid) v(xdut.xrow3.xlsfg_inb) v(xdut.xrow3.xlsfg_q) v(xdut.xrow3.xlsfg_qb)
-.save v(xdut.xrow3.xlspg_inb) v(xdut.xrow3.xlspg_q) v(xdut.xrow3.xlspg_qb) v(xdut.xrow3.xlssl_inb) v(xdut.xrow3.xlssl_q) v(xdut.xrow3.xlssl_qb)
-.save v(xdut.xrow3.xpseln_mid) v(xdut.xrow3.xrdb_mid) v(xdut.xrow3.xrseln_mid) v(xdut.xrow3.xslrst_mid) v(xdut.xrow3.xspb_mid) v(xdut.xrow4.fgb)
-.save v(xdut.xrow4.fgup) v(xdut.xrow4.pgmb) v(xdut.xrow4.pgmhi) v(xdut.xrow4.psel) v(xdut.xrow4.pseln) v(xdut.xrow4.rdb)
-.save v(xdut.xrow4.rdmid) v(xdut.xrow4.rsel) v(xdut.xrow4.rseln) v(xdut.xrow4.slrst) v(xdut.xrow4.slup) v(xdut.xrow4.spb)
-.save v(xdut.xrow4.xfgb_mid) v(xdut.xrow4.xlsfg_inb) v(xdut.xrow4.xlsfg_q) v(xdut.xrow4.xlsfg_qb) v(xdut.xrow4.xlspg_inb) v(xdut.xrow4.xlspg_q)
-.save v(xdut.xrow4.xlspg_qb) v(xdut.xrow4.xlssl_inb) v(xdut.xrow4.xlssl_q) v(xdut.xrow4.xlssl_qb) v(xdut.xrow4.xpseln_mid) v(xdut.xrow4.xrdb_mid)
-.save v(xdut.xrow4.xrseln_mid) v(xdut.xrow4.xslrst_mid) v(xdut.xrow4.xspb_mid) v(xdut.xrow5.fgb) v(xdut.xrow5.fgup) v(xdut.xrow5.pgmb)
-.save v(xdut.xrow5.pgmhi) v(xdut.xrow5.psel) v(xdut.xrow5.pseln) v(xdut.xrow5.rdb) v(xdut.xrow5.rdmid) v(xdut.xrow5.rsel)
-.save v(xdut.xrow5.rseln) v(xdut.xrow5.slrst) v(xdut.xrow5.slup) v(xdut.xrow5.spb) v(xdut.xrow5.xfgb_mid) v(xdut.xrow5.xlsfg_inb)
-.save v(xdut.xrow5.xlsfg_q) v(xdut.xrow5.xlsfg_qb) v(xdut.xrow5.xlspg_inb) v(xdut.xrow5.xlspg_q) v(xdut.xrow5.xlspg_qb) v(xdut.xrow5.xlssl_inb)
-.save v(xdut.xrow5.xlssl_q) v(xdut.xrow5.xlssl_qb) v(xdut.xrow5.xpseln_mid) v(xdut.xrow5.xrdb_mid) v(xdut.xrow5.xrseln_mid) v(xdut.xrow5.xslrst_mid)
-.save v(xdut.xrow5.xspb_mid) v(xdut.xrow6.fgb) v(xdut.xrow6.fgup) v(xdut.xrow6.pgmb) v(xdut.xrow6.pgmhi) v(xdut.xrow6.psel)
-.save v(xdut.xrow6.pseln) v(xdut.xrow6.rdb) v(xdut.xrow6.rdmid) v(xdut.xrow6.rsel) v(xdut.xrow6.rseln) v(xdut.xrow6.slrst)
-.save v(xdut.xrow6.slup) v(xdut.xrow6.spb) v(xdut.xrow6.xfgb_mid) v(xdut.xrow6.xlsfg_inb) v(xdut.xrow6.xlsfg_q) v(xdut.xrow6.xlsfg_qb)
-.save v(xdut.xrow6.xlspg_inb) v(xdut.xrow6.xlspg_q) v(xdut.xrow6.xlspg_qb) v(xdut.xrow6.xlssl_inb) v(xdut.xrow6.xlssl_q) v(xdut.xrow6.xlssl_qb)
-.save v(xdut.xrow6.xpseln_mid) v(xdut.xrow6.xrdb_mid) v(xdut.xrow6.xrseln_mid) v(xdut.xrow6.xslrst_mid) v(xdut.xrow6.xspb_mid) v(xdut.xrow7.fgb)
-.save v(xdut.xrow7.fgup) v(xdut.xrow7.pgmb) v(xdut.xrow7.pgmhi) v(xdut.xrow7.psel) v(xdut.xrow7.pseln) v(xdut.xrow7.rdb)
-.save v(xdut.xrow7.rdmid) v(xdut.xrow7.rsel) v(xdut.xrow7.rseln) v(xdut.xrow7.slrst) v(xdut.xrow7.slup) v(xdut.xrow7.spb)
-.save v(xdut.xrow7.xfgb_mid) v(xdut.xrow7.xlsfg_inb) v(xdut.xrow7.xlsfg_q) v(xdut.xrow7.xlsfg_qb) v(xdut.xrow7.xlspg_inb) v(xdut.xrow7.xlspg_q)
-.save v(xdut.xrow7.xlspg_qb) v(xdut.xrow7.xlssl_inb) v(xdut.xrow7.xlssl_q) v(xdut.xrow7.xlssl_qb) v(xdut.xrow7.xpseln_mid) v(xdut.xrow7.xrdb_mid)
-.save v(xdut.xrow7.xrseln_mid) v(xdut.xrow7.xslrst_mid) v(xdut.xrow7.xspb_mid) v(xdut.xrow8.fgb) v(xdut.xrow8.fgup) v(xdut.xrow8.pgmb)
-.save v(xdut.xrow8.pgmhi) v(xdut.xrow8.psel) v(xdut.xrow8.pseln) v(xdut.xrow8.rdb) v(xdut.xrow8.rdmid) v(xdut.xrow8.rsel)
-.save v(xdut.xrow8.rseln) v(xdut.xrow8.slrst) v(xdut.xrow8.slup) v(xdut.xrow8.spb) v(xdut.xrow8.xfgb_mid) v(xdut.xrow8.xlsfg_inb)
-.save v(xdut.xrow8.xlsfg_q) v(xdut.xrow8.xlsfg_qb) v(xdut.xrow8.xlspg_inb) v(xdut.xrow8.xlspg_q) v(xdut.xrow8.xlspg_qb) v(xdut.xrow8.xlssl_inb)
-.save v(xdut.xrow8.xlssl_q) v(xdut.xrow8.xlssl_qb) v(xdut.xrow8.xpseln_mid) v(xdut.xrow8.xrdb_mid) v(xdut.xrow8.xrseln_mid) v(xdut.xrow8.xslrst_mid)
-.save v(xdut.xrow8.xspb_mid) v(xdut.xrow9.fgb) v(xdut.xrow9.fgup) v(xdut.xrow9.pgmb) v(xdut.xrow9.pgmhi) v(xdut.xrow9.psel)
-.save v(xdut.xrow9.pseln) v(xdut.xrow9.rdb) v(xdut.xrow9.rdmid) v(xdut.xrow9.rsel) v(xdut.xrow9.rseln) v(xdut.xrow9.slrst)
-.save v(xdut.xrow9.slup) v(xdut.xrow9.spb) v(xdut.xrow9.xfgb_mid) v(xdut.xrow9.xlsfg_inb) v(xdut.xrow9.xlsfg_q) v(xdut.xrow9.xlsfg_qb)
-.save v(xdut.xrow9.xlspg_inb) v(xdut.xrow9.xlspg_q) v(xdut.xrow9.xlspg_qb) v(xdut.xrow9.xlssl_inb) v(xdut.xrow9.xlssl_q) v(xdut.xrow9.xlssl_qb)
-.save v(xdut.xrow9.xpseln_mid) v(xdut.xrow9.xrdb_mid) v(xdut.xrow9.xrseln_mid) v(xdut.xrow9.xslrst_mid) v(xdut.xrow9.xspb_mid) v(xdut.xtiming.armed)
-.save v(xdut.xtiming.armedb) v(xdut.xtiming.armedn) v(xdut.xtiming.armedor) v(xdut.xtiming.armrc) v(xdut.xtiming.blrall) v(xdut.xtiming.blrallb)
-.save v(xdut.xtiming.blrpre) v(xdut.xtiming.done) v(xdut.xtiming.done1) v(xdut.xtiming.done2) v(xdut.xtiming.done3) v(xdut.xtiming.done4)
-.save v(xdut.xtiming.done5) v(xdut.xtiming.doneb) v(xdut.xtiming.early) v(xdut.xtiming.fgpre) v(xdut.xtiming.good) v(xdut.xtiming.held)
-.save v(xdut.xtiming.holdb) v(xdut.xtiming.holdd) v(xdut.xtiming.holddb) v(xdut.xtiming.isoon) v(xdut.xtiming.isoonhi) v(xdut.xtiming.keep)
-.save v(xdut.xtiming.keepn) v(xdut.xtiming.keepok) v(xdut.xtiming.kick0a) v(xdut.xtiming.kick0n) v(xdut.xtiming.kick1a) v(xdut.xtiming.kick1n)
-.save v(xdut.xtiming.late) v(xdut.xtiming.lateb) v(xdut.xtiming.mpolb) v(xdut.xtiming.pgmd) v(xdut.xtiming.pgmd2) v(xdut.xtiming.pgmdrc)
-.save v(xdut.xtiming.pgmhb) v(xdut.xtiming.pgmin) v(xdut.xtiming.pgmn) v(xdut.xtiming.pgmrc) v(xdut.xtiming.pidle) v(xdut.xtiming.porok)
-.save v(xdut.xtiming.porrc) v(xdut.xtiming.preend) v(xdut.xtiming.preendd) v(xdut.xtiming.preendn) v(xdut.xtiming.preerc) v(xdut.xtiming.prelc)
-.save v(xdut.xtiming.preld) v(xdut.xtiming.prelow) v(xdut.xtiming.prerst) v(xdut.xtiming.prog) v(xdut.xtiming.progb) v(xdut.xtiming.progd)
-.save v(xdut.xtiming.progdb) v(xdut.xtiming.progn) v(xdut.xtiming.progrc) v(xdut.xtiming.progrcn) v(xdut.xtiming.pstbh) v(xdut.xtiming.pstbheld)
-.save v(xdut.xtiming.pstbkeep) v(xdut.xtiming.pstbmode) v(xdut.xtiming.pstbmodeb) v(xdut.xtiming.pstbn) v(xdut.xtiming.pstbset) v(xdut.xtiming.read)
-.save v(xdut.xtiming.readd) v(xdut.xtiming.readd1) v(xdut.xtiming.readn) v(xdut.xtiming.readyn) v(xdut.xtiming.repfg) v(xdut.xtiming.repsl)
-.save v(xdut.xtiming.rowpre) v(xdut.xtiming.rowprog) v(xdut.xtiming.rowprogn) v(xdut.xtiming.rowread) v(xdut.xtiming.rstd) v(xdut.xtiming.rstdb)
-.save v(xdut.xtiming.rstdnn) v(xdut.xtiming.rstdnpre) v(xdut.xtiming.rstoffn) v(xdut.xtiming.rstoffpre) v(xdut.xtiming.rstrc) v(xdut.xtiming.sepre)
-.save v(xdut.xtiming.seq) v(xdut.xtiming.seqok) v(xdut.xtiming.strd) v(xdut.xtiming.strdb) v(xdut.xtiming.strdnpre) v(xdut.xtiming.stroffn)
-.save v(xdut.xtiming.stroffpre) v(xdut.xtiming.strrc) v(xdut.xtiming.tiepb) v(xdut.xtiming.tieppre) v(xdut.xtiming.tierb) v(xdut.xtiming.tierpre)
-.save v(xdut.xtiming.trip) v(xdut.xtiming.tripd) v(xdut.xtiming.tripd1) v(xdut.xtiming.tripd2) v(xdut.xtiming.upokb) v(xdut.xtiming.vblhigh)
-.save v(xdut.xtiming.vpphigh) v(xdut.xtiming.vpplow) v(xdut.xtiming.welrc) v(xdut.xtiming.xarmd.net1) v(xdut.xtiming.xarmedb.mid) v(xdut.xtiming.xarmedor.mid)
-.save v(xdut.xtiming.xblrand.net2) v(xdut.xtiming.xblrand.net4) v(xdut.xtiming.xblror.net2) v(xdut.xtiming.xblror.net3) v(xdut.xtiming.xddly1.net1) v(xdut.xtiming.xddly1.net2)
-.save v(xdut.xtiming.xddly1.net3) v(xdut.xtiming.xddly2.net1) v(xdut.xtiming.xddly2.net2) v(xdut.xtiming.xddly2.net3) v(xdut.xtiming.xddly3.net1) v(xdut.xtiming.xddly3.net2)
-.save v(xdut.xtiming.xddly3.net3) v(xdut.xtiming.xddly4.net1) v(xdut.xtiming.xddly4.net2) v(xdut.xtiming.xddly4.net3) v(xdut.xtiming.xddly5.net1) v(xdut.xtiming.xddly5.net2)
-.save v(xdut.xtiming.xddly5.net3) v(xdut.xtiming.xddly6.net1) v(xdut.xtiming.xddly6.net2) v(xdut.xtiming.xddly6.net3) v(xdut.xtiming.xfgand.net1) v(xdut.xtiming.xfgand.net2)
-.save v(xdut.xtiming.xfgand.net3) v(xdut.xtiming.xfgen.net1) v(xdut.xtiming.xgood.bad) v(xdut.xtiming.xgood.common) v(xdut.xtiming.xgood.hen) v(xdut.xtiming.xgood.hmirror)
-.save v(xdut.xtiming.xgood.hout) v(xdut.xtiming.xgood.hsquare) v(xdut.xtiming.xgood.htail) v(xdut.xtiming.xgood.outn) v(xdut.xtiming.xgood.outp) v(xdut.xtiming.xgood.siden)
-.save v(xdut.xtiming.xgood.sidep) v(xdut.xtiming.xgood.vbldiv) v(xdut.xtiming.xgood.vbltop) v(xdut.xtiming.xgood.vdddiv) v(xdut.xtiming.xgood.vddtop) v(xdut.xtiming.xgood.xhigh.net1)
-.save v(xdut.xtiming.xheld.mid) v(xdut.xtiming.xhold.net2) v(xdut.xtiming.xhold.net3) v(xdut.xtiming.xidly.net1) v(xdut.xtiming.xinen.mid) v(xdut.xtiming.xiso.net1)
-.save v(xdut.xtiming.xisols.inb) v(xdut.xtiming.xisols.q) v(xdut.xtiming.xisols.qb) v(xdut.xtiming.xisonor.net1) v(xdut.xtiming.xk0.net2) v(xdut.xtiming.xk0.net3)
-.save v(xdut.xtiming.xk0.net5) v(xdut.xtiming.xk1.net2) v(xdut.xtiming.xk1.net3) v(xdut.xtiming.xk1.net5) v(xdut.xtiming.xkeep.mid) v(xdut.xtiming.xkeepn.mid)
-.save v(xdut.xtiming.xlstiep.inb) v(xdut.xtiming.xlstiep.q) v(xdut.xtiming.xlstiep.qb) v(xdut.xtiming.xlstier.inb) v(xdut.xtiming.xlstier.q) v(xdut.xtiming.xlstier.qb)
-.save v(xdut.xtiming.xpgmh.mid) v(xdut.xtiming.xpgmin.mid) v(xdut.xtiming.xpgrowb.mid) v(xdut.xtiming.xpor.net1) v(xdut.xtiming.xppdb.mid) v(xdut.xtiming.xppn.mid)
-.save v(xdut.xtiming.xpreb.net1) v(xdut.xtiming.xpreend.net1) v(xdut.xtiming.xpreendn.mid) v(xdut.xtiming.xprelow.mid) v(xdut.xtiming.xprerst.net1) v(xdut.xtiming.xpstbh.mid)
-.save v(xdut.xtiming.xpstbheld.mid) v(xdut.xtiming.xpstbkeep.mid) v(xdut.xtiming.xpstbmode.mid) v(xdut.xtiming.xpstbset.mid) v(xdut.xtiming.xrdl.net1) v(xdut.xtiming.xrdly1.net1)
-.save v(xdut.xtiming.xrdly1.net2) v(xdut.xtiming.xrdly1.net3) v(xdut.xtiming.xrdly2.net1) v(xdut.xtiming.xrdly2.net2) v(xdut.xtiming.xrdly2.net3) v(xdut.xtiming.xreadn.mid)
-.save v(xdut.xtiming.xreadyn.mid) v(xdut.xtiming.xrep.dbl) v(xdut.xtiming.xrep.fuse) v(xdut.xtiming.xrep.low) v(xdut.xtiming.xrep.lowb) v(xdut.xtiming.xrep.xbit0.fbl)
-.save v(xdut.xtiming.xrep.xbit0.fblb) v(xdut.xtiming.xrep.xbit1.fbl) v(xdut.xtiming.xrep.xbit1.fblb) v(xdut.xtiming.xrep.xbit2.fbl) v(xdut.xtiming.xrep.xbit2.fblb) v(xdut.xtiming.xrep.xbit3.fbl)
-.save v(xdut.xtiming.xrep.xbit3.fblb) v(xdut.xtiming.xrep.xbit4.fbl) v(xdut.xtiming.xrep.xbit4.fblb) v(xdut.xtiming.xrep.xbit5.fbl) v(xdut.xtiming.xrep.xbit5.fblb) v(xdut.xtiming.xrep.xrow0.fbl)
-.save v(xdut.xtiming.xrep.xrow0.fblb) v(xdut.xtiming.xrep.xrow1.fbl) v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl) v(xdut.xtiming.xrep.xrow2.fblb) v(xdut.xtiming.xrep.xrow3.fbl)
-.save v(xdut.xtiming.xrep.xrow3.fblb) v(xdut.xtiming.xrepdrv.fgb) v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb) v(xdut.xtiming.xrepdrv.pgmhi) v(xdut.xtiming.xrepdrv.psel)
-.save v(xdut.xtiming.xrepdrv.pseln) v(xdut.xtiming.xrepdrv.rdb) v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.rsel) v(xdut.xtiming.xrepdrv.rseln) v(xdut.xtiming.xrepdrv.slrst)
-.save v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb) v(xdut.xtiming.xrepdrv.xfgb_mid) v(xdut.xtiming.xrepdrv.xlsfg_inb) v(xdut.xtiming.xrepdrv.xlsfg_q) v(xdut.xtiming.xrepdrv.xlsfg_qb)
-.save v(xdut.xtiming.xrepdrv.xlspg_inb) v(xdut.xtiming.xrepdrv.xlspg_q) v(xdut.xtiming.xrepdrv.xlspg_qb) v(xdut.xtiming.xrepdrv.xlssl_inb) v(xdut.xtiming.xrepdrv.xlssl_q) v(xdut.xtiming.xrepdrv.xlssl_qb)
-.save v(xdut.xtiming.xrepdrv.xpseln_mid) v(xdut.xtiming.xrepdrv.xrdb_mid) v(xdut.xtiming.xrepdrv.xrseln_mid) v(xdut.xtiming.xrepdrv.xslrst_mid) v(xdut.xtiming.xrepdrv.xspb_mid) v(xdut.xtiming.xrowen.net1)
-.save v(xdut.xtiming.xrowor.net2) v(xdut.xtiming.xrowor.net3) v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2) v(xdut.xtiming.xrowrd.net3) v(xdut.xtiming.xrstdnpre.mid)
-.save v(xdut.xtiming.xrstoffpre.mid) v(xdut.xtiming.xsdl.net1) v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2) v(xdut.xtiming.xsdly1.net3) v(xdut.xtiming.xsdly2.net1)
-.save v(xdut.xtiming.xsdly2.net2) v(xdut.xtiming.xsdly2.net3) v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2) v(xdut.xtiming.xsdly3.net3) v(xdut.xtiming.xse.net1)
-.save v(xdut.xtiming.xseand.net2) v(xdut.xtiming.xseand.net4) v(xdut.xtiming.xseqb.mid) v(xdut.xtiming.xseqok.mid) v(xdut.xtiming.xstrdnpre.mid) v(xdut.xtiming.xstroffpre.mid)
-.save v(xdut.xtiming.xupokb.mid) v(xdut.xtiming.xvpp.enb) v(xdut.xtiming.xvpp.enhi) v(xdut.xtiming.xvpp.mirror) v(xdut.xtiming.xvpp.near) v(xdut.xtiming.xvpp.settled)
-.save v(xdut.xtiming.xvpp.settlerc) v(xdut.xtiming.xvpp.side) v(xdut.xtiming.xvpp.tail) v(xdut.xtiming.xvpp.vddtap) v(xdut.xtiming.xvpp.vddtop) v(xdut.xtiming.xvpp.vpptap)
-.save v(xdut.xtiming.xvpp.vpptop) v(xdut.xtiming.xvpp.xenhi.inb) v(xdut.xtiming.xvpp.xenhi.q) v(xdut.xtiming.xvpp.xenhi.qb) v(xdut.xtiming.xvpp.xlow.net2) v(xdut.xtiming.xvpp.xlow.net4)
-.save v(xdut.xtiming.xvpp.xset.net1) v(xdut.xtiming.xwdl.net1) v(xdut.xtiming.xwearly.mid) v(xdut.xtiming.xwlateb.mid)
+.save v(xdut.xpgm7.xwrblb_mid) v(xdut.xrow0.active) v(xdut.xrow0.fgb) v(xdut.xrow0.fgup) v(xdut.xrow0.pgmb) v(xdut.xrow0.pgmhi)
+.save v(xdut.xrow0.psel) v(xdut.xrow0.pseln) v(xdut.xrow0.rdb) v(xdut.xrow0.rdmid) v(xdut.xrow0.slrst) v(xdut.xrow0.slup)
+.save v(xdut.xrow0.spb) v(xdut.xrow0.xfgb_mid) v(xdut.xrow0.xlsfg_inb) v(xdut.xrow0.xlsfg_q) v(xdut.xrow0.xlsfg_qb) v(xdut.xrow0.xlspg_inb)
+.save v(xdut.xrow0.xlspg_q) v(xdut.xrow0.xlspg_qb) v(xdut.xrow0.xlssl_inb) v(xdut.xrow0.xlssl_q) v(xdut.xrow0.xlssl_qb) v(xdut.xrow0.xpseln_mid)
+.save v(xdut.xrow0.xrdb_mid) v(xdut.xrow0.xslrst_mid) v(xdut.xrow0.xspb_mid) v(xdut.xrow1.active) v(xdut.xrow1.fgb) v(xdut.xrow1.fgup)
+.save v(xdut.xrow1.pgmb) v(xdut.xrow1.pgmhi) v(xdut.xrow1.psel) v(xdut.xrow1.pseln) v(xdut.xrow1.rdb) v(xdut.xrow1.rdmid)
+.save v(xdut.xrow1.slrst) v(xdut.xrow1.slup) v(xdut.xrow1.spb) v(xdut.xrow1.xfgb_mid) v(xdut.xrow1.xlsfg_inb) v(xdut.xrow1.xlsfg_q)
+.save v(xdut.xrow1.xlsfg_qb) v(xdut.xrow1.xlspg_inb) v(xdut.xrow1.xlspg_q) v(xdut.xrow1.xlspg_qb) v(xdut.xrow1.xlssl_inb) v(xdut.xrow1.xlssl_q)
+.save v(xdut.xrow1.xlssl_qb) v(xdut.xrow1.xpseln_mid) v(xdut.xrow1.xrdb_mid) v(xdut.xrow1.xslrst_mid) v(xdut.xrow1.xspb_mid) v(xdut.xrow10.active)
+.save v(xdut.xrow10.fgb) v(xdut.xrow10.fgup) v(xdut.xrow10.pgmb) v(xdut.xrow10.pgmhi) v(xdut.xrow10.psel) v(xdut.xrow10.pseln)
+.save v(xdut.xrow10.rdb) v(xdut.xrow10.rdmid) v(xdut.xrow10.slrst) v(xdut.xrow10.slup) v(xdut.xrow10.spb) v(xdut.xrow10.xfgb_mid)
+.save v(xdut.xrow10.xlsfg_inb) v(xdut.xrow10.xlsfg_q) v(xdut.xrow10.xlsfg_qb) v(xdut.xrow10.xlspg_inb) v(xdut.xrow10.xlspg_q) v(xdut.xrow10.xlspg_qb)
+.save v(xdut.xrow10.xlssl_inb) v(xdut.xrow10.xlssl_q) v(xdut.xrow10.xlssl_qb) v(xdut.xrow10.xpseln_mid) v(xdut.xrow10.xrdb_mid) v(xdut.xrow10.xslrst_mid)
+.save v(xdut.xrow10.xspb_mid) v(xdut.xrow11.active) v(xdut.xrow11.fgb) v(xdut.xrow11.fgup) v(xdut.xrow11.pgmb) v(xdut.xrow11.pgmhi)
+.save v(xdut.xrow11.psel) v(xdut.xrow11.pseln) v(xdut.xrow11.rdb) v(xdut.xrow11.rdmid) v(xdut.xrow11.slrst) v(xdut.xrow11.slup)
+.save v(xdut.xrow11.spb) v(xdut.xrow11.xfgb_mid) v(xdut.xrow11.xlsfg_inb) v(xdut.xrow11.xlsfg_q) v(xdut.xrow11.xlsfg_qb) v(xdut.xrow11.xlspg_inb)
+.save v(xdut.xrow11.xlspg_q) v(xdut.xrow11.xlspg_qb) v(xdut.xrow11.xlssl_inb) v(xdut.xrow11.xlssl_q) v(xdut.xrow11.xlssl_qb) v(xdut.xrow11.xpseln_mid)
+.save v(xdut.xrow11.xrdb_mid) v(xdut.xrow11.xslrst_mid) v(xdut.xrow11.xspb_mid) v(xdut.xrow12.active) v(xdut.xrow12.fgb) v(xdut.xrow12.fgup)
+.save v(xdut.xrow12.pgmb) v(xdut.xrow12.pgmhi) v(xdut.xrow12.psel) v(xdut.xrow12.pseln) v(xdut.xrow12.rdb) v(xdut.xrow12.rdmid)
+.save v(xdut.xrow12.slrst) v(xdut.xrow12.slup) v(xdut.xrow12.spb) v(xdut.xrow12.xfgb_mid) v(xdut.xrow12.xlsfg_inb) v(xdut.xrow12.xlsfg_q)
+.save v(xdut.xrow12.xlsfg_qb) v(xdut.xrow12.xlspg_inb) v(xdut.xrow12.xlspg_q) v(xdut.xrow12.xlspg_qb) v(xdut.xrow12.xlssl_inb) v(xdut.xrow12.xlssl_q)
+.save v(xdut.xrow12.xlssl_qb) v(xdut.xrow12.xpseln_mid) v(xdut.xrow12.xrdb_mid) v(xdut.xrow12.xslrst_mid) v(xdut.xrow12.xspb_mid) v(xdut.xrow13.active)
+.save v(xdut.xrow13.fgb) v(xdut.xrow13.fgup) v(xdut.xrow13.pgmb) v(xdut.xrow13.pgmhi) v(xdut.xrow13.psel) v(xdut.xrow13.pseln)
+.save v(xdut.xrow13.rdb) v(xdut.xrow13.rdmid) v(xdut.xrow13.slrst) v(xdut.xrow13.slup) v(xdut.xrow13.spb) v(xdut.xrow13.xfgb_mid)
+.save v(xdut.xrow13.xlsfg_inb) v(xdut.xrow13.xlsfg_q) v(xdut.xrow13.xlsfg_qb) v(xdut.xrow13.xlspg_inb) v(xdut.xrow13.xlspg_q) v(xdut.xrow13.xlspg_qb)
+.save v(xdut.xrow13.xlssl_inb) v(xdut.xrow13.xlssl_q) v(xdut.xrow13.xlssl_qb) v(xdut.xrow13.xpseln_mid) v(xdut.xrow13.xrdb_mid) v(xdut.xrow13.xslrst_mid)
+.save v(xdut.xrow13.xspb_mid) v(xdut.xrow14.active) v(xdut.xrow14.fgb) v(xdut.xrow14.fgup) v(xdut.xrow14.pgmb) v(xdut.xrow14.pgmhi)
+.save v(xdut.xrow14.psel) v(xdut.xrow14.pseln) v(xdut.xrow14.rdb) v(xdut.xrow14.rdmid) v(xdut.xrow14.slrst) v(xdut.xrow14.slup)
+.save v(xdut.xrow14.spb) v(xdut.xrow14.xfgb_mid) v(xdut.xrow14.xlsfg_inb) v(xdut.xrow14.xlsfg_q) v(xdut.xrow14.xlsfg_qb) v(xdut.xrow14.xlspg_inb)
+.save v(xdut.xrow14.xlspg_q) v(xdut.xrow14.xlspg_qb) v(xdut.xrow14.xlssl_inb) v(xdut.xrow14.xlssl_q) v(xdut.xrow14.xlssl_qb) v(xdut.xrow14.xpseln_mid)
+.save v(xdut.xrow14.xrdb_mid) v(xdut.xrow14.xslrst_mid) v(xdut.xrow14.xspb_mid) v(xdut.xrow15.active) v(xdut.xrow15.fgb) v(xdut.xrow15.fgup)
+.save v(xdut.xrow15.pgmb) v(xdut.xrow15.pgmhi) v(xdut.xrow15.psel) v(xdut.xrow15.pseln) v(xdut.xrow15.rdb) v(xdut.xrow15.rdmid)
+.save v(xdut.xrow15.slrst) v(xdut.xrow15.slup) v(xdut.xrow15.spb) v(xdut.xrow15.xfgb_mid) v(xdut.xrow15.xlsfg_inb) v(xdut.xrow15.xlsfg_q)
+.save v(xdut.xrow15.xlsfg_qb) v(xdut.xrow15.xlspg_inb) v(xdut.xrow15.xlspg_q) v(xdut.xrow15.xlspg_qb) v(xdut.xrow15.xlssl_inb) v(xdut.xrow15.xlssl_q)
+.save v(xdut.xrow15.xlssl_qb) v(xdut.xrow15.xpseln_mid) v(xdut.xrow15.xrdb_mid) v(xdut.xrow15.xslrst_mid) v(xdut.xrow15.xspb_mid) v(xdut.xrow2.active)
+.save v(xdut.xrow2.fgb) v(xdut.xrow2.fgup) v(xdut.xrow2.pgmb) v(xdut.xrow2.pgmhi) v(xdut.xrow2.psel) v(xdut.xrow2.pseln)
+.save v(xdut.xrow2.rdb) v(xdut.xrow2.rdmid) v(xdut.xrow2.slrst) v(xdut.xrow2.slup) v(xdut.xrow2.spb) v(xdut.xrow2.xfgb_mid)
+.save v(xdut.xrow2.xlsfg_inb) v(xdut.xrow2.xlsfg_q) v(xdut.xrow2.xlsfg_qb) v(xdut.xrow2.xlspg_inb) v(xdut.xrow2.xlspg_q) v(xdut.xrow2.xlspg_qb)
+.save v(xdut.xrow2.xlssl_inb) v(xdut.xrow2.xlssl_q) v(xdut.xrow2.xlssl_qb) v(xdut.xrow2.xpseln_mid) v(xdut.xrow2.xrdb_mid) v(xdut.xrow2.xslrst_mid)
+.save v(xdut.xrow2.xspb_mid) v(xdut.xrow3.active) v(xdut.xrow3.fgb) v(xdut.xrow3.fgup) v(xdut.xrow3.pgmb) v(xdut.xrow3.pgmhi)
+.save v(xdut.xrow3.psel) v(xdut.xrow3.pseln) v(xdut.xrow3.rdb) v(xdut.xrow3.rdmid) v(xdut.xrow3.slrst) v(xdut.xrow3.slup)
+.save v(xdut.xrow3.spb) v(xdut.xrow3.xfgb_mid) v(xdut.xrow3.xlsfg_inb) v(xdut.xrow3.xlsfg_q) v(xdut.xrow3.xlsfg_qb) v(xdut.xrow3.xlspg_inb)
+.save v(xdut.xrow3.xlspg_q) v(xdut.xrow3.xlspg_qb) v(xdut.xrow3.xlssl_inb) v(xdut.xrow3.xlssl_q) v(xdut.xrow3.xlssl_qb) v(xdut.xrow3.xpseln_mid)
+.save v(xdut.xrow3.xrdb_mid) v(xdut.xrow3.xslrst_mid) v(xdut.xrow3.xspb_mid) v(xdut.xrow4.active) v(xdut.xrow4.fgb) v(xdut.xrow4.fgup)
+.save v(xdut.xrow4.pgmb) v(xdut.xrow4.pgmhi) v(xdut.xrow4.psel) v(xdut.xrow4.pseln) v(xdut.xrow4.rdb) v(xdut.xrow4.rdmid)
+.save v(xdut.xrow4.slrst) v(xdut.xrow4.slup) v(xdut.xrow4.spb) v(xdut.xrow4.xfgb_mid) v(xdut.xrow4.xlsfg_inb) v(xdut.xrow4.xlsfg_q)
+.save v(xdut.xrow4.xlsfg_qb) v(xdut.xrow4.xlspg_inb) v(xdut.xrow4.xlspg_q) v(xdut.xrow4.xlspg_qb) v(xdut.xrow4.xlssl_inb) v(xdut.xrow4.xlssl_q)
+.save v(xdut.xrow4.xlssl_qb) v(xdut.xrow4.xpseln_mid) v(xdut.xrow4.xrdb_mid) v(xdut.xrow4.xslrst_mid) v(xdut.xrow4.xspb_mid) v(xdut.xrow5.active)
+.save v(xdut.xrow5.fgb) v(xdut.xrow5.fgup) v(xdut.xrow5.pgmb) v(xdut.xrow5.pgmhi) v(xdut.xrow5.psel) v(xdut.xrow5.pseln)
+.save v(xdut.xrow5.rdb) v(xdut.xrow5.rdmid) v(xdut.xrow5.slrst) v(xdut.xrow5.slup) v(xdut.xrow5.spb) v(xdut.xrow5.xfgb_mid)
+.save v(xdut.xrow5.xlsfg_inb) v(xdut.xrow5.xlsfg_q) v(xdut.xrow5.xlsfg_qb) v(xdut.xrow5.xlspg_inb) v(xdut.xrow5.xlspg_q) v(xdut.xrow5.xlspg_qb)
+.save v(xdut.xrow5.xlssl_inb) v(xdut.xrow5.xlssl_q) v(xdut.xrow5.xlssl_qb) v(xdut.xrow5.xpseln_mid) v(xdut.xrow5.xrdb_mid) v(xdut.xrow5.xslrst_mid)
+.save v(xdut.xrow5.xspb_mid) v(xdut.xrow6.active) v(xdut.xrow6.fgb) v(xdut.xrow6.fgup) v(xdut.xrow6.pgmb) v(xdut.xrow6.pgmhi)
+.save v(xdut.xrow6.psel) v(xdut.xrow6.pseln) v(xdut.xrow6.rdb) v(xdut.xrow6.rdmid) v(xdut.xrow6.slrst) v(xdut.xrow6.slup)
+.save v(xdut.xrow6.spb) v(xdut.xrow6.xfgb_mid) v(xdut.xrow6.xlsfg_inb) v(xdut.xrow6.xlsfg_q) v(xdut.xrow6.xlsfg_qb) v(xdut.xrow6.xlspg_inb)
+.save v(xdut.xrow6.xlspg_q) v(xdut.xrow6.xlspg_qb) v(xdut.xrow6.xlssl_inb) v(xdut.xrow6.xlssl_q) v(xdut.xrow6.xlssl_qb) v(xdut.xrow6.xpseln_mid)
+.save v(xdut.xrow6.xrdb_mid) v(xdut.xrow6.xslrst_mid) v(xdut.xrow6.xspb_mid) v(xdut.xrow7.active) v(xdut.xrow7.fgb) v(xdut.xrow7.fgup)
+.save v(xdut.xrow7.pgmb) v(xdut.xrow7.pgmhi) v(xdut.xrow7.psel) v(xdut.xrow7.pseln) v(xdut.xrow7.rdb) v(xdut.xrow7.rdmid)
+.save v(xdut.xrow7.slrst) v(xdut.xrow7.slup) v(xdut.xrow7.spb) v(xdut.xrow7.xfgb_mid) v(xdut.xrow7.xlsfg_inb) v(xdut.xrow7.xlsfg_q)
+.save v(xdut.xrow7.xlsfg_qb) v(xdut.xrow7.xlspg_inb) v(xdut.xrow7.xlspg_q) v(xdut.xrow7.xlspg_qb) v(xdut.xrow7.xlssl_inb) v(xdut.xrow7.xlssl_q)
+.save v(xdut.xrow7.xlssl_qb) v(xdut.xrow7.xpseln_mid) v(xdut.xrow7.xrdb_mid) v(xdut.xrow7.xslrst_mid) v(xdut.xrow7.xspb_mid) v(xdut.xrow8.active)
+.save v(xdut.xrow8.fgb) v(xdut.xrow8.fgup) v(xdut.xrow8.pgmb) v(xdut.xrow8.pgmhi) v(xdut.xrow8.psel) v(xdut.xrow8.pseln)
+.save v(xdut.xrow8.rdb) v(xdut.xrow8.rdmid) v(xdut.xrow8.slrst) v(xdut.xrow8.slup) v(xdut.xrow8.spb) v(xdut.xrow8.xfgb_mid)
+.save v(xdut.xrow8.xlsfg_inb) v(xdut.xrow8.xlsfg_q) v(xdut.xrow8.xlsfg_qb) v(xdut.xrow8.xlspg_inb) v(xdut.xrow8.xlspg_q) v(xdut.xrow8.xlspg_qb)
+.save v(xdut.xrow8.xlssl_inb) v(xdut.xrow8.xlssl_q) v(xdut.xrow8.xlssl_qb) v(xdut.xrow8.xpseln_mid) v(xdut.xrow8.xrdb_mid) v(xdut.xrow8.xslrst_mid)
+.save v(xdut.xrow8.xspb_mid) v(xdut.xrow9.active) v(xdut.xrow9.fgb) v(xdut.xrow9.fgup) v(xdut.xrow9.pgmb) v(xdut.xrow9.pgmhi)
+.save v(xdut.xrow9.psel) v(xdut.xrow9.pseln) v(xdut.xrow9.rdb) v(xdut.xrow9.rdmid) v(xdut.xrow9.slrst) v(xdut.xrow9.slup)
+.save v(xdut.xrow9.spb) v(xdut.xrow9.xfgb_mid) v(xdut.xrow9.xlsfg_inb) v(xdut.xrow9.xlsfg_q) v(xdut.xrow9.xlsfg_qb) v(xdut.xrow9.xlspg_inb)
+.save v(xdut.xrow9.xlspg_q) v(xdut.xrow9.xlspg_qb) v(xdut.xrow9.xlssl_inb) v(xdut.xrow9.xlssl_q) v(xdut.xrow9.xlssl_qb) v(xdut.xrow9.xpseln_mid)
+.save v(xdut.xrow9.xrdb_mid) v(xdut.xrow9.xslrst_mid) v(xdut.xrow9.xspb_mid) v(xdut.xtiming.armed) v(xdut.xtiming.armedb) v(xdut.xtiming.armedn)
+.save v(xdut.xtiming.armedor) v(xdut.xtiming.armrc) v(xdut.xtiming.blrall) v(xdut.xtiming.blrallb) v(xdut.xtiming.blrpre) v(xdut.xtiming.done)
+.save v(xdut.xtiming.done1) v(xdut.xtiming.done2) v(xdut.xtiming.done3) v(xdut.xtiming.done4) v(xdut.xtiming.done5) v(xdut.xtiming.doneb)
+.save v(xdut.xtiming.early) v(xdut.xtiming.fgpre) v(xdut.xtiming.good) v(xdut.xtiming.held) v(xdut.xtiming.holdb) v(xdut.xtiming.holdd)
+.save v(xdut.xtiming.holddb) v(xdut.xtiming.isoon) v(xdut.xtiming.isoonhi) v(xdut.xtiming.keep) v(xdut.xtiming.keepn) v(xdut.xtiming.keepok)
+.save v(xdut.xtiming.kick0a) v(xdut.xtiming.kick0n) v(xdut.xtiming.kick1a) v(xdut.xtiming.kick1n) v(xdut.xtiming.late) v(xdut.xtiming.lateb)
+.save v(xdut.xtiming.mpolb) v(xdut.xtiming.pgmd) v(xdut.xtiming.pgmd2) v(xdut.xtiming.pgmdrc) v(xdut.xtiming.pgmhb) v(xdut.xtiming.pgmin)
+.save v(xdut.xtiming.pgmn) v(xdut.xtiming.pgmrc) v(xdut.xtiming.pidle) v(xdut.xtiming.porok) v(xdut.xtiming.porrc) v(xdut.xtiming.preend)
+.save v(xdut.xtiming.preendd) v(xdut.xtiming.preendn) v(xdut.xtiming.preerc) v(xdut.xtiming.prelc) v(xdut.xtiming.preld) v(xdut.xtiming.prelow)
+.save v(xdut.xtiming.prerst) v(xdut.xtiming.prog) v(xdut.xtiming.progb) v(xdut.xtiming.progd) v(xdut.xtiming.progdb) v(xdut.xtiming.progn)
+.save v(xdut.xtiming.progrc) v(xdut.xtiming.progrcn) v(xdut.xtiming.pstbh) v(xdut.xtiming.pstbheld) v(xdut.xtiming.pstbkeep) v(xdut.xtiming.pstbmode)
+.save v(xdut.xtiming.pstbmodeb) v(xdut.xtiming.pstbn) v(xdut.xtiming.pstbset) v(xdut.xtiming.read) v(xdut.xtiming.readd) v(xdut.xtiming.readd1)
+.save v(xdut.xtiming.readn) v(xdut.xtiming.readyn) v(xdut.xtiming.repfg) v(xdut.xtiming.repsl) v(xdut.xtiming.rowpre) v(xdut.xtiming.rowprog)
+.save v(xdut.xtiming.rowprogn) v(xdut.xtiming.rowread) v(xdut.xtiming.rstd) v(xdut.xtiming.rstdb) v(xdut.xtiming.rstdnn) v(xdut.xtiming.rstdnpre)
+.save v(xdut.xtiming.rstoffn) v(xdut.xtiming.rstoffpre) v(xdut.xtiming.rstrc) v(xdut.xtiming.sepre) v(xdut.xtiming.seq) v(xdut.xtiming.seqok)
+.save v(xdut.xtiming.strd) v(xdut.xtiming.strdb) v(xdut.xtiming.strdnpre) v(xdut.xtiming.stroffn) v(xdut.xtiming.stroffpre) v(xdut.xtiming.strrc)
+.save v(xdut.xtiming.tiepb) v(xdut.xtiming.tieppre) v(xdut.xtiming.tierb) v(xdut.xtiming.tierpre) v(xdut.xtiming.trip) v(xdut.xtiming.tripd)
+.save v(xdut.xtiming.tripd1) v(xdut.xtiming.tripd2) v(xdut.xtiming.upokb) v(xdut.xtiming.vblhigh) v(xdut.xtiming.vpphigh) v(xdut.xtiming.vpplow)
+.save v(xdut.xtiming.welrc) v(xdut.xtiming.xarmd.net1) v(xdut.xtiming.xarmedb.mid) v(xdut.xtiming.xarmedor.mid) v(xdut.xtiming.xblrand.net2) v(xdut.xtiming.xblrand.net4)
+.save v(xdut.xtiming.xblror.net2) v(xdut.xtiming.xblror.net3) v(xdut.xtiming.xddly1.net1) v(xdut.xtiming.xddly1.net2) v(xdut.xtiming.xddly1.net3) v(xdut.xtiming.xddly2.net1)
+.save v(xdut.xtiming.xddly2.net2) v(xdut.xtiming.xddly2.net3) v(xdut.xtiming.xddly3.net1) v(xdut.xtiming.xddly3.net2) v(xdut.xtiming.xddly3.net3) v(xdut.xtiming.xddly4.net1)
+.save v(xdut.xtiming.xddly4.net2) v(xdut.xtiming.xddly4.net3) v(xdut.xtiming.xddly5.net1) v(xdut.xtiming.xddly5.net2) v(xdut.xtiming.xddly5.net3) v(xdut.xtiming.xddly6.net1)
+.save v(xdut.xtiming.xddly6.net2) v(xdut.xtiming.xddly6.net3) v(xdut.xtiming.xfgand.net1) v(xdut.xtiming.xfgand.net2) v(xdut.xtiming.xfgand.net3) v(xdut.xtiming.xfgen.net1)
+.save v(xdut.xtiming.xgood.bad) v(xdut.xtiming.xgood.common) v(xdut.xtiming.xgood.hen) v(xdut.xtiming.xgood.hmirror) v(xdut.xtiming.xgood.hout) v(xdut.xtiming.xgood.hsquare)
+.save v(xdut.xtiming.xgood.htail) v(xdut.xtiming.xgood.outn) v(xdut.xtiming.xgood.outp) v(xdut.xtiming.xgood.siden) v(xdut.xtiming.xgood.sidep) v(xdut.xtiming.xgood.vbldiv)
+.save v(xdut.xtiming.xgood.vbltop) v(xdut.xtiming.xgood.vdddiv) v(xdut.xtiming.xgood.vddtop) v(xdut.xtiming.xgood.xhigh.net1) v(xdut.xtiming.xheld.mid) v(xdut.xtiming.xhold.net2)
+.save v(xdut.xtiming.xhold.net3) v(xdut.xtiming.xidly.net1) v(xdut.xtiming.xinen.mid) v(xdut.xtiming.xiso.net1) v(xdut.xtiming.xisols.inb) v(xdut.xtiming.xisols.q)
+.save v(xdut.xtiming.xisols.qb) v(xdut.xtiming.xisonor.net1) v(xdut.xtiming.xk0.net2) v(xdut.xtiming.xk0.net3) v(xdut.xtiming.xk0.net5) v(xdut.xtiming.xk1.net2)
+.save v(xdut.xtiming.xk1.net3) v(xdut.xtiming.xk1.net5) v(xdut.xtiming.xkeep.mid) v(xdut.xtiming.xkeepn.mid) v(xdut.xtiming.xlstiep.inb) v(xdut.xtiming.xlstiep.q)
+.save v(xdut.xtiming.xlstiep.qb) v(xdut.xtiming.xlstier.inb) v(xdut.xtiming.xlstier.q) v(xdut.xtiming.xlstier.qb) v(xdut.xtiming.xpgmh.mid) v(xdut.xtiming.xpgmin.mid)
+.save v(xdut.xtiming.xpgrowb.mid) v(xdut.xtiming.xpor.net1) v(xdut.xtiming.xppdb.mid) v(xdut.xtiming.xppn.mid) v(xdut.xtiming.xpreb.net1) v(xdut.xtiming.xpreend.net1)
+.save v(xdut.xtiming.xpreendn.mid) v(xdut.xtiming.xprelow.mid) v(xdut.xtiming.xprerst.net1) v(xdut.xtiming.xpstbh.mid) v(xdut.xtiming.xpstbheld.mid) v(xdut.xtiming.xpstbkeep.mid)
+.save v(xdut.xtiming.xpstbmode.mid) v(xdut.xtiming.xpstbset.mid) v(xdut.xtiming.xrdl.net1) v(xdut.xtiming.xrdly1.net1) v(xdut.xtiming.xrdly1.net2) v(xdut.xtiming.xrdly1.net3)
+.save v(xdut.xtiming.xrdly2.net1) v(xdut.xtiming.xrdly2.net2) v(xdut.xtiming.xrdly2.net3) v(xdut.xtiming.xreadn.mid) v(xdut.xtiming.xreadyn.mid) v(xdut.xtiming.xrep.dbl)
+.save v(xdut.xtiming.xrep.fuse) v(xdut.xtiming.xrep.low) v(xdut.xtiming.xrep.lowb) v(xdut.xtiming.xrep.xbit0.fbl) v(xdut.xtiming.xrep.xbit0.fblb) v(xdut.xtiming.xrep.xbit1.fbl)
+.save v(xdut.xtiming.xrep.xbit1.fblb) v(xdut.xtiming.xrep.xbit2.fbl) v(xdut.xtiming.xrep.xbit2.fblb) v(xdut.xtiming.xrep.xbit3.fbl) v(xdut.xtiming.xrep.xbit3.fblb) v(xdut.xtiming.xrep.xbit4.fbl)
+.save v(xdut.xtiming.xrep.xbit4.fblb) v(xdut.xtiming.xrep.xbit5.fbl) v(xdut.xtiming.xrep.xbit5.fblb) v(xdut.xtiming.xrep.xrow0.fbl) v(xdut.xtiming.xrep.xrow0.fblb) v(xdut.xtiming.xrep.xrow1.fbl)
+.save v(xdut.xtiming.xrep.xrow1.fblb) v(xdut.xtiming.xrep.xrow2.fbl) v(xdut.xtiming.xrep.xrow2.fblb) v(xdut.xtiming.xrep.xrow3.fbl) v(xdut.xtiming.xrep.xrow3.fblb) v(xdut.xtiming.xrepdrv.active)
+.save v(xdut.xtiming.xrepdrv.fgb) v(xdut.xtiming.xrepdrv.fgup) v(xdut.xtiming.xrepdrv.pgmb) v(xdut.xtiming.xrepdrv.pgmhi) v(xdut.xtiming.xrepdrv.psel) v(xdut.xtiming.xrepdrv.pseln)
+.save v(xdut.xtiming.xrepdrv.rdb) v(xdut.xtiming.xrepdrv.rdmid) v(xdut.xtiming.xrepdrv.slrst) v(xdut.xtiming.xrepdrv.slup) v(xdut.xtiming.xrepdrv.spb) v(xdut.xtiming.xrepdrv.xfgb_mid)
+.save v(xdut.xtiming.xrepdrv.xlsfg_inb) v(xdut.xtiming.xrepdrv.xlsfg_q) v(xdut.xtiming.xrepdrv.xlsfg_qb) v(xdut.xtiming.xrepdrv.xlspg_inb) v(xdut.xtiming.xrepdrv.xlspg_q) v(xdut.xtiming.xrepdrv.xlspg_qb)
+.save v(xdut.xtiming.xrepdrv.xlssl_inb) v(xdut.xtiming.xrepdrv.xlssl_q) v(xdut.xtiming.xrepdrv.xlssl_qb) v(xdut.xtiming.xrepdrv.xpseln_mid) v(xdut.xtiming.xrepdrv.xrdb_mid) v(xdut.xtiming.xrepdrv.xslrst_mid)
+.save v(xdut.xtiming.xrepdrv.xspb_mid) v(xdut.xtiming.xrowen.net1) v(xdut.xtiming.xrowor.net2) v(xdut.xtiming.xrowor.net3) v(xdut.xtiming.xrowrd.net1) v(xdut.xtiming.xrowrd.net2)
+.save v(xdut.xtiming.xrowrd.net3) v(xdut.xtiming.xrstdnpre.mid) v(xdut.xtiming.xrstoffpre.mid) v(xdut.xtiming.xsdl.net1) v(xdut.xtiming.xsdly1.net1) v(xdut.xtiming.xsdly1.net2)
+.save v(xdut.xtiming.xsdly1.net3) v(xdut.xtiming.xsdly2.net1) v(xdut.xtiming.xsdly2.net2) v(xdut.xtiming.xsdly2.net3) v(xdut.xtiming.xsdly3.net1) v(xdut.xtiming.xsdly3.net2)
+.save v(xdut.xtiming.xsdly3.net3) v(xdut.xtiming.xse.net1) v(xdut.xtiming.xseand.net2) v(xdut.xtiming.xseand.net4) v(xdut.xtiming.xseqb.mid) v(xdut.xtiming.xseqok.mid)
+.save v(xdut.xtiming.xstrdnpre.mid) v(xdut.xtiming.xstroffpre.mid) v(xdut.xtiming.xupokb.mid) v(xdut.xtiming.xvpp.enb) v(xdut.xtiming.xvpp.enhi) v(xdut.xtiming.xvpp.mirror)
+.save v(xdut.xtiming.xvpp.near) v(xdut.xtiming.xvpp.settled) v(xdut.xtiming.xvpp.settlerc) v(xdut.xtiming.xvpp.side) v(xdut.xtiming.xvpp.tail) v(xdut.xtiming.xvpp.vddtap)
+.save v(xdut.xtiming.xvpp.vddtop) v(xdut.xtiming.xvpp.vpptap) v(xdut.xtiming.xvpp.vpptop) v(xdut.xtiming.xvpp.xenhi.inb) v(xdut.xtiming.xvpp.xenhi.q) v(xdut.xtiming.xvpp.xenhi.qb)
+.save v(xdut.xtiming.xvpp.xlow.net2) v(xdut.xtiming.xvpp.xlow.net4) v(xdut.xtiming.xvpp.xset.net1) v(xdut.xtiming.xwdl.net1) v(xdut.xtiming.xwearly.mid) v(xdut.xtiming.xwlateb.mid)
 .save i(vdd) i(vpp) i(vbl)

@@ -185,7 +185,7 @@ The benches are plain ngspice decks under `benches/`, run by `signoff` at the co
 
 | Bench | Corners | Content |
 |---|---|---|
-| read | every corner | an untimed read, then 0x55 and 0xAA at 500 kOhm, then 0x55 with seven 100 kOhm bits and one 500 kOhm bit, in 30 ns cycles (22 ns of RE high) |
+| read | every corner | an untimed read, then 0x55 and 0xAA at 500 kOhm, 0x55 with seven 100 kOhm bits and one 500 kOhm bit, and 0xAA at 100 kOhm from row 12, whose address differs from the row before in all four bits, in 30 ns cycles (22 ns of RE high). The read energy is the largest over the four timed reads, each from one rising edge of RE to the next. |
 | read_all | tt | all 16 words, 100 kOhm and 500 kOhm fuses mixed on both sides, as four decks of four words that `benches/read_all.py` runs side by side |
 | offset | tt, 40 mismatch samples | the sense amplifier inside a column, by bisection of the input |
 | margin | every corner | one word of four 500 kOhm and four 2 MOhm bits, read plain, then with MPOL=0 and MPOL=1 |
