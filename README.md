@@ -258,4 +258,4 @@ Other targets, all outside CI:
 | `make ladder` | the column margin ladder at tt, ss_cold and ff_hot (`JOBS=3` runs them side by side) |
 | `make picture` | the pictures of the drawn column, row driver and program driver |
 
-`.ci/run` installs what it uses, runs the tests, builds the drawn layouts, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME and with the model, the sequencer and its flow included, took 17 min 45 s of wall time and 129.9 CPU-minutes on an 8-core machine. The two runs before it, on the same benches with every figure equal, took 18 min 49 s and 135.9 CPU-minutes, and 16 min 33 s and 119.9 CPU-minutes. The two runs before the model, the sequencer and the flow came in took 19 min 22 s and 127.0 CPU-minutes, and 17 min 3 s and 108.8 CPU-minutes, so the time varies by about a sixth with the load of the machine. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. On 2 cores that is about 60 to 70 minutes, against an aim of 30 minutes and 200 CPU-minutes on 8 cores and CI's limit of 120 minutes.
+`.ci/run` installs what it uses, runs the tests, builds the drawn layouts, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its last run, on a clean clone with an empty HOME, with the drawn column, row driver and program driver extracted in every macro bench, took 41 min 30 s of wall time and 264.4 CPU-minutes on an 8-core machine, and the spec check of `signoff/otp128.toml` took 1930 s of it. CPU-minutes are the user and system time of `.ci/run` and every process that it started, as `/usr/bin/time` reports them. That is over the aim of 30 minutes and 200 CPU-minutes on 8 cores, and on 2 cores the run would take at least 132 minutes, beyond CI's limit of 120 minutes.
