@@ -103,7 +103,7 @@ flow:
 
 # results tables and plots of doc/datasheet.md from the last signoff run of each configuration,
 # with COMMIT and RUN naming what the runs were made from when they are given
-DATASHEET_RUNS := build/signoff/otp128 build/signoff/column build/signoff/otp128_crossing
+DATASHEET_RUNS := build/signoff/otp128 build/signoff/column build/signoff/otp128_crossing build/signoff/pgmdrv build/signoff/rowdrv
 
 datasheet: $(SETUP)
 	$(PYTHON) doc/plots.py table $(DATASHEET_RUNS) $(if $(COMMIT),--commit "$(COMMIT)") $(if $(RUN),--run "$(RUN)")

@@ -18,12 +18,12 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - A sense-enable replica on rhigh (about 1020 to 1700 ohm/sq over corners, -2300 ppm/K) against a fixed 500 kOhm fuse spreads dV(500k) by a factor of 1.9 between fs_cold and ff_hot.
      - serious
      - Replica on rppd (plus or minus 10 %, +170 ppm/K) with its select driven by a copy of the row driver and the same SL load. Window 115 to 175 mV at every corner.
-     - ``read`` at every corner prints ``dv_min_mv`` and ``dv_max_mv``. In the CI run, on the extracted column, the 500 kOhm differential lies between 125.9 and 152.2 mV over the five corners, inside the window. The replica was sized at tt only. ``make crossings`` runs the column read at six crossings of the specification's ranges (README).
+     - ``read`` at every corner prints ``dv_min_mv`` and ``dv_max_mv``. In the CI run, on the extracted column, the 500 kOhm differential lies between 121.8 and 145.8 mV over the five corners, inside the window. The replica was sized at tt only. ``make crossings`` runs the column read at six crossings of the specification's ranges (README).
    * - 2
      - The margin imbalance left no room for offset. At the budget edges a 2 MOhm bit with 9 mV of offset reads alike in both polarities and is not flagged.
      - serious
      - At least 20 mV between the imbalance and each of dV(500k) and dV(2M), at every corner. The model carries the offset and cell mismatch statistics.
-     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``, which have no row of their own. In the CI run, on the extracted column, they are 43.7 to 50.0 mV and 31.8 to 43.8 mV. ``margin_column`` reads one column at sf_hot with nominal devices and over eight fixed-seed mismatch samples, and flagged every 2 MOhm bit and no 500 kOhm bit in each, with gaps of at least 47.5 and 30.1 mV. The model bench at every corner gives the false-flag and missed-flag rates with the simulated offset, noise and select mismatch (Yield model). Half of the bits are flagged at 835 to 951 kOhm.
+     - ``margin`` at every corner prints ``gap_500k_mv`` and ``gap_2m_mv``, which have no row of their own. In the CI run, on the extracted column, they are 54.6 to 73.4 mV and 29.6 to 41.1 mV. ``margin_column`` reads one column at sf_hot with nominal devices and over eight fixed-seed mismatch samples, and flagged every 2 MOhm bit and no 500 kOhm bit in each, with gaps of at least 54.8 and 28.4 mV. The model bench at every corner gives the false-flag and missed-flag rates with the simulated offset, noise and select mismatch (Yield model). Half of the bits are flagged at 835 to 951 kOhm.
    * - 3
      - The eight fuse currents of a row return through one FG pull-down. Seven 100 kOhm bits with a 1/0.45 um pull-down lift FG by 80 to 110 mV hot, and the 500 kOhm bit of the word drops to the 100 mV limit.
      - serious
@@ -53,12 +53,12 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - Nothing enforced the supply order. VPP ramped with VBL at VDD stresses every unselected fuse of the row, and VDD up with VBL at 0 V forward-biases drains into a VBL n-well.
      - serious
      - VBL-good gate holds FG low unless VBL is well above VDD. pMOS n-wells on VWELL, the higher of VDD and VBL.
-     - ``program`` prints ``order_fuse_max_v`` (VPP ramped with VBL at VDD) and ``vbl0_current_ua`` (VDD up with VBL at 0 V) in their own windows, each a row of the project's configuration at every corner. In the CI run they are 1.072 to 1.329 V and 0.042 to 0.179 uA over the five corners.
+     - ``program`` prints ``order_fuse_max_v`` (VPP ramped with VBL at VDD) and ``vbl0_current_ua`` (VDD up with VBL at 0 V) in their own windows, each a row of the project's configuration at every corner. In the CI run they are 1.086 to 1.329 V and 0.020 to 0.248 uA over the five corners.
    * - 9
      - Lowering PGM with VBL still at 1.8 V turns the isolation on onto a 1.8 V bitline, and SBL rises above the 1.32 V limit of sg13_lv devices.
      - moderate
      - A self-timed pulse empties every bitline on leaving program mode, before the isolation turns on.
-     - ``program`` prints ``exit_lv_max_v`` for PGM lowered with VBL at 1.8 V, a row of the project's configuration at every corner. The bitline side now stays in program mode until VBL is back (23). In the CI run the row is met at tt, ss_cold and sf_hot, and not at ff_hot (1.350 V) and fs_cold (1.375 V), where VDD is itself 1.32 V.
+     - ``program`` prints ``exit_lv_max_v`` for PGM lowered with VBL at 1.8 V, a row of the project's configuration at every corner. The bitline side now stays in program mode until VBL is back (23). In the CI run the row is met at tt, ss_cold and sf_hot, and not at ff_hot (1.381 V) and fs_cold (1.425 V), where VDD is itself 1.32 V.
    * - 10
      - C_BL was taken as 40 fF, but the drains, the program driver, the isolation, wire and the sense amplifier's input gates give 47 to 57 fF.
      - serious
@@ -98,7 +98,7 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - Once the column is extracted, its inner nets are flat and renamed (``xr5/fbl`` becomes ``xr5_fbl``). A bench that programs a fuse by its schematic name hangs it on a new, unconnected node, and the stress measure, which found fuses by their parent cell, would judge the 256 array fuses wrongly or not at all.
      - serious
      - Every bench reaches fuse nodes by the extracted names, which one function of ``benches/fusemap.py`` gives to both generators, and the program run saves its nodes under the same names. Each macro bench counts the programmed fuses that carry current, and the stress measure finds the array fuses by their nets.
-     - Rows of the project's configuration at every corner: ``read`` 32 fuses, ``read_all`` 128, ``margin`` 8 and ``program`` 16, each met in the CI run on the extracted column. The stress measure fails unless it finds 256 array fuses (3502 devices and 256 fuses in the CI run), and its tests include a flat extracted-style column.
+     - Rows of the project's configuration at every corner: ``read`` 40 fuses, ``read_all`` 128, ``margin`` 8 and ``program`` 16, each met in the CI run on the extracted column. The stress measure fails unless it finds 256 array fuses (3709 devices and 256 fuses in the program run at tt of the CI run), and its tests include a flat extracted-style column.
    * - 18
      - Taking the column's parts off the cell list once the column is drawn leaves otp_column's subcircuits unresolved, since signoff takes them only from listed cells or the kit, and no macro bench would run.
      - serious
@@ -108,22 +108,22 @@ A second reading of the plan found one more case (15). It is covered by a supply
      - The CI budget did not add up. read_all was one 980 s run, the supply-order rows at four more corners and a macro-level margin mismatch run would add about 45 CPU-minutes, and the extracted column, the model and the flow come on top.
      - serious
      - read_all runs as four decks of four words side by side, reads take 30 ns cycles instead of 50 ns, the supply-order cases run in the one program run, the margin mismatch run uses one column, KLU solves the macro benches, and the MPOL fault reruns one nominal column run.
-     - The CI runs in the README: 17 min 3 s and 108.8 CPU-minutes, and 19 min 22 s and 127.0 CPU-minutes, on 8 cores with the extracted column, against 25 minutes and 150 CPU-minutes. With the model, the sequencer, its flow and their faults, 16 min 33 s and 119.9 CPU-minutes, 18 min 49 s and 135.9 CPU-minutes, and 17 min 45 s and 129.9 CPU-minutes, against 30 minutes and 200 CPU-minutes.
+     - The CI run in the README, with the drawn column, row driver and program driver extracted in every macro bench: 41 min 30 s and 264.4 CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes of the budget.
    * - 20
      - A model fault planted in a block that the model takes no parameter from cannot be caught once the column is extracted, and an offset sigma taken from an equation alone is not a block simulation.
      - serious
      - The model fault goes into a block whose sweep feeds the model (otp_iso or otp_cell), and the offset comes from simulated sensitivities combined with the kit's mismatch coefficients.
-     - The ``iso_nmos_gate`` fault of ``signoff/otp128.toml`` wires the otp_iso schematic's nMOS gates to ISOB, and ``model_agreement`` fails at ss_cold (33 % against 15 %). The model bench's offset sigma comes from each sense device's simulated sensitivity and the kit's delvto coefficients: 2.8 to 5.4 mV over the corners, and 4.05 mV at tt against 3.83 mV from the Monte Carlo row (Yield model, section Sense offset).
+     - The ``iso_nmos_gate`` fault of ``signoff/otp128.toml`` wires the otp_iso schematic's nMOS gates to ISOB, and ``model_agreement_slow`` fails at ss_cold (33 % against 15 %). The model bench's offset sigma comes from each sense device's simulated sensitivity and the kit's delvto coefficients: 2.8 to 5.4 mV over the corners, and 4.05 mV at tt against 3.83 mV from the Monte Carlo row (Yield model, section Sense offset).
    * - 21
      - The replica times sense enable with rppd and a MIM capacitor against a fuse that follows no kit corner. With slow transistors at -40 C and 1.08 V and the fast passives, a read gave 108.6 mV and a margin read a 500 kOhm gap of 11.5 mV. At ff, 105 C and 1.08 V with the slow passives, dV(2M) rises toward the imbalance.
      - serious
      - Crossing runs outside CI, and a failing case kept as a row. The first column runs at ss_cold_fastrc gave 58.3 mV, because VWELL stayed below VDD after power-up with slow transistors at -40 C, which cost far more than the passives. With the well tie held on in read, every crossing kept the 500 kOhm differential above 100 mV and both margin gaps above 20 mV, so the replica and the kick were not re-centred.
-     - ``make crossings``, with every result in the README: on the extracted column the column read gives 116.6 to 163.5 mV and the margin gaps at least 32.9 mV at the six crossings. ``bitline_differential_fastrc`` in ``signoff/otp128_crossing.toml`` holds the column read at ss_cold_fastrc in CI (116.6 mV).
+     - ``make crossings``, with every result in the README: on the extracted column the column read gives 116.6 to 163.5 mV and the margin gaps at least 32.9 mV at the six crossings. ``bitline_differential_fastrc`` in ``signoff/otp128_crossing.toml`` holds the column read at ss_cold_fastrc in CI (111.9 mV).
    * - 22
      - In a margin read at tt the differential left after the opposing kick differed by about 11 mV between a bit broken on BL and one broken on BLB, and by about 10 mV with the kick aiding, so one margin threshold could not be given.
      - moderate
      - The kick adds the same imbalance against a 1 and a 0 within 1.4 mV. The difference came from the order of reads: a read that follows a read of the same row gives 1.6 to 7.0 mV more, and a row addressed through the power-up gives a few millivolts less on its first read (design notes). The order effect is not removed in the circuit. A plain read before each pair of margin reads gives both the same start, and the margin-test sequencer makes one at every address.
-     - ``imbalance`` at every corner prints the four imbalances, the shift of a repeated read and the spread, held to 5 mV by ``margin_imbalance_match``: 0.81 to 2.12 mV over the five corners in the CI run, on the extracted column.
+     - ``imbalance`` at every corner prints the four imbalances, the shift of a repeated read and the spread, held to 5 mV by ``margin_imbalance_match``: 0.64 to 1.68 mV over the five corners in the CI run, on the extracted column.
    * - 23
      - A read started after PGM falls with VBL still at 1.8 V took every SBL to about 1.58 V when RE fell, because the read tie pulled VWELL to VDD and left the pull-ups partly on.
      - serious

@@ -86,8 +86,9 @@ def results(run_folders, commit, run_text):
     out.append("A value is the figure that the bench printed at that corner, or the worst of several where a row ran "
                "more than once. A corner marked not run had no value in the folders given, and n/a marks a corner "
                "at which the row is not defined. The source says whether the figure came from the model, "
-               "the schematic or the extracted column. Extracted column means the drawn column as signoff extracts "
-               "it, with every other block as a schematic with estimated wire loads.")
+               "the schematic or the extracted column. Extracted column means the drawn column, row driver and "
+               "program driver as signoff extracts them, and the other blocks as schematics with estimated "
+               "wire loads.")
     out.append("")
 
     for config in configs:

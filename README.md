@@ -28,71 +28,84 @@ Every block is a hand-written SPICE subcircuit under `cells/`, on the kit's devi
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` recorded under Use, and names the bench that printed it. Every macro bench simulates the drawn column as signoff extracts it from `build/gds/otp_column.gds` (a flat netlist with its wiring capacitance), and the other blocks as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. Corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_hot (1.08 V, 105 C) and fs_cold (1.32 V, -40 C).
+Every figure below comes from the CI run of `signoff run` recorded under Use, and names the bench that printed it. Every macro bench simulates the drawn column, row driver and program driver as signoff extracts them, and the other blocks as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. Corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_hot (1.08 V, 105 C) and fs_cold (1.32 V, -40 C).
 
 | Row | Limit | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| Read access, 500 kOhm (ns) | at most 30 | read | 9.32 | 14.45 | 7.20 | 11.28 | 7.74 | met, extracted column |
-| Read access, stretch (ns) | at most 20 | read | 9.32 | 14.45 | 7.20 | 11.28 | 7.74 | met, extracted column |
-| Bitline differential, 500 kOhm (mV) | at least 100 | read | 138.4 | 133.6 | 145.5 | 125.9 | 150.3 | met, extracted column |
+| Read access, 500 kOhm (ns) | at most 30 | read | 9.46 | 14.67 | 7.31 | 11.45 | 7.82 | met, extracted column |
+| Read access, stretch (ns) | at most 20 | read | 9.46 | 14.67 | 7.31 | 11.45 | 7.82 | met, extracted column |
+| Bitline differential, 500 kOhm (mV) | at least 100 | read | 133.7 | 129.5 | 141.1 | 121.8 | 143.9 | met, extracted column |
 | Bits read wrong | 0 | read | 0 | 0 | 0 | 0 | 0 | met |
 | Bits read wrong, all 16 words | 0 | read_all | 0 | | | | | met |
 | Sense offset sigma, 40 samples (mV) | at most 8 | offset | 3.83 | | | | | met, extracted column |
 | 2 MOhm bits not flagged | 0 | margin | 0 | 0 | 0 | 0 | 0 | met |
 | 500 kOhm bits flagged | 0 | margin | 0 | 0 | 0 | 0 | 0 | met |
-| Unselected fuse in program mode (V) | at most 2.0 | program | 1.812 | 1.810 | 1.814 | 1.814 | 1.810 | met |
-| Other sg13_lv device in program mode (V) | at most 1.32 | program | 1.273 | 1.237 | 1.393 | 1.143 | 1.409 | not met at ff_hot and fs_cold, pending |
+| Unselected fuse in program mode (V) | at most 2.0 | program | 1.812 | 1.809 | 1.814 | 1.814 | 1.810 | met |
+| Other sg13_lv device in program mode (V) | at most 1.32 | program | 1.314 | 1.263 | 1.410 | 1.187 | 1.459 | not met at ff_hot and fs_cold, pending |
 | sg13_hv device in program mode (V) | at most 3.6 | program | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 | met |
-| Read energy per word (pJ) | at most 4 | read | 3.60 | | | | | met |
-| Model error of dV, worst of 100 kOhm to 2 MOhm (%) | at most 15 | model | 4.70 | 9.00 | 6.86 | 8.97 | 3.08 | met, model against extracted column |
+| Read energy per word, worst of the timed reads (pJ) | at most 4 | read | 3.905 | | | | | met |
+| Model error of dV, worst of 100 kOhm to 2 MOhm (%) | at most 15 | model | 5.22 | 8.94 | 6.85 | 8.95 | 3.03 | met, model against extracted column |
 | Sequencer bench failures | 0 | sequencer | 0 | | | | | met, Icarus |
 | Sequencer outputs unknown after reset | 0 | sequencer | 0 | | | | | met, Icarus |
 | Detailed-route violations | 0 | flow | 0 | | | | | met, stock flow |
-| Worst setup slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | flow | 6.527 | | | | | met, at the slow corner |
-| Worst hold slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | flow | 0.083 | | | | | met, at the fast corner |
+| Worst setup slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | flow | 6.020 | | | | | met, at the slow corner |
+| Worst hold slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | flow | 0.073 | | | | | met, at the fast corner |
 
-The flow rows above are those of the sequencer alone, which the flow took before the power-on load controller came in. The controller's two rows and the flow's figures with the controller have not been through a CI run yet. Their single-bench runs are given in the controller's own document (Power-on load controller, section Results).
+The flow rows are those of the power-on load controller with the sequencer inside it.
 
-At ff_hot and fs_cold VDD is itself 1.32 V, and ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail (the VBL-good latch as it resolves, the hold net, the program driver's gate enables). Three changes to the circuit that lowered the figure from 1.58 V are recorded in the design notes.
+At ff_hot and fs_cold VDD is itself 1.32 V, and ordinary switching of the lv logic in program mode carries a node past a rail (the strobe latch as it clears, the VBL-good latch, the hold net). Three changes to the circuit that lowered the figure from 1.58 V are recorded in the design notes.
 
-The project's own rows cover the supply-order faults in program mode, the read back after it, the programmed fuses that each bench reaches, and the margin read of one column.
+The project's own rows cover the supply-order faults in program mode, the read back after it, the misordered strobes, the power-up read, the FG rise, the margin threshold of both sides, the programmed fuses that each bench reaches, the margin read of one column and the power-on load controller's testbench.
 
 | Row | Limit | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| Least VDD current with VPP at 3.6 V and VBL left at VDD (uA) | at least 0 | program | 14.53 | 193.3 | 44.05 | 13.87 | 18.14 | met |
-| Any fuse with VPP ramped and VBL left at VDD (V) | at most 2.0 | program | 1.208 | 1.072 | 1.329 | 1.089 | 1.326 | met |
-| sg13_lv device with PGM lowered and VBL at 1.8 V (V) | at most 1.32 | program | 1.259 | 1.196 | 1.350 | 1.115 | 1.375 | not met at ff_hot and fs_cold, pending |
-| sg13_lv device from a read started after that until VBL is back (V) | at most 1.32 | program | 1.271 | 1.209 | 1.404 | 1.144 | 1.411 | not met at ff_hot and fs_cold, pending |
-| Steady VBL-pin current with VBL at 0 V and VDD up (uA) | at most 10 | program | 0.104 | 0.074 | 0.179 | 0.166 | 0.042 | met |
+| Least VDD current with VPP at 3.6 V and VBL left at VDD (uA) | at least 0 | program | 24.33 | 14.38 | 67.91 | 23.02 | 30.66 | met |
+| Any fuse with VPP ramped and VBL left at VDD (V) | at most 2.0 | program | 1.207 | 1.086 | 1.329 | 1.089 | 1.326 | met |
+| sg13_lv device with PGM lowered and VBL at 1.8 V (V) | at most 1.32 | program | 1.283 | 1.197 | 1.381 | 1.157 | 1.425 | not met at ff_hot and fs_cold, pending |
+| sg13_lv device from a read started after that until VBL is back (V) | at most 1.32 | program | 1.312 | 1.209 | 1.404 | 1.144 | 1.411 | not met at ff_hot and fs_cold, pending |
+| Steady VBL-pin current with VBL at 0 V and VDD up (uA) | at most 10 | program | 0.138 | 0.083 | 0.248 | 0.242 | 0.020 | met |
+| VWELL below the higher of VDD and VBL, PGM rising to the read back (V) | at most 0.1 | program | 0.073 | 0.062 | 0.080 | 0.067 | 0.068 | met |
 | Bits of row 4 read wrong after program mode | 0 | program | 0 | 0 | 0 | 0 | 0 | met |
 | Programmed fuses that carry current | exactly 16 | program | 16 | 16 | 16 | 16 | 16 | met |
-| Programmed fuses that carry current | exactly 32 | read | 32 | 32 | 32 | 32 | 32 | met |
+| Any fuse under the misordered strobes, the strobed word's broken fuses exempt (V) | at most 2.0 | misorder | 1.812 | 1.905 | 1.829 | 1.814 | 1.814 | met |
+| sg13_hv device under the misordered strobes (V) | at most 3.6 | misorder | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 | met |
+| Bits of the strobed word read wrong after program mode | 0 | misorder | 0 | 0 | 0 | 0 | 0 | met |
+| Programmed fuses that carry current | exactly 8 | misorder | 8 | 8 | 8 | 8 | 8 | met |
+| Bits of row 0 read wrong after a 100 ns power-up | 0 | powerup | | 0 | | | | met |
+| Sense enables fired before RDY rose | 0 | powerup | | 0 | | | | met |
+| Programmed fuses that carry current | exactly 8 | powerup | | 8 | | | | met |
+| FG rise in read 4 as a share of V_N (%) | at most 2 | read | 0.58 | 0.63 | 0.58 | 0.96 | 0.35 | met |
+| Programmed fuses that carry current | exactly 40 | read | 40 | 40 | 40 | 40 | 40 | met |
 | Programmed fuses that carry current | exactly 128 | read_all | 128 | | | | | met |
+| Difference between the margin gaps of bits broken on BL and on BLB (mV) | at most 5 | margin | 0.90 | 0.90 | 1.10 | 0.75 | 1.09 | met |
 | Programmed fuses that carry current | exactly 8 | margin | 8 | 8 | 8 | 8 | 8 | met |
-| Spread of the margin imbalance by polarity and data (mV) | at most 5 | imbalance | 1.83 | 2.06 | 1.07 | 2.12 | 0.81 | met |
+| Spread of the margin imbalance by polarity and data (mV) | at most 5 | imbalance | 1.29 | 1.68 | 1.03 | 1.07 | 0.64 | met |
 | 2 MOhm bits not flagged, one column, nominal devices | 0 | margin_column | | | | 0 | | met |
 | 2 MOhm bits not flagged, one column, 8 mismatch samples | 0 | margin_column | | | | 0 in each | | met |
 | 500 kOhm bits flagged, one column, 8 mismatch samples | 0 | margin_column | | | | 0 in each | | met |
+| Model error of dV at ss_cold, the planted model fault's row (%) | at most 15 | model | | 8.94 | | | | met, model against extracted column |
+| Controller bench failures | 0 | sequencer | 0 | | | | | met, Icarus |
+| Controller outputs unknown after reset | 0 | sequencer | 0 | | | | | met, Icarus |
 
 Other figures that the same run printed:
 
 | Figure | Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| Largest bitline differential, 500 kOhm (mV) | read | 140.1 | 136.3 | 147.4 | 128.0 | 152.2 |
-| SL to 99% of VDD after RE (ns) | read | 1.76 | 2.90 | 1.29 | 2.20 | 1.41 |
-| Read energy per word (pJ) | read | 3.60 | 2.77 | 5.10 | 3.01 | 4.38 |
-| Margin gap, 500 kOhm side (mV) | margin | 44.0 | 44.2 | 50.0 | 43.7 | 45.0 |
-| Margin gap, 2 MOhm side (mV) | margin | 38.2 | 41.2 | 32.7 | 31.8 | 43.8 |
-| Margin imbalance, least of the four (mV) | imbalance | 89.8 | 87.9 | 91.6 | 80.2 | 99.8 |
-| Margin imbalance, greatest of the four (mV) | imbalance | 91.6 | 90.0 | 92.7 | 82.4 | 100.6 |
-| Shift of a repeated read (mV) | imbalance | 11.5 | 6.6 | 16.2 | 11.1 | 12.6 |
-| Bitline capacitance at BL, extracted column (fF) | model | 33.63 | 32.94 | 33.77 | 33.83 | 33.58 |
+| Largest bitline differential, 500 kOhm (mV) | read | 135.6 | 131.4 | 143.1 | 123.4 | 145.8 |
+| SL to 99% of VDD after RE (ns) | read | 1.86 | 3.14 | 1.38 | 2.36 | 1.51 |
+| Read energy per word, worst of the timed reads (pJ) | read | 3.905 | 2.978 | 5.455 | 3.238 | 4.721 |
+| Margin gap, 500 kOhm side (mV) | margin | 62.4 | 54.6 | 73.4 | 58.7 | 65.2 |
+| Margin gap, 2 MOhm side (mV) | margin | 35.5 | 38.8 | 30.1 | 29.6 | 41.1 |
+| Margin imbalance, least of the four (mV) | imbalance | 87.0 | 85.3 | 88.8 | 78.1 | 96.6 |
+| Margin imbalance, greatest of the four (mV) | imbalance | 88.3 | 87.0 | 89.8 | 79.2 | 97.2 |
+| Shift of a repeated read (mV) | imbalance | 10.2 | 6.1 | 16.9 | 11.6 | 12.3 |
+| Bitline capacitance at BL, extracted column (fF) | model | 33.66 | 32.98 | 33.80 | 33.86 | 33.61 |
 | Sense offset sigma from simulated sensitivities (mV) | model | 4.05 | 2.77 | 5.36 | 4.03 | 3.87 |
-| Read noise estimate (mV rms) | model | 0.525 | 0.467 | 0.600 | 0.611 | 0.455 |
+| Read noise estimate (mV rms) | model | 0.525 | 0.466 | 0.600 | 0.611 | 0.454 |
 
-Read energy is a row at tt only, and the other corners are shown for information. The margin gaps are the differentials at the sense inputs, signed so that positive is right, in the margin read whose imbalance works against the bit. They leave out the sense amplifier's own offset, which the flag counts include. The imbalance is the differential of a margin read less that of a plain read of the same bit, for each polarity against a 1 and against a 0. The shift of a repeated read is how much larger the differential of a read is when it follows a read of the same row, because the unbroken fuse node keeps part of its charge (see the design notes). A tester reads MPOL=1 right after MPOL=0 of the same row, so a 0 is judged after a repeated read and a 1 after a first read.
+Read energy is a row at tt only, and the other corners are shown for information. It is the largest energy over the four timed reads of the read bench, the last of which reads 100 kOhm fuses and changes every address bit and every Q bit. The margin gaps are the differentials at the sense inputs, signed so that positive is right, in the margin read whose imbalance works against the bit. They leave out the sense amplifier's own offset, which the flag counts include. The imbalance is the differential of a margin read less that of a plain read of the same bit, for each polarity against a 1 and against a 0. The shift of a repeated read is how much larger the differential of a read is when it follows a read of the same row, because the unbroken fuse node keeps part of its charge (see the design notes). In the documented order (a plain read, then MPOL=0 and MPOL=1) both margin reads follow a read of the same row.
 
-The imbalance was 70 to 87 mV on the schematic column with its estimated wire loads (`imbalance`, before the column was drawn), and lies between 80 and 101 mV on the extracted column, above the 70 to 90 mV of the plan at fs_cold. How much of the rise comes from the lower bitline capacitance (32.5 fF at BL extracted, against 34.6 fF in the schematic) and how much from the drawn kick capacitors' coupling was not broken down. The gaps on both sides still keep at least 31 mV, against the 20 mV (4 sigma of the sense offset) of the plan, so the kick was not resized.
+The imbalance was 70 to 87 mV on the schematic column with its estimated wire loads (`imbalance`, before the column was drawn), and lies between 78 and 97 mV on the extracted column, above the 70 to 90 mV of the plan at fs_cold. How much of the rise comes from the lower bitline capacitance (33.0 to 33.9 fF at BL extracted, against 34.6 fF in the schematic) and how much from the drawn kick capacitors' coupling was not broken down. The gaps on both sides keep at least 29.6 mV in the macro margin read and 28.4 mV in the column margin read's samples, against the 20 mV (4 sigma of the sense offset) of the plan, so the kick was not resized.
 
 ### One column
 
@@ -100,7 +113,7 @@ The imbalance was 70 to 87 mV on the schematic column with its estimated wire lo
 
 | Row or figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Bitline differential, 500 kOhm, first read of its row (mV) | at least 100 | 149.0 | 145.5 | 154.5 | met, extracted column and cell |
+| Bitline differential, 500 kOhm, first read of its row (mV) | at least 100 | 148.5 | 145.3 | 154.7 | met, extracted column and cell |
 | DRC errors, column and cell | 0 | 0 | | | met |
 | LVS, column and cell | match | match | | | met |
 | Column area (um2) | | 432.96 | | | |
@@ -109,16 +122,18 @@ The column margin read runs at sf_hot, the corner with the smallest gaps on both
 
 | Run | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| 500 kOhm gap (mV) | 49.6 | 47.5 | 55.9 | 53.9 | 54.8 | 49.6 | 47.9 | 47.5 | 48.5 |
-| 2 MOhm gap (mV) | 32.4 | 30.2 | 34.0 | 30.1 | 33.2 | 32.8 | 31.9 | 32.4 | 31.2 |
+| 500 kOhm gap (mV) | 58.5 | 57.1 | 55.0 | 55.6 | 62.2 | 57.9 | 57.6 | 57.9 | 54.8 |
+| 2 MOhm gap (mV) | 30.7 | 29.6 | 31.3 | 29.4 | 28.4 | 30.8 | 31.2 | 30.7 | 32.0 |
 
-`signoff/otp128_crossing.toml` holds the column read at slow transistors, -40 C and 1.08 V with the fast passives (ss_cold_fastrc), the crossing that first failed: 116.6 mV against at least 100 mV, met.
+`signoff/otp128_crossing.toml` holds the column read at slow transistors, -40 C and 1.08 V with the fast passives (ss_cold_fastrc), the crossing that first failed, at 111.9 mV against at least 100 mV, and the power-up read at the same crossing, with no bit wrong, no sense enable before RDY and all eight fuses of row 0 live. Both are met.
 
-All four planted faults were caught in the same run. With MPOL wired so that both polarities kick the same side, the nominal column margin read left both 2 MOhm bits unflagged. With one BLB contact left out of the drawn column, LVS failed. With the isolation nMOS gates of the otp_iso schematic wired to ISOB, the model parted from the extracted column by more than 15 %. With the sequencer's walk ending after address 14, its testbench counted failures.
+The drawn row driver's row (`signoff/rowdrv.toml`) gives SL at 99 % of VDD 1.69 ns after rowen at ss_cold against at most 3.0 ns, and the drawn program driver's (`signoff/pgmdrv.toml`) holds BL at 0.274 V with 200 uA at sf_hot against at most 0.3 V. Both drivers have no DRC error and match in LVS.
+
+All seven planted faults were caught in the same run. With MPOL wired so that both polarities kick the same side, the nominal column margin read left both 2 MOhm bits unflagged. With the isolation nMOS gates of the otp_iso schematic wired to ISOB, the model parted from the extracted column by 33.0 % at ss_cold. With the sequencer's walk ending after address 14, its testbench counted 21 failures, and with the controller's valid raised one word early, its testbench counted 15. With one BLB contact left out of the drawn column, or the via to the gates of a driver's sg13_hv pull-downs left out of the drawn row or program driver, LVS failed.
 
 ### Crossings
 
-`make crossings` runs the column read, the column margin read, the imbalance bench and the macro program bench at six crossings of the specification's ranges, outside CI (`make crossings JOBS=6` ran them six at a time). They are defined in `crossings/otp128.toml`, which CI does not run. Together they cover both pairings of transistors with passives, slow transistors hot, fast transistors cold, and every extreme and skewed process corner at its other supply end. Every run below is on the extracted column.
+`make crossings` runs the column read, the column margin read, the imbalance bench and the macro program bench at six crossings of the specification's ranges, outside CI (`make crossings JOBS=6` ran them six at a time). They are defined in `crossings/otp128.toml`, which CI does not run. Together they cover both pairings of transistors with passives, slow transistors hot, fast transistors cold, and every extreme and skewed process corner at its other supply end. Every run below is on the extracted column, with the other blocks as schematics, and was made on an earlier circuit, before the VPP detector, the latched strobe and the drawn row and program drivers. The runs have not been repeated on the present circuit (`signoff/pending`).
 
 | Crossing | Process | VDD (V) | Temp (C) | Passives |
 |---|---|---|---|---|
@@ -149,7 +164,7 @@ All four planted faults were caught in the same run. With MPOL wired so that bot
 | Steady VBL-pin current with VBL at 0 V and VDD up (uA) | at most 10 | program | 0.0003 | 0.244 | 0.193 | 0.104 | 0.208 | 0.001 |
 | Bits of row 4 read wrong after program mode | 0 | program | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The column read at ss_cold_fastrc first gave 58.3 mV, because VWELL stayed below VDD after power-up with slow transistors at -40 C (design notes). With the well tie held on it gives 116.6 mV, and the case is kept as a row in `signoff/otp128_crossing.toml`, which CI runs at that crossing alone. Elsewhere the margin gaps keep at least 32.9 mV on both sides, so the replica and the kick were not re-centred. The program run misses the sg13_lv limit at the three crossings with VDD at 1.32 V, for the same reason as at ff_hot and fs_cold, and meets every other program figure at all six.
+The column read at ss_cold_fastrc first gave 58.3 mV, because VWELL stayed below VDD after power-up with slow transistors at -40 C (design notes). With the well tie held on it gave 116.6 mV, and the case is kept as a row in `signoff/otp128_crossing.toml`, which CI runs at that crossing alone (111.9 mV in the CI run above). Elsewhere the margin gaps keep at least 32.9 mV on both sides, so the replica and the kick were not re-centred. The program run misses the sg13_lv limit at the three crossings with VDD at 1.32 V, for the same reason as at ff_hot and fs_cold, and meets every other program figure at all six.
 
 ## Pins
 

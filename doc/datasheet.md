@@ -183,7 +183,7 @@ The power-on load controller (`rtl/otp_ctrl.sv`, synthesisable SystemVerilog) ow
 | otp_q | in | 8 | Macro Q |
 | otp_rdy | in | 1 | Macro RDY, through a two-stage synchroniser |
 
-The load uses the sequencer's read timing, 5 cycles (50 ns) a word. valid rises on the 83rd rising clock edge after the later of reset release and RDY rising: 2 cycles of synchroniser, 1 wait cycle and 80 cycles of load, which is 820 to 830 ns at 100 MHz and at most 840 ns when the synchroniser takes RDY a cycle late. From power-up the time to valid is the macro's not-ready time plus at most 840 ns. The not-ready time has not been simulated at transistor level, because the macro's schematic does not have RDY yet. The behavioural model takes 50 ns, which gives at most 890 ns.
+The load uses the sequencer's read timing, 5 cycles (50 ns) a word. valid rises on the 83rd rising clock edge after the later of reset release and RDY rising: 2 cycles of synchroniser, 1 wait cycle and 80 cycles of load, which is 820 to 830 ns at 100 MHz and at most 840 ns when the synchroniser takes RDY a cycle late. From power-up the time to valid is the macro's not-ready time (rdy_ns of the powerup bench) plus at most 840 ns.
 
 ## Results
 
@@ -195,52 +195,67 @@ The tables below were made by `doc/plots.py table` from these run folders, to wh
 1. build/signoff/otp128, `signoff run` of otp128 with the verdict OPEN
 2. build/signoff/column, `signoff run` of column with the verdict PASS
 3. build/signoff/otp128_crossing, `signoff run` of otp128_crossing with the verdict PASS
+4. build/signoff/pgmdrv, `signoff run` of pgmdrv with the verdict PASS
+5. build/signoff/rowdrv, `signoff run` of rowdrv with the verdict PASS
 
-The run was given to the generator as: the CI run of .ci/run on a clean clone with an empty HOME, 17 min 45 s on 8 cores. The commit was given as 7240c99.
+The run was given to the generator as: the CI run of .ci/run on a clean clone with an empty HOME, 41 min 30 s on 8 cores. The commit was given as c022f0e.
 
-A value is the figure that the bench printed at that corner, or the worst of several where a row ran more than once. A corner marked not run had no value in the folders given, and n/a marks a corner at which the row is not defined. The source says whether the figure came from the model, the schematic or the extracted column. Extracted column means the drawn column as signoff extracts it, with every other block as a schematic with estimated wire loads.
+A value is the figure that the bench printed at that corner, or the worst of several where a row ran more than once. A corner marked not run had no value in the folders given, and n/a marks a corner at which the row is not defined. The source says whether the figure came from the model, the schematic or the extracted column. Extracted column means the drawn column, row driver and program driver as signoff extracts them, and the other blocks as schematics with estimated wire loads.
 
 ### Specification rows (otp128)
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| read_access: address and read strobe to the last data output, 500 kOhm fuses, extracted column | at most 30 | ns | 9.324 | 14.45 | 7.196 | 11.28 | 7.742 | extracted column | 1 | met |
-| read_access_stretch: stretch goal for the same access, extracted column | at most 20, stretch | ns | 9.324 | 14.45 | 7.196 | 11.28 | 7.742 | extracted column | 1 | stretch, met (gates nothing) |
-| bitline_differential: smallest bitline differential at sense enable over the 500 kOhm bits | at least 100 | mV | 138.4 | 133.6 | 145.5 | 125.9 | 150.3 | extracted column | 1 | met |
+| read_access: address and read strobe to the last data output, 500 kOhm fuses, extracted column | at most 30 | ns | 9.457 | 14.67 | 7.308 | 11.45 | 7.815 | extracted column | 1 | met |
+| read_access_stretch: stretch goal for the same access, extracted column | at most 20, stretch | ns | 9.457 | 14.67 | 7.308 | 11.45 | 7.815 | extracted column | 1 | stretch, met (gates nothing) |
+| bitline_differential: smallest bitline differential at sense enable over the 500 kOhm bits | at least 100 | mV | 133.7 | 129.5 | 141.1 | 121.8 | 143.9 | extracted column | 1 | met |
 | read_bits: bits read wrong in the every-corner read pattern | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column | 1 | met |
 | read_all_words: bits read wrong over all 16 words | at most 0 | bits | 0 | n/a | n/a | n/a | n/a | configured netlist | 1 | met |
 | sense_offset: sense-amplifier input offset, untrimmed, Monte Carlo | at most 8 | mV | 3.831 (sigma of 40 samples) | n/a | n/a | n/a | n/a | extracted column | 1 | met |
 | margin_flags_weak: 2 MOhm bits that margin mode fails to flag | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column | 1 | met |
 | margin_passes_good: 500 kOhm bits that margin mode flags | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column | 1 | met |
-| program_unselected_fuse: largest oxide or junction voltage on any unselected fuse in program mode | at most 2 | V | 1.812 | 1.810 | 1.814 | 1.814 | 1.810 | extracted column | 1 | met |
-| program_lv_devices: largest voltage across any other sg13_lv device in program mode | at most 1.32 | V | 1.273 | 1.237 | 1.393 | 1.143 | 1.409 | extracted column | 1 | not met, pending |
+| program_unselected_fuse: largest oxide or junction voltage on any unselected fuse in program mode | at most 2 | V | 1.812 | 1.809 | 1.814 | 1.814 | 1.810 | extracted column | 1 | met |
+| program_lv_devices: largest voltage across any other sg13_lv device in program mode | at most 1.32 | V | 1.314 | 1.263 | 1.410 | 1.187 | 1.459 | extracted column | 1 | not met, pending |
 | program_hv_devices: largest voltage across any sg13_hv device in program mode | at most 3.6 | V | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 | extracted column | 1 | met |
-| read_energy: energy from all supplies per 8-bit word read | at most 4 | pJ | 3.595 | n/a | n/a | n/a | n/a | extracted column | 1 | met |
-| model_agreement: worst model error of the bitline differential against the transistors, 100 kOhm to 2 MOhm | at most 15 | % | 4.700 | 9.000 | 6.860 | 8.970 | 3.080 | model | 1 | met |
+| read_energy: energy from all supplies per 8-bit word read | at most 4 | pJ | 3.905 | n/a | n/a | n/a | n/a | extracted column | 1 | met |
+| model_agreement: worst model error of the bitline differential against the transistors, 100 kOhm to 2 MOhm | at most 15 | % | 5.220 | 8.940 | 6.850 | 8.950 | 3.030 | model | 1 | met |
 | sequencer_bench: failed checks of the margin-test sequencer's self-checking bench | at most 0 | count | 0 | n/a | n/a | n/a | n/a | RTL in Icarus | 1 | met |
 | sequencer_reset: outputs unknown after reset, in Icarus | at most 0 | count | 0 | n/a | n/a | n/a | n/a | RTL in Icarus | 1 | met |
 | flow_routing: violations left by the stock flow's detailed router | at most 0 | count | 0 | n/a | n/a | n/a | n/a | OpenROAD flow | 1 | met |
-| flow_setup_slack: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | ns | 6.527 | n/a | n/a | n/a | n/a | OpenROAD flow | 1 | met |
-| flow_hold_slack: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | ns | 0.0829 | n/a | n/a | n/a | n/a | OpenROAD flow | 1 | met |
+| flow_setup_slack: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | ns | 6.020 | n/a | n/a | n/a | n/a | OpenROAD flow | 1 | met |
+| flow_hold_slack: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | ns | 0.0731 | n/a | n/a | n/a | n/a | OpenROAD flow | 1 | met |
 
 ### Project rows (otp128)
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| program_vdd_backfeed: least current drawn from VDD while VPP is held at 3.6 V with VBL left at VDD; below zero VPP feeds VDD | at least 0 | uA | 14.53 | 193.3 | 44.05 | 13.87 | 18.14 | extracted column | 1 | met |
-| program_order_fuse: largest oxide or junction voltage on any fuse when VPP is ramped with VBL left at VDD | at most 2 | V | 1.208 | 1.072 | 1.329 | 1.089 | 1.326 | extracted column | 1 | met |
-| program_exit_lv: largest voltage across any sg13_lv device when PGM falls with VBL still at 1.8 V | at most 1.32 | V | 1.259 | 1.196 | 1.350 | 1.115 | 1.375 | extracted column | 1 | not met, pending |
-| program_exit_read_lv: largest voltage across any sg13_lv device from a read started after PGM falls with VBL at 1.8 V until VBL is back at VDD | at most 1.32 | V | 1.271 | 1.209 | 1.404 | 1.144 | 1.411 | extracted column | 1 | not met, pending |
-| program_vbl_absent: steady current through the VBL pin held at 0 V once VDD is up; a forward-biased drain junction would draw milliamperes | at most 10 | uA | 0.104 | 0.0743 | 0.179 | 0.166 | 0.042 | extracted column | 1 | met |
+| controller_bench: failed checks of the power-on load controller's self-checking bench | at most 0 | count | 0 | n/a | n/a | n/a | n/a | RTL in Icarus | 1 | met |
+| controller_reset: outputs of the power-on load controller unknown after reset, in Icarus | at most 0 | count | 0 | n/a | n/a | n/a | n/a | RTL in Icarus | 1 | met |
+| program_vdd_backfeed: least current drawn from VDD while VPP is held at 3.6 V with VBL left at VDD; below zero VPP feeds VDD | at least 0 | uA | 24.33 | 14.38 | 67.91 | 23.02 | 30.66 | extracted column | 1 | met |
+| program_order_fuse: largest oxide or junction voltage on any fuse when VPP is ramped with VBL left at VDD | at most 2 | V | 1.207 | 1.086 | 1.329 | 1.089 | 1.326 | extracted column | 1 | met |
+| program_exit_lv: largest voltage across any sg13_lv device when PGM falls with VBL still at 1.8 V | at most 1.32 | V | 1.283 | 1.197 | 1.381 | 1.157 | 1.425 | extracted column | 1 | not met, pending |
+| program_exit_read_lv: largest voltage across any sg13_lv device from a read started after PGM falls with VBL at 1.8 V until VBL is back at VDD | at most 1.32 | V | 1.312 | 1.209 | 1.404 | 1.144 | 1.411 | extracted column | 1 | not met, pending |
+| program_vbl_absent: steady current through the VBL pin held at 0 V once VDD is up; a forward-biased drain junction would draw milliamperes | at most 10 | uA | 0.138 | 0.0827 | 0.248 | 0.242 | 0.0199 | extracted column | 1 | met |
 | program_fuses_connected: programmed fuses of the bench (eight broken, eight programmed earlier) that carry current; a resistor on a misnamed node carries none | exactly 16 | fuses | 16 | 16 | 16 | 16 | 16 | extracted column | 1 | met |
 | program_read_back: bits of the earlier-programmed row read wrong once program mode is left | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column | 1 | met |
+| program_vwell_edges: largest depth of VWELL below the higher of VDD and VBL from PGM rising to the read back, both edges of program mode included | at most 0.1 | V | 0.073 | 0.062 | 0.08 | 0.067 | 0.068 | extracted column | 1 | met |
+| powerup_read: bits of row 0 read wrong in the first read after a 100 ns power-up with the address at 0 throughout | at most 0 | bits | n/a | 0 | n/a | n/a | n/a | extracted column | 1 | met |
+| powerup_held_off: sense enables fired before RDY rose, with a strobe applied as the supply ramp ends | at most 0 | reads | n/a | 0.000 | n/a | n/a | n/a | extracted column | 1 | met |
+| powerup_fuses_connected: programmed fuses of row 0 that carry current in its read | exactly 8 | fuses | n/a | 8 | n/a | n/a | n/a | extracted column | 1 | met |
+| misorder_fuse: largest oxide or junction voltage on any fuse under the misordered strobes, the strobed word's broken fuses exempt | at most 2 | V | 1.812 | 1.905 | 1.829 | 1.814 | 1.814 | extracted column | 1 | met |
+| misorder_hv_devices: largest voltage across any sg13_hv device under the misordered strobes | at most 3.6 | V | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 | extracted column | 1 | met |
+| misorder_read_back: bits of the strobed word read wrong once program mode is left | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted column | 1 | met |
+| misorder_fuses_connected: programmed fuses of the strobed word that carry current in the read back; a resistor on a misnamed node carries none | exactly 8 | fuses | 8 | 8 | 8 | 8 | 8 | extracted column | 1 | met |
 | margin_column_flags_weak: 2 MOhm bits, one broken on each side, that a column margin read fails to flag under mismatch | at most 0 | bits | n/a | n/a | n/a | 0 (worst of 8 samples) | n/a | extracted column | 1 | met |
 | margin_column_passes_good: 500 kOhm bits, one broken on each side, that a column margin read flags under mismatch | at most 0 | bits | n/a | n/a | n/a | 0 (worst of 8 samples) | n/a | extracted column | 1 | met |
 | margin_column_nominal: 2 MOhm bits, one broken on each side, that a column margin read with nominal devices fails to flag | at most 0 | bits | n/a | n/a | n/a | 0 | n/a | extracted column | 1 | met |
-| margin_imbalance_match: largest difference between the imbalances that MPOL=0 and MPOL=1 add against a 1 and against a 0, 500 kOhm, one column | at most 5 | mV | 1.828 | 2.058 | 1.065 | 2.121 | 0.812 | extracted column | 1 | met |
-| read_fuses_live: programmed fuses that carry current in the read bench, the eight of each of the four rows read | exactly 32 | fuses | 32 | 32 | 32 | 32 | 32 | extracted column | 1 | met |
+| margin_imbalance_match: largest difference between the imbalances that MPOL=0 and MPOL=1 add against a 1 and against a 0, 500 kOhm, one column | at most 5 | mV | 1.288 | 1.682 | 1.029 | 1.069 | 0.639 | extracted column | 1 | met |
+| read_fg_rise: rise of FG in read 4 (seven 100 kOhm fuses and one 500 kOhm fuse on one row) as a share of V_N on the 500 kOhm fuse | at most 2 | % | 0.581 | 0.625 | 0.585 | 0.957 | 0.348 | extracted column | 1 | met |
+| margin_one_threshold: difference between the margin gaps of bits broken on BL and on BLB at the same resistance, read in the documented order (plain, MPOL=0, MPOL=1) | at most 5 | mV | 0.904 | 0.896 | 1.099 | 0.747 | 1.093 | extracted column | 1 | met |
+| read_fuses_live: programmed fuses that carry current in the read bench, the eight of each of the five rows read | exactly 40 | fuses | 40 | 40 | 40 | 40 | 40 | extracted column | 1 | met |
 | read_all_fuses_live: programmed fuses that carry current in the 16-word read, all of them | exactly 128 | fuses | 128 | n/a | n/a | n/a | n/a | configured netlist | 1 | met |
 | margin_fuses_live: programmed fuses that carry current in the margin bench, the eight of the one row read | exactly 8 | fuses | 8 | 8 | 8 | 8 | 8 | extracted column | 1 | met |
+| model_agreement_slow: worst model error of the bitline differential against the extracted column at ss_cold, 100 kOhm to 2 MOhm | at most 15 | % | n/a | 8.940 | n/a | n/a | n/a | model | 1 | met |
 
 Rows of otp128 with fewer corners:
 
@@ -253,37 +268,44 @@ Rows of otp128 with fewer corners:
 | flow_routing | tt | the flow script times its own slow and fast corners |
 | flow_setup_slack | tt | the flow script times its own slow and fast corners |
 | flow_hold_slack | tt | the flow script times its own slow and fast corners |
+| controller_bench | tt | a logic simulation, on which no corner bears |
+| controller_reset | tt | a logic simulation, on which no corner bears |
+| powerup_read | ss_cold | the slowest ready time; the fast-passive crossing of the same transistors runs in signoff/otp128_crossing.toml |
+| powerup_held_off | ss_cold | the slowest ready time; the fast-passive crossing of the same transistors runs in signoff/otp128_crossing.toml |
+| powerup_fuses_connected | ss_cold | the slowest ready time; the fast-passive crossing of the same transistors runs in signoff/otp128_crossing.toml |
 | margin_column_flags_weak | sf_hot | a short mismatch run of one column at sf_hot, the corner with the smallest margin gaps on both sides in the nominal column runs |
 | margin_column_passes_good | sf_hot | a short mismatch run of one column at sf_hot, the corner with the smallest margin gaps on both sides in the nominal column runs |
 | margin_column_nominal | sf_hot | the same column margin read with nominal devices, at the corner of the mismatch run; one run, so the planted MPOL fault is caught on it cheaply |
 | read_all_fuses_live | tt | the whole 16-word pattern read runs at the typical corner only |
+| model_agreement_slow | ss_cold | the agreement row at the one corner where the planted isolation fault shows, so that the fault reruns one model run and not five |
 
 ### Figures printed beside the rows (otp128)
 
 | Figure | Bench | Unit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Run |
 |---|---|---|---|---|---|---|---|---|
-| Largest bitline differential, 500 kOhm | read | mV | 140.1 | 136.3 | 147.4 | 128.0 | 152.2 | 1 |
-| SL to 99% of VDD after RE | read | ns | 1.760 | 2.902 | 1.288 | 2.204 | 1.405 | 1 |
-| Read energy per word | read | pJ | 3.595 | 2.771 | 5.104 | 3.007 | 4.378 | 1 |
-| Margin gap, 500 kOhm side | margin | mV | 43.96 | 44.24 | 49.98 | 43.71 | 45.03 | 1 |
-| Margin gap, 2 MOhm side | margin | mV | 38.20 | 41.15 | 32.70 | 31.78 | 43.76 | 1 |
-| Margin imbalance, least of the four | imbalance | mV | 89.78 | 87.95 | 91.61 | 80.25 | 99.77 | 1 |
-| Margin imbalance, greatest of the four | imbalance | mV | 91.61 | 90.00 | 92.68 | 82.37 | 100.6 | 1 |
-| Shift of a repeated read | imbalance | mV | 11.51 | 6.588 | 16.16 | 11.14 | 12.65 | 1 |
+| Largest bitline differential, 500 kOhm | read | mV | 135.6 | 131.4 | 143.1 | 123.4 | 145.8 | 1 |
+| SL to 99% of VDD after RE | read | ns | 1.859 | 3.138 | 1.380 | 2.361 | 1.507 | 1 |
+| Read energy per word | read | pJ | 3.905 | 2.978 | 5.455 | 3.238 | 4.721 | 1 |
+| Margin gap, 500 kOhm side | margin | mV | 62.39 | 54.64 | 73.41 | 58.65 | 65.15 | 1 |
+| Margin gap, 2 MOhm side | margin | mV | 35.53 | 38.80 | 30.09 | 29.60 | 41.14 | 1 |
+| Margin imbalance, least of the four | imbalance | mV | 87.04 | 85.32 | 88.78 | 78.08 | 96.55 | 1 |
+| Margin imbalance, greatest of the four | imbalance | mV | 88.32 | 87.00 | 89.81 | 79.15 | 97.19 | 1 |
+| Shift of a repeated read | imbalance | mV | 10.21 | 6.107 | 16.91 | 11.56 | 12.32 | 1 |
 
 ### Layout checks and planted faults (otp128)
 
 | Check | Cell or fault | Result | Status | Run |
 |---|---|---|---|---|
 | planted fault | sequencer_stops_at_14 | caught by spec:sequencer_bench: 21 (at most 0) at tt | caught | 1 |
+| planted fault | valid_one_word_early | caught by spec:controller_bench: 15 (at most 0) at tt | caught | 1 |
+| planted fault | iso_nmos_gate | caught by spec:model_agreement_slow: 33.01 % (at most 15) at ss_cold | caught | 1 |
 | planted fault | mpol_same_side | caught by spec:margin_column_nominal: 2 bits (at most 0) at sf_hot | caught | 1 |
-| planted fault | iso_nmos_gate | caught by spec:model_agreement: 33.19 % (at most 15) at ss_cold; 5 values from 6.86 to 33.19, 2 outside | caught | 1 |
 
 ### Rows (column)
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| column_differential: differential at the sense-amplifier inputs at sense enable, one 500 kOhm bit, extracted column | at least 100 | mV | 149.0 | 145.5 | 154.5 | extracted | 2 | met |
+| column_differential: differential at the sense-amplifier inputs at sense enable, one 500 kOhm bit, extracted column | at least 100 | mV | 148.5 | 145.3 | 154.7 | extracted | 2 | met |
 
 ### Layout checks and planted faults (column)
 
@@ -299,7 +321,52 @@ Rows of otp128 with fewer corners:
 
 | Row | Limit | Unit | ss_cold_fastrc | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| bitline_differential_fastrc: bitline differential at sense enable, one 500 kOhm bit of one column, slow transistors with the fast passives | at least 100 | mV | 116.6 | extracted column | 3 | met |
+| bitline_differential_fastrc: bitline differential at sense enable, one 500 kOhm bit of one column, slow transistors with the fast passives | at least 100 | mV | 111.9 | extracted column | 3 | met |
+| powerup_read_fastrc: bits of row 0 read wrong in the first read after a 100 ns power-up with the address at 0 throughout | at most 0 | bits | 0 | extracted column | 3 | met |
+| powerup_held_off_fastrc: sense enables fired before RDY rose, with a strobe applied as the supply ramp ends | at most 0 | reads | 0.000 | extracted column | 3 | met |
+| powerup_fuses_connected_fastrc: programmed fuses of row 0 that carry current in its read | exactly 8 | fuses | 8 | extracted column | 3 | met |
+
+### Rows (pgmdrv)
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | sf_hot | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| pgmdrv_bl_hold: settled BL with 200 uA driven into it in program mode, extracted driver | at most 0.3 | V | n/a | n/a | n/a | 0.274 | extracted | 4 | met |
+
+Rows of pgmdrv with fewer corners:
+
+| Row | Corners | Reason |
+|---|---|---|
+| pgmdrv_bl_hold | sf_hot | the pull-down was sized at sf_hot, where its slow nMOS at 105 C conducts least |
+
+### Layout checks and planted faults (pgmdrv)
+
+| Check | Cell or fault | Result | Status | Run |
+|---|---|---|---|---|
+| DRC | otp_pgmdrv | no violation | met | 4 |
+| LVS | otp_pgmdrv | 82 devices and 13 ports match | met | 4 |
+| planted fault | pgmdrv_pulldown_gate_via | caught by lvs:otp_pgmdrv: 47 nets in the layout, 46 in the schematic; unmatched nets of the layout: net@(5.98,0.87) (1 sg13_hv_nmos gate), net@(8.64,18.61) (1 sg13_hv_nmos source/drain, 1 sg13_hv_pmos source/drain); unmatched nets of the schematic: gpdbl (1 sg13_hv_nmos gate, 1 sg13_hv_nmos source/drain, 1 sg13_hv_pmos source/drain), gpdblb (1 sg13_hv_nmos gate, 1 sg13_hv_nmos source/drain, 1 sg13_hv_pmos source/drain) | caught | 4 |
+
+### Rows (rowdrv)
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| sl_rise: rowen at 50% to SL at 99% of VDD, one row driver with the eight cells of its row, extracted | at most 3 | ns | n/a | 1.690 | n/a | extracted | 5 | met |
+
+Rows of rowdrv with fewer corners:
+
+| Row | Corners | Reason |
+|---|---|---|
+| sl_rise | ss_cold | the access budget gives row enable and SL to 99% of VDD 3 ns at the slow corner, which sets the pull-up's size |
+
+### Layout checks and planted faults (rowdrv)
+
+| Check | Cell or fault | Result | Status | Run |
+|---|---|---|---|---|
+| DRC | otp_cell | no violation | met | 5 |
+| DRC | otp_rowdrv | no violation | met | 5 |
+| LVS | otp_cell | 4 devices and 5 ports match | met | 5 |
+| LVS | otp_rowdrv | 64 devices and 9 ports match | met | 5 |
+| planted fault | rowdrv_pulldown_gate_via | caught by lvs:otp_rowdrv: 37 nets in the layout, 35 in the schematic; unmatched nets of the layout: net@(57.4,0.34) (1 sg13_hv_nmos gate), net@(51.8,0.34) (1 sg13_hv_nmos gate), net@(31.89,0.44) (1 sg13_lv_nmos gate, 1 sg13_lv_nmos source/drain, 2 sg13_lv_pmos gate, 1 sg13_lv_pmos source/drain) and 4 more; unmatched nets of the schematic: pgmb (1 sg13_hv_nmos gate, 1 sg13_lv_nmos gate, 1 sg13_lv_nmos source/drain, 2 sg13_lv_pmos gate, 1 sg13_lv_pmos source/drain), slrst (1 sg13_hv_nmos gate, 1 sg13_lv_nmos gate, 1 sg13_lv_nmos source/drain, 1 sg13_lv_pmos gate, 2 sg13_lv_pmos source/drain), spb (1 sg13_hv_nmos gate, 1 sg13_lv_nmos gate, 1 sg13_lv_nmos source/drain, 1 sg13_lv_pmos gate, 2 sg13_lv_pmos source/drain) | caught | 5 |
 
 ### Open items
 
@@ -307,11 +374,10 @@ These entries of the pending list stood when the tables were made.
 
 | Item | What is open |
 |---|---|
-| otp128:spec:program_lv_devices | unmet at ff_hot (1.393 V) and fs_cold (1.409 V) against 1.32 V (program, CI run on the extracted column); VDD is itself 1.32 V there, and switching lv nodes are bumped 30 to 90 mV past a rail by the gates they drive or their own regeneration (the VBL-good latch as it resolves, hold, the program driver's gate enables); met at tt (1.273 V), ss_cold (1.237 V) and sf_hot (1.143 V); three changes are recorded in the design notes |
-| otp128:spec:program_exit_lv | unmet at ff_hot (1.350 V) and fs_cold (1.375 V) against 1.32 V (program, CI run on the extracted column); the same rail overshoot at a VDD of 1.32 V as program_lv_devices, on the input buffers and row gates as PGM falls; met at tt (1.259 V), ss_cold (1.196 V) and sf_hot (1.115 V) |
-| otp128:spec:program_exit_read_lv | unmet at ff_hot (1.404 V) and fs_cold (1.411 V) against 1.32 V (program, CI run on the extracted column); the same rail overshoot, on the RE input buffer and the read gate of a read that hold blocks; met at tt (1.271 V), ss_cold (1.209 V) and sf_hot (1.144 V) |
-| crossings-program | every crossing run is recorded in the README (make crossings, extracted column); program misses the sg13_lv limit at the three crossings with VDD at 1.32 V (lv_max_v 1.394 to 1.402 V, exit_lv_max_v 1.360 to 1.362 V, exit_read_lv_max_v 1.397 to 1.406 V at ss_hot_highv, ff_cold_highv and sf_hot_highv), the same rail overshoot as the pending rows at ff_hot and fs_cold; every other figure holds at all six crossings |
-| vwell-edges | VWELL dips below VDD and VBL for a few ns when PGM rises and when hold falls on leaving program mode (0.366 V at ff_hot in the program run's waveforms, schematic blocks and extracted column), forward-biasing the pMOS sources on VBL by as much; no row judges it, and two changes to the well ties did not remove it (design notes) |
+| otp128:spec:program_lv_devices | unmet at ff_hot (1.410 V) and fs_cold (1.459 V) against 1.32 V (program, CI run with the drawn drivers extracted); VDD is itself 1.32 V there, and switching lv nodes overshoot a rail by the gates they drive or their own regeneration (the strobe latch as it clears, the VBL-good latch, hold); met at tt (1.314 V), ss_cold (1.263 V) and sf_hot (1.187 V); out of reach by its three records under doc/attempts |
+| otp128:spec:program_exit_lv | unmet at ff_hot (1.381 V) and fs_cold (1.425 V) against 1.32 V (program); the same rail overshoot at a VDD of 1.32 V as program_lv_devices, on the held PGM latch and a row gate as PGM falls; met at tt (1.283 V), ss_cold (1.197 V) and sf_hot (1.157 V); out of reach by its three records under doc/attempts |
+| otp128:spec:program_exit_read_lv | unmet at ff_hot (1.404 V) and fs_cold (1.411 V) against 1.32 V (program); the same rail overshoot, on the read gate of a read that hold blocks; met at tt (1.312 V), ss_cold (1.209 V) and sf_hot (1.144 V); out of reach by its three records under doc/attempts |
+| crossings-program | the crossing runs of make crossings were not repeated for this circuit (the VPP detector, the latched strobe and the drawn row and program drivers); the last recorded runs, on the previous circuit, missed the sg13_lv limit at the three crossings with VDD at 1.32 V (lv_max_v 1.394 to 1.402 V), the same rail overshoot as the pending rows at ff_hot and fs_cold; make crossings must be run again on this circuit and its results recorded |
 <!-- end of the part generated by doc/plots.py -->
 
 ## Model figures
@@ -328,4 +394,4 @@ The false-flag rate of a good bit is the flagged share at its resistance, and th
 
 ## What is not met
 
-The open items under Results are those of the pending list when the tables were made. Three program-mode rows (program_lv_devices, program_exit_lv and program_exit_read_lv) miss the 1.32 V limit of sg13_lv devices at ff_hot and fs_cold, where VDD is itself 1.32 V. Ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail there (Design notes, section sg13_lv devices at a VDD of 1.32 V). Three changes to the circuit are recorded for them in the design notes, and they stay in the pending list with their best figures. The same rows miss at the three crossings with VDD at 1.32 V. VWELL dips below VDD and VBL for a few nanoseconds when PGM rises and when program mode is left, and no row judges it (Design notes, section VWELL when PGM rises).
+The open items under Results are those of the pending list when the tables were made. Three program-mode rows (program_lv_devices, program_exit_lv and program_exit_read_lv) miss the 1.32 V limit of sg13_lv devices at ff_hot and fs_cold, where VDD is itself 1.32 V. Ordinary switching of the lv logic in program mode carries a node 30 to 90 mV past a rail there (Design notes, section sg13_lv devices at a VDD of 1.32 V). Three changes to the circuit are recorded for them in the design notes, and they stay in the pending list with their best figures. The crossing runs were last made on an earlier circuit, where the same rows missed at the three crossings with VDD at 1.32 V, and they have not been repeated on this one.
