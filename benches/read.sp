@@ -35,9 +35,9 @@ let errors = 0
 let dvmin = 1
 let dvmax = -1
 let access = 0
+let energy = 0
 
 * read k: strobe edges, Q sampled in the precharge that follows
-let energy = 0
 foreach k 1 2 3 4 5
   meas tran rise$k when v(re)=$&half rise=$k
   meas tran fall$k when v(re)=$&half fall=$k

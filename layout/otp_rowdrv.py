@@ -466,8 +466,8 @@ def logic(x):
                 since_ptap = 0.0
             else:
                 x += 0.21
-        elif kind == "read":
-            # the last gate's pMOS well has no neighbour to share a tie with, so it gets its own
+        elif side == "p" and left == "n":
+            # a pMOS well followed by an nMOS has no neighbour to share a tie with, so it gets its own
             ntap(x + 0.21, P_BOTTOM, LV_P_TOP)
             rect("nwell", x - 0.03, 0, x + 0.75, HEIGHT)
             x += 1.06
