@@ -70,13 +70,13 @@ Applied to the waveforms of the first circuit (``program``, schematic), the rule
 Unselected fuse node carried past VBL
 -------------------------------------
 
-During a VPP ramp the unselected fuse node of the addressed row floats whenever it stands above SL less its select's threshold. SL and FG then carry it up by capacitive division, about 0.6 of the ramp, until SL is a threshold above VBL and the select clamps the node to VBL. The peak therefore depends on where the node starts. In the first circuit it started near 0 V by the history of the run. In the merged program run, with PSTB high for 30 ns before the ramp, the node crept up to SL less a subthreshold drop, FG's rise kicked it to SL (1.21 V), and the ramp took it to 2.137 V (``program``, tt). Earlier, with a 10 ns lead, FG had risen during the ramp itself and given the same 2.137 V. Three changes were tried:
+During a VPP ramp the unselected fuse node of the addressed row floats whenever it stands above SL less its select's threshold. SL and FG then carry it up by capacitive division, about 0.6 of the ramp, until SL is a threshold above VBL and the select clamps the node to VBL. The peak therefore depends on where the node starts. In the first circuit it started near 0 V by the history of the run. In the merged program run, with PSTB high for 30 ns before the ramp, the node crept up to SL less a subthreshold drop, FG's rise kicked it to SL (1.21 V), and the ramp took it to 2.137 V (``program``, tt). Earlier, with PSTB 10 ns ahead of the ramp, FG had risen during the ramp itself and given the same 2.137 V. Three changes were tried:
 
-- A lead of 30 ns, so that FG is up before the ramp at ss_cold as well: 2.137 V at tt and 2.063 V at ss_cold.
+- PSTB 30 ns ahead of the ramp, so that FG is up before the ramp at ss_cold as well: 2.137 V at tt and 2.063 V at ss_cold.
 - FG raised with prog and SL about 12 ns later, so that FG's kick comes before the select holds the node. SL's own rise then carried the node to 1.03 V (ss_cold), and the peak stayed at 2.137 V (tt) and 2.063 V (ss_cold).
 - A 3 ns pulse of the bitline reset once SL and FG are up, 24 ns after PSTB at tt and 35 ns at ss_cold. Every bitline goes to 0 V and the unselected ones return to VBL, so each unselected node restarts at 0 V, is charged only through its select and follows SL up the ramp. This gave 1.821 to 1.835 V over the five corners (1.827 V at tt), and it is the design.
 
-The second change was taken back, so FG is nested inside SL again. The pulse is timed by a second rc on progn, 0.5 x 300 um of rppd into an 11 x 11 um MIM capacitor, with a pMOS that recharges it while PSTB is low. In the second change the long delay first had no such pMOS, did not recover in the 20 ns between pulses and fired 4 ns after PSTB. PSTB must lead the VPP ramp by 40 ns, and the program bench does so. At ss_cold the pulse ends about 2 ns before the ramp starts, so the 40 ns of PSTB ahead of the ramp leave little to spare there.
+The second change was taken back, so FG is nested inside SL again. The pulse is timed by a second rc on progn, 0.5 x 300 um of rppd into an 11 x 11 um MIM capacitor, with a pMOS that recharges it while PSTB is low. In the second change the long delay first had no such pMOS, did not recover in the 20 ns between pulses and fired 4 ns after PSTB. PSTB must rise 40 ns before the VPP ramp, and the program bench does so. At ss_cold the pulse ends about 2 ns before the ramp starts, so the 40 ns of PSTB ahead of the ramp leave little to spare there.
 
 VBL pin at power-up
 -------------------
@@ -158,7 +158,7 @@ At ff_hot and fs_cold VDD is itself 1.32 V, so any overshoot of a switching node
 Cost of the program run
 -----------------------
 
-The first circuit's program bench took 233 s at tt and the supply bench 289 s, one corner each (``/usr/bin/time`` on ``signoff sim``). The merged run covers both, adds the read after PGM falls, the bitline reset before each ramp and the read back, and takes 291 s of CPU at tt for 476 ns and 3271 time points (``/usr/bin/time`` on ``signoff sim``). The other corners took 306 to 349 s, and a scratch copy of the tt deck took 348 s while the machine was busier. The 0.2 ns step sets most of the points, and longer steps failed, as the overshoot note records. The run uses KLU, and the rc delays took 332 transistors out. The sequence keeps only what verification needs: a 40 ns PSTB lead, 20 ns ramps, 5 ns holds and 40 ns from VBL reaching VDD to the read back.
+The first circuit's program bench took 233 s at tt and the supply bench 289 s, one corner each (``/usr/bin/time`` on ``signoff sim``). The merged run covers both, adds the read after PGM falls, the bitline reset before each ramp and the read back, and takes 291 s of CPU at tt for 476 ns and 3271 time points (``/usr/bin/time`` on ``signoff sim``). The other corners took 306 to 349 s, and a scratch copy of the tt deck took 348 s while the machine was busier. The 0.2 ns step sets most of the points, and longer steps failed, as the overshoot note records. The run uses KLU, and the rc delays took 332 transistors out. The sequence keeps only what verification needs: PSTB 40 ns ahead of each ramp, 20 ns ramps, 5 ns holds and 40 ns from VBL reaching VDD to the read back.
 
 Bench measurements in the ngspice control language
 --------------------------------------------------
@@ -366,7 +366,7 @@ The driver was rearranged as Row driver layout describes. The gates on rowen com
 Bitline reset as the ramp begins
 --------------------------------
 
-In the misorder run at sf_hot, with PSTB raised 20 ns before the ramp, the bitline reset fell 3 ns into the ramp, before the detector read VPP as high at 1.70 V. The sequence armed as the reset ended, so FG went on riding the ramp while the unbroken fuse nodes of the row, just emptied, were still near 0 V, and a fuse saw 1.970 V (``misorder``, sf_hot, commit b826d14). The sequence now arms about 6 ns after the reset ends, from an rc of 0.5 x 196 um of rppd into a 6.2 x 6.2 um MIM capacitor, by which time every bitline is back at VBL. A ramp that starts in those 6 ns cancels the sequence and takes FG low. The same case then gave 1.814 V (sf_hot, commit 00d95e6). The lead of PSTB over the ramp grew from 40 to 50 ns for a pulse to program, and the program bench's pulses lead by 50 ns.
+In the misorder run at sf_hot, with PSTB raised 20 ns before the ramp, the bitline reset fell 3 ns into the ramp, before the detector read VPP as high at 1.70 V. The sequence armed as the reset ended, so FG went on riding the ramp while the unbroken fuse nodes of the row, just emptied, were still near 0 V, and a fuse saw 1.970 V (``misorder``, sf_hot, commit b826d14). The sequence now arms about 6 ns after the reset ends, from an rc of 0.5 x 196 um of rppd into a 6.2 x 6.2 um MIM capacitor, by which time every bitline is back at VBL. A ramp that starts in those 6 ns cancels the sequence and takes FG low. The same case then gave 1.814 V (sf_hot, commit 00d95e6). PSTB must now rise 50 ns before a ramp, not 40 ns, for the ramp to program, and the program bench's strobes rise 50 ns before each ramp.
 
 Held PGM at power-up
 --------------------

@@ -188,7 +188,7 @@ The column read at ss_cold_fastrc first gave 58.3 mV, because VWELL stayed below
 
 The tester raises PGM with VPP and VBL at VDD, then raises VBL to 1.8 V. For each word it sets A and D and raises PSTB. After 50 ns it ramps VPP to 3.6 V over at least 20 ns, holds it for the program time and ramps it back to VDD, then lowers PSTB. To leave program mode it returns VBL to VDD and lowers PGM.
 
-When PSTB rises, the pull-downs take the sides to break to 0 V, SL of the addressed row rises, and FG follows. A 3 ns pulse of the bitline reset then takes every bitline to 0 V and back, so that each unselected fuse node starts the ramp charged only through its select. The pulse comes 24 ns after PSTB at tt and 35 ns at ss_cold, and the sequence arms 6 ns after it ends, which sets the 50 ns lead of PSTB over the ramp. When PSTB falls, FG falls before SL. FG rises only while the VBL-good comparator finds VBL above VDD by its margin, and the comparator's divider taps settle about 30 ns after PGM rises.
+When PSTB rises, the pull-downs take the sides to break to 0 V, SL of the addressed row rises, and FG follows. A 3 ns pulse of the bitline reset then takes every bitline to 0 V and back, so that each unselected fuse node starts the ramp charged only through its select. The pulse comes 24 ns after PSTB at tt and 35 ns at ss_cold, and the sequence arms 6 ns after it ends, which is why PSTB must rise 50 ns before the ramp. When PSTB falls, FG falls before SL. FG rises only while the VBL-good comparator finds VBL above VDD by its margin, and the comparator's divider taps settle about 30 ns after PGM rises.
 
 A VPP detector (otp_vppdet) reads VPP as low only while it lies within a window just above VDD. While VPP is read as high, PSTB, A and D are latched, PGM falling is held off, and a strobe sequence that has not armed is cancelled with FG low and the bitline reset blocked. A tester that raises or lowers PSTB at the program voltage, or ramps VPP too soon after PSTB, therefore loses that pulse but breaks nothing. The datasheet's section Misordered strobes lists each case.
 

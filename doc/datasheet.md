@@ -132,7 +132,7 @@ The macro watches VPP with a detector (otp_vppdet) that reads VPP as low only wh
 
 The misorder bench runs these cases on a word programmed earlier, strobed again with its own data, at every corner. Its rows hold every fuse but the ones being broken at 2.0 V or less and every sg13_hv device at 3.6 V or less, and read the word back with no bit wrong.
 
-What remains the tester's rule: VPP must not exceed 3.6 V or ramp faster than 20 ns, VBL must be at 1.8 V before a ramp is meant to program, PSTB must lead the ramp by 50 ns for the ramp to program, and VPP and VBL are tied to VDD in read. A ramp that comes too early is lost, not harmful, and the tester must repeat it.
+What remains the tester's rule: VPP must not exceed 3.6 V or ramp faster than 20 ns, VBL must be at 1.8 V before a ramp is meant to program, PSTB must rise 50 ns before the ramp for the ramp to program, and VPP and VBL are tied to VDD in read. A ramp that comes too early is lost, not harmful, and the tester must repeat it.
 
 ![Program timing](timing_program.png)
 
